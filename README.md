@@ -20,7 +20,7 @@ Only the sequencer RTL (rtl/karcv_seq.sv) exists so far. The analog blocks, the 
 
 | Job | Command |
 |---|---|
-| Tests and sign-off (what CI runs) | `bash .ci/run` |
+| Tests and sign-off (what .ci/run calls after its installs) | `make test` |
 | Build the RTL | `make rtl` |
 
 The project needs `signoff`, the sign-off command installed on this machine. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
