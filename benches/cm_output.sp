@@ -1,0 +1,166 @@
+karcv_ca output CMFB loop, gain at DC and phase margin, worse range
+
+* supplies, references and bias
+Vavdd avdd 0 {vdd}
+Vvicm vicm 0 {0.3*vdd}
+Vvocm vocm 0 {vdd/2}
+Iib avdd ib 10u
+
+* controls through 50 ohm, reset open, SC CMFB frozen in ph1
+Vrst rst_src 0 0
+Rrst rst_src rst 50
+Vrstb rstb_src 0 {vdd}
+Rrstb rstb_src rstb 50
+Vph1 ph1_src 0 {vdd}
+Rph1 ph1_src ph1 50
+Vph1b ph1b_src 0 0
+Rph1b ph1b_src ph1b 50
+Vph2 ph2_src 0 0
+Rph2 ph2_src ph2 50
+Vph2b ph2b_src 0 {vdd}
+Rph2b ph2b_src ph2b 50
+Vrng rng_src 0 0
+Rrng rng_src rng 50
+Vrngb rngb_src 0 {vdd}
+Rrngb rngb_src rngb 50
+
+* sensor at rest, pads and Cfb to a node at the CMO output level
+Vpm pm 0 {0.3*vdd}
+Rpm pm pmr 1k
+Csp pmr inp 4p
+Csn pmr inn 4p
+Cpadp inp 0 3p
+Cpadn inn 0 3p
+Vcmo cmo 0 {vdd/2}
+Cfbp cmo inp 4p
+Cfbn cmo inn 4p
+
+* demodulator input pair stand-in, 0.3 pF a side, until karcv_demod is hooked up here
+Cdemp outp 0 0.3p
+Cdemn outn 0 0.3p
+
+Xdut avdd 0 ib inp inn outp outn vicm vocm rst rstb rng rngb ph1 ph1b ph2 ph2b karcv_ca
+
+* DC closures
+* Each Ci gets 1 Tohm in series with its reset voltage (vocm - vicm). The CMFB control node
+* gets 1 Tohm from a servo, vref plus a gain of 1000 on the output common-mode error, because
+* the off switches on that node leak more than 1 Tohm when hot. The servo sees the outputs
+* through 1 Tohm and 1 F, so it acts at DC only.
+Bcip cip_dc 0 V=v(outn)-v(vocm)+v(vicm)
+Rcip cip_dc inp 1T
+Bcin cin_dc 0 V=v(outp)-v(vocm)+v(vicm)
+Rcin cin_dc inn 1T
+Rocmp outp ocm_dc 1T
+Rocmn outn ocm_dc 1T
+Cocm ocm_dc 0 1
+Bctl ctl_dc 0 V=v(xdut.vref)+1e3*(v(ocm_dc)-v(vocm))
+Rctl ctl_dc xdut.ctl 1T
+
+* loop break
+* Middlebrook's double injection across the load gate resistor (ctl to ctlg). The voltage
+* run uses only node voltages, because the probe current there includes the resistor's.
+Vprobe xdut.ctl xdut.ctlg dc 0 ac 1
+Iprobe 0 xdut.ctl dc 0 ac 0
+
+* Junction gmin (1e-12 S a junction) would outweigh the 1 Tohm closures.
+.option gmin=1e-16
+
+.control
+set worst_gain = 1e9
+set worst_pm = 1e9
+set all_ok = 1
+set all_found = 1
+op
+let supply = v(avdd)
+set supply = "$&supply"
+
+foreach low_range 0 1
+  set range = high
+  if $low_range = 1
+    set range = low
+    alter vrng dc=$supply
+    alter vrngb dc=0
+  end
+
+  op
+  let vinp = v(inp)
+  let vinn = v(inn)
+  let voutp = v(outp)
+  let voutn = v(outn)
+  let vctl = v(xdut.ctl)
+  let vref = v(xdut.vref)
+  let vcmo = v(cmo)
+  let idd = -i(vavdd)
+  let err_in = max(abs(v(inp) - v(vicm)), abs(v(inn) - v(vicm)))
+  let err_out = max(abs(v(outp) - v(vocm)), abs(v(outn) - v(vocm)))
+  echo "op $range inp $&vinp V, inn $&vinn V, outp $&voutp V, outn $&voutn V"
+  echo "op $range ctl $&vctl V, vref $&vref V, cmo $&vcmo V, idd $&idd A"
+  if err_in > 0.02
+    echo "check $range inputs off vicm by more than 20 mV"
+    set all_ok = 0
+  end
+  if err_out > 0.05
+    echo "check $range outputs off vocm by more than 50 mV"
+    set all_ok = 0
+  end
+
+  alter vprobe acmag=1
+  alter iprobe acmag=0
+  ac dec 40 10 10g
+  let vx1 = v(xdut.ctl)
+  let vy1 = v(xdut.ctlg)
+  set plot_v = $curplot
+  alter vprobe acmag=0
+  alter iprobe acmag=1
+  ac dec 40 10 10g
+  let ix2 = vprobe#branch
+  let vx1 = {$plot_v}.vx1
+  let vy1 = {$plot_v}.vy1
+  let loop_v = -vx1/vy1
+  let loop_i = (1-ix2)/ix2
+  let loop = (loop_v*loop_i-1)/(loop_v+loop_i+2)
+  let loop_mag = mag(loop)
+  let loop_ph = cph(loop)*180/pi
+  let freq = real(frequency)
+
+  let gain_db = db(loop_mag[0])
+  let k = 1
+  let idx = -1
+  let n = length(loop_mag)
+  while k < n
+    if (loop_mag[k] < 1) & (idx < 0)
+      let idx = k
+    end
+    let k = k + 1
+  end
+  if idx < 0
+    echo "check $range no unity-gain crossing found"
+    set all_found = 0
+  else
+    let frac = (0 - db(loop_mag[idx-1]))/(db(loop_mag[idx]) - db(loop_mag[idx-1]))
+    let ph_x = loop_ph[idx-1] + frac*(loop_ph[idx] - loop_ph[idx-1])
+    let f_x = exp(ln(freq[idx-1]) + frac*(ln(freq[idx]) - ln(freq[idx-1])))
+    let pm = 180 + ph_x
+    echo "loop $range gain at 10 Hz $&gain_db dB, crossover $&f_x Hz, margin $&pm deg"
+    if gain_db < $worst_gain
+      set worst_gain = "$&gain_db"
+    end
+    if pm < $worst_pm
+      set worst_pm = "$&pm"
+    end
+  end
+end
+
+if $all_ok = 1
+  if $all_found = 1
+    echo "gain_dc_db = $worst_gain"
+    echo "pm_deg = $worst_pm"
+  else
+    echo "no figure: a loop crossing was not found"
+  end
+else
+  echo "no figure: the operating point is off"
+end
+.endc
+
+.end

@@ -1,0 +1,35 @@
+karcv frame: whole circuit and sequencer, two frames, 2.75 kHz AM input at full scale
+.include include/whole.inc
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+Vrstn rstns 0 PWL(0 0 32.2u 0 32.205u {dvdd})
+Vrng rngs 0 0
+
+* dC = 2 pF sin(2 pi 2.75 kHz t)
+Vdc dcp 0 SIN(0 2 2750)
+
+.control
+save outp outn valid xafe.rst xafe.blk xafe.cap xafe.can xafe.vocm
+tran 20n 1060u
+
+* timing at the switches, in whole clk cycles
+meas tran trst_f1 WHEN v(xafe.rst)=2.5 FALL=1
+meas tran trst_r1 WHEN v(xafe.rst)=2.5 RISE=1
+meas tran trst_r2 WHEN v(xafe.rst)=2.5 RISE=2
+meas tran tblk_f1 WHEN v(xafe.blk)=2.5 FALL=1
+let reset_period_cycles = floor((trst_r2 - trst_r1)/1u + 0.5)
+let blank_cycles = floor((tblk_f1 - trst_f1)/1u + 0.5)
+print reset_period_cycles blank_cycles
+
+* largest excursion of a CA output from vocm
+let excp = abs(v(xafe.cap) - v(xafe.vocm))
+let excn = abs(v(xafe.can) - v(xafe.vocm))
+meas tran excp_max max excp from=50u to=1060u
+meas tran excn_max max excn from=50u to=1060u
+let ca_excursion_v = (excp_max + excn_max + abs(excp_max - excn_max))/2
+print ca_excursion_v
+
+let vout = v(outp) - v(outn)
+wrdata frame_out.txt vout v(xafe.rst) v(valid)
+.endc
+.end

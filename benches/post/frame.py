@@ -1,0 +1,96 @@
+#!/usr/bin/env python3
+"""Whole-frame gain for the amplitude-modulated input, and the output error where valid rises."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_record(path):
+    """Columns as ngspice's wrdata writes them: time, vout, time, rst, time, valid."""
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing: the deck wrote no waveform")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unreadable ({error})")
+    if data.shape[1] != 6 or data.shape[0] < 100:
+        raise MeasurementError(f"{path}: expected 6 columns and at least 100 rows, found {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: holds values that are not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return time, data[:, 1], data[:, 3], data[:, 5]
+
+
+def rising_edges(time, signal, threshold):
+    above = signal > threshold
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    # linear interpolation between the two samples
+    t0, t1, v0, v1 = time[index], time[index + 1], signal[index], signal[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def resample(time, signal, step):
+    grid = np.arange(time[0], time[-1], step)
+    return grid, np.interp(grid, time, signal)
+
+
+def sine_fit(time, signal, frequency):
+    """Least-squares a*sin + b*cos + c; returns amplitude, phase (rad, of sin) and the fit function."""
+    omega = 2 * np.pi * frequency
+    basis = np.column_stack([np.sin(omega * time), np.cos(omega * time), np.ones_like(time)])
+    (a, b, c), *_ = np.linalg.lstsq(basis, signal, rcond=None)
+    return np.hypot(a, b), np.arctan2(b, a), lambda t: a * np.sin(omega * t) + b * np.cos(omega * t) + c
+
+
+def frame_figures(time, vout, rst, valid, am_ff, am_hz, level, frames=2):
+    # A frame runs from one release of the reset gates to the next.
+    releases = rising_edges(time, -rst, -level["rst"])
+    if len(releases) < frames + 1:
+        raise MeasurementError(f"found {len(releases)} reset releases, need {frames + 1} to bound {frames} whole frames")
+    start, stop = releases[0], releases[frames]
+    keep = (time >= start) & (time < stop)
+    grid, signal = resample(time[keep], vout[keep], 10e-9)
+    amplitude, phase, fit = sine_fit(grid, signal, am_hz)
+    # The filter lags by a few degrees; a phase near 180 degrees is an inverted output.
+    sign = 1.0 if np.cos(phase) > 0 else -1.0
+    gain = sign * amplitude * 1e3 / am_ff
+    edges = rising_edges(time, valid, level["valid"])
+    edges = edges[(edges > start) & (edges < stop)]
+    if len(edges) == 0:
+        raise MeasurementError("valid never rises inside the frames")
+    error = 100 * abs(np.interp(edges[0], time, vout) - fit(edges[0])) / amplitude
+    return gain, error
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--am-ff", type=float, default=1000, help="amplitude of dC, fF")
+    parser.add_argument("--am-hz", type=float, default=2750, help="modulation frequency, Hz")
+    parser.add_argument("--file", default="frame_out.txt")
+    args = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    avdd = float(os.environ.get("SIGNOFF_VDD", "5"))
+    dvdd = float(os.environ.get("SIGNOFF_DVDD", "1.8"))
+    try:
+        gain, error = frame_figures(*read_record(folder / args.file), args.am_ff, args.am_hz,
+                                    {"rst": avdd / 2, "valid": dvdd / 2})
+    except MeasurementError as error:
+        print(f"frame: {error}", file=sys.stderr)
+        return 1
+    print(f"am_sens_mv_per_ff = {gain:.6g}")
+    print(f"valid_error_pct = {error:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,84 @@
+* karcv input common-mode amplifier with its feedback capacitors
+.subckt karcv_cmo avdd avss ib inp inn cmo vicm vocm rst rstb
+
+* bias diode and pmos reference
+Xmn_in ib ib avss avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=4 as=4 pd=17 ps=17
+Xmn_ref pbias ib avss avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=4 as=4 pd=17 ps=17
+Xmp_ref pbias pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
+
+* input stage tail, 60 uA
+Xmp_tail tail pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 ad=24 as=24 pd=97 ps=97
+
+* input pair
+* One half-size device on each input adds the two currents, so the pair sees only their mean.
+Xmp_inp diode inp tail avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=20 as=20 pd=81 ps=81
+Xmp_inn diode inn tail avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=20 as=20 pd=81 ps=81
+Xmp_ref1 out1 vicm tail avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=20 as=20 pd=81 ps=81
+Xmp_ref2 out1 vicm tail avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=20 as=20 pd=81 ps=81
+
+* first stage load
+Xmn_lda diode diode avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
+Xmn_ldb out1 diode avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
+
+* output stage, 150 uA
+* Five times the load's W/L at five times its current, so the stage balances with out1 at the diode level.
+Xmn_out cmo out1 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=50 as=50 pd=201 ps=201
+Xmp_out cmo pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2 ad=60 as=60 pd=241 ps=241
+
+* miller compensation
+Xrz out1 comp avss sky130_fd_pr__res_high_po w=1.41 l=12
+Xcc1 comp cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcc2 comp cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcc3 comp cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcc4 comp cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+* reset of output to vocm
+Xsn_out cmo rst vocm avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+Xsp_out cmo rstb vocm avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
+
+* reset of first stage
+* out1 is shorted to the load diode, which is its own level in balance.
+Xsn_bal out1 rst diode avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+Xsp_bal out1 rstb diode avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+
+* feedback capacitors, 16 square units a side
+* Bottom plates face cmo, which is driven, so their parasitic stays off the inputs.
+Xcfbp1 inp cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbp2 inp cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbp3 inp cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbp4 inp cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbp5 inp cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbp6 inp cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbp7 inp cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbp8 inp cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbp9 inp cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbp10 inp cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbp11 inp cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbp12 inp cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbp13 inp cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbp14 inp cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbp15 inp cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbp16 inp cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbn1 inn cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbn2 inn cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbn3 inn cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbn4 inn cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbn5 inn cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbn6 inn cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbn7 inn cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbn8 inn cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbn9 inn cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbn10 inn cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbn11 inn cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbn12 inn cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbn13 inn cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbn14 inn cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbn15 inn cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcfbn16 inn cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+* estimated wiring
+Cw_cmo cmo avss 0.2p
+Cw_inp inp avss 0.05p
+Cw_inn inn avss 0.05p
+Cw_out1 out1 avss 0.02p
+.ends karcv_cmo
