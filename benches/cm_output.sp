@@ -35,20 +35,30 @@ Vcmo cmo 0 {vdd/2}
 Cfbp cmo inp 4p
 Cfbn cmo inn 4p
 
-* demodulator input pair stand-in, 0.3 pF a side, until karcv_demod is hooked up here
-Cdemp outp 0 0.3p
-Cdemn outn 0 0.3p
+* demodulator load, lo held high, its outputs on the filter's 20 kOhm inputs
+Iibdm avdd ib_dm 10u
+Vlo lo_src 0 {vdd}
+Rlo lo_src lo 50
+Vlob lob_src 0 0
+Rlob lob_src lob 50
+Xdemod avdd 0 ib_dm outp outn dmp dmn lo lob karcv_demod
+Rdmp dmp vocm 20k
+Rdmn dmn vocm 20k
 
 Xdut avdd 0 ib inp inn outp outn vicm vocm rst rstb rng rngb ph1 ph1b ph2 ph2b karcv_ca
 
 * DC closures
-* Each Ci gets 1 Tohm in series with its reset voltage (vocm - vicm). The CMFB control node
+* Each Ci gets 1 Tohm in series with its reset voltage (vocm - vicm), plus a DC-only servo
+* on the input common mode, since junction leakage at 85 C outweighs 1 Tohm. The CMFB control node
 * gets 1 Tohm from a servo, vref plus a gain of 1000 on the output common-mode error, because
 * the off switches on that node leak more than 1 Tohm when hot. The servo sees the outputs
 * through 1 Tohm and 1 F, so it acts at DC only.
-Bcip cip_dc 0 V=v(outn)-v(vocm)+v(vicm)
+Ricmp inp icm_dc 1T
+Ricmn inn icm_dc 1T
+Cicm icm_dc 0 1
+Bcip cip_dc 0 V=v(outn)-v(vocm)+v(vicm)-1e3*(v(icm_dc)-v(vicm))
 Rcip cip_dc inp 1T
-Bcin cin_dc 0 V=v(outp)-v(vocm)+v(vicm)
+Bcin cin_dc 0 V=v(outp)-v(vocm)+v(vicm)-1e3*(v(icm_dc)-v(vicm))
 Rcin cin_dc inn 1T
 Rocmp outp ocm_dc 1T
 Rocmn outn ocm_dc 1T
@@ -94,7 +104,7 @@ foreach low_range 0 1
   let err_in = max(abs(v(inp) - v(vicm)), abs(v(inn) - v(vicm)))
   let err_out = max(abs(v(outp) - v(vocm)), abs(v(outn) - v(vocm)))
   echo "op $range inp $&vinp V, inn $&vinn V, outp $&voutp V, outn $&voutn V"
-  echo "op $range ctl $&vctl V, vref $&vref V, cmo $&vcmo V, idd $&idd A"
+  echo "op $range ctl $&vctl V, vref $&vref V, cmo $&vcmo V, idd $&idd A (CA and demodulator)"
   if err_in > 0.02
     echo "check $range inputs off vicm by more than 20 mV"
     set all_ok = 0

@@ -40,13 +40,17 @@ Cdemp outp 0 0.3p
 Cdemn outn 0 0.3p
 
 * DC closures
-* 1 Tohm across each Ci and each Cfb, in series with the voltage that reset leaves on it.
+* 1 Tohm across each Ci and each Cfb, in series with the voltage that reset leaves on it,
+* the Ci paths with a DC-only servo on the input common mode against junction leakage.
 * The CMFB control node gets 1 Tohm from a servo, vref plus a gain of 1000 on the output
 * common-mode error, because the off switches on that node leak more than 1 Tohm when hot.
 * The servo sees the outputs through 1 Tohm and 1 F, so it acts at DC only.
-Bcip cip_dc 0 V=v(outn)-v(vocm)+v(vicm)
+Ricmp inp icm_dc 1T
+Ricmn inn icm_dc 1T
+Cicm icm_dc 0 1
+Bcip cip_dc 0 V=v(outn)-v(vocm)+v(vicm)-1e3*(v(icm_dc)-v(vicm))
 Rcip cip_dc inp 1T
-Bcin cin_dc 0 V=v(outp)-v(vocm)+v(vicm)
+Bcin cin_dc 0 V=v(outp)-v(vocm)+v(vicm)-1e3*(v(icm_dc)-v(vicm))
 Rcin cin_dc inn 1T
 Bfbp fbp_dc 0 V=v(cmo)-v(vocm)+v(vicm)
 Rfbp fbp_dc inp 1T

@@ -2,6 +2,7 @@
 .subckt karcv_bias avdd avss ibias vicm vocm ib_ca ib_cmo ib_demod ib_lpf
 
 * input diode
+* l=8 keeps the legs within about 1% although their drains sit 2.5 V above this diode.
 Xmn_in ibias ibias avss avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=4 as=4 pd=17 ps=17
 
 * nmos mirror legs

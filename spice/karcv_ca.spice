@@ -29,7 +29,7 @@ Xfoldr foldr ib avss avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=4 ad=2.3 as=2.
 Xcasnr vref vcn foldr avss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=1.7 as=1.7 pd=13 ps=13
 Xloadr vref vref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
-* input tail, 465 uA, cascoded
+* input tail, 460 uA, cascoded
 * The output common mode reaches the inputs through Ci and moves the tail, so the tail
 * needs a cascode for the CMFB loop gain.
 Xtail tailc vbp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=460 l=1 nf=46 ad=133 as=133 pd=515 ps=515
@@ -60,7 +60,7 @@ Xicb2 fb avss db avdd sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=
 Xfolda fa ib avss avss sky130_fd_pr__nfet_g5v0d10v5 w=56 l=8 nf=28 ad=16 as=16 pd=115 ps=115
 Xfoldb fb ib avss avss sky130_fd_pr__nfet_g5v0d10v5 w=56 l=8 nf=28 ad=16 as=16 pd=115 ps=115
 
-* NMOS cascodes, 43 uA
+* NMOS cascodes, 48 uA
 Xcasna outn vcn fa avss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=45 ps=45
 Xcasnb outp vcn fb avss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=45 ps=45
 
@@ -72,9 +72,9 @@ Xcaspb outp vcp pb avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=3 nf=4 ad=11.6 as=11
 Xloada pa ctlg avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=14 l=2 nf=7 ad=4 as=4 pd=22 ps=22
 Xloadb pb ctlg avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=14 l=2 nf=7 ad=4 as=4 pd=22 ps=22
 
-* load gate line
-* Keeps the ph2 charge steps off the load gates. The testbench breaks the CMFB loop across it.
-* about 10 kOhm, pole near 80 MHz with the load gates
+* load gate line, about 10 kOhm
+* Keeps the ph2 charge steps off the load gates, with its pole well above the CMFB
+* crossover. The testbench breaks the CMFB loop across it, so keep the ctl and ctlg names.
 Xrg ctl ctlg avss sky130_fd_pr__res_high_po w=0.69 l=19.5
 
 * CMFB sense capacitors, 120 fF

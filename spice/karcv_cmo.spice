@@ -11,6 +11,7 @@ Xmp_tail tail pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 ad=24 as=24 
 
 * input pair
 * One half-size device on each input adds the two currents, so the pair sees only their mean.
+* w=40 gives about 0.5 mS a side in weak inversion for about 0.1 pF on each CA input.
 Xmp_inp diode inp tail avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=20 as=20 pd=81 ps=81
 Xmp_inn diode inn tail avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=20 as=20 pd=81 ps=81
 Xmp_ref1 out1 vicm tail avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=20 as=20 pd=81 ps=81
@@ -22,10 +23,12 @@ Xmn_ldb out1 diode avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 p
 
 * output stage, 150 uA
 * Five times the load's W/L at five times its current, so the stage balances with out1 at the diode level.
+* l=1, not 0.5: at 0.5 um, DIBL made this device sink 270 uA at reset and pulled vocm down.
 Xmn_out cmo out1 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=50 as=50 pd=201 ps=201
 Xmp_out cmo pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2 ad=60 as=60 pd=241 ps=241
 
 * miller compensation
+* Rz of about 3 kohm puts a left-half-plane zero near the second pole (6 pF of Cfb load).
 Xrz out1 comp avss sky130_fd_pr__res_high_po w=1.41 l=12
 Xcc1 comp cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 Xcc2 comp cmo sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03

@@ -2,13 +2,13 @@
 .subckt karcv_lpf avdd avss ib inp inn outp outn vocm blk blkb
 
 * bias reference
-* long NMOS units of 5 uA keep the first-stage loads quiet at 2.75 kHz
+* NMOS units of 5 uA, 200 um^2 each, keep the first-stage loads quiet at 2.75 kHz
 Xnb ib ib avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 Xnr pb ib avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 Xpr pb pb avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
 * amplifier 1, input pair
-* 2000 um^2 a device for flicker, weak inversion, gm about 0.4 mS at 15 uA
+* 2000 um^2 a device for flicker, near weak inversion, gm 0.22 mS at 15 uA
 Xpt1 t1 pb avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=2 nf=6 ad=11.6 as=11.6 pd=82.32 ps=82.32
 Xpi1p x1p ga1p t1 t1 sky130_fd_pr__pfet_g5v0d10v5 w=400 l=5 nf=20 ad=63.8 as=63.8 pd=446.38 ps=446.38
 Xpi1n x1n ga1n t1 t1 sky130_fd_pr__pfet_g5v0d10v5 w=400 l=5 nf=20 ad=63.8 as=63.8 pd=446.38 ps=446.38
@@ -37,14 +37,14 @@ Xnc1p x1p ctrl1 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 p
 Xnc1n x1n ctrl1 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * amplifier 1, output stage
-* 50 uA a side, gm about 0.8 mS for the second pole
+* about 60 uA a side, gm 1 mS for the second pole
 Xpo1p o1p pb avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
 Xpo1n o1n pb avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
 Xno1p o1p x1p avss avss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
 Xno1n o1n x1n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
 
 * amplifier 1, Miller compensation
-* 10 pF with a 2 kohm nulling resistor, zero near the second pole
+* 10 pF with a 2 kohm nulling resistor, over 80 deg of phase margin at the corners
 Xrz1p x1p z1p avss sky130_fd_pr__res_high_po w=1.41 l=8.6
 Xrz1n x1n z1n avss sky130_fd_pr__res_high_po w=1.41 l=8.6
 Xcc1p z1p o1p sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
@@ -126,6 +126,8 @@ Xc2n3 a2p outn sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 
 * filter resistors
 * input 20 k, damping 56.3 k, second integrator 79.2 k, feedback 80 k
+* DC gain is R4/R1. R4 returns to the opposite input of amplifier 1,
+* which gives the two-integrator loop its inversion.
 Xr1p inp g1p avss sky130_fd_pr__res_high_po w=2.85 l=174.3
 Xr1n inn g1n avss sky130_fd_pr__res_high_po w=2.85 l=174.3
 Xr2p o1p g2p avss sky130_fd_pr__res_high_po w=2.85 l=493.1
