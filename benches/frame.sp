@@ -10,12 +10,13 @@ Vdc dcp 0 SIN(0 2 2750)
 
 .control
 save outp outn valid xafe.rst xafe.blk xafe.cap xafe.can xafe.vocm
-tran 20n 1060u
+tran 40n 1060u
 
 * timing at the switches, in whole clk cycles
 meas tran trst_f1 WHEN v(xafe.rst)=2.5 FALL=1
-meas tran trst_r1 WHEN v(xafe.rst)=2.5 RISE=1
-meas tran trst_r2 WHEN v(xafe.rst)=2.5 RISE=2
+* rst is high from the start; the first frame's own reset rises near 544 us
+meas tran trst_r1 WHEN v(xafe.rst)=2.5 RISE=1 TD=40u
+meas tran trst_r2 WHEN v(xafe.rst)=2.5 RISE=2 TD=40u
 meas tran tblk_f1 WHEN v(xafe.blk)=2.5 FALL=1
 let reset_period_cycles = floor((trst_r2 - trst_r1)/1u + 0.5)
 let blank_cycles = floor((tblk_f1 - trst_f1)/1u + 0.5)

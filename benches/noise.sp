@@ -33,11 +33,19 @@ Csn pm inn 3.995p
 Cpadp inp 0 3p
 Cpadn inn 0 3p
 
-* amplifiers, 0.3 pF a side standing in for the demodulator input pair
+* amplifiers
 Xcmo avdd 0 ib_cmo inp inn cmo vicm vocm rst rstb karcv_cmo
 Xca avdd 0 ib_ca inp inn outp outn vicm vocm rst rstb rng rngb ph1 ph1b ph2 ph2b karcv_ca
-Cdemp outp 0 0.3p
-Cdemn outn 0 0.3p
+
+* demodulator load, lo held high, its outputs on the filter's 20 kOhm inputs
+Iibdm avdd ib_dm 10u
+Vlo lo_src 0 {vdd}
+Rlo lo_src lo 50
+Vlob lob_src 0 0
+Rlob lob_src lob 50
+Xdemod avdd 0 ib_dm outp outn dmp dmn lo lob karcv_demod
+Rdmp dmp vocm 20k
+Rdmn dmn vocm 20k
 
 * DC closures
 * 1 Tohm across each Ci and each Cfb, in series with the voltage that reset leaves on it,
@@ -143,205 +151,14 @@ if good = 0
 end
 
 * device terms
-* Every term of every block is written to noise_terms.txt in the run folder. The charge
-* amplifier's own devices are listed here and checked, since a fully-on NMOS there would
-* give a negative term.
+* Every noise term of every device goes to noise_terms.txt; the post step lists them and
+* gives no resolution if any is negative or not a number.
 print all > noise_terms.txt
-set bad_terms = 0
-foreach device xnb.msky130_fd_pr__nfet_g5v0d10v5 xnbp.msky130_fd_pr__nfet_g5v0d10v5 xpbp.msky130_fd_pr__pfet_g5v0d10v5
-  let term = "onoise.m.xca.$device"
-  echo "term xca.$device $&term V^2/Hz"
-  let good = term >= 0
-  if good = 0
-    set bad_terms = 1
-  end
-end
-foreach device xnbc.msky130_fd_pr__nfet_g5v0d10v5 xpbc.msky130_fd_pr__pfet_g5v0d10v5 xnbt.msky130_fd_pr__nfet_g5v0d10v5
-  let term = "onoise.m.xca.$device"
-  echo "term xca.$device $&term V^2/Hz"
-  let good = term >= 0
-  if good = 0
-    set bad_terms = 1
-  end
-end
-foreach device xptc.msky130_fd_pr__pfet_g5v0d10v5 xpcas.msky130_fd_pr__pfet_g5v0d10v5 xncas.msky130_fd_pr__nfet_g5v0d10v5
-  let term = "onoise.m.xca.$device"
-  echo "term xca.$device $&term V^2/Hz"
-  let good = term >= 0
-  if good = 0
-    set bad_terms = 1
-  end
-end
-foreach device xtailr.msky130_fd_pr__pfet_g5v0d10v5 xtailrc.msky130_fd_pr__pfet_g5v0d10v5 xinr.msky130_fd_pr__pfet_g5v0d10v5
-  let term = "onoise.m.xca.$device"
-  echo "term xca.$device $&term V^2/Hz"
-  let good = term >= 0
-  if good = 0
-    set bad_terms = 1
-  end
-end
-foreach device xicr.msky130_fd_pr__pfet_g5v0d10v5 xfoldr.msky130_fd_pr__nfet_g5v0d10v5 xcasnr.msky130_fd_pr__nfet_g5v0d10v5
-  let term = "onoise.m.xca.$device"
-  echo "term xca.$device $&term V^2/Hz"
-  let good = term >= 0
-  if good = 0
-    set bad_terms = 1
-  end
-end
-foreach device xloadr.msky130_fd_pr__pfet_g5v0d10v5 xtail.msky130_fd_pr__pfet_g5v0d10v5 xtailc.msky130_fd_pr__pfet_g5v0d10v5
-  let term = "onoise.m.xca.$device"
-  echo "term xca.$device $&term V^2/Hz"
-  let good = term >= 0
-  if good = 0
-    set bad_terms = 1
-  end
-end
-foreach device xina1.msky130_fd_pr__pfet_g5v0d10v5 xina2.msky130_fd_pr__pfet_g5v0d10v5 xina3.msky130_fd_pr__pfet_g5v0d10v5
-  let term = "onoise.m.xca.$device"
-  echo "term xca.$device $&term V^2/Hz"
-  let good = term >= 0
-  if good = 0
-    set bad_terms = 1
-  end
-end
-foreach device xina4.msky130_fd_pr__pfet_g5v0d10v5 xinb1.msky130_fd_pr__pfet_g5v0d10v5 xinb2.msky130_fd_pr__pfet_g5v0d10v5
-  let term = "onoise.m.xca.$device"
-  echo "term xca.$device $&term V^2/Hz"
-  let good = term >= 0
-  if good = 0
-    set bad_terms = 1
-  end
-end
-foreach device xinb3.msky130_fd_pr__pfet_g5v0d10v5 xinb4.msky130_fd_pr__pfet_g5v0d10v5 xica1.msky130_fd_pr__pfet_g5v0d10v5
-  let term = "onoise.m.xca.$device"
-  echo "term xca.$device $&term V^2/Hz"
-  let good = term >= 0
-  if good = 0
-    set bad_terms = 1
-  end
-end
-foreach device xica2.msky130_fd_pr__pfet_g5v0d10v5 xicb1.msky130_fd_pr__pfet_g5v0d10v5 xicb2.msky130_fd_pr__pfet_g5v0d10v5
-  let term = "onoise.m.xca.$device"
-  echo "term xca.$device $&term V^2/Hz"
-  let good = term >= 0
-  if good = 0
-    set bad_terms = 1
-  end
-end
-foreach device xfolda.msky130_fd_pr__nfet_g5v0d10v5 xfoldb.msky130_fd_pr__nfet_g5v0d10v5 xcasna.msky130_fd_pr__nfet_g5v0d10v5
-  let term = "onoise.m.xca.$device"
-  echo "term xca.$device $&term V^2/Hz"
-  let good = term >= 0
-  if good = 0
-    set bad_terms = 1
-  end
-end
-foreach device xcasnb.msky130_fd_pr__nfet_g5v0d10v5 xcaspa.msky130_fd_pr__pfet_g5v0d10v5 xcaspb.msky130_fd_pr__pfet_g5v0d10v5
-  let term = "onoise.m.xca.$device"
-  echo "term xca.$device $&term V^2/Hz"
-  let good = term >= 0
-  if good = 0
-    set bad_terms = 1
-  end
-end
-foreach device xloada.msky130_fd_pr__pfet_g5v0d10v5 xloadb.msky130_fd_pr__pfet_g5v0d10v5 xs1p.msky130_fd_pr__pfet_g5v0d10v5
-  let term = "onoise.m.xca.$device"
-  echo "term xca.$device $&term V^2/Hz"
-  let good = term >= 0
-  if good = 0
-    set bad_terms = 1
-  end
-end
-foreach device xs1pr.msky130_fd_pr__pfet_g5v0d10v5 xs1n.msky130_fd_pr__pfet_g5v0d10v5 xs1nr.msky130_fd_pr__pfet_g5v0d10v5
-  let term = "onoise.m.xca.$device"
-  echo "term xca.$device $&term V^2/Hz"
-  let good = term >= 0
-  if good = 0
-    set bad_terms = 1
-  end
-end
-foreach device xs2po.msky130_fd_pr__nfet_g5v0d10v5 xs2pop.msky130_fd_pr__pfet_g5v0d10v5 xs2pi.msky130_fd_pr__nfet_g5v0d10v5
-  let term = "onoise.m.xca.$device"
-  echo "term xca.$device $&term V^2/Hz"
-  let good = term >= 0
-  if good = 0
-    set bad_terms = 1
-  end
-end
-foreach device xs2pip.msky130_fd_pr__pfet_g5v0d10v5 xs2no.msky130_fd_pr__nfet_g5v0d10v5 xs2nop.msky130_fd_pr__pfet_g5v0d10v5
-  let term = "onoise.m.xca.$device"
-  echo "term xca.$device $&term V^2/Hz"
-  let good = term >= 0
-  if good = 0
-    set bad_terms = 1
-  end
-end
-foreach device xs2ni.msky130_fd_pr__nfet_g5v0d10v5 xs2nip.msky130_fd_pr__pfet_g5v0d10v5 xswfa.msky130_fd_pr__pfet_g5v0d10v5
-  let term = "onoise.m.xca.$device"
-  echo "term xca.$device $&term V^2/Hz"
-  let good = term >= 0
-  if good = 0
-    set bad_terms = 1
-  end
-end
-foreach device xswfb.msky130_fd_pr__pfet_g5v0d10v5 xswra.msky130_fd_pr__pfet_g5v0d10v5 xswrb.msky130_fd_pr__pfet_g5v0d10v5
-  let term = "onoise.m.xca.$device"
-  echo "term xca.$device $&term V^2/Hz"
-  let good = term >= 0
-  if good = 0
-    set bad_terms = 1
-  end
-end
-foreach device xswta.msky130_fd_pr__pfet_g5v0d10v5 xswtb.msky130_fd_pr__pfet_g5v0d10v5 xrinpn.msky130_fd_pr__nfet_g5v0d10v5
-  let term = "onoise.m.xca.$device"
-  echo "term xca.$device $&term V^2/Hz"
-  let good = term >= 0
-  if good = 0
-    set bad_terms = 1
-  end
-end
-foreach device xrinpp.msky130_fd_pr__pfet_g5v0d10v5 xrinnn.msky130_fd_pr__nfet_g5v0d10v5 xrinnp.msky130_fd_pr__pfet_g5v0d10v5
-  let term = "onoise.m.xca.$device"
-  echo "term xca.$device $&term V^2/Hz"
-  let good = term >= 0
-  if good = 0
-    set bad_terms = 1
-  end
-end
-foreach device xroutpn.msky130_fd_pr__nfet_g5v0d10v5 xroutpp.msky130_fd_pr__pfet_g5v0d10v5 xroutnn.msky130_fd_pr__nfet_g5v0d10v5
-  let term = "onoise.m.xca.$device"
-  echo "term xca.$device $&term V^2/Hz"
-  let good = term >= 0
-  if good = 0
-    set bad_terms = 1
-  end
-end
-foreach device xroutnp.msky130_fd_pr__pfet_g5v0d10v5 xrctln.msky130_fd_pr__nfet_g5v0d10v5 xrctlp.msky130_fd_pr__pfet_g5v0d10v5
-  let term = "onoise.m.xca.$device"
-  echo "term xca.$device $&term V^2/Hz"
-  let good = term >= 0
-  if good = 0
-    set bad_terms = 1
-  end
-end
-foreach part rhead rbody
-  let term = "onoise_r.xca.xrg.$part"
-  echo "term xca.xrg.$part $&term V^2/Hz"
-  let good = term >= 0
-  if good = 0
-    set bad_terms = 1
-  end
-end
-if $bad_terms = 1
-  echo "check a charge amplifier noise term is negative or not a number"
-  set ok = 0
-end
 
 if $ok = 1
   let res_af = vn_in*10e-15/0.5*1e18
-  echo "noise resolution and kT/C are .noise and hand estimates, not a periodic noise analysis"
-  echo "resolution_af = $&res_af"
-  echo "ktc_af = $ktc_af"
+  echo "resolution $&res_af" > noise_estimate.txt
+  echo "ktc $ktc_af" >> noise_estimate.txt
 else
   echo "no figure: see the checks above"
 end

@@ -25,7 +25,7 @@ Rph2b ph2b_src ph2b 50
 *
 * One copy of karcv_ca per range, each with the sensor at rest (Cs 4 pF from a 1 kOhm
 * carrier source at vicm), 3 pF pads, the 4 pF Cfb to a node at the CMO output level,
-* and 0.3 pF a side standing in for the demodulator input pair.
+* and a demodulator on each pair of outputs (lo held high, outputs on 20 kOhm to vocm).
 * DC closures: 1 Tohm across each Ci in series with its reset voltage and a DC-only servo
 * on the input common mode (junction leakage at 85 C outweighs 1 Tohm), and 1 Tohm on the
 * CMFB control node from a DC-only servo (vref plus 1000 times the output common-mode
@@ -47,8 +47,10 @@ Cpadp_hi inp_hi 0 3p
 Cpadn_hi inn_hi 0 3p
 Cfbp_hi cmo inp_hi 4p
 Cfbn_hi cmo inn_hi 4p
-Cdemp_hi outp_hi 0 0.3p
-Cdemn_hi outn_hi 0 0.3p
+Iibdm_hi avdd ib_dm_hi 10u
+Xdemod_hi avdd 0 ib_dm_hi outp_hi outn_hi dmp_hi dmn_hi avdd 0 karcv_demod
+Rdmp_hi dmp_hi vocm 20k
+Rdmn_hi dmn_hi vocm 20k
 Xhi avdd 0 ib_hi inp_hi inn_hi outp_hi outn_hi vicm vocm rst rstb rng_hi rngb_hi ph1 ph1b ph2 ph2b karcv_ca
 Iib_hi avdd ib_hi 10u
 Ricmp_hi inp_hi icm_hi 1T
@@ -83,8 +85,10 @@ Cpadp_lo inp_lo 0 3p
 Cpadn_lo inn_lo 0 3p
 Cfbp_lo cmo inp_lo 4p
 Cfbn_lo cmo inn_lo 4p
-Cdemp_lo outp_lo 0 0.3p
-Cdemn_lo outn_lo 0 0.3p
+Iibdm_lo avdd ib_dm_lo 10u
+Xdemod_lo avdd 0 ib_dm_lo outp_lo outn_lo dmp_lo dmn_lo avdd 0 karcv_demod
+Rdmp_lo dmp_lo vocm 20k
+Rdmn_lo dmn_lo vocm 20k
 Xlo avdd 0 ib_lo inp_lo inn_lo outp_lo outn_lo vicm vocm rst rstb rng_lo rngb_lo ph1 ph1b ph2 ph2b karcv_ca
 Iib_lo avdd ib_lo 10u
 Ricmp_lo inp_lo icm_lo 1T

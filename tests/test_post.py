@@ -158,3 +158,105 @@ def test_frame_cli_missing_and_garbled(tmp_path):
     (tmp_path / "frame_out.txt").write_text((CASES / "frame_out_garbled.txt").read_text())
     result = run("frame.py", tmp_path)
     assert result.returncode != 0 and "frame:" in result.stderr and "=" not in result.stdout
+
+
+# noise
+
+import noise  # noqa: E402
+
+
+def noise_folder(tmp_path, terms, estimate="resolution 0.0861\nktc 20.87\n"):
+    (tmp_path / "noise_terms.txt").write_text((CASES / terms).read_text())
+    if estimate is not None:
+        (tmp_path / "noise_estimate.txt").write_text(estimate)
+    return tmp_path
+
+
+def test_noise_sound_terms_give_the_figures(tmp_path):
+    result = run("noise.py", noise_folder(tmp_path, "noise_terms_sound.txt"))
+    assert result.returncode == 0, result.stderr
+    assert "resolution_af = 0.0861" in result.stdout
+    assert "ktc_af = 20.87" in result.stdout
+    assert ".noise estimate" in result.stdout
+    # device totals are listed, largest first, and their parts are not
+    terms = [line.split()[1] for line in result.stdout.splitlines() if line.startswith("term ")]
+    assert terms == ["m.xca.xfolda.msky130_fd_pr__nfet_g5v0d10v5", "m.xca.xina1.msky130_fd_pr__pfet_g5v0d10v5",
+                     "r.xbias.xr1.rbody"]
+
+
+@pytest.mark.parametrize("terms", ["noise_terms_negative_part.txt", "noise_terms_nan.txt"])
+def test_noise_unsound_term_withholds_the_resolution(tmp_path, terms):
+    result = run("noise.py", noise_folder(tmp_path, terms))
+    assert result.returncode != 0
+    assert "negative or not a number" in result.stderr
+    assert "resolution_af" not in result.stdout
+
+
+def test_noise_missing_or_garbled_estimate(tmp_path):
+    result = run("noise.py", noise_folder(tmp_path, "noise_terms_sound.txt", estimate=None))
+    assert result.returncode != 0 and "missing" in result.stderr and "resolution_af" not in result.stdout
+    result = run("noise.py", noise_folder(tmp_path, "noise_terms_sound.txt", estimate="resolution 0.0861\nktc -1\n"))
+    assert result.returncode != 0 and "positive" in result.stderr and "resolution_af" not in result.stdout
+    result = run("noise.py", noise_folder(tmp_path, "noise_terms_sound.txt", estimate="resolution\n"))
+    assert result.returncode != 0 and "unexpected line" in result.stderr
+
+
+def test_noise_missing_terms(tmp_path):
+    (tmp_path / "noise_estimate.txt").write_text("resolution 0.0861\nktc 20.87\n")
+    result = run("noise.py", tmp_path)
+    assert result.returncode != 0 and "missing" in result.stderr and "resolution_af" not in result.stdout
+
+
+# modes
+
+import modes  # noqa: E402
+
+
+def modes_record(settle_tau=5e-6, edges=(81e-6, 151e-6, 344e-6), level=3.15):
+    time = np.arange(0, 450e-6, 20e-9)
+    vout = np.full_like(time, level)
+    valid = np.zeros_like(time)
+    for edge in edges:
+        # output steps at the blank before each edge and settles with settle_tau
+        start = edge - 31e-6
+        vout = np.where(time >= start, level - 0.75 * level * np.exp(-(time - start) / settle_tau), vout)
+        valid = np.where((time >= edge) & (time < edge + 60e-6), 1.8, valid)
+    return time, vout, valid
+
+
+def test_modes_settled_output_has_small_error():
+    errors = modes.valid_errors(*modes_record(settle_tau=3e-6), 0.9)
+    assert len(errors) == 3
+    assert max(errors) < 0.01
+
+
+def test_modes_slow_filter_is_caught():
+    # 31 us after the step with a 10 us time constant leaves 0.75*exp(-3.1) of the level
+    errors = modes.valid_errors(*modes_record(settle_tau=10e-6), 0.9)
+    assert max(errors) == pytest.approx(100 * 0.75 * np.exp(-3.1), rel=0.05)
+
+
+def test_modes_picks_the_worst_edge_in_both_orders():
+    time, vout, valid = modes_record(settle_tau=3e-6)
+    for bad in (81e-6, 344e-6):
+        worse = np.where((time >= bad) & (time < bad + 1e-6), vout * 1.05, vout)
+        errors = modes.valid_errors(time, worse, valid, 0.9)
+        assert max(errors) == pytest.approx(5.0, rel=0.02)
+
+
+def test_modes_cli_counts_edges(tmp_path):
+    time, vout, valid = modes_record()
+    np.savetxt(tmp_path / "modes_out.txt", np.column_stack([time, vout, time, valid]))
+    result = run("modes.py", tmp_path, "--edges", "3")
+    assert result.returncode == 0, result.stderr
+    assert "valid_error_pct = " in result.stdout
+    result = run("modes.py", tmp_path, "--edges", "4")
+    assert result.returncode != 0 and "valid_error_pct" not in result.stdout
+
+
+def test_modes_cli_missing_and_garbled(tmp_path):
+    result = run("modes.py", tmp_path)
+    assert result.returncode != 0 and "missing" in result.stderr
+    (tmp_path / "modes_out.txt").write_text((CASES / "frame_out_garbled.txt").read_text())
+    result = run("modes.py", tmp_path)
+    assert result.returncode != 0 and "modes:" in result.stderr and "=" not in result.stdout

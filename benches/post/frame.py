@@ -88,7 +88,7 @@ def main(argv=None):
         print(f"frame: {error}", file=sys.stderr)
         return 1
     print(f"am_sens_mv_per_ff = {gain:.6g}")
-    print(f"valid_error_pct = {error:.6g}")
+    print(f"valid_edge_error_pct = {error:.6g}")
     return 0
 
 

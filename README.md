@@ -1,26 +1,58 @@
 # karcv
 
-karcv is a continuous-time, carrier-modulated capacitance-to-voltage readout IP for a MEMS gyroscope, on SKY130 with g5v0d10v5 devices, cap_mim_m3_1 and res_high_po, from one 5 V supply. A charge amplifier with input common-mode feedback reads the sense capacitors under a 1 MHz carrier. A Gilbert-cell demodulator and a two-integrator low-pass filter follow, and a SystemVerilog sequencer resets and blanks the chain every 512 carrier cycles.
+karcv is a continuous-time, carrier-modulated capacitance-to-voltage readout IP for a MEMS gyroscope, on SKY130 with g5v0d10v5 devices, cap_mim_m3_1 and res_high_po, from one 5 V supply. The sensor's proof mass carries a 1 MHz, 1 Vpp carrier, so a difference between its two 4 pF sense capacitors arrives at the inputs as a 1 MHz charge. A charge amplifier with input common-mode feedback turns that charge into a 1 MHz voltage, a Gilbert-cell demodulator brings it to baseband, and a two-integrator low-pass filter removes the carrier products. A SystemVerilog sequencer resets the amplifier every 512 carrier cycles and blanks the output for the next 16, and a pin selects a full scale of ±2 pF or ±0.5 pF.
 
 ```
 carrier -> Cs+/Cs- -> inp/inn -> CA (Ci 1.0/0.25 pF, SC CMFB) -> Gilbert demod -> biquad LPF -> outp/outn
-                         ^  CMO drives Cfb onto both inputs          ^ lo/lob           ^ blank
+                         ^  CMO drives Cfb onto both inputs          ^ lo/lob           ^ blk
 bias: ibias 10 uA -> block currents, vicm, vocm     sequencer (1.8 V) -> clkgen level shifters
 ```
 
-## Status
+The input common-mode amplifier (CMO) senses the mean of the two inputs and drives two 4 pF feedback capacitors onto them in antiphase to the carrier, so the charge amplifier sees only the differential charge. Nothing else gives the inputs a DC path, so the sequencer resets them once a frame and the amplifier's offset becomes a DC step that the demodulator moves to the carrier frequency.
 
-Only the sequencer RTL (rtl/karcv_seq.sv) exists so far. The analog blocks, the benches, the model and the layout are not built yet, so the table of results is empty. Every row of the specification stands open in signoff/pending with its reason.
+## Results
 
-| Figure | Value | Run |
-|---|---|---|
-| every row | not measured | no bench exists yet |
+All figures are from schematic simulations with junction areas and estimated wire loads. Nothing has been drawn or extracted yet, and no figure comes from the model, which does not exist yet. Each row names its bench, and the run that made the figures is `signoff run signoff/karcv.toml` on this commit (the values are in build/signoff/karcv/spec/table.md after a run).
+
+RESULTS_TABLE
+
+Rows that are not met, and every part not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
 ## Commands
 
 | Job | Command |
 |---|---|
-| Tests and sign-off (what .ci/run calls after its installs) | `make test` |
-| Build the RTL | `make rtl` |
+| The whole circuit at typical, printing its figures (transfer_high, transfer_low, frame) | `make typical` |
+| Tests and sign-off, as CI runs them after its installs | `make test` |
+| One bench at one corner while designing | `signoff sim signoff/karcv.toml BENCH --corner tt` |
+| Build the sequencer RTL and its d_cosim wrapper | `make rtl` |
 
-The project needs `signoff`, the sign-off command installed on this machine. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`. `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+
+## Pins
+
+| Pin | Direction | Domain | Use |
+|---|---|---|---|
+| avdd, avss | supply | 4.5 to 5.5 V | every analog block |
+| dvdd | supply | 1.62 to 1.98 V | sequencer and level-shifter inputs |
+| inp, inn | in | analog | sense electrodes of Cs+ and Cs- |
+| vicm | out | analog | input common-mode level, 0.3 avdd; the carrier driver holds the proof mass at it |
+| ibias | in | analog | 10 uA into the pin |
+| clk | in | dvdd | 1 MHz, rising at the carrier's rising zero crossing |
+| rst_n | in | dvdd | sequencer reset, low for at least 32 clk cycles at power-up |
+| range_lo | in | dvdd | 0 for ±2 pF, 1 for ±0.5 pF |
+| outp, outn | out | analog | differential output around avdd/2, positive for dC > 0 |
+| valid | out | dvdd | high from count 48 to 511 of each frame |
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| spice/ | one hand-written subcircuit a block, and karcv_afe, the analog top |
+| rtl/ | karcv_seq, the frame sequencer |
+| benches/ | one ngspice deck a bench, the shared sensor and sequencer fixtures, the d_cosim wrapper and the Python measurements run after a deck |
+| signoff/ | the locked limits, the sign-off configuration and the pending list |
+| tests/ | pytest tests of the RTL build and of the measurements, with their inputs in tests/cases/ |
+| doc/ | design notes (failures met, with cause and fix) and the design review |
+
+The sequencer runs inside the transistor benches as Icarus through ngspice's d_cosim, and its outputs reach karcv_afe through the kit's sky130_fd_sc_hd buffers. The sense capacitors are a bench element that keeps charge, so dC can step inside one transient at carrier zero crossings.

@@ -1,3 +1,51 @@
 # Design notes
 
-No design failure has been met yet, because no analog block has been simulated.
+Each note is a failure met while the first transistor-level version of karcv was built, with its cause and the fix that went in. Figures are schematic simulations at tt unless a corner is named.
+
+## Benches and simulation
+
+**Whole-circuit runs took 1.4 s per microsecond.** The clock block's 5 V edges are sub-nanosecond, and at the default charge tolerance ngspice resolved each clock edge with about 150 time points, so a 1 MHz run used about 360 points per microsecond. The global options are now `reltol=1e-3 chgtol=1e-13` and the transient decks limit the step to 20 ns. A 90 us run of transfer_high at tt gave the same filter output (-3.124 V at -2 pF) with the default and the looser charge tolerance, at 0.55 s per microsecond.
+
+**The sensitivity read 0.07 mV/fF and the CA outputs drifted to a rail.** The sense-capacitor element was a B source with `ddt()` of the charge. ngspice differentiates that charge with its own difference formula while the circuit integrates by the trapezoidal rule, so every time step left a small charge error on the CA input, and the open-loop DC of the charge amplifier integrated it to about 1 pF x 1 V within 30 us. The dC part is now a real 1 pF capacitor driven by a B voltage source scaled by dC, with the same current drawn from the proof mass through a current-controlled source. A run with plain 3 pF and 5 pF capacitors and one with the new element gave the same output to 1 mV.
+
+**The CA output carries a 0.23 V differential step after each reset at full scale.** The reset gates open about 36 ns after the carrier's zero crossing (clk edge, sequencer buffer, level shifter and driver, plus the 1 kohm source lag), so 2 pF sees about 0.11 V of carrier at release. The step is DC at the CA output, which the demodulator moves to 2 MHz, and it stays inside the swing. It is left as it is and counted in the swing budget.
+
+**1 Tohm DC closures did not hold the AC operating points.** Junction gmin (1e-12 S a junction) and the leakage of off switches at 85 C outweigh 1 Tohm, so outputs went to a rail in the noise, stability and loop benches. Those benches set `gmin=1e-16` and close each open DC loop with a 1 Tohm path driven from a high-gain error source that is filtered through 1 Tohm and 1 F, so it acts at DC only.
+
+**Middlebrook loop gain read 8 to 33 dB at 10 Hz with a Tian probe across a gate resistor.** The probe current included the resistor's own current and the subtraction lost precision below 1 kHz. The CMFB and filter loops now use Middlebrook's double injection with node voltages only.
+
+**The input common-mode loop cannot be broken at the CMO output.** Cfb sits inside karcv_cmo on the amplifier's own output node. cm_input injects at the CMO's vicm pin and takes T = H/(1 - H), where H is the input common mode over the injected signal, and a 5 mV step through the same path showed no overshoot. The method assumes equal gain on the reference and input sides of the CMO's pair.
+
+**The bias block's vicm buffer rang at 16 MHz in the input loop.** The first cm_input deck tied the proof-mass source straight to the vicm pin, which put the buffer inside the CMO loop. Benches drive the carrier from a bench follower of V(vicm), as the carrier driver does on the board.
+
+## Charge amplifier (karcv_ca)
+
+**The low-range crossover was 8.1 MHz.** The input pair's 0.84 pF of Cgd was multiplied by the folding-node gain of about 10. PMOS input cascodes (gate on avss) isolate it, giving 11.2 MHz at tt.
+
+**The folding sinks added 108% of the pair's noise power.** W/L 112/4 ran at 0.36 V overdrive. L = 8 at about 0.75 V overdrive brings it to 45%.
+
+**CMFB loop gain was 34 to 41 dB.** The output common mode reached the inputs through Ci and moved the tail, whose output resistance turned that into current. The tail is cascoded, giving 66.8 dB.
+
+**The output common mode was more than 100 mV off vocm.** A PMOS diode reference did not track the tail and sink ratios. The CMFB reference comes from a one-seventh replica of a half circuit.
+
+**The loads slid into triode (Vds 0.39 V).** The cascode bias vcp was too high. A longer diode sets it about 2.4 V below avdd.
+
+**ngspice could not find a model for the input devices.** The kit's bins stop at 1010 um of width per instance, so the large devices are repeated instances of at most 1000 um.
+
+## Input common-mode amplifier and bias (karcv_cmo, karcv_bias)
+
+**The CMO's output stage pulled vocm down during reset.** At L = 0.5 um, DIBL let the output NMOS sink 274 uA against 155 uA from its PMOS source, and the 118 uA difference flowed into vocm through the reset gate. The output NMOS and first-stage loads moved to L = 1 um, which leaves 3.6 uA.
+
+**The bias mirrors were 3% off.** L = 2 um NMOS legs with drains at 3.6 V and 1.1 V differ through channel-length modulation. L = 8 um brings the error to 1.1%.
+
+## Demodulator and filter (karcv_demod, karcv_lpf)
+
+**Demodulator gain was 18% low.** Body effect scaled the pair's transconductance by gm/(gm + gmb). The pair's body is tied to its source in a deep n-well.
+
+**The pair's drains collapsed at each lo edge.** With lo and lob at 0 and avdd, both quad devices were off for a few ns around the crossing. The quad is driven through inverters with a strong pull-up and a weak pull-down, so it makes before it breaks.
+
+**A 12 pF ripple capacitor across the demodulator outputs cost 4% of gain.** The make-before-break overlap shorted it at every edge. It was removed.
+
+**The demodulator's resistive loads could not set its output common mode.** The filter's 20 kohm inputs dilute the loads. PMOS bleed sources of 65 uA carry most of the DC, and the output sits about 0.9 V above the filter's virtual grounds.
+
+**The filter latched with both outputs at avdd.** The virtual grounds were pulled up through the feedback resistors and cut off the PMOS pairs. PMOS clamps from the tail node into the first-stage outputs, gated by the tail bias, prevent it.
