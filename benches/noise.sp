@@ -37,15 +37,12 @@ Cpadn inn 0 3p
 Xcmo avdd 0 ib_cmo inp inn cmo vicm vocm rst rstb karcv_cmo
 Xca avdd 0 ib_ca inp inn outp outn vicm vocm rst rstb rng rngb ph1 ph1b ph2 ph2b karcv_ca
 
-* demodulator load, lo held high, its outputs on the filter's 20 kOhm inputs
-Iibdm avdd ib_dm 10u
-Vlo lo_src 0 {vdd}
-Rlo lo_src lo 50
-Vlob lob_src 0 0
-Rlob lob_src lob 50
-Xdemod avdd 0 ib_dm outp outn dmp dmn lo lob karcv_demod
-Rdmp dmp vocm 20k
-Rdmn dmn vocm 20k
+* demodulator load
+* A capacitor stands in for the demodulator's input pair. With lo static, one pull-down of
+* the demodulator's quad drivers is a fully-on nfet_g5v0d10v5, whose model noise goes
+* negative at -40 C. 0.3 pF is more than the pair's bootstrapped input capacitance.
+Cdemp outp 0 0.3p
+Cdemn outn 0 0.3p
 
 * DC closures
 * 1 Tohm across each Ci and each Cfb, in series with the voltage that reset leaves on it,

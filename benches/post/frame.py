@@ -13,22 +13,27 @@ class MeasurementError(Exception):
     pass
 
 
-def read_record(path):
-    """Columns as ngspice's wrdata writes them: time, vout, time, rst, time, valid."""
+def read_wrdata(path, columns):
+    """A table as ngspice's wrdata writes it, a time column before every vector."""
     if not path.is_file():
         raise MeasurementError(f"{path} is missing: the deck wrote no waveform")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasurementError(f"{path}: unreadable ({error})")
-    if data.shape[1] != 6 or data.shape[0] < 100:
-        raise MeasurementError(f"{path}: expected 6 columns and at least 100 rows, found {data.shape}")
+    if data.shape[1] != columns or data.shape[0] < 100:
+        raise MeasurementError(f"{path}: expected {columns} columns and at least 100 rows, found {data.shape}")
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: holds values that are not finite")
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
+    if np.any(np.diff(data[:, 0]) < 0):
         raise MeasurementError(f"{path}: time runs backwards")
-    return time, data[:, 1], data[:, 3], data[:, 5]
+    return data
+
+
+def read_record(path):
+    """Time, vout, rst and valid."""
+    data = read_wrdata(path, 6)
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
 
 
 def rising_edges(time, signal, threshold):

@@ -8,21 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
-from frame import MeasurementError, rising_edges
+from frame import MeasurementError, read_wrdata, rising_edges
 
 
 def read_record(path):
-    """Columns as ngspice's wrdata writes them: time, vout, time, valid."""
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing: the deck wrote no waveform")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"{path}: unreadable ({error})")
-    if data.shape[1] != 4 or data.shape[0] < 100:
-        raise MeasurementError(f"{path}: expected 4 columns and at least 100 rows, found {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: holds values that are not finite")
+    """Time, vout and valid."""
+    data = read_wrdata(path, 4)
     return data[:, 0], data[:, 1], data[:, 3]
 
 

@@ -12,9 +12,36 @@ The input common-mode amplifier (CMO) senses the mean of the two inputs and driv
 
 ## Results
 
-All figures are from schematic simulations with junction areas and estimated wire loads. Nothing has been drawn or extracted yet, and no figure comes from the model, which does not exist yet. Each row names its bench, and the run that made the figures is `signoff run signoff/karcv.toml` on this commit (the values are in build/signoff/karcv/spec/table.md after a run).
+Every figure here is from a schematic simulation with junction areas and estimated wire loads. Nothing has been drawn or extracted yet, and no figure comes from the model, which does not exist yet. The figures were made by one whole `signoff run signoff/karcv.toml` on 2026-12-22, except the three resolution and kT/C figures, which come from `signoff sim signoff/karcv.toml noise` at each corner after the noise bench's demodulator load was changed (doc/design_notes.md). A run leaves its own table in build/signoff/karcv/spec/table.md.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
+|---|---|---|---|---|---|---|
+| Resolution, high range, .noise estimate | at most 0.3 aF/rtHz | 0.0861 | 0.0724 | 0.0969 | noise | met |
+| Resolution, stretch | at most 0.15 aF/rtHz | 0.0861 | 0.0724 | 0.0969 | noise | met |
+| Reset kT/C by the seed paper's equation (6), reported | none | 20.9 | 19.2 | 22.4 | noise | reported |
+| Sensitivity, high range | 1.36 to 1.84 mV/fF | 1.584 | 1.436 | 1.758 | transfer_high | met |
+| Sensitivity, low range | 5.44 to 7.36 mV/fF | 6.296 | 5.721 | 6.958 | transfer_low | met |
+| Nonlinearity, high range, five points | at most 2% FS | 0.135 | 0.046 | 0.324 | transfer_high | met |
+| Nonlinearity, stretch | at most 0.5% FS | 0.135 | 0.046 | 0.324 | transfer_high | met |
+| Offset, high range, mean ± 3 sigma of 30 samples | ±20 fF | -17.5 to 16.0 | | | offset | met |
+| Input common-mode loop gain at 1 MHz | at least 20 dB | 26.3 | 26.9 | 26.0 | cm_input | met |
+| Input common-mode loop phase margin | at least 55 deg | 81.2 | 91.8 | 73.5 | cm_input | met |
+| Output CMFB loop gain at DC | at least 60 dB | 66.8 | 65.6 | 67.2 | cm_output | met |
+| Output CMFB loop phase margin | at least 55 deg | 82.3 | 83.3 | 83.1 | cm_output | met |
+| Reset recovery, CA carrier error 16 cycles after release | at most 1% | 1.7e-6 | 1.1e-6 | 5.0e-6 | recovery | met |
+| Supply current, 5 V | at most 2 mA | 1.592 | | | transfer_high | met |
+| CA differential loop phase margin | at least 55 deg | 64.3 | 64.5 | 62.1 | stability | met |
+| Filter phase margin, differential | at least 55 deg | 88.1 | 97.2 | 81.7 | stability | met |
+| Filter phase margin, common mode | at least 55 deg | 76.7 | 79.3 | 74.0 | stability | met |
+| Startup, supplies at 90% to output within 1% | at most 100 us | 61.8 | 66.2 | 57.2 | startup | met |
+| Reset period at the switches | 512 cycles | 512 | | | frame | met |
+| Blanking after reset release | 16 cycles | 16 | | | frame | met |
+| Whole-frame gain, 2.75 kHz AM at full scale | 1.36 to 1.84 mV/fF | 1.558 | | | frame | met |
+| Output error where valid rises (own row) | at most 1% | 0.199 | 0.079 | 0.009 | modes | met |
+| Model against transistors | at most 3% | | | | model | not built |
+| Sequencer bench, reset test, flow slack and routing | as locked | | | | seq_bench, seq_flow | not built |
+
+The crossings of the specification's ranges (fast and hot at low supply, slow and cold at high supply, slow and hot, and the passive cross corners) were run by hand for each block's shortest bench and are in doc/crossings.md.
 
 Rows that are not met, and every part not built yet, are listed with their reasons in signoff/pending, which CI prints.
 

@@ -12,6 +12,8 @@ Each note is a failure met while the first transistor-level version of karcv was
 
 **1 Tohm DC closures did not hold the AC operating points.** Junction gmin (1e-12 S a junction) and the leakage of off switches at 85 C outweigh 1 Tohm, so outputs went to a rail in the noise, stability and loop benches. Those benches set `gmin=1e-16` and close each open DC loop with a 1 Tohm path driven from a high-gain error source that is filtered through 1 Tohm and 1 F, so it acts at DC only.
 
+**The noise bench gave no resolution at ss_cold.** With a real demodulator as the CA's load and lo held static, the pull-down of one of its quad drivers is a fully-on nfet_g5v0d10v5 at Vds = 0, and at -40 C its model noise is negative (-7.5e-39 V^2/Hz). The post step found the negative term and withheld the figure, as it must. The noise bench loads the CA with 0.3 pF a side instead, more than the demodulator pair's bootstrapped input capacitance; the stability and cm_output benches keep the real demodulator.
+
 **Middlebrook loop gain read 8 to 33 dB at 10 Hz with a Tian probe across a gate resistor.** The probe current included the resistor's own current and the subtraction lost precision below 1 kHz. The CMFB and filter loops now use Middlebrook's double injection with node voltages only.
 
 **The input common-mode loop cannot be broken at the CMO output.** Cfb sits inside karcv_cmo on the amplifier's own output node. cm_input injects at the CMO's vicm pin and takes T = H/(1 - H), where H is the input common mode over the injected signal, and a 5 mV step through the same path showed no overshoot. The method assumes equal gain on the reference and input sides of the CMO's pair.
