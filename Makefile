@@ -1,5 +1,5 @@
 # karcv build and checks
-.PHONY: all rtl typical test signoff clean
+.PHONY: all rtl typical carrier-dc test signoff clean
 
 SIGNOFF_CONFIG = signoff/karcv.toml
 WHOLE_CIRCUIT = transfer_high transfer_low frame
@@ -22,6 +22,10 @@ typical: rtl
 	@for bench in $(WHOLE_CIRCUIT); do \
 	    signoff sim $(SIGNOFF_CONFIG) $$bench --corner tt || exit 1; \
 	done
+
+# Recorded failing case: the carrier centred on 0 V (design review, finding 2).
+carrier-dc: rtl
+	signoff sim $(SIGNOFF_CONFIG) carrier_dc --corner tt
 
 test: rtl
 	python3 -m pytest -q tests

@@ -31,8 +31,8 @@ and the part stands in signoff/pending.
      - blocks sensitivity, nonlinearity and frame rows
      - vicm is an output pin that the carrier driver follows. Benches drive vicm + 0.5 V sine and step
        dC only at carrier zero crossings or in reset.
-     - transfer_low and frame print the largest CA output excursion from vocm (ca_excursion_v); the
-       recorded run with the carrier on 0 V is planned.
+     - transfer_low and frame print the largest CA output excursion from vocm (ca_excursion_v);
+       carrier_dc is the recorded run with the carrier on 0 V (result in doc/design_notes.md).
    * - 3
      - The MIM spread counted only the area term. With the edge term a 250 fF unit reads 283.5 or
        218.7 fF, and the old design centre failed sensitivity at ss_cold. The crossover formula also
@@ -60,7 +60,8 @@ and the part stands in signoff/pending.
        low dvdd (level-shifter contention).
      - specification requirement
      - Both are in the list of crossings, with slow and hot and the passive cross corners.
-     - planned: each block's shortest bench once at each crossing, recorded in doc/.
+     - each block's shortest bench and startup, run once at each crossing (doc/crossings.md); the
+       whole-circuit benches at the crossings are still open.
    * - 7
      - A multiple-feedback filter loses its state when blanked, so the output is wrong when valid rises
        and a startup figure timed on valid would pass.
@@ -102,8 +103,8 @@ and the part stands in signoff/pending.
        2.75 kHz input the held value is also stale.
      - wrong output marked valid
      - valid is asserted from count 48 to 511, so the filter has 31 cycles after the blank to settle.
-     - frame prints the output error where valid rises; the modes run (range change and reset
-       release, own row at most 1%) is planned.
+     - modes (range change at 0.5 pF and two reset releases, own row valid_settled at most 1%, every
+       corner); frame prints the error where valid rises with a moving 2.75 kHz input.
    * - 13
      - amp_rst, blank and valid were decoded from the count with gates. A carry can pass through count
        0 for a moment and fire the reset gates in mid-frame.

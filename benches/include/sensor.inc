@@ -3,8 +3,10 @@
 * voltage across Cs, and the same current is drawn from the proof mass, so charge is kept.
 * A B source with ddt() is not used: its own difference formula drifts against the
 * simulator's integration and leaves a false baseband charge on Ci.
+* carrier_follows = 1: the carrier driver holds the proof mass at vicm (0 centres it on 0 V)
+.param carrier_follows=1
 Vcar car 0 SIN(0 0.5 1meg)
-Ecar pmx car vicm 0 1
+Ecar pmx car vicm 0 {carrier_follows}
 Rcar pmx pm 1k
 Csp pm inp 4p
 Csn pm inn 4p

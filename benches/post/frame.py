@@ -65,15 +65,21 @@ def frame_figures(time, vout, rst, valid, am_ff, am_hz, level, frames=2):
     start, stop = releases[0], releases[frames]
     keep = (time >= start) & (time < stop)
     grid, signal = resample(time[keep], vout[keep], 10e-9)
-    amplitude, phase, fit = sine_fit(grid, signal, am_hz)
+    amplitude, phase, _ = sine_fit(grid, signal, am_hz)
     # The filter lags by a few degrees; a phase near 180 degrees is an inverted output.
     sign = 1.0 if np.cos(phase) > 0 else -1.0
     gain = sign * amplitude * 1e3 / am_ff
+    # The settled response is the sine through the samples where valid is high; where valid
+    # rises, the output must already sit on it.
+    marked = np.interp(grid, time, valid) > level["valid"]
+    if marked.sum() < len(grid) // 2:
+        raise MeasurementError("valid is high for less than half of the frames")
+    settled_amplitude, _, settled = sine_fit(grid[marked], signal[marked], am_hz)
     edges = rising_edges(time, valid, level["valid"])
     edges = edges[(edges > start) & (edges < stop)]
     if len(edges) == 0:
         raise MeasurementError("valid never rises inside the frames")
-    error = 100 * abs(np.interp(edges[0], time, vout) - fit(edges[0])) / amplitude
+    error = 100 * abs(np.interp(edges[0], time, vout) - settled(edges[0])) / settled_amplitude
     return gain, error
 
 

@@ -6,6 +6,12 @@ Each note is a failure met while the first transistor-level version of karcv was
 
 **Whole-circuit runs took 1.4 s per microsecond.** The clock block's 5 V edges are sub-nanosecond, and at the default charge tolerance ngspice resolved each clock edge with about 150 time points, so a 1 MHz run used about 360 points per microsecond. The global options are now `reltol=1e-3 chgtol=1e-13` and the transient decks limit the step to 20 ns. A 90 us run of transfer_high at tt gave the same filter output (-3.124 V at -2 pF) with the default and the looser charge tolerance, at 0.55 s per microsecond.
 
+**The frame bench ran 12.6 minutes with a 40 ns step limit.** At 20 ns it took up to 18 minutes beside other runs, over the 15-minute bound. At 40 ns the whole-frame gain reads 1.5576 mV/fF against 1.5634 mV/fF at 20 ns at tt, 0.4% lower, which is far inside the row's window. The other transient decks keep 20 ns.
+
+**The output error where valid rises first read 3.2% in the frame bench.** The reference was the sine fitted through whole frames, which the 17-cycle hold in every blank pulls down and delays. The reference is now the sine through the samples where valid is high, and the error at valid's first rise is 0.17% at tt; the largest deviation anywhere while valid is high is 0.31%.
+
+**The first modes run read 75% at the first rise of valid.** Its value 100 cycles later fell after the range change, so it compared two ranges. The range change now comes after that comparison.
+
 **The sensitivity read 0.07 mV/fF and the CA outputs drifted to a rail.** The sense-capacitor element was a B source with `ddt()` of the charge. ngspice differentiates that charge with its own difference formula while the circuit integrates by the trapezoidal rule, so every time step left a small charge error on the CA input, and the open-loop DC of the charge amplifier integrated it to about 1 pF x 1 V within 30 us. The dC part is now a real 1 pF capacitor driven by a B voltage source scaled by dC, with the same current drawn from the proof mass through a current-controlled source. A run with plain 3 pF and 5 pF capacitors and one with the new element gave the same output to 1 mV.
 
 **The CA output carries a 0.23 V differential step after each reset at full scale.** The reset gates open about 36 ns after the carrier's zero crossing (clk edge, sequencer buffer, level shifter and driver, plus the 1 kohm source lag), so 2 pF sees about 0.11 V of carrier at release. The step is DC at the CA output, which the demodulator moves to 2 MHz, and it stays inside the swing. It is left as it is and counted in the swing budget.
@@ -51,3 +57,7 @@ Each note is a failure met while the first transistor-level version of karcv was
 **The demodulator's resistive loads could not set its output common mode.** The filter's 20 kohm inputs dilute the loads. PMOS bleed sources of 65 uA carry most of the DC, and the output sits about 0.9 V above the filter's virtual grounds.
 
 **The filter latched with both outputs at avdd.** The virtual grounds were pulled up through the feedback resistors and cut off the PMOS pairs. PMOS clamps from the tail node into the first-stage outputs, gated by the tail bias, prevent it.
+
+## Recorded failing case
+
+**The carrier centred on 0 V (design review, finding 2).** `make carrier-dc` runs transfer_high with the proof mass's carrier on 0 V instead of vicm, so 1.5 V of DC sits across each sense capacitor and every step of dC leaves a baseband charge on Ci. At tt (schematic, `signoff sim signoff/karcv.toml carrier_dc --corner tt`, this session) the -2 pF point reads -3.17 V as it should, the -1 pF point already -0.86 V, and from 0 pF on the output stays near -0.04 V, because the CA outputs have clipped (largest excursion 2.79 V from vocm). Sensitivity reads 0.71 mV/fF and nonlinearity 65% of full scale. This is why vicm is a pin that the carrier driver follows, and why every bench steps dC at carrier zero crossings.
