@@ -2,8 +2,8 @@ karcv startup: whole circuit and sequencer from a supply ramp, timed on outp - o
 .include include/whole.inc
 Vavdd avdd 0 PWL(0 0 10u {vdd})
 Vdvdd dvdd 0 PWL(0 0 10u {dvdd})
-* rst_n low for 32 clk cycles
-Vrstn rstns 0 PWL(0 0 32.2u 0 32.205u {dvdd})
+* rst_n low for 32 clk cycles after both supplies reach 90% at 9 us
+Vrstn rstns 0 PWL(0 0 41.2u 0 41.205u {dvdd})
 Vrng rngs 0 0
 
 * supplies as a share of their final values

@@ -153,10 +153,10 @@ def test_frame_cli(tmp_path):
 
 
 def test_frame_cli_missing_and_garbled(tmp_path):
-    result = run("frame.py", tmp_path)
+    result = run("frame.py", tmp_path, "--am-ff", "2000", "--am-hz", "2750")
     assert result.returncode != 0 and "missing" in result.stderr and "=" not in result.stdout
     (tmp_path / "frame_out.txt").write_text((CASES / "frame_out_garbled.txt").read_text())
-    result = run("frame.py", tmp_path)
+    result = run("frame.py", tmp_path, "--am-ff", "2000", "--am-hz", "2750")
     assert result.returncode != 0 and "frame:" in result.stderr and "=" not in result.stdout
 
 

@@ -85,8 +85,8 @@ def frame_figures(time, vout, rst, valid, am_ff, am_hz, level, frames=2):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--am-ff", type=float, default=1000, help="amplitude of dC, fF")
-    parser.add_argument("--am-hz", type=float, default=2750, help="modulation frequency, Hz")
+    parser.add_argument("--am-ff", type=float, required=True, help="amplitude of dC, fF")
+    parser.add_argument("--am-hz", type=float, required=True, help="modulation frequency, Hz")
     parser.add_argument("--file", default="frame_out.txt")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))

@@ -12,7 +12,7 @@ The input common-mode amplifier (CMO) senses the mean of the two inputs and driv
 
 ## Results
 
-Every figure here is from a schematic simulation with junction areas and estimated wire loads. Nothing has been drawn or extracted yet, and no figure comes from the model, which does not exist yet. The figures were made by `.ci/run` (that is, `make test`, whose sign-off step is `signoff run signoff/karcv.toml`) in a fresh clone of commit 3e37f40 on 2026-12-22, which ended SIGNOFF OPEN with every built row met. A run leaves its own table in build/signoff/karcv/spec/table.md.
+Every figure here is from a schematic simulation with junction areas and estimated wire loads. Nothing has been drawn or extracted yet, and no figure comes from the model, which does not exist yet. The figures were made by `.ci/run` (that is, `make test`, whose sign-off step is `signoff run signoff/karcv.toml`) in a fresh clone of commit 3e37f40 on 2026-12-22, which ended SIGNOFF OPEN with every built row met. The startup figures come from `signoff sim signoff/karcv.toml startup` after the bench was changed to hold rst_n for 32 cycles after the supplies are up, not from t = 0. A run leaves its own table in build/signoff/karcv/spec/table.md.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -33,7 +33,7 @@ Every figure here is from a schematic simulation with junction areas and estimat
 | CA differential loop phase margin | at least 55 deg | 64.3 | 64.5 | 62.1 | stability | met |
 | Filter phase margin, differential | at least 55 deg | 88.1 | 97.2 | 81.7 | stability | met |
 | Filter phase margin, common mode | at least 55 deg | 76.7 | 79.3 | 74.0 | stability | met |
-| Startup, supplies at 90% to output within 1% | at most 100 us | 61.8 | 66.2 | 57.2 | startup | met |
+| Startup, supplies at 90% to output within 1% | at most 100 us | 70.8 | 75.2 | 66.2 | startup | met |
 | Reset period at the switches | 512 cycles | 512 | | | frame | met |
 | Blanking after reset release | 16 cycles | 16 | | | frame | met |
 | Whole-frame gain, 2.75 kHz AM at full scale | 1.36 to 1.84 mV/fF | 1.558 | | | frame | met |

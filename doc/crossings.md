@@ -10,7 +10,7 @@ The three sign-off corners pair slow transistors with cold, low supply and high 
 | ss_cold_lowrc | ss | 4.5 V | -40 C | low | 1.62 V | passives against transistors |
 | ff_hot_highrc | ff | 5.5 V | 85 C | high | 1.98 V | passives against transistors |
 
-Every figure below is from a schematic simulation, `signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER`, run on the commit that added this file. The whole-circuit transfer, offset, frame and modes benches were not run at the crossings. The clock block and its level shifters are covered by startup, which runs the whole circuit with the sequencer from a supply ramp.
+Every figure below is from a schematic simulation, `signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER`, run on the commit that added this file; the startup figures are from a later run, after the bench began to hold rst_n for 32 cycles after the supplies are up. The whole-circuit transfer, offset, frame and modes benches were not run at the crossings. The clock block and its level shifters are covered by startup, which runs the whole circuit with the sequencer from a supply ramp.
 
 | Bench, figure | Limit | ff_hot_low | ss_cold_high | ss_hot | ss_cold_lowrc | ff_hot_highrc |
 |---|---|---|---|---|---|---|
@@ -23,7 +23,7 @@ Every figure below is from a schematic simulation, `signoff sim doc/crossings/ka
 | stability, ca_pm_deg | at least 55 | 58.7 | 64.6 | 60.3 | 66.3 | 60.0 |
 | stability, lpf_pm_deg | at least 55 | 80.8 | 99.1 | 88.8 | 87.7 | 90.0 |
 | stability, lpf_cm_pm_deg | at least 55 | 73.5 | 79.5 | 77.0 | 75.4 | 77.9 |
-| startup, valid_us | at most 100 | 57.7 | 66.1 | 68.1 | 56.1 | 68.1 |
+| startup, valid_us | at most 100 | 66.7 | 75.1 | 77.1 | 65.1 | 77.1 |
 | stability, ca_fc_low_mhz (plan: at least 10) | none | 9.09 | 17.5 | 11.8 | 15.3 | 11.6 |
 | demod_lpf, chain_gain (design 3.2) | none | 3.148 | 3.250 | 3.227 | 3.232 | 3.193 |
 | demod_lpf, settle_us | none | 17.3 | 26.5 | 28.5 | 16.0 | 28.5 |

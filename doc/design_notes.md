@@ -1,10 +1,12 @@
 # Design notes
 
-Each note is a failure met while the first transistor-level version of karcv was built, with its cause and the fix that went in. Figures are schematic simulations at tt unless a corner is named.
+Each note is a failure met while the first transistor-level version of karcv was built, with its cause and the fix that went in. Figures are schematic simulations, from `signoff sim signoff/karcv.toml BENCH` runs of the named bench during that work, at tt unless a corner is named; the final figures are in the README.
 
 ## Benches and simulation
 
 **Whole-circuit runs took 1.4 s per microsecond.** The clock block's 5 V edges are sub-nanosecond, and at the default charge tolerance ngspice resolved each clock edge with about 150 time points, so a 1 MHz run used about 360 points per microsecond. The global options are now `reltol=1e-3 chgtol=1e-13` and the transient decks limit the step to 20 ns. A 90 us run of transfer_high at tt gave the same filter output (-3.124 V at -2 pF) with the default and the looser charge tolerance, at 0.55 s per microsecond.
+
+**The startup bench held rst_n for only 23 cycles of good supply.** It released rst_n 32 cycles after t = 0, but the supplies reach 90% only at 9 us. rst_n now rises at 41.2 us, 32 cycles after the supplies are up, as the pin table asks.
 
 **The frame bench ran 12.6 minutes with a 40 ns step limit.** At 20 ns it took up to 18 minutes beside other runs, over the 15-minute bound. At 40 ns the whole-frame gain reads 1.5576 mV/fF against 1.5634 mV/fF at 20 ns at tt, 0.4% lower, which is far inside the row's window. The other transient decks keep 20 ns.
 
@@ -40,6 +42,10 @@ Each note is a failure met while the first transistor-level version of karcv was
 
 **ngspice could not find a model for the input devices.** The kit's bins stop at 1010 um of width per instance, so the large devices are repeated instances of at most 1000 um.
 
+## Clock block (karcv_clkgen)
+
+**ph1 and ph2 overlapped by only 0.2 ns at ss, -40 C, 5.5 V.** The non-overlap generator waited for the other phase through two fast inverters. Four inverters of L = 2 um in each feedback path give 1.3 to 2.2 ns of gap at that corner and at ff, 85 C, 4.5 V (standalone ngspice runs of the block).
+
 ## Input common-mode amplifier and bias (karcv_cmo, karcv_bias)
 
 **The CMO's output stage pulled vocm down during reset.** At L = 0.5 um, DIBL let the output NMOS sink 274 uA against 155 uA from its PMOS source, and the 118 uA difference flowed into vocm through the reset gate. The output NMOS and first-stage loads moved to L = 1 um, which leaves 3.6 uA.
@@ -60,4 +66,4 @@ Each note is a failure met while the first transistor-level version of karcv was
 
 ## Recorded failing case
 
-**The carrier centred on 0 V (design review, finding 2).** `make carrier-dc` runs transfer_high with the proof mass's carrier on 0 V instead of vicm, so 1.5 V of DC sits across each sense capacitor and every step of dC leaves a baseband charge on Ci. At tt (schematic, `signoff sim signoff/karcv.toml carrier_dc --corner tt`, this session) the -2 pF point reads -3.17 V as it should, the -1 pF point already -0.86 V, and from 0 pF on the output stays near -0.04 V, because the CA outputs have clipped (largest excursion 2.79 V from vocm). Sensitivity reads 0.71 mV/fF and nonlinearity 65% of full scale. This is why vicm is a pin that the carrier driver follows, and why every bench steps dC at carrier zero crossings.
+**The carrier centred on 0 V (design review, finding 2).** `make carrier-dc` runs transfer_high with the proof mass's carrier on 0 V instead of vicm, so 1.5 V of DC sits across each sense capacitor and every step of dC leaves a baseband charge on Ci. At tt (schematic, `signoff sim signoff/karcv.toml carrier_dc --corner tt` on commit 3e37f40) the -2 pF point reads -3.17 V as it should, the -1 pF point already -0.86 V, and from 0 pF on the output stays near -0.04 V, because the CA outputs have clipped (largest excursion 2.79 V from vocm). Sensitivity reads 0.71 mV/fF and nonlinearity 65% of full scale. This is why vicm is a pin that the carrier driver follows, and why every bench steps dC at carrier zero crossings.
