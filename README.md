@@ -12,7 +12,7 @@ The input common-mode amplifier (CMO) senses the mean of the two inputs and driv
 
 ## Results
 
-Every figure here is from a schematic simulation with junction areas and estimated wire loads. Nothing has been drawn or extracted yet, and no figure comes from the model, which does not exist yet. The figures were made by `.ci/run` (that is, `make test`, whose sign-off step is `signoff run signoff/karcv.toml`) in a fresh clone of commit 3e37f40 on 2026-12-22, which ended SIGNOFF OPEN with every built row met. The startup figures come from `signoff sim signoff/karcv.toml startup` after the bench was changed to hold rst_n for 32 cycles after the supplies are up, not from t = 0. A run leaves its own table in build/signoff/karcv/spec/table.md.
+Every figure here is from a schematic simulation with junction areas and estimated wire loads. Nothing has been drawn or extracted yet, and no figure comes from the model, which does not exist yet. The figures were made by `.ci/run` (that is, `make test`, whose sign-off step is `signoff run signoff/karcv.toml`) in a fresh clone of commit ed9b77f on 2026-12-22, which ended SIGNOFF OPEN with every built row met. A run leaves its own table in build/signoff/karcv/spec/table.md.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
