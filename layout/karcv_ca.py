@@ -9,9 +9,9 @@ LAYERS = {
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "hvi": (75, 20),
     "hvntm": (125, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "rpm": (86, 20),
+    "rpm": (86, 20), "poly_res": (66, 13),
     "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5), "met4_label": (71, 5),
-    "met3_pin": (70, 16), "met4_pin": (71, 16),
+    "met1_pin": (68, 16), "met2_pin": (69, 16), "met3_pin": (70, 16), "met4_pin": (71, 16),
 }
 
 GRID = 0.005
@@ -34,6 +34,303 @@ def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
 
+
+# MIM rules
+CAPM_M3_ENCLOSURE = 0.14
+CAPM_VIA3_ENCLOSURE = 0.15
+# Bottom plates of different nets: Magic wants 1.34 from a capm to unrelated met3, on
+# top of the 0.14 enclosure, and the KLayout deck 1.2 between plates.
+MIM_GAP = 1.6
+VIA2_SIZE = 0.2
+VIA3_SIZE = 0.2
+VIA_SPACE = 0.2
+
+# Ci row
+CI_SIDE = 11.03
+CI_ORDER = "DABABBABAD"
+CI_BOTTOMS = ["avss", "cira", "cirb", "cifa", "cifb", "cirb", "cira", "cirb", "cira", "avss"]
+TAB = 2.0
+# Magic counts met4 over met3 under a capm at 84 aF/um2 as if the top plate were not
+# there, so the top plate is contacted through a small pad at the tab, not a full cover.
+PAD = (2.0, 2.0)
+RAIL = 2.0
+BUS = 1.0
+
+# CMFB capacitors
+CC_SIDE = 7.6
+CS_SIDE = 5.33
+# ccp and ccn share one ctl plate, so only the capm spacing applies between them
+CC_GAP = 1.0
+
+
+def layer(layout, name):
+    number, datatype = LAYERS[name]
+    return layout.layer(number, datatype)
+
+
+def rect(layout, cell, name, box):
+    box = db.DBox(snap(box.left), snap(box.bottom), snap(box.right), snap(box.top))
+    cell.shapes(layer(layout, name)).insert(box)
+    return box
+
+
+def label(layout, cell, metal, text, box, pin=True):
+    cell.shapes(layer(layout, metal + "_label")).insert(db.DText(text, db.DTrans(box.center())))
+    if pin:
+        cell.shapes(layer(layout, metal + "_pin")).insert(box)
+
+
+def cut_array(layout, cell, cut, box, size, space):
+    """Fill box with square cuts, centred; returns the number placed."""
+    pitch = size + space
+    columns = int((box.width() + space + 1e-6) // pitch)
+    rows = int((box.height() + space + 1e-6) // pitch)
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no room for a {cut} cut in {box}")
+    left = snap(box.center().x - (columns * pitch - space) / 2)
+    bottom = snap(box.center().y - (rows * pitch - space) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x = left + column * pitch
+            y = bottom + row * pitch
+            rect(layout, cell, cut, db.DBox(x, y, x + size, y + size))
+    return columns * rows
+
+
+def via2_stack(layout, cell, box):
+    """met2 to met3 through a via2 array filling box, 0.1 of metal around the cuts."""
+    rect(layout, cell, "met2", box)
+    rect(layout, cell, "met3", box)
+    cut_array(layout, cell, "via2", box.enlarged(-0.1, -0.1), VIA2_SIZE, VIA_SPACE)
+
+
+def mim_unit(layout, cell, origin, side, top, bottom, pad=None, edges=("south",), offset=None):
+    """One cap_mim_m3_1 of side x side; origin is the capm's lower-left corner.
+
+    pad=None covers the capm with met4. pad=(width, depth) draws met4 pads of that size
+    only, inside the capm against each of edges, starting offset from the capm's left
+    side (centred when None). Returns {top: met4 pad (the first one), bottom: met3 plate}.
+    """
+    x, y = origin.x, origin.y
+    capm = rect(layout, cell, "capm", db.DBox(x, y, x + side, y + side))
+    plate = rect(layout, cell, "met3", capm.enlarged(CAPM_M3_ENCLOSURE, CAPM_M3_ENCLOSURE))
+    inner = capm.enlarged(-CAPM_VIA3_ENCLOSURE, -CAPM_VIA3_ENCLOSURE)
+
+    if pad is None:
+        boxes = [capm]
+    else:
+        width, depth = pad
+        left = x + (side - width) / 2 if offset is None else x + offset
+        boxes = []
+        for edge in edges:
+            low, high = (y, y + depth) if edge == "south" else (y + side - depth, y + side)
+            boxes.append(db.DBox(left, low, left + width, high))
+
+    pads = []
+    for box in boxes:
+        pads.append(rect(layout, cell, "met4", box))
+        cut_array(layout, cell, "via3", box.enlarged(-0.1, -0.1) & inner, VIA3_SIZE, VIA_SPACE)
+    return {top: pads[0], bottom: plate}
+
+
+def ci_array(layout, cell, origin):
+    """The Ci row D A B A B B A B A D; origin is the lower-left corner of the first capm.
+
+    A tops go down to the inp rail and A bottoms down to the cira bus; the B side is the
+    same mirrored upwards. Returns met4 rails for inp and inn, and met3 tab ends at the
+    row's lower (cira, cifa, avss) and upper (cirb, cifb) edges.
+    """
+    x0, y0 = origin.x, origin.y
+    side = CI_SIDE
+    pitch = side + MIM_GAP
+    enclosure = CAPM_M3_ENCLOSURE
+
+    # rail and channel levels, measured out from the capm edge
+    rail_near = 1.0
+    rail_far = rail_near + RAIL
+    bus_near = rail_far + 1.0
+    bus_far = bus_near + BUS
+    avss_near = bus_far + 0.5
+    avss_far = avss_near + BUS
+    edge = avss_far + 1.5
+
+    terminals = {}
+
+    for index, kind in enumerate(CI_ORDER):
+        x = x0 + index * pitch
+        net_bottom = CI_BOTTOMS[index]
+        net_top = {"A": "inp", "B": "inn", "D": "avss"}[kind]
+        edges = {"A": ("south",), "B": ("north",), "D": ("south", "north")}[kind]
+        mim_unit(layout, cell, db.DPoint(x, y0), side, net_top, net_bottom, PAD, edges, 1.0)
+
+        # met4 tab on the left third, met3 tab on the right third
+        top_left = x + 1.0
+        bottom_left = x + side - 1.0 - TAB
+
+        if kind == "D":
+            # dummy: a tab each way to the avss lines, top plate tied to it on the way
+            for sign in (-1, 1):
+                base = y0 if sign < 0 else y0 + side
+                near = base + sign * enclosure
+                far = base + sign * avss_far
+                tab = rect(layout, cell, "met3", db.DBox(bottom_left, min(near, far), bottom_left + TAB,
+                                                          max(near, far)))
+                tie = db.DBox(bottom_left, min(base + sign * 0.3, base + sign * 1.5), bottom_left + TAB,
+                              max(base + sign * 0.3, base + sign * 1.5))
+                rect(layout, cell, "met4", db.DBox(top_left, min(base, base + sign * 1.5),
+                                                   bottom_left + TAB, max(base, base + sign * 1.5)))
+                cut_array(layout, cell, "via3", tie.enlarged(-0.1, -0.1), VIA3_SIZE, VIA_SPACE)
+                line = db.DBox(bottom_left, min(base + sign * avss_near, far), bottom_left + TAB,
+                               max(base + sign * avss_near, far))
+                via2_stack(layout, cell, line)
+            if index == 0:
+                end = rect(layout, cell, "met3", db.DBox(bottom_left, y0 - edge, bottom_left + TAB,
+                                                          y0 - avss_far))
+                terminals["avss"] = end
+            continue
+
+        sign = -1 if kind == "A" else 1
+        base = y0 if sign < 0 else y0 + side
+
+        def span(near, far):
+            return min(base + sign * near, base + sign * far), max(base + sign * near, base + sign * far)
+
+        low, high = span(0.0, rail_near + 0.5)
+        rect(layout, cell, "met4", db.DBox(top_left, low, top_left + TAB, high))
+
+        fixed = net_bottom in ("cifa", "cifb")
+        first = net_bottom in ("cira", "cirb") and net_bottom not in terminals
+        reach = edge if (fixed or first) else bus_far
+        low, high = span(enclosure, reach)
+        rect(layout, cell, "met3", db.DBox(bottom_left, low, bottom_left + TAB, high))
+        if not fixed:
+            low, high = span(bus_near, bus_far)
+            via2_stack(layout, cell, db.DBox(bottom_left, low, bottom_left + TAB, high))
+        if fixed or first:
+            low, high = span(edge - 1.0, edge)
+            terminals[net_bottom] = db.DBox(bottom_left, low, bottom_left + TAB, high)
+
+    # Rails and buses of both sides span units 1 to 8 alike, so each side sees the same
+    # fringe from the other side's plates.
+    first_x = x0 + pitch + 1.0
+    last_x = x0 + (len(CI_ORDER) - 2) * pitch + side - 1.0
+    for net, sign in (("inp", -1), ("inn", 1)):
+        base = y0 if sign < 0 else y0 + side
+        low = min(base + sign * rail_near, base + sign * rail_far)
+        high = max(base + sign * rail_near, base + sign * rail_far)
+        terminals[net] = rect(layout, cell, "met4", db.DBox(first_x, low, last_x, high))
+
+    # range buses on met2
+    for net, sign in (("cira", -1), ("cirb", 1)):
+        base = y0 if sign < 0 else y0 + side
+        low = min(base + sign * bus_near, base + sign * bus_far)
+        high = max(base + sign * bus_near, base + sign * bus_far)
+        rect(layout, cell, "met2", db.DBox(first_x, low, last_x, high))
+
+    # avss lines on met2 between the dummies
+    last = x0 + (len(CI_ORDER) - 1) * pitch + side - 1.0 - TAB
+    for sign in (-1, 1):
+        base = y0 if sign < 0 else y0 + side
+        low = min(base + sign * avss_near, base + sign * avss_far)
+        high = max(base + sign * avss_near, base + sign * avss_far)
+        rect(layout, cell, "met2", db.DBox(x0 + side - 1.0 - TAB, low, last + TAB, high))
+
+    return terminals
+
+
+def cmfb_caps(layout, cell, origin):
+    """Cs Cc | Cc Cs, mirrored about the vertical line through origin, centred on origin.y.
+
+    ccp and ccn sit on one shared ctl plate. Tops leave north and bottoms south through
+    stubs outside the capm, which are returned: met4 for outp, outn, csop and cson, met3
+    for ctl, csip and csin.
+    """
+    axis, middle = origin.x, origin.y
+    enclosure = CAPM_M3_ENCLOSURE
+    bottom = middle - CC_SIDE / 2 - enclosure - 2.0
+    terminals = {}
+
+    def stub(metal, box, north):
+        low, high = (box.top, box.top + 1.0) if north else (box.bottom - 1.0, box.bottom)
+        return rect(layout, cell, metal, db.DBox(box.left, low, box.right, high))
+
+    for sign, out, cs_top, cs_bottom in ((-1, "outp", "csop", "csip"), (1, "outn", "cson", "csin")):
+        near = axis + sign * CC_GAP / 2
+        far = near + sign * CC_SIDE
+        left = min(near, far)
+        units = mim_unit(layout, cell, db.DPoint(left, middle - CC_SIDE / 2), CC_SIDE, out, "ctl",
+                         PAD, ("north",))
+        terminals[out] = stub("met4", units[out], True)
+
+        start = far + sign * MIM_GAP
+        left = min(start, start + sign * CS_SIDE)
+        units = mim_unit(layout, cell, db.DPoint(left, middle - CS_SIDE / 2), CS_SIDE, cs_top, cs_bottom,
+                         PAD, ("north",))
+        terminals[cs_top] = stub("met4", units[cs_top], True)
+        plate = units[cs_bottom]
+        tab = rect(layout, cell, "met3", db.DBox(plate.center().x - TAB / 2, bottom,
+                                                  plate.center().x + TAB / 2, plate.bottom))
+        terminals[cs_bottom] = db.DBox(tab.left, tab.bottom, tab.right, tab.bottom + 1.0)
+
+    # shared ctl plate, tab down on the axis
+    half = CC_GAP / 2 + CC_SIDE + enclosure
+    plate = rect(layout, cell, "met3", db.DBox(axis - half, middle - CC_SIDE / 2 - enclosure, axis + half,
+                                               middle + CC_SIDE / 2 + enclosure))
+    tab = rect(layout, cell, "met3", db.DBox(axis - TAB / 2, bottom, axis + TAB / 2, plate.bottom))
+    terminals["ctl"] = db.DBox(tab.left, tab.bottom, tab.right, tab.bottom + 1.0)
+    return terminals
+
+
+def res_high_po(layout, cell, origin, nets=("ctl", "ctlg"), width=0.69, length=19.5):
+    """Straight res_high_po along x; origin is the lower-left corner of the body.
+
+    The body (poly_res, 66/13) runs exactly between the inner edges of the two end
+    contacts, which is the l that Magic extracts. Returns met1 pads {nets[0]: left, nets[1]: right}.
+    """
+    x, y = origin.x, origin.y
+    # Magic reads the head as xpc from 0.08 inside the body, and wants 2.16 of it
+    head = 2.08
+    contact = 2.0
+    poly = rect(layout, cell, "poly", db.DBox(x - head, y, x + length + head, y + width))
+    rect(layout, cell, "poly_res", db.DBox(x, y, x + length, y + width))
+    rect(layout, cell, "npc", poly.enlarged(0.095, 0.095))
+    rect(layout, cell, "psdm", poly.enlarged(0.11, 0.11))
+    across = max(width + 0.4, 1.27)
+    rect(layout, cell, "rpm", db.DBox(poly.left - 0.2, poly.center().y - across / 2, poly.right + 0.2,
+                                      poly.center().y + across / 2))
+
+    terminals = {}
+    for net, inner, outer in ((nets[0], x, x - contact), (nets[1], x + length, x + length + contact)):
+        low, high = min(inner, outer), max(inner, outer)
+        middle = y + width / 2
+        rect(layout, cell, "licon", db.DBox(low, middle - 0.095, high, middle + 0.095))
+        li = rect(layout, cell, "li", db.DBox(low - 0.08, y, high + 0.08, y + width))
+        count = 4
+        pitch = 0.36
+        start = (low + high) / 2 - (count * pitch - 0.19) / 2
+        for index in range(count):
+            left = start + index * pitch
+            rect(layout, cell, "mcon", db.DBox(left, middle - 0.085, left + 0.17, middle + 0.085))
+        terminals[net] = rect(layout, cell, "met1", db.DBox(li.left, y, li.right, y + width))
+    return terminals
+
+
+def substrate_tap(layout, cell, origin, length, net="avss"):
+    """A p+ tap 0.5 high and length long along x, up to met1; origin is its lower-left corner."""
+    x, y = origin.x, origin.y
+    tap = rect(layout, cell, "tap", db.DBox(x, y, x + length, y + 0.5))
+    rect(layout, cell, "psdm", tap.enlarged(0.125, 0.125))
+    rect(layout, cell, "li", tap)
+    count = int((length - 0.12 + 0.17) // 0.36)
+    start = tap.center().x - (count * 0.36 - 0.19) / 2
+    for index in range(count):
+        left = start + index * 0.36
+        rect(layout, cell, "licon", db.DBox(left, y + 0.165, left + 0.17, y + 0.335))
+        rect(layout, cell, "mcon", db.DBox(left, y + 0.165, left + 0.17, y + 0.335))
+    return {net: rect(layout, cell, "met1", tap)}
+
+
+
 class Canvas:
     def __init__(self, name):
         self.layout = db.Layout()
@@ -41,9 +338,8 @@ class Canvas:
         self.top = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
 
-    def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.index[layer]).insert(
-            db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+    def box(self, name, x1, y1, x2, y2):
+        rect(self.layout, self.top, name, db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     def label(self, layer, x, y, text):
         self.top.shapes(self.index[layer + "_label"]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
@@ -70,12 +366,12 @@ class Canvas:
     def via2(self, x, y):
         self.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         self.box("met2", x - 0.185, y - 0.16, x + 0.185, y + 0.16)
-        self.box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
     def via3(self, x, y):
         self.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        self.box("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        self.box("met4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
     def stack(self, x, y, top, bottom="met1"):
         """Via stack at one point between two metals (met1 to met4)."""
@@ -204,16 +500,20 @@ class Row:
             ty = gate_tracks[net]
             canvas.box("met1", px - STRAP_W / 2, ty - 0.16, px + STRAP_W / 2, py)
             canvas.via1(px, ty)
-        for tracks, pins in ((sd_tracks, sd_pins), (gate_tracks, gate_pins)):
-            for net, ty in tracks.items():
-                xs = [p[0] for p in pins if p[1] == net]
-                if not xs:
-                    continue
-                x_left = min(spine[net], min(xs)) if net in spine else min(xs)
-                canvas.box("met2", x_left - 0.16, ty - TRACK_W / 2, max(xs) + 0.16, ty + TRACK_W / 2)
-                if net in spine:
-                    canvas.via2(spine[net], ty)
+        wire_tracks(canvas, sd_tracks, sd_pins, spine)
+        wire_tracks(canvas, gate_tracks, gate_pins, spine)
         return width, top
+
+
+def wire_tracks(canvas, tracks, pins, spine):
+    """One met2 track per net from its spine column to its last strap."""
+    for net, ty in tracks.items():
+        xs = [p[0] for p in pins if p[1] == net]
+        if not xs:
+            continue
+        x_left = min(spine[net], min(xs))
+        canvas.box("met2", x_left - 0.16, ty - TRACK_W / 2, max(xs) + 0.16, ty + TRACK_W / 2)
+        canvas.via2(spine[net], ty)
 
 
 def place_rows(canvas, rows, x0, y0, spine, row_gap=1.5):
@@ -361,36 +661,83 @@ INNER = ["ctl", "ctlg", "vref", "cifa", "cifb", "cira", "cirb", "csop", "csip", 
          "da", "db", "fa", "fb", "pa", "pb"]
 
 
+def drop(canvas, box, metal, track_y, x=None, extend=0.0):
+    """Strap a passive's terminal to its channel track: on its own metal out past the plates,
+    down a via stack to met1, and along met1 to the track."""
+    x = box.center().x if x is None else x
+    up = track_y > box.center().y
+    edge = box.top if up else box.bottom
+    if extend:
+        outer = edge + extend if up else edge - extend
+        canvas.box(metal, box.left, edge, box.right, outer)
+        edge = outer
+    y = edge - 0.25 if up else edge + 0.25
+    if metal != "met1":
+        canvas.stack(x, y, metal)
+    canvas.box("met1", x - STRAP_W / 2, min(y, track_y) - 0.16, x + STRAP_W / 2, max(y, track_y) + 0.16)
+    canvas.via1(x, track_y)
+    return x
+
+
+def channel(base, nets):
+    return {net: base + 0.5 + k * TRACK_PITCH for k, net in enumerate(nets)}, base + len(nets) * TRACK_PITCH + 0.5
+
+
+def passives(canvas, base, spine, reach):
+    """Ci row, CMFB capacitors and gate-line resistor in one band above the rows, with a strap
+    channel below and above it."""
+    lower, band = channel(base, ["inp", "cira", "cifa", "avss", "ctl", "csip", "csin", "ctlg"])
+    band += 3.0
+    ci_origin = db.DPoint(4.0, band + 8.0)
+    ci = ci_array(canvas.layout, canvas.top, ci_origin)
+    pitch = CI_SIDE + MIM_GAP
+    middle_gap = ci_origin.x + 4 * pitch + CI_SIDE + MIM_GAP / 2
+
+    cmfb_x = ci_origin.x + len(CI_ORDER) * pitch + 22.0
+    cmfb = cmfb_caps(canvas.layout, canvas.top, db.DPoint(cmfb_x, band + 8.0 + CI_SIDE / 2))
+    res_origin = db.DPoint(cmfb_x + 25.0, band + 4.0)
+    resistor = res_high_po(canvas.layout, canvas.top, res_origin)
+    tap = substrate_tap(canvas.layout, canvas.top, db.DPoint(res_origin.x - 6.0, res_origin.y + 3.0), 27.58)
+    band_top = ci_origin.y + CI_SIDE + 8.0
+    upper, top = channel(band_top + 3.0, ["inn", "cirb", "cifb", "outp", "outn", "csop", "cson"])
+
+    pins = []
+    pins.append((drop(canvas, ci["inp"], "met4", lower["inp"], x=middle_gap), "inp"))
+    pins.append((drop(canvas, ci["inn"], "met4", upper["inn"], x=middle_gap), "inn"))
+    for net in ("cira", "cifa", "avss"):
+        pins.append((drop(canvas, ci[net], "met3", lower[net]), net))
+    for net in ("cirb", "cifb"):
+        pins.append((drop(canvas, ci[net], "met3", upper[net]), net))
+    for net in ("ctl", "csip", "csin"):
+        pins.append((drop(canvas, cmfb[net], "met3", lower[net]), net))
+    for net in ("outp", "outn", "csop", "cson"):
+        pins.append((drop(canvas, cmfb[net], "met4", upper[net], extend=1.5), net))
+    pins.append((drop(canvas, resistor["ctl"], "met1", lower["ctl"]), "ctl"))
+    pins.append((drop(canvas, resistor["ctlg"], "met1", lower["ctlg"]), "ctlg"))
+    pins.append((drop(canvas, tap["avss"], "met1", lower["avss"], x=tap["avss"].left + 1.0), "avss"))
+
+    for tracks in (lower, upper):
+        wire_tracks(canvas, tracks, [(x, net, 0.0) for x, net in pins], spine)
+        for net, track_y in tracks.items():
+            low, high = reach.get(net, (track_y, track_y))
+            reach[net] = (min(low, track_y), max(high, track_y))
+    return top
+
+
 def core(path):
     canvas = Canvas("karcv_ca")
     nets = PORTS + INNER
     spine = {net: -2.0 - k * SPINE_PITCH for k, net in enumerate(nets)}
     rows = core_rows()
-    reach, top = place_rows(canvas, rows, 0.0, 0.0, spine, row_gap=2.0)
-    reach.setdefault("ph1", (top, top))
-    draw_spine(canvas, spine, reach, PORTS + INNER, top)
+    reach, rows_top = place_rows(canvas, rows, 0.0, 0.0, spine, row_gap=2.0)
     bbox = canvas.top.dbbox()
-    canvas.box("hvi", bbox.left - 1.0, -1.0, bbox.right + 1.0, top)
-    canvas.write(path)
-
-
-def proof(path):
-    canvas = Canvas("proof_rows")
-    rows = [
-        Row("n", "vss", [(2.0, 8.0, ["a", "vss", "b"], ["g", "g"]), (1.0, 0.5, ["c", "a"], ["h"])]),
-        Row("p", "vdd", [(5.0, 1.0, ["vdd", "d", "vdd"], ["e", "e"]), (2.0, 0.5, ["d", "f"], ["g"])]),
-    ]
-    nets = ["vss", "vdd", "a", "b", "c", "d", "e", "f", "g", "h"]
-    spine = {net: -2.0 - k * SPINE_PITCH for k, net in enumerate(nets)}
-    reach, top = place_rows(canvas, rows, 0.0, 0.0, spine)
-    draw_spine(canvas, spine, reach, nets, top)
-    hvi_box = canvas.top.dbbox()
-    canvas.box("hvi", -1.0, -1.0, hvi_box.right + 1.0, top)
+    canvas.box("hvi", bbox.left - 1.0, -1.0, bbox.right + 1.0, rows_top)
+    top = passives(canvas, rows_top + 1.0, spine, reach)
+    # ph1 has no device in the core; its port stays for the block's pin order
+    reach["ph1"] = (top - 2.0, top)
+    draw_spine(canvas, spine, reach, PORTS + INNER, top)
     canvas.write(path)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) > 2 and sys.argv[1] == "--proof":
-        proof(sys.argv[2])
-    else:
-        core(sys.argv[1])
+    core(sys.argv[1])
