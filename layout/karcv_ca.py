@@ -398,11 +398,18 @@ class Row:
     An island is (w, l, strips, gates): len(strips) == len(gates) + 1, each a net name.
     """
 
-    def __init__(self, kind, body, islands, name=""):
+    def __init__(self, kind, body, islands, name="", below=None):
         self.kind = kind
         self.body = body
         self.islands = islands
         self.name = name
+        self.below = below
+
+    def island_x(self, index, x0):
+        x = x0 + TAP_W + TAP_GAP
+        for w, l, strips, gates in self.islands[:index]:
+            x += len(strips) * STRIP + len(gates) * l + 2 * TAP_GAP + TAP_W
+        return x
 
     def size(self):
         width = TAP_W + sum(len(strips) * STRIP + len(gates) * l + 2 * TAP_GAP + TAP_W
@@ -435,7 +442,7 @@ class Row:
         canvas.box(implant, x - TAP_GAP / 2, y0 - 0.2, x + TAP_W + TAP_GAP / 2, y0 + height + 0.2)
         pins.append((x + TAP_W / 2, self.body, y0))
 
-    def draw(self, canvas, x0, y0, sd_tracks, gate_tracks, spine):
+    def draw(self, canvas, x0, y0, sd_tracks, gate_tracks, spine, extra_gate_pins=()):
         """Diffusion bottom at y0. Tracks are y positions per net; spine is x per net."""
         implant = "psdm" if self.kind == "p" else "nsdm"
         width, height = self.size()
@@ -490,6 +497,7 @@ class Row:
         top = y0 + height
         if self.kind == "p":
             canvas.box("nwell", x0 - 0.6, y0 - 0.6, x0 + width + 0.6, top + 0.6)
+        canvas.box("hvi", x0 - 1.1, y0 - 1.1, x0 + width + 1.1, top + 1.1)
 
         # straps up to the source/drain tracks, down to the gate tracks
         for px, net, py in sd_pins:
@@ -501,19 +509,21 @@ class Row:
             canvas.box("met1", px - STRAP_W / 2, ty - 0.16, px + STRAP_W / 2, py)
             canvas.via1(px, ty)
         wire_tracks(canvas, sd_tracks, sd_pins, spine)
-        wire_tracks(canvas, gate_tracks, gate_pins, spine)
+        wire_tracks(canvas, gate_tracks, gate_pins + [(x, net, 0.0) for x, net in extra_gate_pins], spine)
         return width, top
 
 
 def wire_tracks(canvas, tracks, pins, spine):
-    """One met2 track per net from its spine column to its last strap."""
+    """One met2 track per net from its spine column to its last strap; a net with no spine
+    column stays local to its row."""
     for net, ty in tracks.items():
         xs = [p[0] for p in pins if p[1] == net]
         if not xs:
             continue
-        x_left = min(spine[net], min(xs))
+        x_left = min(spine[net], min(xs)) if net in spine else min(xs)
         canvas.box("met2", x_left - 0.16, ty - TRACK_W / 2, max(xs) + 0.16, ty + TRACK_W / 2)
-        canvas.via2(spine[net], ty)
+        if net in spine:
+            canvas.via2(spine[net], ty)
 
 
 def place_rows(canvas, rows, x0, y0, spine, row_gap=1.5):
@@ -523,6 +533,11 @@ def place_rows(canvas, rows, x0, y0, spine, row_gap=1.5):
     widest = max(row.size()[0] for row in rows)
     for row in rows:
         gate_nets = row.gate_nets()
+        band_y = y
+        if row.below:
+            height, band_nets, draw_band = row.below
+            gate_nets = [net for net in band_nets if net not in gate_nets] + gate_nets
+            y += height
         sd_nets = row.sd_nets()
         gate_tracks = {}
         ty = y + 0.5
@@ -536,7 +551,14 @@ def place_rows(canvas, rows, x0, y0, spine, row_gap=1.5):
         for net in sd_nets:
             sd_tracks[net] = ty
             ty += TRACK_PITCH
-        row.draw(canvas, x0 + snap((widest - width) / 2), diff_y, sd_tracks, gate_tracks, spine)
+        row_x = x0 + snap((widest - width) / 2)
+        band_pins = []
+        if row.below:
+            band_pins = draw_band(canvas, row, row_x, band_y)
+            for px, net, py in band_pins:
+                canvas.box("met1", px - STRAP_W / 2, py, px + STRAP_W / 2, gate_tracks[net] + 0.16)
+                canvas.via1(px, gate_tracks[net])
+        row.draw(canvas, row_x, diff_y, sd_tracks, gate_tracks, spine, [(px, net) for px, net, py in band_pins])
         for net, track_y in list(sd_tracks.items()) + list(gate_tracks.items()):
             low, high = reach.get(net, (track_y, track_y))
             reach[net] = (min(low, track_y), max(high, track_y))
@@ -567,15 +589,14 @@ def alternate(first, second, gate, count):
 
 
 def pair_row(order):
-    """One row of the input pair: four segments of two 10-finger islands, a dummy at each end."""
+    """One row of the input pair: four 10-finger segments, a dummy finger at each end."""
     islands = []
     for side in order:
         drain, gate = ("da", "inp") if side == "A" else ("db", "inn")
-        for half in range(2):
-            islands.append((50.0, 1.0, *alternate("tail", drain, gate, 10)))
+        islands.append((100.0, 1.0, *alternate("tail", drain, gate, 10)))
     first, last = islands[0], islands[-1]
-    islands[0] = (50.0, 1.0, ["tail"] + first[2], ["tail"] + first[3])
-    islands[-1] = (50.0, 1.0, last[2] + ["tail"], last[3] + ["tail"])
+    islands[0] = (100.0, 1.0, ["tail"] + first[2], ["tail"] + first[3])
+    islands[-1] = (100.0, 1.0, last[2] + ["tail"], last[3] + ["tail"])
     return Row("p", "tail", islands, "pair_" + "".join(order))
 
 
@@ -589,24 +610,50 @@ def stacked(unit_count, upper, lower, mid, top_gate, bottom_gate):
     return strips, gates
 
 
+def gate_line(canvas, row, row_x, band_y):
+    """The load gate-line resistor under the bias row, its ctlg end below the load gates, so
+    ctlg stays a short local net. A long ctlg picked up coupling from the outputs, which the
+    load gates' gain turns into a Miller path around the CMFB sense capacitors."""
+    loads_x = row.island_x(4, row_x)
+    origin = db.DPoint(loads_x - 19.5 - 2.08 + 1.0, band_y + 3.0)
+    resistor = res_high_po(canvas.layout, canvas.top, origin)
+    tap = substrate_tap(canvas.layout, canvas.top, db.DPoint(origin.x - 6.0, band_y + 0.8), 27.58)
+    canvas.label("met1", resistor["ctlg"].center().x, resistor["ctlg"].center().y, "ctlg")
+    pins = []
+    for net, box in (("ctl", resistor["ctl"]), ("ctlg", resistor["ctlg"])):
+        pins.append((box.center().x, net, box.bottom))
+    pins.append((tap["avss"].left + 1.0, "avss", tap["avss"].bottom))
+    return pins
+
+
 def core_rows():
-    tail_islands = [(23.0, 1.0, *stacked(2, "avdd", "tail", "tailc", "vbp", "vbt")) for k in range(5)]
+    """Every device of spice/karcv_ca.spice with the schematic's finger width, so that the
+    extracted fingers fall in the same model bins as the schematic's nf devices."""
+    # tail and its cascode, 46 fingers of 10 um each, in islands of three stacked units
+    tail_islands = [(10.0, 1.0, *stacked(units, "avdd", "tail", "tailc", "vbp", "vbt")) for units in (3,) * 7 + (2,)]
     replica_strips, replica_gates = stacked(1, "avdd", "tailr", "tailrc", "vbp", "vbt")
     replica_strips += ["tailrc", "tailr"]
     replica_gates += ["vbp", "vbt"]
-    folding = [(7.0, 8.0, ["avss", "fa" if side == "A" else "fb", "avss"], ["ib", "ib"]) for side in "ABBAABBA"]
+
+    # folding sinks, 28 fingers of 2 um a side, two-finger islands in ABBA order over four rows
+    folding = [(2.0, 8.0, ["avss", "fa" if side == "A" else "fb", "avss"], ["ib", "ib"]) for side in "ABBA" * 7]
+    folding_rows = [Row("n", "avss", folding[k:k + 7], "folding") for k in range(0, 28, 7)]
+
     cascode_islands = []
     for drain, source in (("fa", "da"), ("fb", "db"), ("fb", "db"), ("fa", "da")):
-        strips, gates = alternate(source, drain, "avss", 20)
-        cascode_islands.append((50.0, 0.5, strips, gates))
-    replica_cascode = alternate("dr", "foldr", "avss", 13)
-    replica_input = alternate("tailr", "dr", "vicm", 13)
-    return [
+        cascode_islands.append((100.0, 0.5, *alternate(source, drain, "avss", 10)))
+    cascode_islands.append((95.335, 0.5, *alternate("dr", "foldr", "avss", 3)))
+    loads = ["pa", "avdd", "pb", "avdd"] * 2
+    return folding_rows + [
         Row("n", "avss", [
-            *folding,
             (10.0, 2.0, *alternate("fa", "outn", "vcn", 4)),
             (10.0, 2.0, *alternate("fb", "outp", "vcn", 4)),
-        ], "nmos"),
+            (2.0, 8.0, ["ib", "avss", "vbp"], ["ib", "ib"]),
+            (2.0, 8.0, ["vcp", "avss", "vbt"], ["ib", "ib"]),
+            (2.0, 8.0, ["foldr", "avss", "foldr", "avss", "foldr"], ["ib"] * 4),
+            (6.0, 2.0, ["foldr", "vref"], ["vcn"]),
+            (0.8, 9.0, ["avss", "vcn"], ["vcn"]),
+        ], "nmos_bias"),
         Row("n", "avss", [
             (1.0, 0.5, ["csop", "outp"], ["ph2"]),
             (1.0, 0.5, ["csip", "ctl", "csin"], ["ph2", "ph2"]),
@@ -614,28 +661,23 @@ def core_rows():
             (1.0, 0.5, ["ctl", "vref"], ["rst"]),
             (2.0, 0.5, ["inp", "vicm", "inn"], ["rst", "rst"]),
             (2.0, 0.5, ["outp", "vocm", "outn"], ["rst", "rst"]),
-            (2.0, 8.0, ["ib", "avss", "vbp"], ["ib", "ib"]),
-            (2.0, 8.0, ["vcp", "avss", "vbt"], ["ib", "ib"]),
-            (4.0, 8.0, ["foldr", "avss", "foldr"], ["ib", "ib"]),
-            (6.0, 2.0, ["foldr", "vref"], ["vcn"]),
-            (0.8, 9.0, ["avss", "vcn"], ["vcn"]),
         ], "nmos_switches"),
         Row("p", "avdd", [
             (10.0, 1.0, ["vbp", "avdd", "vcn"], ["vbp", "vbp"]),
             (1.0, 3.7, ["avdd", "vbt"], ["vbt"]),
             (1.0, 3.3, ["avdd", "vcp"], ["vcp"]),
             (2.0, 2.0, ["avdd", "vref"], ["vref"]),
-            (7.0, 2.0, ["pa", "avdd", "pb", "avdd", "pa"], ["ctlg"] * 4),
+            (2.0, 2.0, loads, ["ctlg"] * 7),
+            (2.0, 2.0, [{"pa": "pb", "pb": "pa"}.get(net, net) for net in loads], ["ctlg"] * 7),
             (10.0, 3.0, *alternate("pa", "outn", "vcp", 4)),
             (10.0, 3.0, *alternate("pb", "outp", "vcp", 4)),
             (10.965, 1.0, replica_strips, replica_gates),
-            (22.0, 0.5, *replica_cascode),
-        ], "pmos_bias"),
+        ], "pmos_bias", below=(6.0, ["ctl", "ctlg", "avss"], gate_line)),
         Row("p", "avdd", tail_islands, "tail"),
         Row("p", "avdd", cascode_islands, "input_cascodes"),
         pair_row("ABBA"),
         pair_row("BAAB"),
-        Row("p", "tailr", [(22.0, 1.0, *replica_input)] * 2, "replica_input"),
+        Row("p", "tailr", [(95.335, 1.0, *alternate("tailr", "dr", "vicm", 6))], "replica_input"),
         Row("p", "avdd", [
             (7.0, 0.5, ["cira", "outn", "cira", "outn"], ["rng"] * 3),
             (7.0, 0.5, ["cifa", "outn"], ["avss"]),
@@ -656,7 +698,7 @@ def core_rows():
 
 PORTS = ["avdd", "avss", "ib", "inp", "inn", "outp", "outn", "vicm", "vocm",
          "rst", "rstb", "rng", "rngb", "ph1", "ph1b", "ph2", "ph2b"]
-INNER = ["ctl", "ctlg", "vref", "cifa", "cifb", "cira", "cirb", "csop", "csip", "cson", "csin",
+INNER = ["ctl", "vref", "cifa", "cifb", "cira", "cirb", "csop", "csip", "cson", "csin",
          "vbp", "vcp", "vcn", "vbt", "tail", "tailc", "tailr", "tailrc", "dr", "foldr",
          "da", "db", "fa", "fb", "pa", "pb"]
 
@@ -686,7 +728,7 @@ def channel(base, nets):
 def passives(canvas, base, spine, reach):
     """Ci row, CMFB capacitors and gate-line resistor in one band above the rows, with a strap
     channel below and above it."""
-    lower, band = channel(base, ["inp", "cira", "cifa", "avss", "ctl", "csip", "csin", "ctlg"])
+    lower, band = channel(base, ["inp", "cira", "cifa", "avss", "ctl", "csip", "csin"])
     band += 3.0
     ci_origin = db.DPoint(4.0, band + 8.0)
     ci = ci_array(canvas.layout, canvas.top, ci_origin)
@@ -695,9 +737,6 @@ def passives(canvas, base, spine, reach):
 
     cmfb_x = ci_origin.x + len(CI_ORDER) * pitch + 22.0
     cmfb = cmfb_caps(canvas.layout, canvas.top, db.DPoint(cmfb_x, band + 8.0 + CI_SIDE / 2))
-    res_origin = db.DPoint(cmfb_x + 25.0, band + 4.0)
-    resistor = res_high_po(canvas.layout, canvas.top, res_origin)
-    tap = substrate_tap(canvas.layout, canvas.top, db.DPoint(res_origin.x - 6.0, res_origin.y + 3.0), 27.58)
     band_top = ci_origin.y + CI_SIDE + 8.0
     upper, top = channel(band_top + 3.0, ["inn", "cirb", "cifb", "outp", "outn", "csop", "cson"])
 
@@ -712,9 +751,6 @@ def passives(canvas, base, spine, reach):
         pins.append((drop(canvas, cmfb[net], "met3", lower[net]), net))
     for net in ("outp", "outn", "csop", "cson"):
         pins.append((drop(canvas, cmfb[net], "met4", upper[net], extend=1.5), net))
-    pins.append((drop(canvas, resistor["ctl"], "met1", lower["ctl"]), "ctl"))
-    pins.append((drop(canvas, resistor["ctlg"], "met1", lower["ctlg"]), "ctlg"))
-    pins.append((drop(canvas, tap["avss"], "met1", lower["avss"], x=tap["avss"].left + 1.0), "avss"))
 
     for tracks in (lower, upper):
         wire_tracks(canvas, tracks, [(x, net, 0.0) for x, net in pins], spine)
@@ -730,8 +766,6 @@ def core(path):
     spine = {net: -2.0 - k * SPINE_PITCH for k, net in enumerate(nets)}
     rows = core_rows()
     reach, rows_top = place_rows(canvas, rows, 0.0, 0.0, spine, row_gap=2.0)
-    bbox = canvas.top.dbbox()
-    canvas.box("hvi", bbox.left - 1.0, -1.0, bbox.right + 1.0, rows_top)
     top = passives(canvas, rows_top + 1.0, spine, reach)
     # ph1 has no device in the core; its port stays for the block's pin order
     reach["ph1"] = (top - 2.0, top)
