@@ -1,10 +1,11 @@
 # karcv build and checks
-.PHONY: all rtl typical carrier-dc test signoff clean
+.PHONY: all rtl layout typical carrier-dc test signoff layout-picture clean
 
 SIGNOFF_CONFIG = signoff/karcv.toml
+PYTHON_EXE ?= python3
 WHOLE_CIRCUIT = transfer_high transfer_low frame
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/karcv_seq.vvp build/cosim/karcv_seq_cosim.vvp
 
@@ -18,13 +19,13 @@ build/cosim/karcv_seq_cosim.vvp: rtl/karcv_seq.sv benches/cosim/karcv_seq_cosim.
 	iverilog -g2012 -o $@ $^
 
 # The whole circuit at the typical corner, printing its figures.
-typical: rtl
+typical: rtl layout
 	@for bench in $(WHOLE_CIRCUIT); do \
 	    signoff sim $(SIGNOFF_CONFIG) $$bench --corner tt || exit 1; \
 	done
 
 # Recorded failing case: the carrier centred on 0 V (design review, finding 2).
-carrier-dc: rtl
+carrier-dc: rtl layout
 	signoff sim $(SIGNOFF_CONFIG) carrier_dc --corner tt
 
 test: rtl
@@ -32,12 +33,34 @@ test: rtl
 	$(MAKE) signoff
 
 # Sign-off of every configuration; OPEN is accepted while signoff/pending holds the open rows.
-signoff: rtl
+signoff: rtl layout
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config || exit 1; \
 	done
 	@echo "== signoff/pending"; cat signoff/pending
+
+# The drawn core, its extraction and the merged netlist that sign-off simulates
+layout: build/merged/karcv_ca.spice
+
+build/layout/karcv_ca.gds: layout/karcv_ca.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/karcv_ca.py $@
+
+build/extracted/karcv_ca.spice: build/layout/karcv_ca.gds spice/karcv_ca.spice
+	signoff extract layout/extract.toml karcv_ca
+
+# Extracted netlists with their parallel fingers merged into nf instances
+build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
+	mkdir -p build/merged
+	python3 layout/merge_fingers.py $< $@
+
+# Picture of the drawn core for the datasheet
+LAYOUT_GDS = build/layout/karcv_ca.gds
+LAYOUT_PNG = doc/karcv_ca_layout.png
+
+layout-picture: $(LAYOUT_GDS) layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT_GDS) $(LAYOUT_PNG)
 
 clean:
 	rm -rf build

@@ -1,5 +1,7 @@
 karcv cm_input: input common-mode loop gain at 1 MHz and phase margin, worse range
 
+.include include/dc_servo.inc
+
 * one readout front end with sensor, both ranges built from it
 .subckt front avdd rng rngb acin
 Xbias avdd 0 ibias vicm vocm ib_ca ib_cmo ib_demod ib_lpf karcv_bias
@@ -35,26 +37,8 @@ Xca avdd 0 ib_ca inp inn outp outn vicm vocm rst rstb rng rngb ph1 ph1b ph2 ph2b
 Cldp outp 0 0.3p
 Cldn outn 0 0.3p
 
-* dc servo
-* The off reset gates leak tens of Gohm, more than a plain 1 Tohm path can
-* override, so each open dc loop is closed by a 1 Tohm path driven from a
-* high-gain bench error source. The errors pass a 1 Tohm, 1 F filter first, so
-* the servo is at dc only: cmo to vocm and the CA outputs to vocm, common mode
-* and difference, with the inputs left at vicm.
-Rf_cmo cmo cmo_f 1T
-Cf_cmo cmo_f 0 1
-Rf_op outp ocm_f 1T
-Rf_on outn ocm_f 1T
-Cf_ocm ocm_f 0 1
-Bdiff dif 0 V = v(outp) - v(outn)
-Rf_dif dif dif_f 1T
-Cf_dif dif_f 0 1
-Bsv_p svp 0 V = v(vicm) + 1e3*(v(cmo_f) - v(vocm)) - 1e3*v(dif_f)
-Bsv_n svn 0 V = v(vicm) + 1e3*(v(cmo_f) - v(vocm)) + 1e3*v(dif_f)
-Rsv_p svp inp 1T
-Rsv_n svn inn 1T
-Bsv_ctl svctl 0 V = v(vocm) + 1 + 1e3*(v(ocm_f) - v(vocm))
-Rsv_ctl svctl xca.ctl 1T
+* DC closures, from the shared servo: Cfb, each Ci and the CMFB control node
+Xsv avdd inp inn outp outn cmo xca.ctl xca.vref vicm vocm karcv_dc_servo
 
 * loop opening
 * Cfb sits inside karcv_cmo, so no series break exists at cmo. The ac signal
@@ -83,44 +67,9 @@ Xl avdd rng_lo rngb_lo acin front
 
 .control
 op
-let all_ok = 1
-let vsup = v(avdd)
-foreach r xh xl
-  let vin_p = v({$r}.inp)
-  let vin_n = v({$r}.inn)
-  let vref = v({$r}.vicm)
-  let vout = v({$r}.cmo)
-  let vca_p = v({$r}.outp)
-  let vca_n = v({$r}.outn)
-  let vcm_out = v({$r}.vocm)
-  let vctl = v({$r}.xca.ctl)
-  echo "op $r inp $&vin_p V, inn $&vin_n V, vicm $&vref V"
-  echo "op $r cmo $&vout V, outp $&vca_p V, outn $&vca_n V, vocm $&vcm_out V, CMFB ctl $&vctl V"
-  if abs(vin_p - vref) > 0.02
-    let all_ok = 0
-    echo "op check $r: inp off vicm by more than 20 mV"
-  end
-  if abs(vin_n - vref) > 0.02
-    let all_ok = 0
-    echo "op check $r: inn off vicm by more than 20 mV"
-  end
-  if abs(vca_p - vcm_out) > 0.05
-    let all_ok = 0
-    echo "op check $r: outp off vocm by more than 50 mV"
-  end
-  if abs(vca_n - vcm_out) > 0.05
-    let all_ok = 0
-    echo "op check $r: outn off vocm by more than 50 mV"
-  end
-  if vout < 0.5
-    let all_ok = 0
-    echo "op check $r: cmo within 0.5 V of avss"
-  end
-  if vout > vsup - 0.5
-    let all_ok = 0
-    echo "op check $r: cmo within 0.5 V of avdd"
-  end
-end
+set dc_servos = ( xh.xsv xl.xsv )
+set dc_ok = 1
+.include include/dc_servo_op.inc
 
 ac dec 40 10k 1g
 let h_h = (v(xh.inp) + v(xh.inn))/2/v(acin)
@@ -183,7 +132,7 @@ foreach r h l
   end
 end
 
-if op1.all_ok = 1
+if $dc_ok = 1
   if found = 1
     echo "gain_1meg_db = $&gain_worst"
     echo "pm_deg = $&pm_worst"

@@ -1,10 +1,10 @@
 karcv_ca output CMFB loop, gain at DC and phase margin, worse range
 
-* supplies, references and bias
+* supplies and bias
 Vavdd avdd 0 {vdd}
-Vvicm vicm 0 {0.3*vdd}
-Vvocm vocm 0 {vdd/2}
-Iib avdd ib 10u
+Ibias avdd ibias 10u
+Xbias avdd 0 ibias vicm vocm ib_ca ib_cmo ib_demod ib_lpf karcv_bias
+Rld_lpf ib_lpf 0 100k
 
 * controls through 50 ohm, reset open, SC CMFB frozen in ph1
 Vrst rst_src 0 0
@@ -24,47 +24,33 @@ Rrng rng_src rng 50
 Vrngb rngb_src 0 {vdd}
 Rrngb rngb_src rngb 50
 
-* sensor at rest, pads and Cfb to a node at the CMO output level
-Vpm pm 0 {0.3*vdd}
+* sensor at rest, proof mass held at vicm, and pads
+Epm pm 0 vicm 0 1
 Rpm pm pmr 1k
 Csp pmr inp 4p
 Csn pmr inn 4p
 Cpadp inp 0 3p
 Cpadn inn 0 3p
-Vcmo cmo 0 {vdd/2}
-Cfbp cmo inp 4p
-Cfbn cmo inn 4p
 
-* demodulator load, lo held high, its outputs on the filter's 20 kOhm inputs
-Iibdm avdd ib_dm 10u
+* input common-mode amplifier with its Cfb
+Xcmo avdd 0 ib_cmo inp inn cmo vicm vocm rst rstb karcv_cmo
+
+* demodulator load, lo held high, its outputs on the filter's 20 kOhm inputs, which end
+* at an ideal vdd/2 here in place of the filter's virtual grounds
+Vld vld 0 {vdd/2}
 Vlo lo_src 0 {vdd}
 Rlo lo_src lo 50
 Vlob lob_src 0 0
 Rlob lob_src lob 50
-Xdemod avdd 0 ib_dm outp outn dmp dmn lo lob karcv_demod
-Rdmp dmp vocm 20k
-Rdmn dmn vocm 20k
+Xdemod avdd 0 ib_demod outp outn dmp dmn lo lob karcv_demod
+Rdmp dmp vld 20k
+Rdmn dmn vld 20k
 
-Xdut avdd 0 ib inp inn outp outn vicm vocm rst rstb rng rngb ph1 ph1b ph2 ph2b karcv_ca
+Xdut avdd 0 ib_ca inp inn outp outn vicm vocm rst rstb rng rngb ph1 ph1b ph2 ph2b karcv_ca
 
-* DC closures
-* Each Ci gets 1 Tohm in series with its reset voltage (vocm - vicm), plus a DC-only servo
-* on the input common mode, since junction leakage at 85 C outweighs 1 Tohm. The CMFB control node
-* gets 1 Tohm from a servo, vref plus a gain of 1000 on the output common-mode error, because
-* the off switches on that node leak more than 1 Tohm when hot. The servo sees the outputs
-* through 1 Tohm and 1 F, so it acts at DC only.
-Ricmp inp icm_dc 1T
-Ricmn inn icm_dc 1T
-Cicm icm_dc 0 1
-Bcip cip_dc 0 V=v(outn)-v(vocm)+v(vicm)-1e3*(v(icm_dc)-v(vicm))
-Rcip cip_dc inp 1T
-Bcin cin_dc 0 V=v(outp)-v(vocm)+v(vicm)-1e3*(v(icm_dc)-v(vicm))
-Rcin cin_dc inn 1T
-Rocmp outp ocm_dc 1T
-Rocmn outn ocm_dc 1T
-Cocm ocm_dc 0 1
-Bctl ctl_dc 0 V=v(xdut.vref)+1e3*(v(ocm_dc)-v(vocm))
-Rctl ctl_dc xdut.ctl 1T
+* DC closures, from the shared servo: Cfb, each Ci and the CMFB control node
+.include include/dc_servo.inc
+Xsv avdd inp inn outp outn cmo xdut.ctl xdut.vref vicm vocm karcv_dc_servo
 
 * loop break
 * Middlebrook's double injection across the load gate resistor (ctl to ctlg). The voltage
@@ -72,13 +58,10 @@ Rctl ctl_dc xdut.ctl 1T
 Vprobe xdut.ctl xdut.ctlg dc 0 ac 1
 Iprobe 0 xdut.ctl dc 0 ac 0
 
-* Junction gmin (1e-12 S a junction) would outweigh the 1 Tohm closures.
-.option gmin=1e-16
-
 .control
 set worst_gain = 1e9
 set worst_pm = 1e9
-set all_ok = 1
+set dc_ok = 1
 set all_found = 1
 op
 let supply = v(avdd)
@@ -93,26 +76,10 @@ foreach low_range 0 1
   end
 
   op
-  let vinp = v(inp)
-  let vinn = v(inn)
-  let voutp = v(outp)
-  let voutn = v(outn)
-  let vctl = v(xdut.ctl)
-  let vref = v(xdut.vref)
-  let vcmo = v(cmo)
   let idd = -i(vavdd)
-  let err_in = max(abs(v(inp) - v(vicm)), abs(v(inn) - v(vicm)))
-  let err_out = max(abs(v(outp) - v(vocm)), abs(v(outn) - v(vocm)))
-  echo "op $range inp $&vinp V, inn $&vinn V, outp $&voutp V, outn $&voutn V"
-  echo "op $range ctl $&vctl V, vref $&vref V, cmo $&vcmo V, idd $&idd A (CA and demodulator)"
-  if err_in > 0.02
-    echo "check $range inputs off vicm by more than 20 mV"
-    set all_ok = 0
-  end
-  if err_out > 0.05
-    echo "check $range outputs off vocm by more than 50 mV"
-    set all_ok = 0
-  end
+  echo "op $range idd $&idd A (bias, CMO, CA and demodulator)"
+  set dc_servos = ( xsv )
+.include include/dc_servo_op.inc
 
   alter vprobe acmag=1
   alter iprobe acmag=0
@@ -161,7 +128,7 @@ foreach low_range 0 1
   end
 end
 
-if $all_ok = 1
+if $dc_ok = 1
   if $all_found = 1
     echo "gain_dc_db = $worst_gain"
     echo "pm_deg = $worst_pm"

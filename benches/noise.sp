@@ -44,28 +44,9 @@ Xca avdd 0 ib_ca inp inn outp outn vicm vocm rst rstb rng rngb ph1 ph1b ph2 ph2b
 Cdemp outp 0 0.3p
 Cdemn outn 0 0.3p
 
-* DC closures
-* 1 Tohm across each Ci and each Cfb, in series with the voltage that reset leaves on it,
-* the Ci paths with a DC-only servo on the input common mode against junction leakage.
-* The CMFB control node gets 1 Tohm from a servo, vref plus a gain of 1000 on the output
-* common-mode error, because the off switches on that node leak more than 1 Tohm when hot.
-* The servo sees the outputs through 1 Tohm and 1 F, so it acts at DC only.
-Ricmp inp icm_dc 1T
-Ricmn inn icm_dc 1T
-Cicm icm_dc 0 1
-Bcip cip_dc 0 V=v(outn)-v(vocm)+v(vicm)-1e3*(v(icm_dc)-v(vicm))
-Rcip cip_dc inp 1T
-Bcin cin_dc 0 V=v(outp)-v(vocm)+v(vicm)-1e3*(v(icm_dc)-v(vicm))
-Rcin cin_dc inn 1T
-Bfbp fbp_dc 0 V=v(cmo)-v(vocm)+v(vicm)
-Rfbp fbp_dc inp 1T
-Bfbn fbn_dc 0 V=v(cmo)-v(vocm)+v(vicm)
-Rfbn fbn_dc inn 1T
-Rocmp outp ocm_dc 1T
-Rocmn outn ocm_dc 1T
-Cocm ocm_dc 0 1
-Bctl ctl_dc 0 V=v(xca.vref)+1e3*(v(ocm_dc)-v(vocm))
-Rctl ctl_dc xca.ctl 1T
+* DC closures, from the shared servo: Cfb, each Ci and the CMFB control node
+.include include/dc_servo.inc
+Xsv avdd inp inn outp outn cmo xca.ctl xca.vref vicm vocm karcv_dc_servo
 
 * differential test current for Ct, off except in that run
 Ictp 0 inp dc 0 ac 0
@@ -75,39 +56,19 @@ Ictn 0 inn dc 0 ac 0 180
 Btemp temp_c 0 V=temper
 Rtemp temp_c 0 1meg
 
-* Junction gmin (1e-12 S a junction) would outweigh the 1 Tohm closures.
-.option gmin=1e-16
-
 .control
 set sqrnoise
 set ok = 1
 
 op
-let vinp = v(inp)
-let vinn = v(inn)
-let voutp = v(outp)
-let voutn = v(outn)
-let vcmo = v(cmo)
-let vctl = v(xca.ctl)
-let vicm_op = v(vicm)
-let vocm_op = v(vocm)
 let supply = v(avdd)
 set supply = "$&supply"
 let temp_k = v(temp_c) + 273.15
 set temp_k = "$&temp_k"
-echo "op inp $&vinp V, inn $&vinn V, vicm $&vicm_op V"
-echo "op outp $&voutp V, outn $&voutn V, vocm $&vocm_op V"
-echo "op cmo $&vcmo V, ctl $&vctl V"
-if max(abs(vinp - vicm_op), abs(vinn - vicm_op)) > 0.02
-  echo "check inputs off vicm by more than 20 mV"
-  set ok = 0
-end
-if max(abs(voutp - vocm_op), abs(voutn - vocm_op)) > 0.05
-  echo "check outputs off vocm by more than 50 mV"
-  set ok = 0
-end
-if (vcmo < 0.5) | (vcmo > supply - 0.5)
-  echo "check CMO output within 0.5 V of a rail"
+set dc_servos = ( xsv )
+set dc_ok = 1
+.include include/dc_servo_op.inc
+if $dc_ok = 0
   set ok = 0
 end
 

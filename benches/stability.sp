@@ -1,10 +1,10 @@
 karcv stability: charge amplifier differential loop and the filter amplifiers' loops
 
 * supplies and references
+* vocm here serves the filter loops and the demodulator loads' return; each charge
+* amplifier copy has its own karcv_bias for its vicm, vocm and bias currents.
 Vavdd avdd 0 {vdd}
-Vvicm vicm 0 {0.3*vdd}
 Vvocm vocm 0 {vdd/2}
-Vcmo cmo 0 {vdd/2}
 
 * controls through 50 ohm, reset open, SC CMFB frozen in ph1
 Vrst rst_src 0 0
@@ -23,13 +23,12 @@ Rph2b ph2b_src ph2b 50
 ****************************************************************
 * Charge amplifier loop
 *
-* One copy of karcv_ca per range, each with the sensor at rest (Cs 4 pF from a 1 kOhm
-* carrier source at vicm), 3 pF pads, the 4 pF Cfb to a node at the CMO output level,
-* and a demodulator on each pair of outputs (lo held high, outputs on 20 kOhm to vocm).
-* DC closures: 1 Tohm across each Ci in series with its reset voltage and a DC-only servo
-* on the input common mode (junction leakage at 85 C outweighs 1 Tohm), and 1 Tohm on the
-* CMFB control node from a DC-only servo (vref plus 1000 times the output common-mode
-* error, sensed through 1 Tohm and 1 F), because the off switches there leak when hot.
+* One copy of karcv_ca per range, each with its own karcv_bias and karcv_cmo (whose Cfb
+* loads the inputs), the sensor at rest (Cs 4 pF from a 1 kOhm carrier source at vicm),
+* 3 pF pads, and a demodulator on each pair of outputs (lo held high, outputs on 20 kOhm
+* to an ideal vdd/2 in place of the filter's virtual grounds).
+* DC closures: the shared servo (Cfb, each Ci and the CMFB control node), one instance
+* for each copy.
 * Loop break: Middlebrook's double injection, differential, across the output-side Ci
 * switches. The low range copy breaks only the fixed unit, since its other units are tied
 * to vocm.
@@ -39,32 +38,21 @@ Vrng_hi rng_src_hi 0 0
 Rrng_hi rng_src_hi rng_hi 50
 Vrngb_hi rngb_src_hi 0 {vdd}
 Rrngb_hi rngb_src_hi rngb_hi 50
-Vpm_hi pm_hi 0 {0.3*vdd}
+Ibias_hi avdd ibias_hi 10u
+Xbias_hi avdd 0 ibias_hi vicm_hi vocm_hi ib_hi ib_cmo_hi ib_dm_hi ib_lpf_hi karcv_bias
+Rld_lpf_hi ib_lpf_hi 0 100k
+Epm_hi pm_hi 0 vicm_hi 0 1
 Rpm_hi pm_hi pmr_hi 1k
 Csp_hi pmr_hi inp_hi 4p
 Csn_hi pmr_hi inn_hi 4p
 Cpadp_hi inp_hi 0 3p
 Cpadn_hi inn_hi 0 3p
-Cfbp_hi cmo inp_hi 4p
-Cfbn_hi cmo inn_hi 4p
-Iibdm_hi avdd ib_dm_hi 10u
+Xcmo_hi avdd 0 ib_cmo_hi inp_hi inn_hi cmo_hi vicm_hi vocm_hi rst rstb karcv_cmo
 Xdemod_hi avdd 0 ib_dm_hi outp_hi outn_hi dmp_hi dmn_hi avdd 0 karcv_demod
 Rdmp_hi dmp_hi vocm 20k
 Rdmn_hi dmn_hi vocm 20k
-Xhi avdd 0 ib_hi inp_hi inn_hi outp_hi outn_hi vicm vocm rst rstb rng_hi rngb_hi ph1 ph1b ph2 ph2b karcv_ca
-Iib_hi avdd ib_hi 10u
-Ricmp_hi inp_hi icm_hi 1T
-Ricmn_hi inn_hi icm_hi 1T
-Cicm_hi icm_hi 0 1
-Bcip_hi cip_hi 0 V=v(outn_hi)-v(vocm)+v(vicm)-1e3*(v(icm_hi)-v(vicm))
-Rcip_hi cip_hi inp_hi 1T
-Bcin_hi cin_hi 0 V=v(outp_hi)-v(vocm)+v(vicm)-1e3*(v(icm_hi)-v(vicm))
-Rcin_hi cin_hi inn_hi 1T
-Rocmp_hi outp_hi ocm_hi 1T
-Rocmn_hi outn_hi ocm_hi 1T
-Cocm_hi ocm_hi 0 1
-Bctl_hi ctl_hi 0 V=v(xhi.vref)+1e3*(v(ocm_hi)-v(vocm))
-Rctl_hi ctl_hi xhi.ctl 1T
+Xhi avdd 0 ib_hi inp_hi inn_hi outp_hi outn_hi vicm_hi vocm_hi rst rstb rng_hi rngb_hi ph1 ph1b ph2 ph2b karcv_ca
+Xsv_hi avdd inp_hi inn_hi outp_hi outn_hi cmo_hi xhi.ctl xhi.vref vicm_hi vocm_hi karcv_dc_servo
 Vfa_hi outn_hi xhi.cifa dc 0 ac 1
 Vfb_hi outp_hi xhi.cifb dc 0 ac 1 180
 Vra_hi outn_hi xhi.cira dc 0 ac 1
@@ -77,39 +65,28 @@ Vrng_lo rng_src_lo 0 {vdd}
 Rrng_lo rng_src_lo rng_lo 50
 Vrngb_lo rngb_src_lo 0 0
 Rrngb_lo rngb_src_lo rngb_lo 50
-Vpm_lo pm_lo 0 {0.3*vdd}
+Ibias_lo avdd ibias_lo 10u
+Xbias_lo avdd 0 ibias_lo vicm_lo vocm_lo ib_lo ib_cmo_lo ib_dm_lo ib_lpf_lo karcv_bias
+Rld_lpf_lo ib_lpf_lo 0 100k
+Epm_lo pm_lo 0 vicm_lo 0 1
 Rpm_lo pm_lo pmr_lo 1k
 Csp_lo pmr_lo inp_lo 4p
 Csn_lo pmr_lo inn_lo 4p
 Cpadp_lo inp_lo 0 3p
 Cpadn_lo inn_lo 0 3p
-Cfbp_lo cmo inp_lo 4p
-Cfbn_lo cmo inn_lo 4p
-Iibdm_lo avdd ib_dm_lo 10u
+Xcmo_lo avdd 0 ib_cmo_lo inp_lo inn_lo cmo_lo vicm_lo vocm_lo rst rstb karcv_cmo
 Xdemod_lo avdd 0 ib_dm_lo outp_lo outn_lo dmp_lo dmn_lo avdd 0 karcv_demod
 Rdmp_lo dmp_lo vocm 20k
 Rdmn_lo dmn_lo vocm 20k
-Xlo avdd 0 ib_lo inp_lo inn_lo outp_lo outn_lo vicm vocm rst rstb rng_lo rngb_lo ph1 ph1b ph2 ph2b karcv_ca
-Iib_lo avdd ib_lo 10u
-Ricmp_lo inp_lo icm_lo 1T
-Ricmn_lo inn_lo icm_lo 1T
-Cicm_lo icm_lo 0 1
-Bcip_lo cip_lo 0 V=v(outn_lo)-v(vocm)+v(vicm)-1e3*(v(icm_lo)-v(vicm))
-Rcip_lo cip_lo inp_lo 1T
-Bcin_lo cin_lo 0 V=v(outp_lo)-v(vocm)+v(vicm)-1e3*(v(icm_lo)-v(vicm))
-Rcin_lo cin_lo inn_lo 1T
-Rocmp_lo outp_lo ocm_lo 1T
-Rocmn_lo outn_lo ocm_lo 1T
-Cocm_lo ocm_lo 0 1
-Bctl_lo ctl_lo 0 V=v(xlo.vref)+1e3*(v(ocm_lo)-v(vocm))
-Rctl_lo ctl_lo xlo.ctl 1T
+Xlo avdd 0 ib_lo inp_lo inn_lo outp_lo outn_lo vicm_lo vocm_lo rst rstb rng_lo rngb_lo ph1 ph1b ph2 ph2b karcv_ca
+Xsv_lo avdd inp_lo inn_lo outp_lo outn_lo cmo_lo xlo.ctl xlo.vref vicm_lo vocm_lo karcv_dc_servo
 Vfa_lo outn_lo xlo.cifa dc 0 ac 1
 Vfb_lo outp_lo xlo.cifb dc 0 ac 1 180
 Ia_lo 0 outn_lo dc 0 ac 0
 Ib_lo 0 outp_lo dc 0 ac 0 180
 
-* Junction gmin (1e-12 S a junction) would outweigh the 1 Tohm closures.
-.option gmin=1e-16
+* The shared DC closures, and gmin of 1e-16 so that 1 Tohm holds.
+.include include/dc_servo.inc
 
 ****************************************************************
 * Filter loops
@@ -157,24 +134,11 @@ It2c 0 xlpf.gc2 dc 0 ac 0
 set all_ok = 1
 
 op
-foreach tag hi lo
-  let vinp = v(inp_$tag)
-  let vinn = v(inn_$tag)
-  let voutp = v(outp_$tag)
-  let voutn = v(outn_$tag)
-  let vctl = v(x{$tag}.ctl)
-  let vcmo = v(cmo)
-  let err_in = max(abs(vinp - v(vicm)), abs(vinn - v(vicm)))
-  let err_out = max(abs(voutp - v(vocm)), abs(voutn - v(vocm)))
-  echo "op $tag inp $&vinp V, inn $&vinn V, outp $&voutp V, outn $&voutn V, ctl $&vctl V, cmo $&vcmo V"
-  if err_in > 0.02
-    echo "check $tag inputs off vicm by more than 20 mV"
-    set all_ok = 0
-  end
-  if err_out > 0.05
-    echo "check $tag outputs off vocm by more than 50 mV"
-    set all_ok = 0
-  end
+set dc_servos = ( xsv_hi xsv_lo )
+set dc_ok = 1
+.include include/dc_servo_op.inc
+if $dc_ok = 0
+  set all_ok = 0
 end
 
 * voltage injection

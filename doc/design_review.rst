@@ -1,8 +1,10 @@
 Design review
 =============
 
-The plan was read against the specification before any block was designed, and again after the first
-sequencer RTL existed. Each line below is a case that broke the plan as first written. The plan was fixed
+The plan was read against the specification before any block was designed, again after the first
+sequencer RTL existed, and a third time against the landed netlists and decks before the core was drawn
+(lines 14 to 18). Lines 19 to 22 are repairs that a reading of the whole-circuit benches asked for. Each
+line below is a case that broke the plan as first written. The plan was fixed
 before design, so the fix column describes what the circuits, logic and benches now do. A run named in
 the last column is the one that exercises the case; where it says "planned", that run does not exist yet
 and the part stands in signoff/pending.
@@ -60,8 +62,9 @@ and the part stands in signoff/pending.
        low dvdd (level-shifter contention).
      - specification requirement
      - Both are in the list of crossings, with slow and hot and the passive cross corners.
-     - each block's shortest bench and startup, run once at each crossing (doc/crossings.md); the
-       whole-circuit benches at the crossings are still open.
+     - each block's shortest bench and startup, run once at each crossing (doc/crossings.md), and
+       the whole-circuit transfer_high, transfer_low and modes on commit 98fd2f4; the whole-circuit
+       offset and frame benches at the crossings are still open.
    * - 7
      - A multiple-feedback filter loses its state when blanked, so the output is wrong when valid rises
        and a startup figure timed on valid would pass.
@@ -112,3 +115,91 @@ and the part stands in signoff/pending.
      - Every output is a flip-flop loaded from the decode of the next count.
      - frame checks the period and blanking at the switches; the gate-level run of the sequencer
        bench is planned.
+   * - 14
+     - Magic extracts every finger as its own transistor, so the drawn karcv_ca has 364 instances where
+       the schematic has 66, and every whole-circuit bench slows down. The frame bench, 13 minutes on
+       the schematic, would pass its 15-minute bound.
+     - frame rows time out, CI past its aim
+     - layout/merge_fingers.py merges the extracted parallel fingers back into nf instances and keeps
+       every extracted capacitor (364 fingers to 59 instances, 717 capacitors). Both configurations
+       sign off with ``extracted`` pointing at the merged netlist, which must still match the
+       schematic and hold Magic's capacitance.
+     - frame at tt on an early revision of the drawn core (410 fingers), by hand with ``signoff sim``
+       beside seven other simulations: 15.6 minutes on the merged netlist, and not finished after
+       30 minutes on Magic's own. The CI run's time for the frame bench is in the README.
+   * - 15
+     - A circuit slip planted in spice/karcv_ca.spice alone changes nothing that is simulated once the
+       core is drawn, because the benches run the extracted layout. It only fails LVS.
+     - a planted fault that catches nothing it claims
+     - Circuit faults go in blocks that stay schematic. The second circuit fault returns the CMO's
+       Miller capacitors to a wrong node.
+     - cm_input on a patched copy (tests/faults/cmo_miller_wrong_node.patch, Miller capacitors on vocm),
+       run by hand with ``signoff sim``: pm_deg 24.3, 25.1 and 22.9 at tt, ss_cold and ff_hot; the fault
+       entry in signoff/karcv.toml.
+   * - 16
+     - With no mismatch the CMO sets only the input common mode, so a CMO without its reset may pass
+       every row, and model agreement cannot catch it.
+     - the faults check fails
+     - The fault that moves the model's figure will be a slip outside the model's block runs that
+       changes the whole circuit's gain (lo and lob swapped at the clock block). The CMO-reset slip
+       is kept only if a run shows a row catching it.
+     - planned: the model bench on the patched copy at the three corners.
+   * - 17
+     - Swapping the straps of two input-pair segments leaves four identical segments a side, so LVS
+       matches and no simulation sees it. Under a layout fault only nets labelled in the top cell
+       keep their names, and the stability bench also reaches cifa, cifb, cira and cirb.
+     - the layout fault catches nothing
+     - The planted layout slip straps one side-A island's gates to inn while its drains stay on da.
+       Every port and every inner net that a bench names is labelled on metal in the top cell (ctlg
+       on its met1 contact pad, the rest on met3).
+     - lvs on the patched layout, run by hand on a patched copy (LVS reports one more PMOS than the
+       schematic and inn on an extra gate); the fault entry in signoff/karcv_ca.toml.
+   * - 18
+     - The model's offset was to come from Cfb mismatch in block runs, but the model bench runs once a
+       corner with no seed, where every Cfb unit is exactly equal.
+     - a model parameter that no run gives
+     - A second command bench, model_offset, will run 30 seeded samples at tt, each reading its Cfb
+       values from a short CMO run. At the corners the model's offset is zero and says so.
+     - planned: model_offset, 30 samples at tt.
+   * - 19
+     - cm_output and stability stood an ideal source and two ideal 4 pF capacitors where karcv_cmo
+       belongs, with ideal vicm, vocm and bias currents, so the CMO's output impedance, its Miller
+       network and the bias block never loaded the loops that those benches judge.
+     - risks a false pass of the loop rows
+     - Both decks instantiate karcv_bias and karcv_cmo as noise and cm_input do (stability gives each
+       of its two charge amplifiers its own), the proof mass follows the bias block's vicm, and the
+       demodulator loads return to an ideal avdd/2 in place of the filter's virtual grounds.
+     - cm_output and stability at every corner. Schematic runs ``signoff sim signoff/karcv.toml
+       BENCH --corner CORNER`` on commit 98fd2f4 with this change and the demodulator retrim in the
+       work tree, at tt, ss_cold and ff_hot: gain_dc_db 69.3, 68.1, 69.5 (66.8, 65.6, 67.2 in the sign-off
+       run of commit ed9b77f), pm_deg 83.7, 84.6, 84.0 (82.3, 83.3, 83.1), ca_pm_deg 64.3, 65.3, 60.6
+       (64.3, 64.5, 62.1), lpf_pm_deg 88.1, 97.2, 81.7 and lpf_cm_pm_deg 76.7, 79.3, 74.0 (as before);
+       every operating-point check passed.
+   * - 20
+     - The DC closures were written out four times and had drifted apart: cm_input servoed the CMO
+       output to vocm through the inputs and left gmin at its default, and cm_output and stability
+       had no CMO output to close.
+     - risks unlike operating points between the loop, stability and noise benches
+     - One include holds the closures (Cfb, each Ci, the CMFB control node, gmin 1e-16) as a
+       subcircuit, one instance for each charge amplifier; a second include, read inside each
+       deck's control section after each op, prints inp/inn, the CMO output, the CA outputs and the
+       CMFB control node, and withholds every figure if the inputs are off vicm by more than 20 mV,
+       the outputs off vocm by more than 50 mV, or the CMO output is within 0.5 V of a rail. Benches
+       reach inside karcv_ca only through its nets (ctl, vref, ctlg, cifa ...).
+     - noise, cm_input, cm_output and stability at every corner. Schematic runs of the same form at
+       tt, ss_cold and ff_hot (neither noise nor cm_input holds the demodulator): resolution_af
+       0.0861, 0.0724, 0.0969 and ktc_af 20.9, 19.2, 22.4, as in the sign-off run of commit ed9b77f;
+       gain_1meg_db 26.3, 26.9, 26.0 and pm_deg 81.2, 91.8, 73.4, within 0.1 of that run. cm_output
+       and stability as in 14.
+   * - 21
+     - The results table called the reference paper by a nickname.
+     - other
+     - It is cited by its title, Noise and mismatch optimization for capacitive MEMS readout, with
+       its equation (6) for reset kT/C.
+     - no run; text only.
+   * - 22
+     - The pending list said the recorded carrier-on-0 V run was not built, although its bench and
+       result exist, and still held five items that the plan now states.
+     - wrong record of what is open
+     - Those lines are removed; ca_crossover_low stays.
+     - carrier_dc at tt on commit 3e37f40 (result in the design notes).

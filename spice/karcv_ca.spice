@@ -137,13 +137,4 @@ Xroutnp outn rstb vocm avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.
 Xrctln ctl rst vref avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 Xrctlp ctl rstb vref avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
-* estimated wiring
-Cwinp inp avss 40f
-Cwinn inn avss 40f
-Cwoutp outp avss 30f
-Cwoutn outn avss 30f
-Cwfa fa avss 20f
-Cwfb fb avss 20f
-Cwctl ctl avss 10f
-
 .ends karcv_ca

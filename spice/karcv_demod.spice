@@ -20,9 +20,11 @@ Xm1 drp inp srcp srcp sky130_fd_pr__nfet_g5v0d10v5 w=200 l=1 nf=20 ad=29 as=31.9
 Xm2 drn inn srcn srcn sky130_fd_pr__nfet_g5v0d10v5 w=200 l=1 nf=20 ad=29 as=31.9 pd=217.9 ps=239.7
 
 * degeneration
-* 20.8 kohm, trimmed for a conversion gain of 0.80 at tt; the pair stays
-* linear to 1.4 V differential peak, where it carries 64 of its 85 uA
-Xrdeg srcp srcn avss sky130_fd_pr__res_high_po w=2.85 l=181.3
+* 21.0 kohm, trimmed for a conversion gain of about 0.79 at tt, which centres the
+* whole-circuit sensitivity between the ss -40 C low-passive and the ff 85 C
+* high-passive crossings; the pair stays linear to about 1.4 V differential peak,
+* where it carries 64 of its 85 uA
+Xrdeg srcp srcn avss sky130_fd_pr__res_high_po w=2.85 l=182.9
 
 * quad gate drivers
 * Each quad gate is driven by an inverter from the opposite clock phase, with

@@ -18,7 +18,7 @@ Every figure here is from a schematic simulation with junction areas and estimat
 |---|---|---|---|---|---|---|
 | Resolution, high range, .noise estimate | at most 0.3 aF/rtHz | 0.0861 | 0.0724 | 0.0969 | noise | met |
 | Resolution, stretch | at most 0.15 aF/rtHz | 0.0861 | 0.0724 | 0.0969 | noise | met |
-| Reset kT/C by the seed paper's equation (6), reported | none | 20.9 | 19.2 | 22.4 | noise | reported |
+| Reset kT/C by equation (6) of Noise and mismatch optimization for capacitive MEMS readout (section 5), reported | none | 20.9 | 19.2 | 22.4 | noise | reported |
 | Sensitivity, high range | 1.36 to 1.84 mV/fF | 1.584 | 1.436 | 1.758 | transfer_high | met |
 | Sensitivity, low range | 5.44 to 7.36 mV/fF | 6.296 | 5.721 | 6.958 | transfer_low | met |
 | Nonlinearity, high range, five points | at most 2% FS | 0.135 | 0.046 | 0.324 | transfer_high | met |

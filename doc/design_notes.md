@@ -42,6 +42,30 @@ Each note is a failure met while the first transistor-level version of karcv was
 
 **ngspice could not find a model for the input devices.** The kit's bins stop at 1010 um of width per instance, so the large devices are repeated instances of at most 1000 um.
 
+## Charge amplifier layout (karcv_ca)
+
+Before the core was assembled, one NMOS and one PMOS finger row and each passive (one Ci unit, the Ci row, the CMFB capacitors and the gate-line resistor) were drawn as small cells of their own, extracted with `signoff extract` and run through `signoff run --only drc,lvs` in scratch configurations under build/, which are not kept.
+
+**The first finger rows failed LVS with their gate contacts open.** Magic reads a licon on poly as a poly contact only under npc (95/20). Each gate bar's contact now has npc 0.1 um around it. The same run found the lowest mcon of each strip flush with its met1 strap, which now starts at the diffusion edge.
+
+**The first whole core had 371 latch-up errors in Magic's rules (LU.2, LU.3).** The rows had body taps only at their ends, so diffusion lay up to 130 um from a tap against 15 um. Every island now has a tap column on each side, and the large devices are split into islands at most 22 um wide (input pair segments in two 10-finger halves, the tail stack in five, folding sinks in eight).
+
+**Via stacks broke the met3 minimum area.** A 0.4 um x 0.4 um met3 landing pad is 0.16 um2 against 0.24 um2. The via2 and via3 landing pads are now 0.5 um square.
+
+**The first extracted core read 45 dB of output CMFB loop gain and drew 45 uA more.** The rows were first drawn with wider fingers than the schematic (7 um folding-sink fingers against 2 um, for example), and the kit's models are binned by finger width, so the mirrors no longer copied their 2 um and 10 um references. The folding sinks drew more, the CMFB control node settled at 3.12 V instead of 3.39 V, and cm_output at tt gave 45.2 dB. Every device is now drawn with the schematic's finger width and count, and the operating point of the extracted core matches the schematic's to the microamp.
+
+**With the fingers right, cm_output still read 48.3 dB on the extracted core against 69.3 dB on the schematic.** The load gate line ctlg ran up the strap spine beside the output nets and picked up about 0.9 fF from outp, outn and the Ci bottom plates on the output side. The gate line drives the outputs with a gain of about 6600, so that coupling is a Miller capacitance of about 6 pF at ctlg, a second sense path around the 120 fF CMFB capacitors that the probe across the gate resistor does not see. The output impedance method (open-loop over closed-loop output common-mode impedance, a hand run of the same deck) gave 69 dB for the whole loop, so the loop itself was sound, but the figure of the bench is the one the row judges. The resistor now sits under the load transistors and ctlg is a short local net that couples only to bias nets and the loads' own drains. cm_output on the extracted core at tt then gave 66.8 dB and 75.1 degrees.
+
+**The unmerged extraction ran the frame bench past 30 minutes.** An early revision of the core, 410 fingers as Magic extracts them, had not finished frame at tt after 30 minutes, while the same layout with its fingers merged by layout/merge_fingers.py finished in 15.6 minutes beside seven other simulations. Both configurations sign off with the merged netlist.
+
+**The gate-line resistor's nets merged with avss.** Its substrate tap first sat under the resistor, so the met1 straps from the ctl and ctlg contacts down to their tracks crossed the tap's met1. The tap now lies above the resistor and starts 6 um to its left, where the avss strap leaves it.
+
+**Magic gave each Ci unit 10.8 fF from top plate to bottom plate on top of the MIM device.** Magic keeps the capm on a plane of its own that does not shield, so met4 over the bottom plate counts at 84 aF/um2 as if the top plate were not between them. With met4 covering the whole capm that is 4.3% of a 250 fF unit, which the extracted core would have simulated as extra Ci. Each unit now has met4 only on a 2 um x 2 um pad at its tab, with its via3 array there, and the extra capacitance is 0.72 fF a unit. The CMFB capacitors use the same pad.
+
+**The Ci row coupled inp to the B-side bottom plates three times more than inn to the A side.** The inp and inn rails first ran only between the outermost tabs of their own side, and because the row ends in A units the inp rail passed every B plate while the inn rail missed two A plates (cirb to inp 1.22 fF, cira to inn 0.42 fF). Both rails and both range buses now span units 1 to 8 alike, which gives 1.22 fF and 1.13 fF.
+
+**The gate-line resistor extracts as sky130_fd_pr__res_high_po_0p69, not as the generic model.** Magic's extraction section maps every 0.68 to 0.70 um wide high-po body to the kit's fixed-width device, and LVS accepts it against the schematic's res_high_po w=0.69. The two models differ, so at tt and l = 19.5 um the extracted resistor reads 9.98 kohm where the schematic reads 9.49 kohm (ngspice operating points of the two calls). The drawn body is 0.69 um x 19.5 um between the inner contact edges, and Magic reports l = 19.5.
+
 ## Clock block (karcv_clkgen)
 
 **ph1 and ph2 overlapped by only 0.2 ns at ss, -40 C, 5.5 V.** The non-overlap generator waited for the other phase through two fast inverters. Four inverters of L = 2 um in each feedback path give 1.3 to 2.2 ns of gap at that corner and at ff, 85 C, 4.5 V (standalone ngspice runs of the block).
@@ -63,6 +87,10 @@ Each note is a failure met while the first transistor-level version of karcv was
 **The demodulator's resistive loads could not set its output common mode.** The filter's 20 kohm inputs dilute the loads. PMOS bleed sources of 65 uA carry most of the DC, and the output sits about 0.9 V above the filter's virtual grounds.
 
 **The filter latched with both outputs at avdd.** The virtual grounds were pulled up through the feedback resistors and cut off the PMOS pairs. PMOS clamps from the tail node into the first-stage outputs, gated by the tail bias, prevent it.
+
+**The high-range sensitivity read 1.845 mV/fF at ss, -40 C, 4.5 V with low passives, over its 1.84 limit.** Schematic run `signoff sim doc/crossings/karcv_crossings.toml transfer_high --corner ss_cold_lowrc` on commit 98fd2f4; the low range at the same crossing read 7.342 against 7.36. Low passives make Ci small, and at -40 C the demodulator's conversion gain rises with gm through its 2/(gm Rdeg) term, so the chain stood 16.5% above tt there, while the ff, 85 C, 5.5 V high-passive crossing stood 12.1% below. The design centre had been set on the three sign-off corners only. The demodulator's degeneration resistor is now 0.9% longer (l = 182.9 um, about 21.0 kohm), which lowers the chain gain by about 0.8% and centres both ranges between those two crossings: the same runs on the work tree after the change give 1.831 and 7.289 at ss_cold_lowrc, 1.381 and 5.473 at ff_hot_highrc, and 1.572 and 6.247 at tt, where frame's whole-frame gain reads 1.545 mV/fF. The margins left are 0.5% at the top of the high range and 0.6% at the bottom of the low range; narrowing the spread itself needs a larger gm Rdeg in the demodulator.
+
+**Nonlinearity read 0.67% of full scale at ff, 85 C, 4.5 V with low passives, over the 0.5% stretch goal (the 2% row is met).** Schematic run `signoff sim doc/crossings/karcv_crossings.toml transfer_high --corner ff_hot_low` on commit 98fd2f4: both ±2 pF points fall 1.4 to 1.7% short of the line through the ±1 pF points. At that crossing the CA's differential output sits 0.33 V below zero with dC = 0, so at ±2 pF its negative peak reaches -1.45 V at the demodulator's input, past the 1.4 V the degenerated pair is sized for. A diagnostic deck of the demodulator and filter alone (run by hand with signoff sim at ff_hot_low and ff_hot, not kept in the project) lost 2.0% at a 1.14 V peak with that 0.33 V offset and 0.9% without it, and 1.0% and 0.7% at 5.5 V, so the loss grows with the offset and at the lower supply. Not mended: the CA's offset belongs to karcv_ca, and widening the demodulator's range moves every corner. It stays in signoff/pending.
 
 ## Recorded failing case
 
