@@ -74,12 +74,6 @@ def rect(layout, cell, name, box):
     return box
 
 
-def label(layout, cell, metal, text, box, pin=True):
-    cell.shapes(layer(layout, metal + "_label")).insert(db.DText(text, db.DTrans(box.center())))
-    if pin:
-        cell.shapes(layer(layout, metal + "_pin")).insert(box)
-
-
 def cut_array(layout, cell, cut, box, size, space):
     """Fill box with square cuts, centred; returns the number placed."""
     pitch = size + space
@@ -515,11 +509,10 @@ class Row:
 
 def wire_tracks(canvas, tracks, pins, spine):
     """One met2 track per net from its spine column to its last strap; a net with no spine
-    column stays local to its row."""
+    column stays local to its row, and a net with no strap is a shield as long as the channel."""
+    extent = max(p[0] for p in pins)
     for net, ty in tracks.items():
-        xs = [p[0] for p in pins if p[1] == net]
-        if not xs:
-            continue
+        xs = [p[0] for p in pins if p[1] == net] or [extent]
         x_left = min(spine[net], min(xs)) if net in spine else min(xs)
         canvas.box("met2", x_left - 0.16, ty - TRACK_W / 2, max(xs) + 0.16, ty + TRACK_W / 2)
         if net in spine:
@@ -538,7 +531,8 @@ def place_rows(canvas, rows, x0, y0, spine, row_gap=1.5):
             height, band_nets, draw_band = row.below
             gate_nets = [net for net in band_nets if net not in gate_nets] + gate_nets
             y += height
-        sd_nets = row.sd_nets()
+        gate_nets = strap_order(gate_nets)
+        sd_nets = strap_order(row.sd_nets())
         gate_tracks = {}
         ty = y + 0.5
         for net in gate_nets:
@@ -698,9 +692,36 @@ def core_rows():
 
 PORTS = ["avdd", "avss", "ib", "inp", "inn", "outp", "outn", "vicm", "vocm",
          "rst", "rstb", "rng", "rngb", "ph1", "ph1b", "ph2", "ph2b"]
-INNER = ["ctl", "vref", "cifa", "cifb", "cira", "cirb", "csop", "csip", "cson", "csin",
-         "vbp", "vcp", "vcn", "vbt", "tail", "tailc", "tailr", "tailrc", "dr", "foldr",
-         "da", "db", "fa", "fb", "pa", "pb"]
+
+# Strap order, nearest the core first, for the spine and every channel. Each net of a
+# mirrored pair sits between two quiet nets, with its twin beside the same kind of
+# neighbours, so that no input picks up more of an output than the other input does. The
+# first order put inn beside outp, which added 42 fF of feedback to one side only. Each
+# input is three straps from its own output and five from the other.
+ORDER = ["outn", "vocm", "avss", "inp", "vicm", "inn", "avdd", "ib", "outp",
+         "vbp", "cifa", "vcp", "cifb", "vcn", "cira", "vbt", "cirb", "vref",
+         "da", "tailc", "db", "tailr", "fa", "tailrc", "fb", "dr", "pa", "foldr", "pb",
+         "rng", "csop", "rngb", "cson", "ctl", "csip", "tail", "csin",
+         "rst", "rstb", "ph2", "ph2b", "ph1b", "ph1"]
+
+
+QUIET = {"vocm", "avss", "vicm", "avdd", "ib", "vbp", "vcp", "vcn", "vbt", "vref",
+         "tailc", "tailr", "tailrc", "dr", "foldr", "rng", "rngb"}
+SENSITIVE = ("inp", "inn", "outp", "outn")
+
+
+def strap_order(nets):
+    """Channel order after ORDER. A channel that carries an input or output also gets
+    the quiet straps beside it in ORDER, drawn as shields, because in a short channel its
+    next neighbour would otherwise be any signal that happens to be there."""
+    nets = list(nets)
+    for net in SENSITIVE:
+        if net in nets:
+            index = ORDER.index(net)
+            for side in (index - 1, index + 1):
+                if 0 <= side < len(ORDER) and ORDER[side] in QUIET and ORDER[side] not in nets:
+                    nets.append(ORDER[side])
+    return sorted(nets, key=lambda net: ORDER.index(net) if net in ORDER else len(ORDER))
 
 
 def drop(canvas, box, metal, track_y, x=None, extend=0.0):
@@ -722,6 +743,7 @@ def drop(canvas, box, metal, track_y, x=None, extend=0.0):
 
 
 def channel(base, nets):
+    nets = strap_order(nets)
     return {net: base + 0.5 + k * TRACK_PITCH for k, net in enumerate(nets)}, base + len(nets) * TRACK_PITCH + 0.5
 
 
@@ -762,14 +784,13 @@ def passives(canvas, base, spine, reach):
 
 def core(path):
     canvas = Canvas("karcv_ca")
-    nets = PORTS + INNER
-    spine = {net: -2.0 - k * SPINE_PITCH for k, net in enumerate(nets)}
+    spine = {net: -2.0 - k * SPINE_PITCH for k, net in enumerate(ORDER)}
     rows = core_rows()
     reach, rows_top = place_rows(canvas, rows, 0.0, 0.0, spine, row_gap=2.0)
     top = passives(canvas, rows_top + 1.0, spine, reach)
     # ph1 has no device in the core; its port stays for the block's pin order
     reach["ph1"] = (top - 2.0, top)
-    draw_spine(canvas, spine, reach, PORTS + INNER, top)
+    draw_spine(canvas, spine, reach, ORDER, top)
     canvas.write(path)
 
 

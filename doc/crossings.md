@@ -36,9 +36,9 @@ Every figure below is from a schematic simulation, `signoff sim doc/crossings/ka
 | demod_lpf, chain_gain (design 3.2) | none | 3.148 | 3.250 | 3.227 | 3.232 | 3.193 |
 | demod_lpf, settle_us | none | 17.3 | 26.5 | 28.5 | 16.0 | 28.5 |
 
-Every row of the specification that the block benches, startup and modes measure is met at every crossing. On commit 98fd2f4 the high-range sensitivity missed its top limit at ss_cold_lowrc (1.845 against 1.84), and the low range there stood 0.25% under its own (7.342 against 7.36): low passives make Ci small, and at -40 C the demodulator's conversion gain rises with gm, so the chain stood 16.5% above tt there and 12.1% below it at ff_hot_highrc. The demodulator's degeneration resistor was made 0.9% longer, which lowers the chain gain by about 0.8%. The rows marked "after the retrim" are the same benches run again on the work tree with that change, and every sensitivity and nonlinearity row is then met at all five crossings; modes was not run again. With the change the sign-off corners give, in the same schematic runs, 1.572, 1.425 and 1.745 mV/fF (high range) and 6.247, 5.676 and 6.906 mV/fF (low range) at tt, ss_cold and ff_hot, nonlinearity 0.131, 0.045 and 0.313%, demod_lpf at tt gives chain_gain 3.180, and frame at tt gives am_sens_mv_per_ff 1.545 (1.558 in the sign-off run of commit ed9b77f). The margins left are thin: 0.5% under the high range's top at ss_cold_lowrc and 0.6% over the low range's bottom at ff_hot_highrc.
+Every row of the specification that the block benches, startup and modes measure is met at every crossing. On commit 98fd2f4 the high-range sensitivity missed its top limit at ss_cold_lowrc (1.845 against 1.84), and the low range there stood 0.25% under its own (7.342 against 7.36): low passives make Ci small, and at -40 C the demodulator's conversion gain rises with gm, so the chain stood 16.5% above tt there and 12.1% below it at ff_hot_highrc. The demodulator's degeneration resistor was made 0.9% longer, which lowers the chain gain by about 0.8%. The rows marked "after the retrim" are the same benches run again with that change (committed as 2471ab1, still with the schematic karcv_ca), and every sensitivity and nonlinearity row is then met at all five crossings; modes was not run again. With the change the sign-off corners give, in the same schematic runs, 1.572, 1.425 and 1.745 mV/fF (high range) and 6.247, 5.676 and 6.906 mV/fF (low range) at tt, ss_cold and ff_hot, nonlinearity 0.131, 0.045 and 0.313%, demod_lpf at tt gives chain_gain 3.180, and frame at tt gives am_sens_mv_per_ff 1.545 (1.558 in the sign-off run of commit ed9b77f). The margins left are thin: 0.5% under the high range's top at ss_cold_lowrc and 0.6% over the low range's bottom at ff_hot_highrc.
 
-Nonlinearity at ff_hot_low stays over the 0.5% stretch goal, 0.667% before the retrim and 0.640% after, with the 2% row met. There the CA's differential output sits 0.33 V below zero with no input, so at full scale its negative peak takes the demodulator's input past its 1.4 V linear range. This is listed as open in the project's pending list, with the design notes' entry on it.
+Nonlinearity at ff_hot_low stays over the 0.5% stretch goal, 0.667% before the retrim and 0.640% after, with the 2% row met. There the CA's differential output sits 0.33 V below zero with no input, so at full scale its negative peak takes the demodulator's input past its 1.4 V linear range. It stands in signoff/pending, and the design notes explain it.
 
 The CMO output at each reset release stays between 2.10 and 2.65 V, inside vocm ± 0.5 V, in all five recovery runs.
 

@@ -56,6 +56,8 @@ Before the core was assembled, one NMOS and one PMOS finger row and each passive
 
 **With the fingers right, cm_output still read 48.3 dB on the extracted core against 69.3 dB on the schematic.** The load gate line ctlg ran up the strap spine beside the output nets and picked up about 0.9 fF from outp, outn and the Ci bottom plates on the output side. The gate line drives the outputs with a gain of about 6600, so that coupling is a Miller capacitance of about 6 pF at ctlg, a second sense path around the 120 fF CMFB capacitors that the probe across the gate resistor does not see. The output impedance method (open-loop over closed-loop output common-mode impedance, a hand run of the same deck) gave 69 dB for the whole loop, so the loop itself was sound, but the figure of the bench is the one the row judges. The resistor now sits under the load transistors and ctlg is a short local net that couples only to bias nets and the loads' own drains. cm_output on the extracted core at tt then gave 66.8 dB and 75.1 degrees.
 
+**The first whole sign-off on the extracted core missed the low-range sensitivity and the offset.** In the run of commit 2471ab1 the low range read 5.198 mV/fF at ss_cold (5.44 to 7.36) and the offset -26.5 to 6.2 fF (3 sigma of 30 samples) against ±20 fF, both met on the schematic. The straps ran in a column of met3 lines in port order, so inn lay beside outp for 600 um and picked up 42 fF, feedback on the B side only: 17% of the low range's 250 fF Ci and a mismatch between the two sides that the carrier's common mode turned into offset. In the channels the tracks came in order of first use, so inp also ran beside cirb. Every strap and every channel now follows one order in which each input and output sits between two quiet nets, with its twin beside the same kind, and a channel that carries an input or output also gets those quiet neighbours as shield tracks. The mirrored couplings then agree within 0.3 fF (inp to outn 0.43 fF, inn to outp 0.52 fF), and by hand at ss_cold the low range gives 5.624 mV/fF and the high range 1.4175 mV/fF.
+
 **The unmerged extraction ran the frame bench past 30 minutes.** An early revision of the core, 410 fingers as Magic extracts them, had not finished frame at tt after 30 minutes, while the same layout with its fingers merged by layout/merge_fingers.py finished in 15.6 minutes beside seven other simulations. Both configurations sign off with the merged netlist.
 
 **The gate-line resistor's nets merged with avss.** Its substrate tap first sat under the resistor, so the met1 straps from the ctl and ctlg contacts down to their tracks crossed the tap's met1. The tap now lies above the resistor and starts 6 um to its left, where the avss strap leaves it.
