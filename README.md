@@ -12,38 +12,66 @@ The input common-mode amplifier (CMO) senses the mean of the two inputs and driv
 
 ## Results
 
-Every figure here is from a schematic simulation with junction areas and estimated wire loads. Nothing has been drawn or extracted yet, and no figure comes from the model, which does not exist yet. The figures were made by `.ci/run` (that is, `make test`, whose sign-off step is `signoff run signoff/karcv.toml`) in a fresh clone of commit ed9b77f on 2026-12-22, which ended SIGNOFF OPEN with every built row met. A run leaves its own table in build/signoff/karcv/spec/table.md.
+The figures are from `.ci/run` (that is, `make test`, which builds the layout and then runs `signoff run` on signoff/karcv.toml and signoff/karcv_ca.toml) in a fresh clone of commit ae03c36 with an empty HOME, on 2026-12-23. signoff/karcv.toml ended SIGNOFF OPEN with every built row met; signoff/karcv_ca.toml showed zero DRC errors, an LVS match and both planted faults caught, and its rows are met in figure but stand open, as the next paragraph explains. A run leaves its own tables in build/signoff/NAME/spec/table.md. No figure comes from the model, which does not exist yet.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
-|---|---|---|---|---|---|---|
-| Resolution, high range, .noise estimate | at most 0.3 aF/rtHz | 0.0861 | 0.0724 | 0.0969 | noise | met |
-| Resolution, stretch | at most 0.15 aF/rtHz | 0.0861 | 0.0724 | 0.0969 | noise | met |
-| Reset kT/C by equation (6) of Noise and mismatch optimization for capacitive MEMS readout (section 5), reported | none | 20.9 | 19.2 | 22.4 | noise | reported |
-| Sensitivity, high range | 1.36 to 1.84 mV/fF | 1.584 | 1.436 | 1.758 | transfer_high | met |
-| Sensitivity, low range | 5.44 to 7.36 mV/fF | 6.296 | 5.721 | 6.958 | transfer_low | met |
-| Nonlinearity, high range, five points | at most 2% FS | 0.135 | 0.046 | 0.324 | transfer_high | met |
-| Nonlinearity, stretch | at most 0.5% FS | 0.135 | 0.046 | 0.324 | transfer_high | met |
-| Offset, high range, mean ± 3 sigma of 30 samples | ±20 fF | -17.5 to 16.0 | | | offset | met |
-| Input common-mode loop gain at 1 MHz | at least 20 dB | 26.3 | 26.9 | 26.0 | cm_input | met |
-| Input common-mode loop phase margin | at least 55 deg | 81.2 | 91.8 | 73.5 | cm_input | met |
-| Output CMFB loop gain at DC | at least 60 dB | 66.8 | 65.6 | 67.2 | cm_output | met |
-| Output CMFB loop phase margin | at least 55 deg | 82.3 | 83.3 | 83.1 | cm_output | met |
-| Reset recovery, CA carrier error 16 cycles after release | at most 1% | 1.7e-6 | 1.1e-6 | 5.0e-6 | recovery | met |
-| Supply current, 5 V | at most 2 mA | 1.592 | | | transfer_high | met |
-| CA differential loop phase margin | at least 55 deg | 64.3 | 64.5 | 62.1 | stability | met |
-| Filter phase margin, differential | at least 55 deg | 88.1 | 97.2 | 81.7 | stability | met |
-| Filter phase margin, common mode | at least 55 deg | 76.7 | 79.3 | 74.0 | stability | met |
-| Startup, supplies at 90% to output within 1% | at most 100 us | 70.8 | 75.2 | 66.2 | startup | met |
-| Reset period at the switches | 512 cycles | 512 | | | frame | met |
-| Blanking after reset release | 16 cycles | 16 | | | frame | met |
-| Whole-frame gain, 2.75 kHz AM at full scale | 1.36 to 1.84 mV/fF | 1.558 | | | frame | met |
-| Output error where valid rises (own row) | at most 1% | 0.199 | 0.079 | 0.009 | modes | met |
-| Model against transistors | at most 3% | | | | model | not built |
-| Sequencer bench, reset test, flow slack and routing | as locked | | | | seq_bench, seq_flow | not built |
+"Extracted core" means the bench ran the extracted karcv_ca with the other blocks as schematics, which is what the specification asks for ("extracted where drawn"). signoff's analog kind fails a row while any block of its bench has no layout, so resolution and the four loop rows of signoff/karcv_ca.toml stand in signoff/pending with a reason that starts with "tool:", and the same rows in signoff/karcv.toml, run on the same decks with the extracted core, gate in their place.
 
-The crossings of the specification's ranges (fast and hot at low supply, slow and cold at high supply, slow and hot, and the passive cross corners) were run by hand for each block's shortest bench and are in doc/crossings.md.
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Source | Status |
+|---|---|---|---|---|---|---|---|
+| Resolution, high range, .noise estimate | at most 0.3 aF/rtHz | 0.0896 | 0.0755 | 0.1008 | noise | extracted core | met |
+| Resolution, stretch | at most 0.15 aF/rtHz | 0.0896 | 0.0755 | 0.1008 | noise | extracted core | met |
+| Reset kT/C by equation (6) of Noise and mismatch optimization for capacitive MEMS readout (section 5), reported | none | 21.1 | 19.4 | 22.7 | noise | extracted core | reported |
+| Sensitivity, high range | 1.36 to 1.84 mV/fF | 1.557 | 1.417 | 1.724 | transfer_high | extracted core | met |
+| Sensitivity, low range | 5.44 to 7.36 mV/fF | 6.155 | 5.624 | 6.756 | transfer_low | extracted core | met |
+| Nonlinearity, high range, five points | at most 2% FS | 0.176 | 0.333 | 0.392 | transfer_high | extracted core | met |
+| Nonlinearity, stretch | at most 0.5% FS | 0.176 | 0.333 | 0.392 | transfer_high | extracted core | met |
+| Offset, high range, mean ± 3 sigma of 30 samples | ±20 fF | -14.4 to 16.8 | | | offset | extracted core | met |
+| Input common-mode loop gain at 1 MHz | at least 20 dB | 26.1 | 26.7 | 25.8 | cm_input | extracted core | met |
+| Input common-mode loop phase margin | at least 55 deg | 77.5 | 88.7 | 69.9 | cm_input | extracted core | met |
+| Output CMFB loop gain at DC | at least 60 dB | 66.2 | 65.1 | 66.3 | cm_output | extracted core | met |
+| Output CMFB loop phase margin | at least 55 deg | 96.0 | 97.2 | 95.8 | cm_output | extracted core | met |
+| Reset recovery, CA carrier error 16 cycles after release | at most 1% | 1.5e-4 | 9.7e-5 | 1.8e-4 | recovery | extracted core | met |
+| Supply current, 5 V | at most 2 mA | 1.593 | | | transfer_high | extracted core | met |
+| CA differential loop phase margin | at least 55 deg | 63.8 | 64.6 | 61.1 | stability | extracted core | met |
+| Filter phase margin, differential | at least 55 deg | 88.1 | 97.2 | 81.7 | stability | schematic | met |
+| Filter phase margin, common mode | at least 55 deg | 76.7 | 79.3 | 74.0 | stability | schematic | met |
+| Startup, supplies at 90% to output within 1% | at most 100 us | 70.8 | 75.2 | 66.2 | startup | extracted core | met |
+| Reset period at the switches | 512 cycles | 512 | | | frame | extracted core | met |
+| Blanking after reset release | 16 cycles | 16 | | | frame | extracted core | met |
+| Whole-frame gain, 2.75 kHz AM at full scale | 1.36 to 1.84 mV/fF | 1.532 | | | frame | extracted core | met |
+| Output error where valid rises (own row) | at most 1% | 0.199 | 0.077 | 0.009 | modes | extracted core | met |
+| Model against transistors | at most 3% | | | | model | | not built |
+| Sequencer bench, reset test, flow slack and routing | as locked | | | | seq_bench, seq_flow | | not built |
+
+Against the schematic runs of the same circuit (doc/crossings.md, after the demodulator retrim), the drawn core lowers the sensitivity by 0.5 to 1.2% in the high range and by 0.9 to 2.2% in the low range, and raises the resolution figure by 4% at tt. The CI run took 31.9 minutes on 8 cores, 1.9 minutes over its 30-minute aim. The frame bench is the long pole: signoff started it 15 minutes into the run, and it took 16.0 minutes on the extracted core against about 13 on the schematic, one minute over its 15-minute bound.
+
+The crossings of the specification's ranges (fast and hot at low supply, slow and cold at high supply, slow and hot, and the passive cross corners) were run by hand for each block's shortest bench and for transfer_high, transfer_low and modes, on the schematic core, and are in doc/crossings.md.
 
 Rows that are not met, and every part not built yet, are listed with their reasons in signoff/pending, which CI prints.
+
+## Drawn core
+
+The charge amplifier, karcv_ca, is drawn: its bias mirrors and cascode references, the folded-cascode amplifier, the SC CMFB, the reset and range gates and the Ci array. layout/karcv_ca.py draws it with plain klayout.db shapes, and `make layout` writes build/layout/karcv_ca.gds, extracts it with Magic through `signoff extract` (capacitance only) and merges the extracted fingers back into nf instances with layout/merge_fingers.py, keeping every extracted capacitor. Both sign-off configurations simulate that merged netlist, so every bench in the results above runs the extracted core, while the other blocks stay schematics with junction areas and the estimated wiring between blocks in karcv_afe.
+
+![karcv_ca layout](doc/karcv_ca_layout.png)
+
+The transistors stand in rows of finger islands with the schematic's finger width and count, a body tap beside every island, gate bars below and met1 straps up to met2 tracks. Each track runs left to a column of met3 straps, one a net, where the ports and the nets that benches probe are labelled; the Ci row and the CMFB capacitors sit above the rows, and the CMFB gate-line resistor sits under the load transistors so that ctlg stays a short local net. The straps and tracks follow one order in which every input and output has quiet nets on both sides, and its twin has the same kind of neighbours.
+
+| Part | Arrangement |
+|---|---|
+| Input pair, four 10-finger segments a side | two rows, ABBA over BAAB, a dummy finger at each row end |
+| Input cascodes, folding sinks | interleaved ABBA in one row and ABBA over four short rows |
+| Ci, four 250 fF units a side | one row D A B A B B A B A D, the fixed units third and fourth |
+| CMFB capacitors and switches | mirrored about the core's axis |
+
+| Figure | Value |
+|---|---|
+| Core, drawn (signoff figure karcv_ca.area_um2) | 218.7 um x 652.2 um, 142,643 um2 |
+| Extracted | 364 fingers, merged to 59 instances, with 769 capacitors |
+| Extracted wiring capacitance, inp and inn | 613.2 fF and 616.7 fF |
+| Extracted wiring capacitance, outp and outn | 221.8 fF and 167.5 fF |
+
+These figures are from the extracted layout of the CI run of ae03c36; the wiring capacitance is the sum of every extracted capacitor on the net (layout/net_wiring.py on that run's build/extracted/karcv_ca.spice). On inp and inn it is mostly the pair's gates beside their own source and drain straps (about 200 fF to tail and 200 fF to the drain a side), which adds about 2% to the input node's 25.7 pF. outp carries 54 fF more than outn, because its strap column stands eight places further from the core and its tracks are longer.
 
 ## Commands
 
@@ -53,8 +81,11 @@ Rows that are not met, and every part not built yet, are listed with their reaso
 | Tests and sign-off, as CI runs them after its installs | `make test` |
 | One bench at one corner while designing | `signoff sim signoff/karcv.toml BENCH --corner tt` |
 | Build the sequencer RTL and its d_cosim wrapper | `make rtl` |
+| Draw, extract and merge the charge amplifier core | `make layout` |
+| Redraw the layout picture from the GDS | `make layout-picture` |
+| DRC, LVS and the extracted core's loops and noise | `signoff run signoff/karcv_ca.toml` |
 
-The project needs `signoff`, the sign-off command installed on this machine, with ngspice, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`. `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice, Icarus Verilog, Yosys, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`) and the SKY130 kit under `$PDK_ROOT`. `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
 ## Pins
 
@@ -78,8 +109,9 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 | spice/ | one hand-written subcircuit a block, and karcv_afe, the analog top |
 | rtl/ | karcv_seq, the frame sequencer |
 | benches/ | one ngspice deck a bench, the shared sensor and sequencer fixtures, the d_cosim wrapper and the Python measurements run after a deck |
-| signoff/ | the locked limits, the sign-off configuration and the pending list |
-| tests/ | pytest tests of the RTL build and of the measurements, with their inputs in tests/cases/ |
-| doc/ | design notes (failures met, with cause and fix) and the design review |
+| layout/ | the core's layout script, its extraction configuration, the finger merge, the wiring report and the picture script |
+| signoff/ | the locked limits, the two sign-off configurations (karcv.toml for every row, karcv_ca.toml for the drawn core) and the pending list |
+| tests/ | pytest tests of the RTL build, the measurements and the finger merge, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | design notes (failures met, with cause and fix), the design review, the crossing runs and the layout picture |
 
 The sequencer runs inside the transistor benches as Icarus through ngspice's d_cosim, and its outputs reach karcv_afe through the kit's sky130_fd_sc_hd buffers. The sense capacitors are a bench element that keeps charge, so dC can step inside one transient at carrier zero crossings.
