@@ -12,7 +12,7 @@ The input common-mode amplifier (CMO) senses the mean of the two inputs and driv
 
 ## Results
 
-The figures are from `.ci/run` (that is, `make test`, which builds the layout and then runs `signoff run` on signoff/karcv.toml and signoff/karcv_ca.toml) in a fresh clone of commit ae03c36 with an empty HOME, on 2026-12-23. signoff/karcv.toml ended SIGNOFF OPEN with every built row met; signoff/karcv_ca.toml showed zero DRC errors, an LVS match and both planted faults caught, and its rows are met in figure but stand open, as the next paragraph explains. A run leaves its own tables in build/signoff/NAME/spec/table.md. No figure comes from the model, which does not exist yet.
+The figures are from `.ci/run` (that is, `make test`, which builds the layout and then runs `signoff run` on signoff/karcv.toml and signoff/karcv_ca.toml) in a fresh clone of commit 10f0791 with an empty HOME, on 2026-12-23. Both configurations ended SIGNOFF OPEN: signoff/karcv.toml with every built row met, and signoff/karcv_ca.toml with zero DRC errors, an LVS match, its planted fault caught and its rows met in figure but open, as the next paragraph explains. The same figures came out of the run of commit ae03c36, whose layout and decks are the same. A run leaves its own tables in build/signoff/NAME/spec/table.md. No figure comes from the model, which does not exist yet.
 
 "Extracted core" means the bench ran the extracted karcv_ca with the other blocks as schematics, which is what the specification asks for ("extracted where drawn"). signoff's analog kind fails a row while any block of its bench has no layout, so resolution and the four loop rows of signoff/karcv_ca.toml stand in signoff/pending with a reason that starts with "tool:", and the same rows in signoff/karcv.toml, run on the same decks with the extracted core, gate in their place.
 
@@ -43,7 +43,7 @@ The figures are from `.ci/run` (that is, `make test`, which builds the layout an
 | Model against transistors | at most 3% | | | | model | | not built |
 | Sequencer bench, reset test, flow slack and routing | as locked | | | | seq_bench, seq_flow | | not built |
 
-Against the schematic runs of the same circuit (doc/crossings.md, after the demodulator retrim), the drawn core lowers the sensitivity by 0.5 to 1.2% in the high range and by 0.9 to 2.2% in the low range, and raises the resolution figure by 4% at tt. The CI run took 31.9 minutes on 8 cores, 1.9 minutes over its 30-minute aim. The frame bench is the long pole: signoff started it 15 minutes into the run, and it took 16.0 minutes on the extracted core against about 13 on the schematic, one minute over its 15-minute bound.
+Against the schematic runs of the same circuit (doc/crossings.md, after the demodulator retrim), the drawn core lowers the sensitivity by 0.5 to 1.2% in the high range and by 0.9 to 2.2% in the low range, and raises the resolution figure by 4% at tt. The CI run took 32.4 minutes on 8 cores, 2.4 minutes over its 30-minute aim. The frame bench is the long pole: signoff started it 15 minutes into the run, and it took 16.0 minutes on the extracted core against about 13 on the schematic, one minute over its 15-minute bound.
 
 The crossings of the specification's ranges (fast and hot at low supply, slow and cold at high supply, slow and hot, and the passive cross corners) were run by hand for each block's shortest bench and for transfer_high, transfer_low and modes, on the schematic core, and are in doc/crossings.md.
 
@@ -71,7 +71,7 @@ The transistors stand in rows of finger islands with the schematic's finger widt
 | Extracted wiring capacitance, inp and inn | 613.2 fF and 616.7 fF |
 | Extracted wiring capacitance, outp and outn | 221.8 fF and 167.5 fF |
 
-These figures are from the extracted layout of the CI run of ae03c36; the wiring capacitance is the sum of every extracted capacitor on the net (layout/net_wiring.py on that run's build/extracted/karcv_ca.spice). On inp and inn it is mostly the pair's gates beside their own source and drain straps (about 200 fF to tail and 200 fF to the drain a side), which adds about 2% to the input node's 25.7 pF. outp carries 54 fF more than outn, because its strap column stands eight places further from the core and its tracks are longer.
+These figures are from the extracted layout of the CI runs of ae03c36 and 10f0791; the wiring capacitance is the sum of every extracted capacitor on the net (layout/net_wiring.py on that run's build/extracted/karcv_ca.spice). On inp and inn it is mostly the pair's gates beside their own source and drain straps (about 200 fF to tail and 200 fF to the drain a side), which adds about 2% to the input node's 25.7 pF. outp carries 54 fF more than outn, because its strap column stands eight places further from the core and its tracks are longer.
 
 ## Commands
 

@@ -58,7 +58,7 @@ Before the core was assembled, one NMOS and one PMOS finger row and each passive
 
 **The first whole sign-off on the extracted core missed the low-range sensitivity and the offset.** In the run of commit 2471ab1 the low range read 5.198 mV/fF at ss_cold (5.44 to 7.36) and the offset -26.5 to 6.2 fF (3 sigma of 30 samples) against ±20 fF, both met on the schematic. The straps ran in a column of met3 lines in port order, so inn lay beside outp for 600 um and picked up 42 fF, feedback on the B side only: 17% of the low range's 250 fF Ci and a mismatch between the two sides that the carrier's common mode turned into offset. In the channels the tracks came in order of first use, so inp also ran beside cirb. Every strap and every channel now follows one order in which each input and output sits between two quiet nets, with its twin beside the same kind, and a channel that carries an input or output also gets those quiet neighbours as shield tracks. The mirrored couplings then agree within 0.3 fF (inp to outn 0.43 fF, inn to outp 0.52 fF), and by hand at ss_cold the low range gives 5.624 mV/fF and the high range 1.4175 mV/fF.
 
-**The unmerged extraction ran the frame bench past 30 minutes.** An early revision of the core, 410 fingers as Magic extracts them, had not finished frame at tt after 30 minutes, while the same layout with its fingers merged by layout/merge_fingers.py finished in 15.6 minutes beside seven other simulations. Both configurations sign off with the merged netlist.
+**The unmerged extraction ran the frame bench past 30 minutes.** An early revision of the core, 410 fingers as Magic extracts them, had not finished frame at tt after 30 minutes, while the same layout with its fingers merged by layout/merge_fingers.py finished in 15.6 minutes beside seven other simulations. Both configurations sign off with the merged netlist. On the finished core the merged netlist still costs time: frame took 16.0 minutes in the CI run of ae03c36 against about 13 on the schematic, and a run by hand at tt with nothing else on the machine had not finished after 16.5 minutes when it was stopped. The bench keeps its 40 ns step, and the overrun stands in signoff/pending.
 
 **The gate-line resistor's nets merged with avss.** Its substrate tap first sat under the resistor, so the met1 straps from the ctl and ctlg contacts down to their tracks crossed the tap's met1. The tap now lies above the resistor and starts 6 um to its left, where the avss strap leaves it.
 
