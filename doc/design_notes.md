@@ -44,7 +44,7 @@ Each note is a failure met while the first transistor-level version of karcv was
 
 ## Charge amplifier layout (karcv_ca)
 
-Before the core was assembled, one NMOS and one PMOS finger row and each passive (one Ci unit, the Ci row, the CMFB capacitors and the gate-line resistor) were drawn as small cells of their own, extracted with `signoff extract` and run through `signoff run --only drc,lvs` in scratch configurations under build/, which are not kept.
+Before the core was assembled, one NMOS and one PMOS finger row and each passive (one Ci unit, the Ci row, the CMFB capacitors and the gate-line resistor) were drawn as small cells of their own, extracted with `signoff extract` and run through `signoff run --only drc,lvs` in scratch configurations under build/, which are not kept. Figures in this section are from `signoff sim` runs by hand of the named bench on the extracted core at tt, unless a CI run or a corner is named.
 
 **The first finger rows failed LVS with their gate contacts open.** Magic reads a licon on poly as a poly contact only under npc (95/20). Each gate bar's contact now has npc 0.1 um around it. The same run found the lowest mcon of each strip flush with its met1 strap, which now starts at the diffusion edge.
 
