@@ -18,11 +18,20 @@ build/cosim/karcv_seq_cosim.vvp: rtl/karcv_seq.sv benches/cosim/karcv_seq_cosim.
 	mkdir -p build/cosim
 	iverilog -g2012 -o $@ $^
 
-# The whole circuit at the typical corner, printing its figures.
+# The whole circuit at the typical corner, printing its figures. The three benches run side
+# by side, each in its own folder, and each one's figures are printed once all have ended.
 typical: rtl layout
+	@mkdir -p build/typical
 	@for bench in $(WHOLE_CIRCUIT); do \
-	    signoff sim $(SIGNOFF_CONFIG) $$bench --corner tt || exit 1; \
-	done
+	    ( signoff sim $(SIGNOFF_CONFIG) $$bench --corner tt --out build/typical/$$bench \
+	        > build/typical/$$bench.log 2>&1; echo $$? > build/typical/$$bench.status ) & \
+	done; wait; \
+	failed=0; \
+	for bench in $(WHOLE_CIRCUIT); do \
+	    echo "== $$bench"; cat build/typical/$$bench.log; \
+	    [ "$$(cat build/typical/$$bench.status)" = 0 ] || failed=1; \
+	done; \
+	exit $$failed
 
 # Recorded failing case: the carrier centred on 0 V (design review, finding 2).
 carrier-dc: rtl layout
