@@ -1,5 +1,5 @@
 # karcv build and checks
-.PHONY: all rtl layout typical carrier-dc test signoff layout-picture clean
+.PHONY: all rtl layout typical carrier-dc test signoff layout-picture model-records source-impedance records clean
 
 SIGNOFF_CONFIG = signoff/karcv.toml
 PYTHON_EXE ?= python3
@@ -70,6 +70,39 @@ LAYOUT_PNG = doc/karcv_ca_layout.png
 
 layout-picture: $(LAYOUT_GDS) layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT_GDS) $(LAYOUT_PNG)
+
+# Long records for the datasheet, outside CI. Each writes its data under build/records,
+# its plots to doc/plots and its summary to doc/records, failures included.
+RECORDS = build/records
+MODEL_PARAMS = $(RECORDS)/blocks_tt/spec/model_blocks/tt/model_params.json
+
+records: model-records source-impedance
+
+# linearity over both ranges and the 2.75 kHz AM spectrum, from the model with tt block runs
+model-records: rtl layout
+	mkdir -p $(RECORDS) doc/records doc/plots
+	signoff sim $(SIGNOFF_CONFIG) model_blocks --corner tt --out $(RECORDS)/blocks_tt
+	python3 model/records.py linearity $(MODEL_PARAMS) $(RECORDS)/model
+	python3 model/records.py am_spectrum $(MODEL_PARAMS) $(RECORDS)/model
+	python3 model/plot_records.py $(RECORDS)/model doc/plots
+	{ echo "# Model records"; echo; \
+	  echo "Written by make model-records on $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)."; \
+	  echo "Parameters: block runs at tt (signoff sim $(SIGNOFF_CONFIG) model_blocks --corner tt, extracted core)."; \
+	  echo; echo '```'; cat $(MODEL_PARAMS); echo '```'; echo; \
+	  echo "## Linearity"; echo; echo '```'; cat $(RECORDS)/model/linearity_summary.txt; echo '```'; echo; \
+	  echo "## AM spectrum"; echo; echo '```'; cat $(RECORDS)/model/am_summary.txt; echo '```'; \
+	} > doc/records/model_records.md
+
+# sensitivity against the carrier source's impedance, transistor runs at tt and ss_cold
+source-impedance: rtl layout
+	mkdir -p $(RECORDS) doc/records doc/plots
+	( signoff sim $(SIGNOFF_CONFIG) source_impedance --corner tt --out $(RECORDS)/source_tt \
+	    > $(RECORDS)/source_tt.log 2>&1; echo $$? > $(RECORDS)/source_tt.status ) & \
+	( signoff sim $(SIGNOFF_CONFIG) source_impedance --corner ss_cold --out $(RECORDS)/source_ss_cold \
+	    > $(RECORDS)/source_ss_cold.log 2>&1; echo $$? > $(RECORDS)/source_ss_cold.status ) & \
+	wait; cat $(RECORDS)/source_tt.log $(RECORDS)/source_ss_cold.log
+	python3 benches/model/plot_source_impedance.py \
+	    $(RECORDS)/source_tt/spec/source_impedance/tt $(RECORDS)/source_ss_cold/spec/source_impedance/ss_cold
 
 clean:
 	rm -rf build

@@ -57,30 +57,37 @@ Rrngb_l rngb_ls rngb_l 50
 Xl avdd rng_l rngb_l rst rstb ph1 ph1b ph2 ph2b cmo_l outp_l outn_l car front dcs=0.25p
 
 .control
-save v(outp_h) v(outn_h) v(cmo_h) v(outp_l) v(outn_l) v(cmo_l)
+save v(outp_h) v(outn_h) v(cmo_h) v(outp_l) v(outn_l) v(cmo_l) v(xh.vocm) v(xl.vocm)
 tran 2n 120u 0 2n
-linearize v(outp_h) v(outn_h) v(cmo_h) v(outp_l) v(outn_l) v(cmo_l)
+linearize v(outp_h) v(outn_h) v(cmo_h) v(outp_l) v(outn_l) v(cmo_l) v(xh.vocm) v(xl.vocm)
 let wt = 2*pi*1e6*time
 
 * fundamental of one carrier cycle, peak, 500 points a cycle after linearize
 * Releases 1 to 3 are the high range and 4 to 6 the low range. The CMO output
 * is sampled 10 ns after each release, once the gates are open.
 let error_worst = -1
+let release_worst = -1
 let ok = 1
 foreach frame 1 2 3 4 5 6
   if $frame < 4
     let vd = v(outp_h) - v(outn_h)
     let vcmo = v(cmo_h)
+    let vref = v(xh.vocm)
     let irel = 500*(1 + 40*($frame - 1))
   else
     let vd = v(outp_l) - v(outn_l)
     let vcmo = v(cmo_l)
+    let vref = v(xl.vocm)
     let irel = 500*(1 + 40*($frame - 4))
   end
   let vs = vd*sin(wt)
   let vc = vd*cos(wt)
   let vrel = vcmo[irel + 5]
   echo "cmo_release{$frame}_v = $&vrel"
+  let drel = abs(vrel - mean(vref))
+  if drel > release_worst
+    let release_worst = drel
+  end
 
   let i0 = irel + 15*500
   let i1 = i0 + 499
@@ -104,6 +111,7 @@ foreach frame 1 2 3 4 5 6
   end
 end
 
+echo "cmo_release_error_v = $&release_worst"
 if ok = 1
   echo "error_pct = $&error_worst"
 else

@@ -1,0 +1,868 @@
+#!/usr/bin/env python3
+"""Transistor block runs that give the real-number model its parameters, and the two-point whole-circuit run."""
+
+import concurrent.futures
+import importlib.util
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+INCLUDE = ROOT / "benches" / "include"
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+CARRIER_PEAK_V = 0.5
+CARRIER_HZ = 1e6
+SENSOR_DC_FF = 10.0
+DEMOD_AMPLITUDES_V = (0.0, 0.1, 0.8)
+FIT_BAND_HZ = (1e3, 100e3)
+
+PARAMETER_NAMES = (
+    "corner",
+    "carrier_peak_v",
+    "ca_gain_high_v_per_ff",
+    "ca_phase_high_deg",
+    "ca_gain_low_v_per_ff",
+    "ca_phase_low_deg",
+    "demod_gain",
+    "demod_cubic_per_v2",
+    "lpf_gain",
+    "lpf_f0_hz",
+    "lpf_q",
+    "offset_ff_per_ff_cfb",
+    "cfb_imbalance_ff",
+    "ca_noise_af_rthz",
+    "downstream_noise_v_rthz",
+)
+
+
+class BlockRunError(Exception):
+    pass
+
+
+# reading results
+
+def read_results(path, names):
+    """The 'name value' lines a deck echoes, as floats; every name in names must be there and finite."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockRunError(f"{path} is missing: the deck gave no figures")
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 2:
+            raise BlockRunError(f"{path}: unexpected line {line!r}")
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise BlockRunError(f"{path}: {words[0]} is not a number: {words[1]!r}")
+        if not math.isfinite(value):
+            raise BlockRunError(f"{path}: {words[0]} is {words[1]}")
+        values[words[0]] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BlockRunError(f"{path} lacks {missing}")
+    return values
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockRunError(f"{path} is missing: the deck wrote no waveforms")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise BlockRunError(f"{path} holds {len(lines)} lines")
+    header = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(header):
+            raise BlockRunError(f"{path}:{number} has {len(words)} columns, the header {len(header)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise BlockRunError(f"{path}:{number} is not numeric: {line!r}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise BlockRunError(f"{path} holds values that are not numbers")
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise BlockRunError(f"{path} lacks columns {missing}; it has {header}")
+    return {name: columns[name.lower()] for name in names}
+
+
+# measurements
+
+def cycle_average(time_s, value, start, stop, period=1.0 / CARRIER_HZ):
+    """Mean of a waveform over whole periods from start to stop, by trapezoids on a fine uniform grid."""
+    time_s = np.asarray(time_s, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time_s.shape != value.shape or time_s.size < 2:
+        raise BlockRunError("time and value must be equal, non-trivial arrays")
+    if np.any(np.diff(time_s) <= 0):
+        raise BlockRunError("time is not strictly increasing")
+    cycles = (stop - start) / period
+    if cycles < 1 or abs(cycles - round(cycles)) > 1e-6:
+        raise BlockRunError(f"{start} to {stop} is not a whole number of periods of {period}")
+    if time_s[0] > start + 1e-15 or time_s[-1] < stop - 1e-15:
+        raise BlockRunError(f"the waveform spans {time_s[0]} to {time_s[-1]}, not {start} to {stop}")
+    grid = np.linspace(start, stop, int(round(cycles)) * 400 + 1)
+    samples = np.interp(grid, time_s, value)
+    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)) / (stop - start))
+
+
+def ca_figures(vdiff, vsource, vcmo, dc_ff=SENSOR_DC_FF, carrier_peak=CARRIER_PEAK_V):
+    """CA gain (V peak per fF at the carrier peak), phase of vdiff/vsource in degrees, and Re(vcmo/vsource)."""
+    if vsource == 0 or dc_ff <= 0:
+        raise BlockRunError("the carrier source or the sensor's dC is zero")
+    ratio = complex(vdiff) / complex(vsource)
+    if ratio == 0:
+        raise BlockRunError("the CA output is zero")
+    return {
+        "gain_v_per_ff": abs(ratio) * carrier_peak / dc_ff,
+        "phase_deg": math.degrees(math.atan2(ratio.imag, ratio.real)),
+        "offset_ff_per_ff_cfb": (complex(vcmo) / complex(vsource)).real,
+    }
+
+
+def demod_figures(amplitudes, demod_dc, filter_dc):
+    """Gain, cubic term and filter gain from three input amplitudes, the first zero.
+
+    The zero-amplitude copy removes the outputs' offsets. With r = v_dc/v at the other two,
+    v_dc = g (v - a3 v^3) is solved exactly for g and a3; the filter gain is the slope of its
+    output against its input over all three.
+    """
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    demod_dc = np.asarray(demod_dc, dtype=float)
+    filter_dc = np.asarray(filter_dc, dtype=float)
+    if amplitudes.shape != (3,) or demod_dc.shape != (3,) or filter_dc.shape != (3,):
+        raise BlockRunError("three amplitudes and three outputs of each are needed")
+    if amplitudes[0] != 0 or not 0 < amplitudes[1] < amplitudes[2]:
+        raise BlockRunError(f"amplitudes must be 0, small, large: {amplitudes}")
+    small, large = amplitudes[1], amplitudes[2]
+    ratio_small = (demod_dc[1] - demod_dc[0]) / small
+    ratio_large = (demod_dc[2] - demod_dc[0]) / large
+    gain = (ratio_small * large**2 - ratio_large * small**2) / (large**2 - small**2)
+    if gain == 0:
+        raise BlockRunError("the demodulator gives no output")
+    cubic = (1 - ratio_small / gain) / small**2
+    spread = demod_dc - demod_dc.mean()
+    if np.sum(spread**2) == 0:
+        raise BlockRunError("the filter input does not change with amplitude")
+    lpf_gain = float(np.sum(spread * (filter_dc - filter_dc.mean())) / np.sum(spread**2))
+    return {"demod_gain": float(gain), "demod_cubic_per_v2": float(cubic), "lpf_gain": lpf_gain}
+
+
+def fit_biquad(freq_hz, h_complex):
+    """Fit of H(s) = K w0^2 / (s^2 + s w0/Q + w0^2); returns lpf_f0_hz, lpf_q and lpf_k (signed).
+
+    H (c0 + c1 s + c2 s^2) = 1 is linear in c0 = 1/K, c1 = 1/(K w0 Q), c2 = 1/(K w0^2), and
+    weighting by H keeps every point's relative error alike.
+    """
+    freq_hz = np.asarray(freq_hz, dtype=float)
+    h_complex = np.asarray(h_complex, dtype=complex)
+    if freq_hz.shape != h_complex.shape or freq_hz.size < 4:
+        raise BlockRunError("at least four frequencies, each with a response, are needed")
+    if not (np.all(np.isfinite(freq_hz)) and np.all(np.isfinite(h_complex))) or np.any(freq_hz <= 0):
+        raise BlockRunError("frequencies must be positive and responses finite")
+    s = 2j * np.pi * freq_hz
+    matrix = np.stack([h_complex, h_complex * s, h_complex * s**2], axis=1)
+    design = np.concatenate([matrix.real, matrix.imag])
+    target = np.concatenate([np.ones(freq_hz.size), np.zeros(freq_hz.size)])
+    scale = np.abs(design).max(axis=0)
+    coefficients, *_ = np.linalg.lstsq(design / scale, target, rcond=None)
+    c0, c1, c2 = (float(value) for value in coefficients / scale)
+    if c0 == 0 or c2 == 0 or c0 / c2 <= 0 or c1 == 0:
+        raise BlockRunError(f"the response is not a second-order low-pass: c = {c0, c1, c2}")
+    w0 = math.sqrt(c0 / c2)
+    quality = c0 / (w0 * c1)
+    if quality <= 0:
+        raise BlockRunError(f"the fit gives a negative Q ({quality})")
+    return {"lpf_f0_hz": w0 / (2 * math.pi), "lpf_q": quality, "lpf_k": 1 / c0}
+
+
+def capacitance_from_current(current, freq_hz, voltage=1.0):
+    """C from the AC current through a capacitor driven by voltage at freq_hz: Im(I/V)/(2 pi f)."""
+    return (complex(current) / complex(voltage)).imag / (2 * math.pi * freq_hz)
+
+
+def measure_two_point(time_s, vout, period=1.0 / CARRIER_HZ, dc_span_ff=4000.0):
+    """vout_m2, vout_p2 (units of vout) and their difference over dc_span_ff, from 95-110 us and 155-170 us."""
+    low = cycle_average(time_s, vout, 95e-6, 110e-6, period)
+    high = cycle_average(time_s, vout, 155e-6, 170e-6, period)
+    return {"vout_m2_mv": low, "vout_p2_mv": high, "sens_mv_per_ff": (high - low) / dc_span_ff}
+
+
+# Devices ahead of the switching quad, whose baseband noise the switches move to the carrier
+AHEAD_OF_QUAD = re.compile(r"^[mr]\.xdemod\.(xnt1|xnt2|xm1|xm2|xrdeg|xnb)\.")
+CIRCUIT_TERM = re.compile(r"^[mr]\.(xdemod|xlpf|xbias)\.")
+
+
+# A negative term this far below the total cannot move the figure; larger ones still fail.
+NEGLIGIBLE_FRACTION = 1e-9
+
+
+def drop_negligible_negatives(terms, unsound_names):
+    """Terms with negligible negative values set to zero, and the names of those terms.
+
+    With lo static, one pull-down of the quad-gate drivers is a fully-on nfet_g5v0d10v5 at
+    Vds = 0, whose model noise the kit gives as about -2e-50 V^2/Hz at -40 C. Its gate node
+    has no path to the output. Any NaN, or any negative term that is not negligible against
+    the sum of the positive terms, is left in place for the caller to reject.
+    """
+    total = sum(value for value in terms.values() if math.isfinite(value) and value > 0)
+    cleaned = dict(terms)
+    dropped = []
+    for name in unsound_names:
+        value = terms[name]
+        if math.isfinite(value) and value < 0 and total > 0 and -value <= NEGLIGIBLE_FRACTION * total:
+            cleaned[name] = 0.0
+            dropped.append(name)
+    return cleaned, dropped
+
+
+def downstream_from_terms(base_terms, carrier_terms, lpf_gain_magnitude, part=None):
+    """Differential density at the filter input (V/rtHz) from two .noise runs with lo static.
+
+    base_terms are V^2/Hz at the filter output at 2.75 kHz, carrier_terms V^2/Hz at the
+    demodulator output at the carrier plus 2.75 kHz. The switching moves the baseband noise of
+    the devices ahead of the quad (tails, pair, degeneration, tail reference) up to the carrier
+    and brings their noise near the carrier down, so those terms come from the carrier run.
+    Every other device of the demodulator, filter and bias comes from the base run, divided by
+    the filter's gain squared.
+    Bench parts (sources, bias loads) are left out. part matches the names of a device's
+    partial terms, which are already inside its total. Returns the density and the split.
+    """
+    if not (lpf_gain_magnitude > 0 and math.isfinite(lpf_gain_magnitude)):
+        raise BlockRunError(f"the filter gain is not a positive number: {lpf_gain_magnitude}")
+
+    def totals(terms):
+        return {name: value for name, value in terms.items()
+                if CIRCUIT_TERM.match(name) and not (part and part.search(name))}
+
+    base, carrier = totals(base_terms), totals(carrier_terms)
+    if not base or not carrier:
+        raise BlockRunError("a noise run holds no terms of the demodulator, filter or bias")
+    if not any(AHEAD_OF_QUAD.match(name) for name in carrier):
+        raise BlockRunError("the carrier run holds no terms of the devices ahead of the quad")
+    for terms in (base, carrier):
+        bad = [name for name, value in terms.items() if not math.isfinite(value) or value < 0]
+        if bad:
+            raise BlockRunError(f"noise terms are negative or not a number, first {bad[0]}")
+    ahead = sum(value for name, value in carrier.items() if AHEAD_OF_QUAD.match(name))
+    behind = sum(value for name, value in base.items() if not AHEAD_OF_QUAD.match(name)) / lpf_gain_magnitude**2
+    if ahead + behind <= 0:
+        raise BlockRunError("the noise terms sum to zero")
+    return math.sqrt(ahead + behind), {"ahead_v2_per_hz": ahead, "behind_v2_per_hz": behind}
+
+
+def chain_sensitivity(params, range_name="high"):
+    """Whole-circuit sensitivity in V/fF from a parameter set, before the cubic term."""
+    gain = params[f"ca_gain_{range_name}_v_per_ff"]
+    phase = math.radians(params[f"ca_phase_{range_name}_deg"])
+    return gain * math.cos(phase) * params["demod_gain"] * params["lpf_gain"]
+
+
+# running decks
+
+def _load_noise_post():
+    spec = importlib.util.spec_from_file_location("karcv_noise_post", ROOT / "benches" / "post" / "noise.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def _include_text(name):
+    path = INCLUDE / name
+    if not path.is_file():
+        raise BlockRunError(f"{path} is missing")
+    return path.read_text()
+
+
+def _signoff_files(env):
+    files = []
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = env.get(key)
+        if not value or not Path(value).is_file():
+            raise BlockRunError(f"{key} is not set to a file ({value!r})")
+        files.append(Path(value).resolve())
+    return files
+
+
+def run_deck(env, folder, title, body, control):
+    """Writes folder/run.sp around the corner's header and netlist, runs ngspice, returns the folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*.txt"):
+        stale.unlink()
+    header, netlist = _signoff_files(env)
+    deck = "\n".join([
+        f"karcv block run: {title}",
+        f".include {header}",
+        f".include {netlist}",
+        body.strip(),
+        ".control",
+        control.strip(),
+        ".endc",
+        ".end",
+        "",
+    ])
+    (folder / "run.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    child_env = dict(os.environ)
+    child_env.update({key: value for key, value in env.items() if key.startswith("SIGNOFF_")})
+    child_env["SPICE_USERINIT_DIR"] = str(folder)
+    child_env.setdefault("PDK_ROOT", "/opt/pdk")
+    child_env.setdefault("PDK", "sky130A")
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=child_env,
+                                stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise BlockRunError(f"ngspice ended with {result.returncode} in {folder}; see run.log")
+    return folder
+
+
+def _log_checks(folder):
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        return ""
+    lines = [line.strip() for line in log.read_text(errors="replace").splitlines()
+             if line.startswith("check") or "rror" in line]
+    return "; ".join(lines[:6])
+
+
+def _results(folder, names, file="results.txt"):
+    try:
+        return read_results(Path(folder) / file, names)
+    except BlockRunError as error:
+        checks = _log_checks(folder)
+        raise BlockRunError(f"{error}{' (' + checks + ')' if checks else ''}") from None
+
+
+# circuit pieces
+
+CONTROLS = """
+* controls through 50 ohm, reset open, SC CMFB frozen in ph1
+Vrst rst_src 0 0
+Rrst rst_src rst 50
+Vrstb rstb_src 0 {vdd}
+Rrstb rstb_src rstb 50
+Vrng rng_src 0 RANGE_LEVEL
+Rrng rng_src rng 50
+Vrngb rngb_src 0 RANGEB_LEVEL
+Rrngb rngb_src rngb 50
+Vph1 ph1_src 0 {vdd}
+Rph1 ph1_src ph1 50
+Vph1b ph1b_src 0 0
+Rph1b ph1b_src ph1b 50
+Vph2 ph2_src 0 0
+Rph2 ph2_src ph2 50
+Vph2b ph2b_src 0 {vdd}
+Rph2b ph2b_src ph2b 50
+"""
+
+CA_AC_BODY = """
+* supplies and bias
+Vavdd avdd 0 {vdd}
+Ibias avdd ibias 10u
+Xbias avdd 0 ibias vicm vocm ib_ca ib_cmo ib_demod ib_lpf karcv_bias
+CONTROLS
+* sensor with dC = +10 fF, carrier source at vicm through 1 kOhm
+Vcar car vicm dc 0 ac 1
+Rcar car pm 1k
+Csp pm inp 4.005p
+Csn pm inn 3.995p
+Cpadp inp 0 3p
+Cpadn inn 0 3p
+
+* amplifiers
+Xcmo avdd 0 ib_cmo inp inn cmo vicm vocm rst rstb karcv_cmo
+Xca avdd 0 ib_ca inp inn cap can vicm vocm rst rstb rng rngb ph1 ph1b ph2 ph2b karcv_ca
+Cw_cap cap 0 15f
+Cw_can can 0 15f
+Cw_cmo cmo 0 20f
+
+* chain load, lo held high
+* The demodulator and the filter behind it load the CA as in karcv_afe. With lo static the
+* demodulator's input pair keeps its bootstrapped capacitance, which is all the CA sees.
+Vlo lo 0 {vdd}
+Vlob lob 0 0
+Xdemod avdd 0 ib_demod cap can dmp dmn lo lob karcv_demod
+Cw_dmp dmp 0 20f
+Cw_dmn dmn 0 20f
+Vblk blk 0 0
+Vblkb blkb 0 {vdd}
+Xlpf avdd 0 ib_lpf dmp dmn outp outn vocm blk blkb karcv_lpf
+Cloadp outp 0 5p
+Cloadn outn 0 5p
+
+* DC closures, from the shared servo
+SERVO
+Xsv avdd inp inn cap can cmo xca.ctl xca.vref vicm vocm karcv_dc_servo
+"""
+
+CA_AC_CONTROL = """
+op
+set dc_servos = ( xsv )
+set dc_ok = 1
+SERVO_OP
+if $dc_ok = 1
+  ac lin 1 1meg 1meg
+  let vd = v(cap) - v(can)
+  let vs = v(car) - v(vicm)
+  let vc = v(cmo)
+  let vd_re = real(vd)
+  let vd_im = imag(vd)
+  let vs_re = real(vs)
+  let vs_im = imag(vs)
+  let vc_re = real(vc)
+  let vc_im = imag(vc)
+  echo "vdiff_re $&vd_re" > results.txt
+  echo "vdiff_im $&vd_im" >> results.txt
+  echo "vsource_re $&vs_re" >> results.txt
+  echo "vsource_im $&vs_im" >> results.txt
+  echo "vcmo_re $&vc_re" >> results.txt
+  echo "vcmo_im $&vc_im" >> results.txt
+else
+  echo "no figures: operating point off"
+end
+"""
+
+DEMOD_BODY = """
+Vavdd avdd 0 {vdd}
+
+* lo high in the input's positive half cycle, 5 ns edges
+Vlo lo0 0 pulse(0 {vdd} 0 5n 5n 495n 1u)
+Vlob lob0 0 pulse({vdd} 0 0 5n 5n 495n 1u)
+Vblk blk0 0 0
+Vblkb blkb0 0 {vdd}
+
+* one copy of demodulator and filter for each input amplitude (differential peak)
+.subckt demod_copy avdd lo0 lob0 blk0 blkb0 amp=0
+Ibias avdd ibias 10u
+Xbias avdd 0 ibias vicm vocm ib_ca ib_cmo ib_demod ib_lpf karcv_bias
+Rld_ca ib_ca 0 100k
+Rld_cmo ib_cmo 0 100k
+Bsp sp 0 V = v(vocm) + {amp/2} * sin(6.283185307e6 * time)
+Bsn sn 0 V = v(vocm) - {amp/2} * sin(6.283185307e6 * time)
+Rsp sp dinp 100
+Rsn sn dinn 100
+Cw_dinp dinp 0 15f
+Cw_dinn dinn 0 15f
+Rlo lo0 lo 50
+Rlob lob0 lob 50
+Rblk blk0 blk 50
+Rblkb blkb0 blkb 50
+Xdemod avdd 0 ib_demod dinp dinn dop don lo lob karcv_demod
+Cw_dop dop 0 20f
+Cw_don don 0 20f
+Xlpf avdd 0 ib_lpf dop don outp outn vocm blk blkb karcv_lpf
+Cloadp outp 0 5p
+Cloadn outn 0 5p
+.ends demod_copy
+
+COPIES
+"""
+
+LPF_BODY = """
+* supplies and bias
+Vavdd avdd 0 {vdd}
+Ibias avdd ibias 10u
+Xbias avdd 0 ibias vicm vocm ib_ca ib_cmo ib_demod ib_lpf karcv_bias
+Rld_ca ib_ca 0 100k
+Rld_cmo ib_cmo 0 100k
+
+* demodulator as the filter's source, lo held high
+Vsp sp vocm dc 0 ac 0.5
+Vsn sn vocm dc 0 ac 0.5 180
+Rsp sp dinp 100
+Rsn sn dinn 100
+Cw_dinp dinp 0 15f
+Cw_dinn dinn 0 15f
+Vlo lo 0 {vdd}
+Vlob lob 0 0
+Vblk blk 0 0
+Vblkb blkb 0 {vdd}
+Xdemod avdd 0 ib_demod dinp dinn dop don lo lob karcv_demod
+Cw_dop dop 0 20f
+Cw_don don 0 20f
+Xlpf avdd 0 ib_lpf dop don outp outn vocm blk blkb karcv_lpf
+Cloadp outp 0 5p
+Cloadn outn 0 5p
+"""
+
+LPF_CONTROL = """
+save dop don outp outn
+op
+ac dec 20 1k 1meg
+let h = (v(outp) - v(outn)) / (v(dop) - v(don))
+let freq_hz = real(frequency)
+let h_re = real(h)
+let h_im = imag(h)
+set wr_singlescale
+set wr_vecnames
+wrdata lpf_response.txt freq_hz h_re h_im
+"""
+
+NOISE_CONTROL = """
+set sqrnoise
+op
+ac lin 1 2.75k 2.75k
+let h = (v(outp) - v(outn)) / (v(dop) - v(don))
+let h_mag = abs(h)
+echo "lpf_gain_mag $&h_mag" > results.txt
+
+* lo static, high
+* Every term of each run goes to its own file, where negative or NaN terms void the figure.
+noise v(outp,outn) vsp lin 1 2.75k 2.75k 1
+print all > noise_terms_base.txt
+noise v(dop,don) vsp lin 1 1.00275meg 1.00275meg 1
+print all > noise_terms_carrier.txt
+"""
+
+CFB_BODY = """
+* supplies and bias
+Vavdd avdd 0 {vdd}
+Ibias avdd ibias 10u
+Xbias avdd 0 ibias vicm vocm ib_ca ib_cmo ib_demod ib_lpf karcv_bias
+Rld_ca ib_ca 0 100k
+Rld_demod ib_demod 0 100k
+Rld_lpf ib_lpf 0 100k
+
+* 1 F holds vicm and vocm still at 1 MHz without moving the operating point.
+Cvicm vicm 0 1
+Cvocm vocm 0 1
+
+* reset open
+Vrst rst 0 0
+Vrstb rstb 0 {vdd}
+
+* inputs held at vicm through sources whose currents are read, cmo driven
+Vinp inp vicm dc 0 ac 0
+Vinn inn vicm dc 0 ac 0
+Vcmo cmo vocm dc 0 ac 1
+Xcmo avdd 0 ib_cmo inp inn cmo vicm vocm rst rstb karcv_cmo
+"""
+
+CFB_CONTROL = """
+op
+ac lin 1 1meg 1meg
+let ip_im = imag(i(vinp))
+let in_im = imag(i(vinn))
+let vd_re = real(v(cmo) - v(vicm))
+echo "ip_im $&ip_im" > results.txt
+echo "in_im $&in_im" >> results.txt
+echo "vdrive $&vd_re" >> results.txt
+"""
+
+TWO_POINT_BODY = """
+* supplies, reset release, range pin
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+Vrstn rstns 0 PWL(0 0 32.2u 0 32.205u {dvdd})
+Vrng rngs 0 RANGE_PIN
+
+* dC steps at a carrier zero crossing
+Vdc dcp 0 PWL(0 DC_LOW 110u DC_LOW 110.002u DC_HIGH)
+
+.include AFE
+Ibias avdd ibias 10u
+Xafe avdd 0 dvdd ibias inp inn vicm clk amp_rst blank range_q outp outn karcv_afe
+Cloadp outp 0 5p
+Cloadn outn 0 5p
+
+* sensor, carrier at vicm + 0.5 V sine through RCAR ohm
+Vcar car 0 SIN(0 0.5 1meg)
+Ecar pmx car vicm 0 1
+Rcar pmx pm RCAR
+Csp pm inp 4p
+Csn pm inn 4p
+Bdcp dcxp 0 V=v(inp)+0.5*v(dcp)*v(pm,inp)
+Vdcp dcxp dcyp 0
+Cdcp dcyp inp 1p
+Fdcp pm 0 Vdcp 1
+Bdcn dcxn 0 V=v(inn)-0.5*v(dcp)*v(pm,inn)
+Vdcn dcxn dcyn 0
+Cdcn dcyn inn 1p
+Fdcn pm 0 Vdcn 1
+Cpadp inp 0 3p
+Cpadn inn 0 3p
+
+* sequencer in Icarus, outputs through kit buffers on dvdd
+.model karcv_seq_model d_cosim simulation="ivlng" sim_args=["VVP"]
+.model karcv_adc adc_bridge(in_low=0.8 in_high=0.8)
+.model karcv_dac dac_bridge(out_low=0 out_high={dvdd} t_rise=2n t_fall=2n)
+Vclk clks 0 PULSE(0 {dvdd} -2.5n 5n 5n 495n 1u)
+Rclk clks clk 50
+Rrstn rstns rst_n 50
+Rrngp rngs range_lo 50
+Aadc [clk rst_n range_lo] [d_clk d_rstn d_rng] karcv_adc
+Aseq [d_clk d_rstn d_rng] [d_rst d_blank d_range d_valid] karcv_seq_model
+Adac [d_rst d_blank d_range d_valid] [s_rst s_blank s_range s_valid] karcv_dac
+Xbuf_rst s_rst 0 0 dvdd dvdd amp_rst sky130_fd_sc_hd__buf_2
+Xbuf_blank s_blank 0 0 dvdd dvdd blank sky130_fd_sc_hd__buf_2
+Xbuf_range s_range 0 0 dvdd dvdd range_q sky130_fd_sc_hd__buf_2
+Xbuf_valid s_valid 0 0 dvdd dvdd valid sky130_fd_sc_hd__buf_2
+Cvalid valid 0 5f
+"""
+
+TWO_POINT_CONTROL = """
+save outp outn
+tran 20n 170u
+let vout_mv = (v(outp) - v(outn)) * 1000
+set wr_singlescale
+set wr_vecnames
+wrdata two_point.txt vout_mv
+"""
+
+
+def _ca_body(rng):
+    if rng not in ("high", "low"):
+        raise BlockRunError(f"range must be 'high' or 'low', not {rng!r}")
+    level, levelb = ("0", "{vdd}") if rng == "high" else ("{vdd}", "0")
+    controls = CONTROLS.replace("RANGEB_LEVEL", levelb).replace("RANGE_LEVEL", level)
+    return CA_AC_BODY.replace("CONTROLS", controls).replace("SERVO", _include_text("dc_servo.inc"))
+
+
+# block runs
+
+def ca_ac(env, workdir, rng):
+    """AC run of CA, CMO and bias with the sensor at 1 MHz in one range."""
+    folder = run_deck(env, Path(workdir) / f"ca_ac_{rng}", f"charge amplifier AC at 1 MHz, {rng} range",
+                      _ca_body(rng), CA_AC_CONTROL.replace("SERVO_OP", _include_text("dc_servo_op.inc")))
+    for line in (folder / "run.log").read_text(errors="replace").splitlines():
+        if line.startswith("op ") or line.startswith("check "):
+            print(f"{rng}: {line}")
+    values = _results(folder, ["vdiff_re", "vdiff_im", "vsource_re", "vsource_im", "vcmo_re", "vcmo_im"])
+    figures = ca_figures(complex(values["vdiff_re"], values["vdiff_im"]),
+                         complex(values["vsource_re"], values["vsource_im"]),
+                         complex(values["vcmo_re"], values["vcmo_im"]))
+    result = {f"ca_gain_{rng}_v_per_ff": figures["gain_v_per_ff"], f"ca_phase_{rng}_deg": figures["phase_deg"]}
+    if rng == "high":
+        result["offset_ff_per_ff_cfb"] = figures["offset_ff_per_ff_cfb"]
+    return result
+
+
+def demod(env, workdir):
+    """Transient of demodulator and filter at three input amplitudes; averages over 20 carrier cycles."""
+    names = ["za", "sm", "lg"]
+    copies = "\n".join(f"X{name} avdd lo0 lob0 blk0 blkb0 demod_copy amp={amplitude}"
+                       for name, amplitude in zip(names, DEMOD_AMPLITUDES_V))
+    nodes = [f"v(x{name}.{node})" for name in names for node in ("dop", "don", "outp", "outn")]
+    control = "\n".join([
+        "save " + " ".join(nodes),
+        "tran 5n 80u 0 5n",
+        "linearize",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata demod_wave.txt " + " ".join(nodes),
+    ])
+    folder = run_deck(env, Path(workdir) / "demod", "demodulator into filter, three amplitudes at 1 MHz",
+                      DEMOD_BODY.replace("COPIES", copies), control)
+    table = read_table(folder / "demod_wave.txt", ["time"] + nodes)
+    demod_dc, filter_dc = [], []
+    for name in names:
+        dop, don, outp, outn = (table[f"v(x{name}.{net})"] for net in ("dop", "don", "outp", "outn"))
+        demod_dc.append(cycle_average(table["time"], dop - don, 60e-6, 80e-6))
+        filter_dc.append(cycle_average(table["time"], outp - outn, 60e-6, 80e-6))
+    return demod_figures(DEMOD_AMPLITUDES_V, demod_dc, filter_dc)
+
+
+def lpf_ac(env, workdir):
+    """AC of the filter behind the demodulator, with a biquad fit from 1 to 100 kHz."""
+    folder = run_deck(env, Path(workdir) / "lpf_ac", "filter AC behind the demodulator", LPF_BODY, LPF_CONTROL)
+    table = read_table(folder / "lpf_response.txt", ["freq_hz", "h_re", "h_im"])
+    band = (table["freq_hz"] >= FIT_BAND_HZ[0] * 0.999) & (table["freq_hz"] <= FIT_BAND_HZ[1] * 1.001)
+    return fit_biquad(table["freq_hz"][band], table["h_re"][band] + 1j * table["h_im"][band])
+
+
+def ca_noise(env, workdir):
+    """The noise bench's own deck and post step: resolution at the carrier plus 2.75 kHz."""
+    deck = (ROOT / "benches" / "noise.sp").read_text().splitlines()
+    body, control, inside = [], [], False
+    for line in deck[1:]:
+        stripped = line.strip().lower()
+        if stripped == ".control":
+            inside = True
+            continue
+        if stripped in (".endc", ".end"):
+            inside = False
+            continue
+        match = re.match(r"^\.include\s+include/(\S+)\s*$", line.strip(), re.IGNORECASE)
+        text = _include_text(match[1]) if match else line
+        (control if inside else body).append(text)
+    folder = run_deck(env, Path(workdir) / "ca_noise", "charge amplifier resolution at the carrier, high range",
+                      "\n".join(body), "\n".join(control))
+    post = _load_noise_post()
+    try:
+        terms = post.read_terms(folder / "noise_terms.txt")
+        if bad := post.unsound(terms):
+            raise BlockRunError(f"{len(bad)} CA noise terms are negative or not a number, first {bad[0]}")
+        resolution, _ = post.read_estimate(folder / "noise_estimate.txt")
+    except post.MeasurementError as error:
+        raise BlockRunError(f"CA noise: {error}") from None
+    return {"ca_noise_af_rthz": resolution}
+
+
+def downstream_noise(env, workdir):
+    """.noise of demodulator and filter at 2.75 kHz, referred to the filter input."""
+    folder = run_deck(env, Path(workdir) / "downstream_noise", "demodulator and filter noise at 2.75 kHz",
+                      LPF_BODY, NOISE_CONTROL)
+    post = _load_noise_post()
+    terms = {}
+    for run in ("base", "carrier"):
+        try:
+            terms[run] = post.read_terms(folder / f"noise_terms_{run}.txt")
+        except post.MeasurementError as error:
+            raise BlockRunError(f"downstream noise: {error}") from None
+        terms[run], dropped = drop_negligible_negatives(terms[run], post.unsound(terms[run]))
+        for name in dropped:
+            print(f"note: downstream noise, {run} run: {name} reads a negative term many orders below "
+                  "the total and is counted as zero")
+        if bad := post.unsound(terms[run]):
+            worst = ", ".join(f"{name} {terms[run][name]:.3g}" for name in bad[:3])
+            raise BlockRunError(f"downstream noise, {run} run: {len(bad)} terms are negative or not a number "
+                                f"({worst}); the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, "
+                                "and with lo static one pull-down of the quad-gate drivers is fully on, so "
+                                "no figure is given at this corner")
+    gain = _results(folder, ["lpf_gain_mag"])["lpf_gain_mag"]
+    density, _ = downstream_from_terms(terms["base"], terms["carrier"], gain, post.PART)
+    return {"downstream_noise_v_rthz": density}
+
+
+def cfb_values(env, workdir):
+    """Cfb+ and Cfb- of karcv_cmo from the currents into held inputs, cmo driven at 1 MHz."""
+    folder = run_deck(env, Path(workdir) / "cfb", "CMO feedback capacitors at 1 MHz", CFB_BODY, CFB_CONTROL)
+    values = _results(folder, ["ip_im", "in_im", "vdrive"])
+    if abs(values["vdrive"] - 1) > 1e-3:
+        raise BlockRunError(f"the cmo drive reads {values['vdrive']} V, not 1 V")
+    positive = capacitance_from_current(1j * values["ip_im"], CARRIER_HZ) * 1e15
+    negative = capacitance_from_current(1j * values["in_im"], CARRIER_HZ) * 1e15
+    if positive <= 0 or negative <= 0:
+        raise BlockRunError(f"Cfb reads {positive} and {negative} fF; both must be positive")
+    return {"cfb_pos_ff": positive, "cfb_neg_ff": negative, "cfb_imbalance_ff": positive - negative}
+
+
+def extract_params(env, workdir, details=None):
+    """Every block run for one corner or sample, three at a time, as the model's parameter set.
+
+    details, if given, receives the cross-checks (the fitted filter gain and both Cfb values).
+    """
+    workdir = Path(workdir)
+    jobs = {
+        "ca_high": lambda: ca_ac(env, workdir, "high"),
+        "ca_low": lambda: ca_ac(env, workdir, "low"),
+        "demod": lambda: demod(env, workdir),
+        "lpf_ac": lambda: lpf_ac(env, workdir),
+        "cfb": lambda: cfb_values(env, workdir),
+        "ca_noise": lambda: ca_noise(env, workdir),
+        "downstream_noise": lambda: downstream_noise(env, workdir),
+    }
+    results, errors, seconds = {}, [], {}
+
+    def timed(name):
+        start = time.monotonic()
+        value = jobs[name]()
+        seconds[name] = time.monotonic() - start
+        return value
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        futures = {pool.submit(timed, name): name for name in jobs}
+        for future in concurrent.futures.as_completed(futures):
+            try:
+                results[futures[future]] = future.result()
+            except BlockRunError as error:
+                errors.append(f"{futures[future]}: {error}")
+    for name in jobs:
+        if name in seconds:
+            print(f"note: {name} took {seconds[name]:.1f} s")
+    if errors:
+        for name in jobs:
+            for key, value in results.get(name, {}).items():
+                print(f"note: {key} {value:.6g}, no parameter set without the failed runs")
+        raise BlockRunError("; ".join(sorted(errors)))
+
+    seeded = bool(env.get("SIGNOFF_SEED", "").strip())
+    params = {"corner": env.get("SIGNOFF_CORNER", ""), "carrier_peak_v": CARRIER_PEAK_V}
+    for name in ("ca_high", "ca_low", "demod", "ca_noise", "downstream_noise"):
+        params.update(results[name])
+    params["lpf_f0_hz"] = results["lpf_ac"]["lpf_f0_hz"]
+    params["lpf_q"] = results["lpf_ac"]["lpf_q"]
+    params["cfb_imbalance_ff"] = results["cfb"]["cfb_imbalance_ff"] if seeded else 0.0
+    if details is not None:
+        details.update(lpf_k=results["lpf_ac"]["lpf_k"], cfb_pos_ff=results["cfb"]["cfb_pos_ff"],
+                       cfb_neg_ff=results["cfb"]["cfb_neg_ff"])
+    return {name: params[name] for name in PARAMETER_NAMES}
+
+
+def compile_sequencer(workdir):
+    """Builds the d_cosim wrapper of karcv_seq into workdir and returns the .vvp path."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    output = workdir / "karcv_seq_cosim.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(output), str(ROOT / "rtl" / "karcv_seq.sv"),
+                             str(ROOT / "benches" / "cosim" / "karcv_seq_cosim.sv")],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not output.is_file():
+        raise BlockRunError(f"iverilog failed: {result.stderr.strip()}")
+    return output
+
+
+def two_point(env, workdir, rcar_ohm=1000.0, range_lo=0, vvp=None):
+    """Whole-circuit transient, dC at -2 then +2 pF (-0.5/+0.5 with range_lo), carrier through rcar_ohm."""
+    if range_lo not in (0, 1):
+        raise BlockRunError(f"range_lo must be 0 or 1, not {range_lo!r}")
+    if not rcar_ohm > 0:
+        raise BlockRunError(f"the carrier source resistance must be positive, not {rcar_ohm}")
+    folder = Path(workdir) / f"two_point_r{rcar_ohm:g}_{'low' if range_lo else 'high'}"
+    vvp = Path(vvp) if vvp else compile_sequencer(folder)
+    dc_pf = 0.5 if range_lo else 2.0
+    body = (TWO_POINT_BODY.replace("RANGE_PIN", "{dvdd}" if range_lo else "0")
+            .replace("DC_LOW", f"{-dc_pf:g}").replace("DC_HIGH", f"{dc_pf:g}")
+            .replace("AFE", str(ROOT / "spice" / "karcv_afe.spice"))
+            .replace("RCAR", f"{rcar_ohm:g}").replace("VVP", str(vvp.resolve())))
+    folder = run_deck(env, folder, f"whole circuit, two points at +/-{dc_pf:g} pF, carrier through {rcar_ohm:g} ohm",
+                      body, TWO_POINT_CONTROL)
+    table = read_table(folder / "two_point.txt", ["time", "vout_mv"])
+    return measure_two_point(table["time"], table["vout_mv"], dc_span_ff=2 * dc_pf * 1000)
+
+
+def signoff_env():
+    env = {key: value for key, value in os.environ.items() if key.startswith("SIGNOFF_")}
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not env.get(key):
+            raise BlockRunError(f"{key} is not set; run this through signoff")
+    return env
+
+
+def main():
+    try:
+        env = signoff_env()
+        workdir = Path(env["SIGNOFF_DIR"]) / "blocks"
+        extras = {}
+        params = extract_params(env, workdir, extras)
+    except BlockRunError as error:
+        print(f"block runs: {error}", file=sys.stderr)
+        return 1
+    (Path(env["SIGNOFF_DIR"]) / "model_params.json").write_text(json.dumps(params, indent=2) + "\n")
+    for name, value in list(params.items())[1:] + list(extras.items()):
+        print(f"{name} = {value:.6g}")
+    print(f"chain_sens_mv_per_ff = {chain_sensitivity(params) * 1e3:.6g}")
+    print(f"chain_sens_low_mv_per_ff = {chain_sensitivity(params, 'low') * 1e3:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

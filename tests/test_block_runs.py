@@ -1,0 +1,267 @@
+import importlib.util
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[name] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+blocks = load("block_runs", ROOT / "benches" / "model" / "block_runs.py")
+source = load("source_impedance", ROOT / "benches" / "model" / "source_impedance.py")
+post = load("karcv_noise_post_test", ROOT / "benches" / "post" / "noise.py")
+Error = blocks.BlockRunError
+
+
+# results and tables
+
+def test_results_read_every_name():
+    values = blocks.read_results(CASES / "block_runs_results_good.txt", ["vdiff_re", "vsource_re"])
+    assert values == {"vdiff_re": -4.9e-3, "vdiff_im": 5.3e-4, "vsource_re": 1.0}
+
+
+def test_results_missing_name_fails():
+    with pytest.raises(Error, match="lacks"):
+        blocks.read_results(CASES / "block_runs_results_good.txt", ["vdiff_re", "vcmo_re"])
+
+
+@pytest.mark.parametrize("case", ["block_runs_results_garbled.txt", "block_runs_results_nan.txt", "absent.txt"])
+def test_results_bad_file_fails(case):
+    with pytest.raises(Error):
+        blocks.read_results(CASES / case, ["vdiff_re"])
+
+
+def test_table_columns_by_name():
+    table = blocks.read_table(CASES / "block_runs_table_good.txt", ["time", "vout_mv"])
+    assert table["time"].tolist() == [0.0, 1e-6, 2e-6]
+    assert table["vout_mv"].tolist() == [1.0, 2.0, 4.0]
+
+
+def test_table_short_row_or_missing_column_fails():
+    with pytest.raises(Error, match="columns"):
+        blocks.read_table(CASES / "block_runs_table_short_row.txt", ["time", "vout_mv"])
+    with pytest.raises(Error, match="lacks"):
+        blocks.read_table(CASES / "block_runs_table_good.txt", ["time", "vout"])
+
+
+# averaging
+
+def carrier_wave(dc, ripple=0.7, stop=200e-6, step=5e-9):
+    time = np.arange(0, stop + step / 2, step)
+    return time, dc + ripple * np.sin(2 * np.pi * 1e6 * time) + 0.3 * ripple * np.cos(4 * np.pi * 1e6 * time)
+
+
+def test_cycle_average_removes_carrier():
+    time, value = carrier_wave(0.25)
+    assert blocks.cycle_average(time, value, 60e-6, 80e-6) == pytest.approx(0.25, abs=1e-6)
+    assert blocks.cycle_average(time, -value, 60e-6, 80e-6) == pytest.approx(-0.25, abs=1e-6)
+
+
+def test_cycle_average_needs_whole_cycles_inside_the_wave():
+    time, value = carrier_wave(0.25)
+    with pytest.raises(Error, match="whole number"):
+        blocks.cycle_average(time, value, 60e-6, 80.5e-6)
+    with pytest.raises(Error, match="spans"):
+        blocks.cycle_average(time, value, 190e-6, 210e-6)
+    with pytest.raises(Error, match="increasing"):
+        blocks.cycle_average(time[::-1], value, 60e-6, 80e-6)
+
+
+def test_two_point_known_step():
+    time, value = carrier_wave(-3100.0, ripple=40.0, stop=170e-6, step=20e-9)
+    value = np.where(time > 110.002e-6, value + 6200.0, value)
+    figures = blocks.measure_two_point(time, value)
+    assert figures["vout_m2_mv"] == pytest.approx(-3100.0, abs=0.01)
+    assert figures["vout_p2_mv"] == pytest.approx(3100.0, abs=0.01)
+    assert figures["sens_mv_per_ff"] == pytest.approx(1.55, abs=1e-5)
+    swapped = blocks.measure_two_point(time, -value)
+    assert swapped["sens_mv_per_ff"] == pytest.approx(-1.55, abs=1e-5)
+    low = blocks.measure_two_point(time, value, dc_span_ff=1000.0)
+    assert low["sens_mv_per_ff"] == pytest.approx(6.2, abs=1e-4)
+
+
+def test_two_point_short_run_fails():
+    time, value = carrier_wave(1.0, stop=150e-6)
+    with pytest.raises(Error, match="spans"):
+        blocks.measure_two_point(time, value)
+
+
+# charge amplifier figures
+
+def test_ca_figures_gain_phase_offset():
+    vdiff = 1e-2 * complex(math.cos(math.radians(-170.0)), math.sin(math.radians(-170.0)))
+    figures = blocks.ca_figures(vdiff, 1.0, complex(-0.97, 0.05))
+    assert figures["gain_v_per_ff"] == pytest.approx(5e-4)
+    assert figures["phase_deg"] == pytest.approx(-170.0)
+    assert figures["offset_ff_per_ff_cfb"] == pytest.approx(-0.97)
+    halved = blocks.ca_figures(vdiff, 2.0, complex(-0.97, 0.05))
+    assert halved["gain_v_per_ff"] == pytest.approx(2.5e-4)
+    assert halved["offset_ff_per_ff_cfb"] == pytest.approx(-0.485)
+    assert blocks.ca_figures(-vdiff, 1.0, 0)["phase_deg"] == pytest.approx(10.0)
+
+
+def test_ca_figures_zero_source_fails():
+    with pytest.raises(Error):
+        blocks.ca_figures(1e-3, 0.0, 0.0)
+
+
+def test_cfb_from_current():
+    current = 2j * math.pi * 1e6 * 4e-12
+    assert blocks.capacitance_from_current(current, 1e6) == pytest.approx(4e-12)
+    assert blocks.capacitance_from_current(current, 2e6) == pytest.approx(2e-12)
+    assert blocks.capacitance_from_current(-current, 1e6) == pytest.approx(-4e-12)
+
+
+# demodulator
+
+def demod_case(gain, cubic, offset=0.0, lpf_gain=4.0, lpf_offset=0.0):
+    amplitudes = np.array([0.0, 0.1, 0.8])
+    demod_dc = gain * (amplitudes - cubic * amplitudes**3) + offset
+    return amplitudes, demod_dc, lpf_gain * demod_dc + lpf_offset
+
+
+@pytest.mark.parametrize("gain, cubic", [(0.8, 0.02), (-0.8, 0.05), (0.4, -0.01)])
+def test_demod_figures_recover_the_law(gain, cubic):
+    figures = blocks.demod_figures(*demod_case(gain, cubic, offset=3e-3, lpf_gain=-4.0, lpf_offset=1e-2))
+    assert figures["demod_gain"] == pytest.approx(gain, rel=1e-9)
+    assert figures["demod_cubic_per_v2"] == pytest.approx(cubic, rel=1e-9)
+    assert figures["lpf_gain"] == pytest.approx(-4.0, rel=1e-9)
+
+
+def test_demod_figures_bad_amplitudes_fail():
+    amplitudes, demod_dc, filter_dc = demod_case(0.8, 0.02)
+    with pytest.raises(Error, match="amplitudes"):
+        blocks.demod_figures(amplitudes[[0, 2, 1]], demod_dc, filter_dc)
+    with pytest.raises(Error, match="three"):
+        blocks.demod_figures(amplitudes[:2], demod_dc[:2], filter_dc[:2])
+
+
+# filter fit
+
+def biquad(freq, gain, f0, quality):
+    s = 2j * np.pi * freq
+    w0 = 2 * np.pi * f0
+    return gain * w0**2 / (s**2 + s * w0 / quality + w0**2)
+
+
+@pytest.mark.parametrize("gain, f0, quality", [(4.0, 50e3, 0.707), (-4.0, 46e3, 0.76), (2.0, 100e3, 0.5)])
+def test_fit_biquad_known_answer(gain, f0, quality):
+    freq = np.logspace(3, 5, 41)
+    figures = blocks.fit_biquad(freq, biquad(freq, gain, f0, quality))
+    assert figures["lpf_f0_hz"] == pytest.approx(f0, rel=1e-6)
+    assert figures["lpf_q"] == pytest.approx(quality, rel=1e-6)
+    assert figures["lpf_k"] == pytest.approx(gain, rel=1e-6)
+    json.dumps(figures)
+
+
+def test_fit_biquad_rejects_bad_input():
+    freq = np.logspace(3, 5, 41)
+    with pytest.raises(Error):
+        blocks.fit_biquad(freq[:3], biquad(freq[:3], 4.0, 50e3, 0.7))
+    response = biquad(freq, 4.0, 50e3, 0.7)
+    response[5] = np.nan
+    with pytest.raises(Error):
+        blocks.fit_biquad(freq, response)
+    with pytest.raises(Error):
+        blocks.fit_biquad(freq, 4.0 * (1 + 2j * np.pi * freq / 50e3))
+
+
+# downstream noise
+
+def noise_terms(name):
+    return post.read_terms(CASES / name)
+
+
+def test_downstream_from_terms_known_answer():
+    density, split = blocks.downstream_from_terms(noise_terms("block_runs_noise_base.txt"),
+                                                  noise_terms("block_runs_noise_carrier.txt"), 4.0, post.PART)
+    assert split["ahead_v2_per_hz"] == pytest.approx(9e-15)
+    assert split["behind_v2_per_hz"] == pytest.approx(1.36e-13 / 16)
+    assert density == pytest.approx(math.sqrt(9e-15 + 8.5e-15))
+    doubled, _ = blocks.downstream_from_terms(noise_terms("block_runs_noise_base.txt"),
+                                              noise_terms("block_runs_noise_carrier.txt"), 2.0, post.PART)
+    assert doubled == pytest.approx(math.sqrt(9e-15 + 3.4e-14))
+
+
+def test_downstream_from_terms_swapped_runs_differ():
+    density, _ = blocks.downstream_from_terms(noise_terms("block_runs_noise_carrier.txt"),
+                                              noise_terms("block_runs_noise_base.txt"), 4.0, post.PART)
+    assert density == pytest.approx(math.sqrt(5.2e-12 + 1.2e-12 / 16))
+
+
+def test_downstream_negative_or_missing_terms_fail():
+    with pytest.raises(Error, match="negative"):
+        blocks.downstream_from_terms(noise_terms("block_runs_noise_negative.txt"),
+                                     noise_terms("block_runs_noise_carrier.txt"), 4.0, post.PART)
+    base = noise_terms("block_runs_noise_base.txt")
+    behind_only = {name: value for name, value in base.items() if not blocks.AHEAD_OF_QUAD.match(name)}
+    with pytest.raises(Error, match="ahead"):
+        blocks.downstream_from_terms(base, behind_only, 4.0, post.PART)
+    with pytest.raises(Error, match="gain"):
+        blocks.downstream_from_terms(base, noise_terms("block_runs_noise_carrier.txt"), 0.0, post.PART)
+
+
+# chain and source impedance
+
+def test_chain_sensitivity_of_the_plan():
+    params = json.loads((CASES / "model_params_plan.json").read_text())
+    assert blocks.chain_sensitivity(params) == pytest.approx(1.576e-3)
+    assert blocks.chain_sensitivity(params, "low") == pytest.approx(6.30e-3)
+    assert blocks.chain_sensitivity(dict(params, ca_phase_high_deg=0.0)) == pytest.approx(-1.576e-3)
+
+
+def test_parameter_names_are_the_contract():
+    params = json.loads((CASES / "model_params_plan.json").read_text())
+    assert set(blocks.PARAMETER_NAMES) == set(params) - {"about"}
+
+
+def test_window_edge_interpolated_both_orders():
+    ohms = [50, 200, 1000, 2000, 5000, 10000]
+    falling = [1.60, 1.59, 1.557, 1.50, 1.40, 1.30]
+    edge = source.largest_inside(ohms, falling, 1.36, 1.84)
+    assert edge == pytest.approx(10 ** (math.log10(5000) + (1.40 - 1.36) / (1.40 - 1.30) * math.log10(2)))
+    rising = [1.60, 1.62, 1.70, 1.78, 1.86, 1.95]
+    edge = source.largest_inside(ohms, rising, 1.36, 1.84)
+    assert edge == pytest.approx(10 ** (math.log10(2000) + (1.84 - 1.78) / (1.86 - 1.78) * math.log10(2.5)))
+
+
+def test_window_edge_whole_sweep_and_none():
+    ohms = [50, 200, 1000]
+    assert source.largest_inside(ohms, [1.5, 1.5, 1.5], 1.36, 1.84) == math.inf
+    assert source.largest_inside(ohms, [1.2, 1.3, 1.35], 1.36, 1.84) == 0.0
+    with pytest.raises(ValueError):
+        source.largest_inside([200, 50, 1000], [1.5, 1.5, 1.5], 1.36, 1.84)
+
+
+def test_negligible_negative_term_is_zeroed():
+    terms = {"m.xdemod.xnt1.msky130": 4e-15, "m.xdemod.xnb2.msky130": -1.9e-50, "r.xlpf.xr1": 1e-15}
+    cleaned, dropped = blocks.drop_negligible_negatives(terms, ["m.xdemod.xnb2.msky130"])
+    assert dropped == ["m.xdemod.xnb2.msky130"]
+    assert cleaned["m.xdemod.xnb2.msky130"] == 0.0
+    assert cleaned["m.xdemod.xnt1.msky130"] == 4e-15
+
+
+def test_sizable_negative_term_and_nan_stay():
+    terms = {"m.xdemod.xnt1.msky130": 4e-15, "m.xdemod.xnb2.msky130": -1e-20, "r.xlpf.xr1": math.nan}
+    cleaned, dropped = blocks.drop_negligible_negatives(terms, ["m.xdemod.xnb2.msky130", "r.xlpf.xr1"])
+    assert dropped == []
+    assert cleaned["m.xdemod.xnb2.msky130"] == -1e-20
+    assert math.isnan(cleaned["r.xlpf.xr1"])
+
+
+def test_negative_term_with_no_positive_total_stays():
+    terms = {"m.xdemod.xnb2.msky130": -1.9e-50}
+    _, dropped = blocks.drop_negligible_negatives(terms, ["m.xdemod.xnb2.msky130"])
+    assert dropped == []

@@ -94,6 +94,14 @@ Before the core was assembled, one NMOS and one PMOS finger row and each passive
 
 **Nonlinearity read 0.67% of full scale at ff, 85 C, 4.5 V with low passives, over the 0.5% stretch goal (the 2% row is met).** Schematic run `signoff sim doc/crossings/karcv_crossings.toml transfer_high --corner ff_hot_low` on commit 98fd2f4: both ±2 pF points fall 1.4 to 1.7% short of the line through the ±1 pF points. At that crossing the CA's differential output sits 0.33 V below zero with dC = 0, so at ±2 pF its negative peak reaches -1.45 V at the demodulator's input, past the 1.4 V the degenerated pair is sized for. A diagnostic deck of the demodulator and filter alone (run by hand with signoff sim at ff_hot_low and ff_hot, not kept in the project) lost 2.0% at a 1.14 V peak with that 0.33 V offset and 0.9% without it, and 1.0% and 0.7% at 5.5 V, so the loss grows with the offset and at the lower supply. Not mended: the CA's offset belongs to karcv_ca, and widening the demodulator's range moves every corner. It stays in signoff/pending.
 
+## Model and its block runs
+
+**The block runs gave no model parameters at ss_cold.** The downstream .noise run holds lo static, so one pull-down of the demodulator's quad-gate drivers is a fully-on nfet_g5v0d10v5 at Vds = 0, and at -40 C the kit gives it -1.9e-50 V^2/Hz (`signoff sim signoff/karcv.toml model --corner ss_cold`, 2026-12-23). Holding lo the other way moves the term to the other driver. That gate node has no path to the output, so a negative term smaller than 1e-9 of the summed positive terms is now counted as zero and named in a note, and any larger negative term or NaN still voids the run. The noise bench keeps its strict rule, since it has no such device.
+
+**A static-lo .noise put 0.8 uV/rtHz of downstream noise at the filter input.** Almost all of it was flicker noise of the demodulator's tail sources at 2.75 kHz, which the switching quad moves up to the carrier in operation. The devices ahead of the quad (tails, pair, degeneration and tail reference) are now taken from a second .noise at the carrier plus 2.75 kHz at the demodulator output, and the rest from the 2.75 kHz run divided by the filter gain. The figure is still 118 nV/rtHz at tt, mostly the tails' white noise, against the plan's allowance of 42 nV/rtHz. It makes the system resolution 0.33 aF/rtHz at tt against 0.090 for the charge amplifier alone (the resolution row counts the charge amplifier only, and is met). Not mended: quieter tails need a larger overdrive or degeneration in karcv_demod, which moves its gain at every corner. It stands in signoff/pending as a budget miss.
+
+**The CMO without its reset passed every row.** With the reset gates of karcv_cmo commented out on a copy, recovery at tt still read a carrier error of 1.4e-4%, because with no mismatch the CMO's level only sets the input common mode (design review, finding 16). Its output at release read 1.99 V against vocm's 2.50 V. The recovery bench now prints the largest distance of the CMO output from vocm at the six releases, judged by a row of its own (at most 0.2 V, the release window of design review finding 1). The first version took vocm at the release instant, where vocm dips as the gates open, and read 0.18 V on the intact circuit; the mean of vocm over the run gives 0.135, 0.115 and 0.135 V at tt, ss_cold and ff_hot, and 0.52, 0.23 and 0.78 V without the reset.
+
 ## Recorded failing case
 
 **The carrier centred on 0 V (design review, finding 2).** `make carrier-dc` runs transfer_high with the proof mass's carrier on 0 V instead of vicm, so 1.5 V of DC sits across each sense capacitor and every step of dC leaves a baseband charge on Ci. At tt (schematic, `signoff sim signoff/karcv.toml carrier_dc --corner tt` on commit 3e37f40) the -2 pF point reads -3.17 V as it should, the -1 pF point already -0.86 V, and from 0 pF on the output stays near -0.04 V, because the CA outputs have clipped (largest excursion 2.79 V from vocm). Sensitivity reads 0.71 mV/fF and nonlinearity 65% of full scale. This is why vicm is a pin that the carrier driver follows, and why every bench steps dC at carrier zero crossings.
