@@ -6,8 +6,7 @@ sequencer RTL existed, and a third time against the landed netlists and decks be
 (lines 14 to 18). Lines 19 to 22 are repairs that a reading of the whole-circuit benches asked for. Each
 line below is a case that broke the plan as first written. The plan was fixed
 before design, so the fix column describes what the circuits, logic and benches now do. A run named in
-the last column is the one that exercises the case; where it says "planned", that run does not exist yet
-and the part stands in signoff/pending.
+the last column is the one that exercises the case.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +24,9 @@ and the part stands in signoff/pending.
      - blocks the sensitivity rows
      - The CMO is reset with the CA: output tied to vocm, first stage held at its balanced point, released
        on the same edge.
-     - recovery (three frames, CMO output printed at each release); startup; a planted fault that
-       removes the CMO reset is planned.
+     - recovery (three frames a range, own row cmo_release: the CMO output at most 0.2 V from vocm at
+       each release, every corner); startup; the planted fault cmo_no_reset, which that row catches
+       (0.52, 0.23 and 0.78 V by hand at tt, ss_cold and ff_hot on a patched copy).
    * - 2
      - The carrier had no DC level and vicm had no pin. A carrier on 0 V leaves 1.5 V across Cs, so
        every step of dC leaves a baseband charge on Ci and the CA clips by the second transfer point.
@@ -78,13 +78,16 @@ and the part stands in signoff/pending.
      - no row
      - Biquad with about 20 kohm input resistors and 40 pF capacitors, large PMOS filter input pairs,
        stated allowances of 27 and 32 nV/rtHz. The system figure will come from the model.
-     - planned: a non-gating .noise run of demodulator and filter at 2.75 kHz.
+     - the model bench's downstream .noise of demodulator and filter at 2.75 kHz, every corner, added
+       by the model. It reads 118 nV/rtHz at tt against the 42 nV/rtHz allowed, so the system
+       resolution is 0.33 aF/rtHz at tt (doc/datasheet.md), listed in signoff/pending.
    * - 9
      - The range gates could move on the same clk edge that starts the reset, and the SC CMFB needs
        about 20 cycles to charge at power-up.
      - other
      - range_q moves on the falling clk edge inside count 0; rst_n is held low for at least 32 cycles.
-     - startup holds rst_n for 32 cycles; the sequencer's self-checking bench is planned.
+     - startup holds rst_n for 32 cycles; seq_bench checks that range_q moves only on a falling edge
+       inside count 0, at RTL and, through seq_flow, on the routed gate netlist.
    * - 10
      - At this input device's inversion level the noise optimum is nearer 2 pF of gate than 4 pF.
      - other
@@ -99,7 +102,7 @@ and the part stands in signoff/pending.
      - The drawn core's configuration judges resolution and both common-mode loops, gain and phase
        margin, at all three corners, and the drawn karcv_ca takes its layout key in the schematic
        configuration too.
-     - planned: noise, cm_input and cm_output on the extracted karcv_ca once it is drawn.
+     - noise, cm_input and cm_output on the extracted karcv_ca in both configurations (CI).
    * - 12
      - valid rose at count 17 while the filter still held the old output. After a range change at
        0.5 pF the held 0.79 V is up to 75% short of the new 3.15 V, and after rst_n or with a moving
@@ -113,8 +116,9 @@ and the part stands in signoff/pending.
        0 for a moment and fire the reset gates in mid-frame.
      - random loss of a frame in silicon
      - Every output is a flip-flop loaded from the decode of the next count.
-     - frame checks the period and blanking at the switches; the gate-level run of the sequencer
-       bench is planned.
+     - frame checks the period and blanking at the switches; seq_bench compares the outputs cycle
+       by cycle at RTL, and seq_flow runs the same bench on the routed netlist (6_final.v) with the
+       kit's cell models, with rows of its own for failures and unknown outputs.
    * - 14
      - Magic extracts every finger as its own transistor, so the drawn karcv_ca has 364 instances where
        the schematic has 66, and every whole-circuit bench slows down. The frame bench, 13 minutes on
@@ -140,10 +144,13 @@ and the part stands in signoff/pending.
      - With no mismatch the CMO sets only the input common mode, so a CMO without its reset may pass
        every row, and model agreement cannot catch it.
      - the faults check fails
-     - The fault that moves the model's figure will be a slip outside the model's block runs that
-       changes the whole circuit's gain (lo and lob swapped at the clock block). The CMO-reset slip
-       is kept only if a run shows a row catching it.
-     - planned: the model bench on the patched copy at the three corners.
+     - The fault that moves the model's figure is a slip outside the model's block runs that
+       changes the whole circuit's gain, lo and lob swapped at the clock block's outputs. The
+       CMO-reset slip is kept because the recovery bench's CMO level at release, now a row of its
+       own, catches it.
+     - the model bench on the lo/lob patched copy by hand at tt, ss_cold and ff_hot: sens_error_pct
+       200.7, 200.0 and 201.2 (the transistor sensitivity changes sign); the fault entries
+       lo_lob_swapped and cmo_no_reset in signoff/karcv.toml.
    * - 17
      - Swapping the straps of two input-pair segments leaves four identical segments a side, so LVS
        matches and no simulation sees it. Under a layout fault only nets labelled in the top cell
@@ -158,9 +165,9 @@ and the part stands in signoff/pending.
      - The model's offset was to come from Cfb mismatch in block runs, but the model bench runs once a
        corner with no seed, where every Cfb unit is exactly equal.
      - a model parameter that no run gives
-     - A second command bench, model_offset, will run 30 seeded samples at tt, each reading its Cfb
+     - A second command bench, model_offset, runs 30 seeded samples at tt, each reading its Cfb
        values from a short CMO run. At the corners the model's offset is zero and says so.
-     - planned: model_offset, 30 samples at tt.
+     - model_offset, 30 samples at tt, own row model_offset beside the transistor offset row.
    * - 19
      - cm_output and stability stood an ideal source and two ideal 4 pF capacitors where karcv_cmo
        belongs, with ideal vicm, vocm and bias currents, so the CMO's output impedance, its Miller

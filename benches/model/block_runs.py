@@ -663,7 +663,7 @@ def demod(env, workdir):
     nodes = [f"v(x{name}.{node})" for name in names for node in ("dop", "don", "outp", "outn")]
     control = "\n".join([
         "save " + " ".join(nodes),
-        "tran 5n 80u 0 5n",
+        "tran 10n 80u 0 10n",
         "linearize",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -13,6 +13,17 @@ import block_runs  # noqa: E402
 import run_model  # noqa: E402
 
 
+def matched_env(env, workdir):
+    """The sample's environment with a header that turns the kit's mismatch off and no seed."""
+    header = pathlib.Path(env["SIGNOFF_HEADER"]).read_text()
+    if ".param MC_MM_SWITCH=1" not in header:
+        raise RuntimeError("the sample's header does not turn the kit's mismatch on as expected")
+    matched = workdir / "header_matched.spice"
+    matched.parent.mkdir(parents=True, exist_ok=True)
+    matched.write_text(header.replace(".param MC_MM_SWITCH=1", ".param MC_MM_SWITCH=0"))
+    return {**env, "SIGNOFF_HEADER": str(matched), "SIGNOFF_SEED": ""}
+
+
 def main():
     env = dict(os.environ)
     workdir = pathlib.Path(env["SIGNOFF_DIR"])
@@ -23,7 +34,11 @@ def main():
         print("offset_ff = 0")
         return
 
-    params = block_runs.extract_params(env, workdir / "blocks")
+    # The gain chain's parameters come from the same block runs with the kit's mismatch off.
+    # With it on, the AC decks' DC servos hold the inputs at vicm against the CMO's own offset,
+    # which then rails its output in about two samples of three, and the model's input-referred
+    # offset does not depend on the chain's gain anyway. Only the Cfb run keeps the sample's mismatch.
+    params = block_runs.extract_params(matched_env(env, workdir), workdir / "blocks")
     cfb = block_runs.cfb_values(env, workdir / "cfb")
     params["cfb_imbalance_ff"] = cfb["cfb_imbalance_ff"]
     (workdir / "params.json").write_text(json.dumps(params, indent=1) + "\n")

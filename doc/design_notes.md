@@ -100,6 +100,10 @@ Before the core was assembled, one NMOS and one PMOS finger row and each passive
 
 **A static-lo .noise put 0.8 uV/rtHz of downstream noise at the filter input.** Almost all of it was flicker noise of the demodulator's tail sources at 2.75 kHz, which the switching quad moves up to the carrier in operation. The devices ahead of the quad (tails, pair, degeneration and tail reference) are now taken from a second .noise at the carrier plus 2.75 kHz at the demodulator output, and the rest from the 2.75 kHz run divided by the filter gain. The figure is still 118 nV/rtHz at tt, mostly the tails' white noise, against the plan's allowance of 42 nV/rtHz. It makes the system resolution 0.33 aF/rtHz at tt against 0.090 for the charge amplifier alone (the resolution row counts the charge amplifier only, and is met). Not mended: quieter tails need a larger overdrive or degeneration in karcv_demod, which moves its gain at every corner. It stands in signoff/pending as a budget miss.
 
+**The model offset bench lost two samples of three.** In a mismatch sample the CA's AC block run put the CMO output within 0.5 V of a rail, and the operating-point check withheld the figures (`signoff sim signoff/karcv.toml model_offset --samples 30`, 20 of 30 samples). The DC servos hold the inputs at vicm through Ci with a gain of 1000, and the CMO's own offset of a few mV, times that gain, then drives its output to the rail. In operation the reset leaves the CMO balanced and the input common mode takes up its offset. The model offset bench now runs the gain chain's block runs with the kit's mismatch off and only the Cfb run with the sample's own, since the model's input-referred offset is the Cfb term alone. All 30 samples then give a figure.
+
+**The demodulator's block run held each model bench for 45 s.** It ran three copies of demodulator and filter for 80 us with a 5 ns step. At 10 ns it takes 27 s, and at tt the conversion gain moved by 0.02%, the cubic term by 0.1% and the filter gain by 0.002%.
+
 **The CMO without its reset passed every row.** With the reset gates of karcv_cmo commented out on a copy, recovery at tt still read a carrier error of 1.4e-4%, because with no mismatch the CMO's level only sets the input common mode (design review, finding 16). Its output at release read 1.99 V against vocm's 2.50 V. The recovery bench now prints the largest distance of the CMO output from vocm at the six releases, judged by a row of its own (at most 0.2 V, the release window of design review finding 1). The first version took vocm at the release instant, where vocm dips as the gates open, and read 0.18 V on the intact circuit; the mean of vocm over the run gives 0.135, 0.115 and 0.135 V at tt, ss_cold and ff_hot, and 0.52, 0.23 and 0.78 V without the reset.
 
 ## Recorded failing case
