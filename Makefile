@@ -102,7 +102,8 @@ source-impedance: rtl layout
 	    > $(RECORDS)/source_ss_cold.log 2>&1; echo $$? > $(RECORDS)/source_ss_cold.status ) & \
 	wait; cat $(RECORDS)/source_tt.log $(RECORDS)/source_ss_cold.log
 	python3 benches/model/plot_source_impedance.py \
-	    $(RECORDS)/source_tt/spec/source_impedance/tt $(RECORDS)/source_ss_cold/spec/source_impedance/ss_cold
+	    $(RECORDS)/source_tt/spec/source_impedance/tt/source_impedance.csv \
+	    $(RECORDS)/source_ss_cold/spec/source_impedance/ss_cold/source_impedance.csv
 
 clean:
 	rm -rf build
