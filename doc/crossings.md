@@ -10,7 +10,7 @@ The three sign-off corners pair slow transistors with cold, low supply and high 
 | ss_cold_lowrc | ss | 4.5 V | -40 C | low | 1.62 V | passives against transistors |
 | ff_hot_highrc | ff | 5.5 V | 85 C | high | 1.98 V | passives against transistors |
 
-Every figure below is from a schematic simulation, `signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER`. The block benches ran on the commit that added this file; the startup figures are from a later run, after the bench began to hold rst_n for 32 cycles after the supplies are up. The whole-circuit benches transfer_high, transfer_low and modes ran once at each crossing on commit 98fd2f4 (karcv_ca as a schematic with its estimated wiring), each with its own `--out build/cross/BENCH_CORNER`; transfer_high and transfer_low ran again after the demodulator retrim described below. The whole-circuit offset and frame benches were not run at the crossings. The clock block and its level shifters are covered by startup, which runs the whole circuit with the sequencer from a supply ramp.
+Every figure below is from a schematic simulation, `signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER`. The block benches ran on the commit that added this file; the startup figures are from a later run, after the bench began to hold rst_n for 32 cycles after the supplies are up. The whole-circuit benches transfer_high, transfer_low and modes ran once at each crossing on commit 98fd2f4 (karcv_ca as a schematic with its estimated wiring), each with its own `--out build/cross/BENCH_CORNER`; transfer_high and transfer_low ran again after the demodulator retrim described below. The whole-circuit offset bench was not run at the crossings, and frame was run later at two of them on the extracted core (section "Extracted core" below). The clock block and its level shifters are covered by startup, which runs the whole circuit with the sequencer from a supply ramp.
 
 | Bench, figure | Limit | ff_hot_low | ss_cold_high | ss_hot | ss_cold_lowrc | ff_hot_highrc |
 |---|---|---|---|---|---|---|
@@ -43,3 +43,36 @@ Nonlinearity at ff_hot_low stays over the 0.5% stretch goal, 0.667% before the r
 The CMO output at each reset release stays between 2.10 and 2.65 V, inside vocm ± 0.5 V, in all five recovery runs.
 
 Two results fall short of the plan's own targets, which are not rows. The charge amplifier's low-range crossover is 9.1 MHz at ff_hot_low against the plan's 10 MHz, so the CA's in-phase gain term moves more there than the plan's share allows. The first noise runs at ss_cold_high and ss_cold_lowrc gave no resolution, because the demodulator then loading the CA held a fully-on NMOS with negative model noise at -40 C; the noise bench now loads the CA with a capacitor, and the figures above are from that deck.
+
+## Extracted core
+
+Since the charge amplifier was drawn, `signoff sim` on doc/crossings/karcv_crossings.toml runs the merged extraction of karcv_ca (build/merged/karcv_ca.spice) in place of its schematic, with the other blocks still schematics. The whole-circuit benches were run again that way at the crossings, on 2026-12-23, each with its own `--out build/cross_ext/BENCH_CORNER`:
+
+| Job | Command |
+|---|---|
+| Frame, at ff_hot_low and ss_cold_lowrc only | `signoff sim doc/crossings/karcv_crossings.toml frame --corner CORNER --out build/cross_ext/frame_CORNER` |
+| Transfer and modes, all five crossings | `signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER --out build/cross_ext/BENCH_CORNER` |
+| Schematic check at ss_cold_lowrc | `signoff sim doc/crossings/karcv_crossings.toml transfer_high --corner ss_cold_lowrc --schematic --out build/cross_ext/transfer_high_ss_cold_lowrc_sch` |
+
+The frame runs started on commit 75d19e8, and the others between 04:04 and 04:49 UTC while commits 102a16b to 42849e1 were made. No deck, netlist, layout or post-processing script that these benches use differs between 75d19e8 and 42849e1, and the uncommitted work in the tree during the runs (the model, the sequencer's bench and flow, the recovery bench) is not used by them. The frame bench runs the committed sequencer RTL through d_cosim. Two runs went at a time on a shared machine, and a frame run took 16 to 17 minutes, transfer_high 6 to 7, transfer_low 4 to 5 and modes about 8. Every figure in the table is from the extracted core.
+
+| Bench, figure | Limit | ff_hot_low | ss_cold_high | ss_hot | ss_cold_lowrc | ff_hot_highrc |
+|---|---|---|---|---|---|---|
+| transfer_high, sens_mv_per_ff | 1.36 to 1.84 | 1.6995 | 1.3999 | 1.3793 | 1.8539, missed | 1.3683 |
+| transfer_high, nonlin_pct | at most 2; stretch 0.5 | 1.821, stretch missed | 0.064 | 0.379 | 3.444, missed | 0.091 |
+| transfer_high, idd_ma | at most 2, a row at tt only | 1.580 | 1.669 | 1.598 | 1.610 | 1.619 |
+| transfer_high, ca_excursion_v | none | 0.943 | 0.665 | 0.708 | 1.143 | 0.667 |
+| transfer_low, sens_mv_per_ff | 5.44 to 7.36 | 6.613 | 5.558 | 5.437, missed | 7.466, missed | 5.382, missed |
+| modes, valid_error_pct | at most 1 | 0.028 | 0.105 | 0.176 | 0.049 | 0.194 |
+| frame, reset_period_cycles | 512 | 512 | | | 512 | |
+| frame, blank_cycles | 16 | 16 | | | 16 | |
+| frame, am_sens_mv_per_ff | 1.36 to 1.84 | 1.7037 | | | 1.8264 | |
+| frame, valid_edge_error_pct | none | 0.272 | | | 5.27 | |
+
+The frame rows and the modes row hold at every crossing run. The sensitivity rows do not. At ss_cold_lowrc the high range reads 1.854 mV/fF against the 1.84 top and the low range 7.466 against 7.36, and the high range's nonlinearity is 3.44% of full scale against the 2% row. At ss_hot and ff_hot_highrc the low range falls under its 5.44 floor, by 0.05% (5.437) and 1.1% (5.382). The thinnest margins among the rows that hold are the high range at ff_hot_highrc (0.6% over 1.36), the whole-frame gain at ss_cold_lowrc (0.7% under 1.84) and the high range at ss_hot (1.4% over 1.36). Nonlinearity at ff_hot_low is 1.82%, inside the 2% row by 0.18 points.
+
+Against the schematic runs after the retrim (the table above), the drawn core lowers the sensitivity at four crossings, by 0.8 to 2.3% in the high range and 1.1 to 3.5% in the low range, the most at ff_hot_low. Except at ff_hot_low, that is about the drop reported for the sign-off corners in the project's results (0.5 to 1.2% high, 0.9 to 2.2% low), but the schematic margins at ss_hot and ff_hot_highrc were only 1.6 and 0.6% in the low range, so the floor is crossed there. At ss_cold_lowrc the sensitivity rises instead (1.3% high, 2.4% low), and that is not a gain change. The slope through the ±1 pF points is 1.802 mV/fF, 1.0% under the schematic's 1.819 over the same points, but the +2 pF point lies 8% above that line (3.901 V against -3.567 V at -2 pF), and in the low range +0.5 pF gives 3.923 V against -3.543 V at -0.5 pF. The CA's positive excursion there reaches 1.14 V, against 0.84 V in the schematic run. Where this expansion comes from was not looked into. The same shape shows in frame at that corner: its gain row holds, but where valid first rises, on a positive peak of the modulation, the output stands 5.3% above the sine fitted through the valid samples, while at the next frame's edge, on a negative peak, it stands 0.2% off. At ff_hot_low the extracted core moves the other way: the negative end is 4.5% short of the ±1 pF line (1.4% in the schematic run after the retrim), which raises the nonlinearity from 0.64 to 1.82%.
+
+To rule out a change elsewhere in the tree, transfer_high at ss_cold_lowrc was run once more with `--schematic` on the same tree. It gave 1.8312 mV/fF and 0.450%, the figures of the run after the retrim, so the misses at that crossing come with the drawn core. The modes figures match the schematic ones of 98fd2f4 within 0.002 points at three crossings, and rise at ff_hot_low and ss_cold_lowrc (0.028 and 0.049% against 0.0086 and 0.0154%), still far under 1%.
+
+The offset bench was not run at the crossings (its row is judged at tt with 30 samples), and frame was not run at ss_cold_high, ss_hot or ff_hot_highrc.
