@@ -12,7 +12,7 @@ The input common-mode amplifier (CMO) senses the mean of the two inputs and driv
 
 ## Results
 
-The figures are from `.ci/run` (that is, `make test`, which builds the layout and then runs `signoff run` on signoff/karcv.toml and signoff/karcv_ca.toml) in a fresh clone of commit 10f0791 with an empty HOME, on 2026-12-23. Both configurations ended SIGNOFF OPEN: signoff/karcv.toml with every built row met, and signoff/karcv_ca.toml with zero DRC errors, an LVS match, its planted fault caught and its rows met in figure but open, as the next paragraph explains. The same figures came out of the run of commit ae03c36, whose layout and decks are the same. A run leaves its own tables in build/signoff/NAME/spec/table.md. Rows marked "by hand" were added after that run and come from `signoff sim signoff/karcv.toml BENCH --corner CORNER` runs of this release's benches on 2026-12-23, which the datasheet names. The datasheet, doc/datasheet.md, gives every figure with its limit, source and run, the model, the system resolution and the plots.
+The figures are from `.ci/run` (that is, `make test`, which builds the layout and then runs `signoff run` on signoff/karcv.toml and signoff/karcv_ca.toml) in a fresh clone of commit 42849e1 with an empty HOME, on 2026-12-23. signoff/karcv.toml ended SIGNOFF PASS, with every row met and its four planted faults caught. signoff/karcv_ca.toml ended SIGNOFF OPEN, with zero DRC errors, an LVS match, its planted layout fault caught and its rows met in figure but open, as the next paragraph explains. 168 pytest tests passed. The transistor figures equal those of the earlier runs of 10f0791 and ae03c36, whose circuits and layout are the same. A run leaves its own tables in build/signoff/NAME/spec/table.md. The datasheet, doc/datasheet.md, gives every figure with its limit, source and run, the model, the system resolution and the plots.
 
 "Extracted core" means the bench ran the extracted karcv_ca with the other blocks as schematics, which is what the specification asks for ("extracted where drawn"). signoff's analog kind fails a row while any block of its bench has no layout, so resolution and the four loop rows of signoff/karcv_ca.toml stand in signoff/pending with a reason that starts with "tool:", and the same rows in signoff/karcv.toml, run on the same decks with the extracted core, gate in their place.
 
@@ -40,16 +40,16 @@ The figures are from `.ci/run` (that is, `make test`, which builds the layout an
 | Blanking after reset release | 16 cycles | 16 | | | frame | extracted core | met |
 | Whole-frame gain, 2.75 kHz AM at full scale | 1.36 to 1.84 mV/fF | 1.532 | | | frame | extracted core | met |
 | Output error where valid rises (own row) | at most 1% | 0.199 | 0.077 | 0.009 | modes | extracted core | met |
-| CMO output at reset release, distance from vocm (own row) | at most 0.2 V | 0.135 | 0.115 | 0.135 | recovery | extracted core | met, by hand |
-| Model against transistors, high-range sensitivity | at most 3% | 0.654 | 0.002 | 1.169 | model | model, extracted core | met, by hand |
-| Model offset from Cfb mismatch, mean ± 3 sigma of 30 samples (own row) | ±20 fF | −1.91 to 1.68 | | | model_offset | model | met, by hand |
-| Sequencer bench, failures and unknown outputs, RTL | 0 and 0 | 0, 0 | | | seq_bench | RTL | met, by hand |
-| Sequencer bench on the routed netlist (own rows) | 0 and 0 | 0, 0 | | | seq_flow | gate netlist | met, by hand |
-| Sequencer setup and hold slack, slow, 5% derate | at least 0 ns | 297.55, 0.748 | | | seq_flow | routed | met, by hand |
-| Sequencer setup and hold slack, fast, 5% derate | at least 0 ns | 299.07, 0.116 | | | seq_flow | routed | met, by hand |
-| Sequencer route violations | 0 | 0 | | | seq_flow | routed | met, by hand |
+| CMO output at reset release, distance from vocm (own row) | at most 0.2 V | 0.135 | 0.115 | 0.135 | recovery | extracted core | met |
+| Model against transistors, high-range sensitivity | at most 3% | 0.629 | 0.028 | 1.14 | model | model, extracted core | met |
+| Model offset from Cfb mismatch, mean ± 3 sigma of 30 samples (own row) | ±20 fF | −1.91 to 1.68 | | | model_offset | model | met |
+| Sequencer bench, failures and unknown outputs, RTL | 0 and 0 | 0, 0 | | | seq_bench | RTL | met |
+| Sequencer bench on the routed netlist (own rows) | 0 and 0 | 0, 0 | | | seq_flow | gate netlist | met |
+| Sequencer setup and hold slack, slow, 5% derate | at least 0 ns | 297.55, 0.748 | | | seq_flow | routed | met |
+| Sequencer setup and hold slack, fast, 5% derate | at least 0 ns | 299.07, 0.116 | | | seq_flow | routed | met |
+| Sequencer route violations | 0 | 0 | | | seq_flow | routed | met |
 
-Against the schematic runs of the same circuit (doc/crossings.md, after the demodulator retrim), the drawn core lowers the sensitivity by 0.5 to 1.2% in the high range and by 0.9 to 2.2% in the low range, and raises the resolution figure by 4% at tt. The CI run took 32.4 minutes on 8 cores, 2.4 minutes over its 30-minute aim. The frame bench is the long pole: signoff started it 15 minutes into the run, and it took 16.0 minutes on the extracted core against about 13 on the schematic, one minute over its 15-minute bound.
+Against the schematic runs of the same circuit (doc/crossings.md, after the demodulator retrim), the drawn core lowers the sensitivity by 0.5 to 1.2% in the high range and by 0.9 to 2.2% in the low range, and raises the resolution figure by 4% at tt. The CI run took 38.5 minutes on 8 cores (195 CPU-minutes), 8.5 minutes over its 30-minute aim. The frame bench is the long pole: signoff started it 16 minutes into the run, and it took 16.1 minutes on the extracted core against about 13 on the schematic, one minute over its 15-minute bound, so the spec check of signoff/karcv.toml ended after 32 minutes. The four faults then took 5.5 minutes (the lo/lob swap reruns the model bench at three corners, the CMO without its reset the recovery bench) and signoff/karcv_ca.toml about one minute. Against the run of 10f0791 (32.4 minutes), the model and model offset benches, the sequencer's bench and flow and the three new faults cost about 6 minutes of wall time, most of it the faults, which start only after the spec check; the model offset bench alone uses about 28 CPU-minutes, because each of its 30 samples repeats the gain chain's block runs.
 
 The crossings of the specification's ranges (fast and hot at low supply, slow and cold at high supply, slow and hot, and the passive cross corners) were run by hand for each block's shortest bench and for transfer_high, transfer_low and modes on the schematic core, where every row held, and again for transfer_high, transfer_low, modes and (at two crossings) frame on the extracted core, where four sensitivity and nonlinearity rows miss: the low range reads 7.466, 5.382 and 5.437 mV/fF at three crossings against 5.44 to 7.36, and the high range at ss, -40 C, 4.5 V with low passives reads 1.854 mV/fF and 3.44% FS. These are in doc/crossings.md and signoff/pending; the offset bench was not run at the crossings.
 

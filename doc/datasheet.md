@@ -53,7 +53,7 @@ Every figure below is taken with the sensor and sources the specification gives.
 
 ## Results
 
-The rows come from `signoff run signoff/karcv.toml` in CI, on a fresh clone of commit 10f0791 (2026-12-23), which holds the same circuits, layout and decks as this release. "Extracted core" means the bench ran the drawn charge amplifier as extracted from its layout, with the other blocks as schematics. The model and sequencer rows come from `signoff sim signoff/karcv.toml BENCH --corner CORNER` runs of the model, seq_bench and seq_flow benches on 2026-12-23, before the commit that added them.
+The rows come from `signoff run signoff/karcv.toml` in CI (`.ci/run`) on a fresh clone of commit 42849e1 with an empty HOME, on 2026-12-23, which ended SIGNOFF PASS. The circuits, layout, decks and benches of this release are those of that commit. "Extracted core" means the bench ran the drawn charge amplifier as extracted from its layout, with the other blocks as schematics.
 
 | Parameter | Limit | tt (typical) | ss_cold | ff_hot | Worst | Source | Run |
 |---|---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ The rows come from `signoff run signoff/karcv.toml` in CI, on a fresh clone of c
 | Resolution, high range, .noise estimate (aF/rtHz) | at most 0.3 (stretch 0.15) | 0.0896 | 0.0755 | 0.1008 | 0.1008 | extracted core | noise, CI |
 | Reset kT/C, reported (aF) | none | 21.1 | 19.4 | 22.7 | 22.7 | extracted core | noise, CI |
 | Input offset, high range, mean ± 3σ of 30 samples (fF) | ±20 | −14.4 to 16.8 | | | 16.8 | extracted core | offset, CI |
-| Input offset from Cfb mismatch alone, model, mean ± 3σ of 30 samples (fF) | ±20 (own row) | −1.91 to 1.68 | | | | model with block runs | model_offset |
+| Input offset from Cfb mismatch alone, model, mean ± 3σ of 30 samples (fF) | ±20 (own row) | −1.91 to 1.68 | | | 1.91 | model with block runs | model_offset, CI |
 | Input common-mode loop gain at 1 MHz (dB) | at least 20 | 26.1 | 26.7 | 25.8 | 25.8 | extracted core | cm_input, CI |
 | Input common-mode loop phase margin (deg) | at least 55 | 77.5 | 88.7 | 69.9 | 69.9 | extracted core | cm_input, CI |
 | Output CMFB loop gain at DC (dB) | at least 60 | 66.2 | 65.1 | 66.3 | 65.1 | extracted core | cm_output, CI |
@@ -71,26 +71,26 @@ The rows come from `signoff run signoff/karcv.toml` in CI, on a fresh clone of c
 | CA differential loop phase margin (deg) | at least 55 | 63.8 | 64.6 | 61.1 | 61.1 | extracted core | stability, CI |
 | Filter phase margin, differential and common mode (deg) | at least 55 | 88.1, 76.7 | 97.2, 79.3 | 81.7, 74.0 | 74.0 | schematic | stability, CI |
 | Reset recovery, CA carrier error 16 cycles after release (%) | at most 1 | 1.5e-4 | 9.7e-5 | 1.8e-4 | 1.8e-4 | extracted core | recovery, CI |
-| CMO output at reset release, distance from vocm (V) | at most 0.2 (own row) | 0.135 | 0.115 | 0.135 | 0.135 | extracted core | recovery, this release's hand runs |
+| CMO output at reset release, distance from vocm (V) | at most 0.2 (own row) | 0.135 | 0.115 | 0.135 | 0.135 | extracted core | recovery, CI |
 | Supply current at 5 V (mA) | at most 2 | 1.593 | | | 1.593 | extracted core | transfer_high, CI |
 | Startup, supplies at 90% to output within 1% (µs) | at most 100 | 70.8 | 75.2 | 66.2 | 75.2 | extracted core | startup, CI |
 | Output error where valid rises (%) | at most 1 (own row) | 0.199 | 0.077 | 0.009 | 0.199 | extracted core | modes, CI |
 | Reset period and blanking at the switches (cycles) | 512 and 16 | 512, 16 | | | | extracted core | frame, CI |
 | Whole-frame gain, 2.75 kHz AM at full scale (mV/fF) | 1.36 to 1.84 | 1.532 | | | 1.532 | extracted core | frame, CI |
-| Model against transistors, high-range sensitivity (%) | at most 3 | 0.654 | 0.002 | 1.169 | 1.169 | model and extracted core | model |
-| Sequencer bench, failures and unknown outputs, RTL | 0 and 0 | 0, 0 | | | | RTL in Icarus | seq_bench |
-| Sequencer bench on the routed netlist, failures and unknown outputs | 0 and 0 (own rows) | 0, 0 | | | | gate netlist in Icarus | seq_flow |
-| Sequencer setup and hold slack, slow corner, 5% derate (ns) | at least 0 | 297.55, 0.748 | | | | routed, ss −40 °C 1.60 V Liberty | seq_flow |
-| Sequencer setup and hold slack, fast corner, 5% derate (ns) | at least 0 | 299.07, 0.116 | | | | routed, ff −40 °C 1.95 V Liberty | seq_flow |
-| Sequencer route violations | 0 | 0 | | | | routed | seq_flow |
+| Model against transistors, high-range sensitivity (%) | at most 3 | 0.629 | 0.028 | 1.14 | 1.14 | model and extracted core | model, CI |
+| Sequencer bench, failures and unknown outputs, RTL | 0 and 0 | 0, 0 | | | | RTL in Icarus | seq_bench, CI |
+| Sequencer bench on the routed netlist, failures and unknown outputs | 0 and 0 (own rows) | 0, 0 | | | | gate netlist in Icarus | seq_flow, CI |
+| Sequencer setup and hold slack, slow corner, 5% derate (ns) | at least 0 | 297.55, 0.748 | | | | routed, ss −40 °C 1.60 V Liberty | seq_flow, CI |
+| Sequencer setup and hold slack, fast corner, 5% derate (ns) | at least 0 | 299.07, 0.116 | | | | routed, ff −40 °C 1.95 V Liberty | seq_flow, CI |
+| Sequencer route violations | 0 | 0 | | | | routed | seq_flow, CI |
 
-"CI" is the run of commit 10f0791 named above. The sequencer's slow and fast corners are its own Liberty corners, so its rows stand in the tt column. The filter phase margins come from the schematic filter, which is not drawn.
+"CI" is the run of commit 42849e1 named above. The four planted faults of that configuration (blanking one cycle short, the CMO's Miller capacitors on vocm, the CMO without its reset, lo and lob swapped) were each caught by their row in the same run. The sequencer's slow and fast corners are its own Liberty corners, so its rows stand in the tt column. The filter phase margins come from the schematic filter, which is not drawn.
 
 Resolution is a .noise estimate of the charge amplifier alone, at the carrier plus 2.75 kHz, times the input node's capacitance over the 0.5 V carrier amplitude. Reset kT/C is a DC step once a frame, which the demodulator rejects, and is given by equation (6) of Noise and mismatch optimization for capacitive MEMS readout.
 
 ### System resolution
 
-The resolution row counts the charge amplifier alone. The model adds what follows it. Square-wave demodulation folds down the noise at every odd harmonic of the carrier as well, which raises the charge amplifier's figure by π/2, and the demodulator and filter add their own noise at 2.75 kHz. The downstream figure is a .noise estimate with lo held static, in which the noise of the devices ahead of the switching quad is taken at the carrier (where the switches bring it from) and the rest at 2.75 kHz. It is referred to the input through the charge amplifier's in-phase gain and the demodulator's conversion gain. These figures come from the model bench's block runs (extracted core, other blocks schematic) and gate nothing.
+The resolution row counts the charge amplifier alone. The model adds what follows it. Square-wave demodulation folds down the noise at every odd harmonic of the carrier as well, which raises the charge amplifier's figure by π/2, and the demodulator and filter add their own noise at 2.75 kHz. The downstream figure is a .noise estimate with lo held static, in which the noise of the devices ahead of the switching quad is taken at the carrier (where the switches bring it from) and the rest at 2.75 kHz. It is referred to the input through the charge amplifier's in-phase gain and the demodulator's conversion gain. These figures come from the model bench's block runs in CI (extracted core, other blocks schematic) and gate nothing.
 
 | Figure (aF/rtHz) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -127,14 +127,14 @@ model/karcv_model.sv is a real-number SystemVerilog model of the whole IP for sy
 | Filter | H(s) = K ω0² / (s² + s ω0/Q + ω0²), exact zero-order-hold update, both states held while blank is high |
 | Noise | seeded Gaussian samples, the charge amplifier's density times π/2 at the input and the downstream density at the filter input |
 
-Every parameter comes from transistor block runs at the same corner (benches/model/block_runs.py): an AC run of the charge amplifier with the common-mode amplifier, bias and sensor in each range, a transient of the demodulator into the filter at three input amplitudes, an AC fit of the filter, the noise bench's own deck and the downstream .noise run. Its values from the model bench's runs on 2026-12-23 (extracted core, other blocks schematic):
+Every parameter comes from transistor block runs at the same corner (benches/model/block_runs.py): an AC run of the charge amplifier with the common-mode amplifier, bias and sensor in each range, a transient of the demodulator into the filter at three input amplitudes, an AC fit of the filter, the noise bench's own deck and the downstream .noise run. Its values from the model bench in CI (extracted core, other blocks schematic):
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | CA gain, high range (mV/fF), phase (deg) | 0.4964, −6.20 | 0.4378, −5.57 | 0.5671, −7.00 |
 | CA gain, low range (mV/fF), phase (deg) | 1.9805, −9.12 | 1.7487, −7.78 | 2.2571, −10.88 |
-| Demodulator gain, cubic term (1/V²) | 0.7956, 0.0034 | 0.8140, 0.0018 | 0.7783, 0.0054 |
-| Filter gain, f0 (kHz), Q | 4.003, 46.4, 0.762 | 4.003, 38.1, 0.754 | 4.002, 58.2, 0.771 |
+| Demodulator gain, cubic term (1/V²) | 0.7954, 0.0034 | 0.8139, 0.0018 | 0.7781, 0.0054 |
+| Filter gain, f0 (kHz), Q | 4.002, 46.4, 0.762 | 4.002, 38.1, 0.754 | 4.002, 58.2, 0.771 |
 | Offset per fF of Cfb imbalance (fF/fF) | −0.973 | −0.862 | −1.111 |
 | CA noise (aF/rtHz), downstream noise at the filter input (nV/rtHz) | 0.0896, 118 | 0.0755, 128 | 0.1008, 107 |
 
@@ -142,11 +142,11 @@ The model bench compares the model with a whole-circuit transistor transient of 
 
 | Corner | Model (mV/fF) | Transistors (mV/fF) | Error (%) |
 |---|---|---|---|
-| tt | 1.5665 | 1.5563 | 0.654 |
-| ss_cold | 1.4180 | 1.4181 | 0.002 |
-| ff_hot | 1.7410 | 1.7209 | 1.169 |
+| tt | 1.5661 | 1.5563 | 0.629 |
+| ss_cold | 1.4177 | 1.4181 | 0.028 |
+| ff_hot | 1.7405 | 1.7209 | 1.140 |
 
-The model's only offset is the Cfb mismatch, which the kit's mismatch switch turns on only in a seeded sample. At the corners it is zero. The model_offset bench runs 30 seeded samples at tt, reads each sample's Cfb values from a short run of karcv_cmo and gives the model's offset: its Cfb imbalance has a sigma of 0.61 fF and its offset runs from −1.91 to 1.68 fF as mean ± 3σ (`signoff sim signoff/karcv.toml model_offset --samples 30`, 2026-12-23), inside the plan's 2 fF share for Cfb mismatch. The transistor offset row's spread, −14.4 to 16.8 fF, is much wider, because the demodulator's and filter's mismatch, which the model leaves out, dominates it.
+The model's only offset is the Cfb mismatch, which the kit's mismatch switch turns on only in a seeded sample. At the corners it is zero. The model_offset bench runs 30 seeded samples at tt, reads each sample's Cfb values from a short run of karcv_cmo and gives the model's offset: its Cfb imbalance has a sigma of 0.61 fF and its offset runs from −1.91 to 1.68 fF as mean ± 3σ (model_offset in CI, and the same figures from `signoff sim signoff/karcv.toml model_offset --samples 30` by hand), inside the plan's 2 fF share for Cfb mismatch. The transistor offset row's spread, −14.4 to 16.8 fF, is much wider, because the demodulator's and filter's mismatch, which the model leaves out, dominates it.
 
 To run the model: `python3 model/run_model.py PARAMS.json` prints its two-point sensitivity in both ranges for a parameter file such as the model_params.json that `signoff sim signoff/karcv.toml model_blocks --corner tt` writes.
 
@@ -168,7 +168,7 @@ Sensitivity against the carrier source's resistance, from two-point transistor t
 
 ## Layout
 
-The charge amplifier core is drawn, 218.7 µm × 652.2 µm (142,643 µm²), from one klayout.db script. The input pair is a two-row common centroid (ABBA over BAAB) with end dummies, the Ci units stand in one interleaved row with a dummy at each end, and the CMFB capacitors and switches are mirrored about the core's axis. Extraction gives 613 fF and 617 fF of wiring on inp and inn, which adds about 2% to the input node's 25.7 pF, and 222 fF and 168 fF on outp and outn (CI run of 10f0791, layout/net_wiring.py on the extracted netlist). The other blocks are not drawn yet.
+The charge amplifier core is drawn, 218.7 µm × 652.2 µm (142,643 µm²), from one klayout.db script. The input pair is a two-row common centroid (ABBA over BAAB) with end dummies, the Ci units stand in one interleaved row with a dummy at each end, and the CMFB capacitors and switches are mirrored about the core's axis. Extraction gives 613 fF and 617 fF of wiring on inp and inn, which adds about 2% to the input node's 25.7 pF, and 222 fF and 168 fF on outp and outn (layout/net_wiring.py on the extracted netlist of the CI runs of 10f0791 and 42849e1, whose layouts are the same). The other blocks are not drawn yet.
 
 ![karcv_ca layout](karcv_ca_layout.png)
 
