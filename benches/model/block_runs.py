@@ -16,6 +16,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 INCLUDE = ROOT / "benches" / "include"
+sys.path.insert(0, str(ROOT / "model"))
+
+from run_model import NUMERIC_KEYS  # noqa: E402
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
@@ -25,23 +28,8 @@ SENSOR_DC_FF = 10.0
 DEMOD_AMPLITUDES_V = (0.0, 0.1, 0.8)
 FIT_BAND_HZ = (1e3, 100e3)
 
-PARAMETER_NAMES = (
-    "corner",
-    "carrier_peak_v",
-    "ca_gain_high_v_per_ff",
-    "ca_phase_high_deg",
-    "ca_gain_low_v_per_ff",
-    "ca_phase_low_deg",
-    "demod_gain",
-    "demod_cubic_per_v2",
-    "lpf_gain",
-    "lpf_f0_hz",
-    "lpf_q",
-    "offset_ff_per_ff_cfb",
-    "cfb_imbalance_ff",
-    "ca_noise_af_rthz",
-    "downstream_noise_v_rthz",
-)
+# the model reads the same names, in this order, after the corner
+PARAMETER_NAMES = ("corner",) + NUMERIC_KEYS
 
 
 class BlockRunError(Exception):
