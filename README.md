@@ -12,7 +12,7 @@ The input common-mode amplifier (CMO) senses the mean of the two inputs and driv
 
 ## Results
 
-The figures are from `.ci/run` (that is, `make test`, which builds the layout and then runs `signoff run` on signoff/karcv.toml and signoff/karcv_ca.toml) in a fresh clone of commit 42849e1 with an empty HOME, on 2026-12-23. signoff/karcv.toml ended SIGNOFF PASS, with every row met and its four planted faults caught. signoff/karcv_ca.toml ended SIGNOFF OPEN, with zero DRC errors, an LVS match, its planted layout fault caught and its rows met in figure but open, as the next paragraph explains. 168 pytest tests passed. The transistor figures equal those of the earlier runs of 10f0791 and ae03c36, whose circuits and layout are the same. A run leaves its own tables in build/signoff/NAME/spec/table.md. The datasheet, doc/datasheet.md, gives every figure with its limit, source and run, the model, the system resolution and the plots.
+The figures are from `.ci/run` (that is, `make test`, which builds the layout and then runs `signoff run` on signoff/karcv.toml and signoff/karcv_ca.toml) in a fresh clone of commit 42849e1 with an empty HOME, on 2026-12-23. signoff/karcv.toml ended SIGNOFF PASS, with every row met and its four planted faults caught. signoff/karcv_ca.toml ended SIGNOFF OPEN, with zero DRC errors, an LVS match, its planted layout fault caught and its rows met in figure but open, as the next paragraph explains. 168 pytest tests passed. The transistor figures equal those of the earlier runs of 10f0791 and ae03c36, whose circuits and layout are the same. A run leaves its own tables in build/signoff/NAME/spec/table.md. The [datasheet](doc/datasheet.md) gives every figure with its limit, source and run, the model, the system resolution and the plots.
 
 "Extracted core" means the bench ran the extracted karcv_ca with the other blocks as schematics, which is what the specification asks for ("extracted where drawn"). signoff's analog kind fails a row while any block of its bench has no layout, so resolution and the four loop rows of signoff/karcv_ca.toml stand in signoff/pending with a reason that starts with "tool:", and the same rows in signoff/karcv.toml, run on the same decks with the extracted core, gate in their place.
 
@@ -93,7 +93,7 @@ These figures are from the extracted layout of the CI runs of ae03c36 and 10f079
 | Redraw the layout picture from the GDS | `make layout-picture` |
 | DRC, LVS and the extracted core's loops and noise | `signoff run signoff/karcv_ca.toml` |
 
-The project needs `signoff`, the sign-off command installed on this machine, with ngspice, Icarus Verilog, Yosys, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`) and the SKY130 kit under `$PDK_ROOT`. `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice, Icarus Verilog, Yosys, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`) and the SKY130 kit under `$PDK_ROOT`. The record targets draw their plots with matplotlib (`python3 -m pip install matplotlib`), which CI does not install, since it runs no record. `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
 ## Pins
 
