@@ -696,9 +696,11 @@ PORTS = ["avdd", "avss", "ib", "inp", "inn", "outp", "outn", "vicm", "vocm",
 # Strap order, nearest the core first, for the spine and every channel. Each net of a
 # mirrored pair sits between two quiet nets, with its twin beside the same kind of
 # neighbours, so that no input picks up more of an output than the other input does. The
-# first order put inn beside outp, which added 42 fF of feedback to one side only. Each
-# input is three straps from its own output and five from the other.
-ORDER = ["outn", "vocm", "avss", "inp", "vicm", "inn", "avdd", "ib", "outp",
+# first order put inn beside outp, which added 42 fF of feedback to one side only. The
+# outputs keep away from the bias nets: with outp between ib and vbp, 170 fF put its carrier
+# on the bias lines and the output common mode moved with dC. Each input is two straps from
+# one output and four from the other, the same for both.
+ORDER = ["outn", "avss", "inp", "vicm", "inn", "avdd", "outp", "vocm", "ib",
          "vbp", "cifa", "vcp", "cifb", "vcn", "cira", "vbt", "cirb", "vref",
          "da", "tailc", "db", "tailr", "fa", "tailrc", "fb", "dr", "pa", "foldr", "pb",
          "rng", "csop", "rngb", "cson", "ctl", "csip", "tail", "csin",

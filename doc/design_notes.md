@@ -58,6 +58,8 @@ Before the core was assembled, one NMOS and one PMOS finger row and each passive
 
 **The first whole sign-off on the extracted core missed the low-range sensitivity and the offset.** In the run of commit 2471ab1 the low range read 5.198 mV/fF at ss_cold (5.44 to 7.36) and the offset -26.5 to 6.2 fF (3 sigma of 30 samples) against ±20 fF, both met on the schematic. The straps ran in a column of met3 lines in port order, so inn lay beside outp for 600 um and picked up 42 fF, feedback on the B side only: 17% of the low range's 250 fF Ci and a mismatch between the two sides that the carrier's common mode turned into offset. In the channels the tracks came in order of first use, so inp also ran beside cirb. Every strap and every channel now follows one order in which each input and output sits between two quiet nets, with its twin beside the same kind, and a channel that carries an input or output also gets those quiet neighbours as shield tracks. The mirrored couplings then agree within 0.3 fF (inp to outn 0.43 fF, inn to outp 0.52 fF), and by hand at ss_cold the low range gives 5.624 mV/fF and the high range 1.4175 mV/fF.
 
+**At the ss, -40 C, 4.5 V, low-passive crossing the extracted core expanded the +2 pF point by 8%.** transfer_high there read 1.854 mV/fF and 3.44% of full scale on the extracted core against 1.831 mV/fF and 0.45% on the schematic (doc/crossings.md). The strap order put outp between the bias nets ib and vbp, with 87.8 fF and 80.4 fF to them, so outp's carrier reached the bias lines (10 to 47 mV at 1 MHz on ib, vbt, vcn, vcp, vref and ctl, against under 1.4 mV on the schematic), and the SC CMFB, clocked in step with the carrier, turned that into an output common mode that moved about -78 mV/pF with dC. At +2 pF outp then fell to 1.11 V at its troughs, where the PMOS-only Ci switches stop conducting at -40 C, and Ci was cut from outp for 7% of each cycle. Replacing the two couplings with capacitors to avss in the extracted netlist (a diagnostic run by hand) took the points from -3.567/+3.901 V to -3.678/+3.746 V. The order now puts outp between avdd and vocm and keeps both outputs away from the bias nets (ib to outp 0.08 fF, outp to vbp 0.27 fF). On a copy at that crossing, transfer_high then gave 1.846 mV/fF and 1.57% and transfer_low 7.337 mV/fF, and at ff, 85 C, 4.5 V with low passives the nonlinearity fell from 1.82 to 0.61%. What is left at the slow, cold, low-passive crossing is the Ci switches, which clip there on the schematic too: a diagnostic netlist with an NMOS beside each PMOS switch made the ±2 pF points symmetric (-3.577 and +3.570 V). That change is not taken: the switches that conduct during the noise bench must stay PMOS alone, because the kit's fully-on nfet_g5v0d10v5 has negative thermal noise (design review, finding 5), so a wider PMOS or a lower output common mode is the way to that margin.
+
 **The unmerged extraction ran the frame bench past 30 minutes.** An early revision of the core, 410 fingers as Magic extracts them, had not finished frame at tt after 30 minutes, while the same layout with its fingers merged by layout/merge_fingers.py finished in 15.6 minutes beside seven other simulations. Both configurations sign off with the merged netlist. On the finished core the merged netlist still costs time: frame took 16.0 minutes in the CI run of ae03c36 against about 13 on the schematic, and a run by hand at tt with nothing else on the machine had not finished after 16.5 minutes when it was stopped. The bench keeps its 40 ns step, and the overrun stands in signoff/pending.
 
 **The gate-line resistor's nets merged with avss.** Its substrate tap first sat under the resistor, so the met1 straps from the ctl and ctlg contacts down to their tracks crossed the tap's met1. The tap now lies above the resistor and starts 6 um to its left, where the avss strap leaves it.
