@@ -12,36 +12,36 @@ The input common-mode amplifier (CMO) senses the mean of the two inputs and driv
 
 ## Results
 
-The figures are from `.ci/run` (that is, `make test`, which builds the layout and then runs `signoff run` on signoff/karcv.toml and signoff/karcv_ca.toml) in a fresh clone of commit 42849e1 with an empty HOME, on 2026-12-23. signoff/karcv.toml ended SIGNOFF PASS, with every row met and its four planted faults caught. signoff/karcv_ca.toml ended SIGNOFF OPEN, with zero DRC errors, an LVS match, its planted layout fault caught and its rows met in figure but open, as the next paragraph explains. 168 pytest tests passed. The transistor figures equal those of the earlier runs of 10f0791 and ae03c36, whose circuits and layout are the same. A run leaves its own tables in build/signoff/NAME/spec/table.md. The [datasheet](doc/datasheet.md) gives every figure with its limit, source and run, the model, the system resolution and the plots.
+The figures are from `.ci/run` (that is, `make test`, which builds the layout and then runs `signoff run` on signoff/karcv.toml and signoff/karcv_ca.toml) in a fresh clone of commit 983a060 with an empty HOME, on 2026-12-23. signoff/karcv.toml ended SIGNOFF PASS, with every row met and its four planted faults caught. signoff/karcv_ca.toml ended SIGNOFF OPEN, with zero DRC errors, an LVS match, its planted layout fault caught and its rows met in figure but open, as the next paragraph explains. 168 pytest tests passed. That commit moved the charge amplifier's output straps away from its bias nets (doc/design_notes.md); the run of 42849e1 before it also ended SIGNOFF PASS and SIGNOFF OPEN in the same way. A run leaves its own tables in build/signoff/NAME/spec/table.md. The [datasheet](doc/datasheet.md) gives every figure with its limit, source and run, the model, the system resolution and the plots.
 
 "Extracted core" means the bench ran the extracted karcv_ca with the other blocks as schematics, which is what the specification asks for ("extracted where drawn"). signoff's analog kind fails a row while any block of its bench has no layout, so resolution and the four loop rows of signoff/karcv_ca.toml stand in signoff/pending with a reason that starts with "tool:", and the same rows in signoff/karcv.toml, run on the same decks with the extracted core, gate in their place.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Resolution, high range, .noise estimate | at most 0.3 aF/rtHz | 0.0896 | 0.0755 | 0.1008 | noise | extracted core | met |
-| Resolution, stretch | at most 0.15 aF/rtHz | 0.0896 | 0.0755 | 0.1008 | noise | extracted core | met |
-| Reset kT/C by equation (6) of Noise and mismatch optimization for capacitive MEMS readout (section 5), reported | none | 21.1 | 19.4 | 22.7 | noise | extracted core | reported |
-| Sensitivity, high range | 1.36 to 1.84 mV/fF | 1.557 | 1.417 | 1.724 | transfer_high | extracted core | met |
-| Sensitivity, low range | 5.44 to 7.36 mV/fF | 6.155 | 5.624 | 6.756 | transfer_low | extracted core | met |
-| Nonlinearity, high range, five points | at most 2% FS | 0.176 | 0.333 | 0.392 | transfer_high | extracted core | met |
-| Nonlinearity, stretch | at most 0.5% FS | 0.176 | 0.333 | 0.392 | transfer_high | extracted core | met |
-| Offset, high range, mean ± 3 sigma of 30 samples | ±20 fF | -14.4 to 16.8 | | | offset | extracted core | met |
+| Resolution, high range, .noise estimate | at most 0.3 aF/rtHz | 0.0897 | 0.0755 | 0.1009 | noise | extracted core | met |
+| Resolution, stretch | at most 0.15 aF/rtHz | 0.0897 | 0.0755 | 0.1009 | noise | extracted core | met |
+| Reset kT/C by equation (6) of Noise and mismatch optimization for capacitive MEMS readout (section 5), reported | none | 21.2 | 19.5 | 22.8 | noise | extracted core | reported |
+| Sensitivity, high range | 1.36 to 1.84 mV/fF | 1.558 | 1.415 | 1.726 | transfer_high | extracted core | met |
+| Sensitivity, low range | 5.44 to 7.36 mV/fF | 6.159 | 5.619 | 6.768 | transfer_low | extracted core | met |
+| Nonlinearity, high range, five points | at most 2% FS | 0.130 | 0.037 | 0.313 | transfer_high | extracted core | met |
+| Nonlinearity, stretch | at most 0.5% FS | 0.130 | 0.037 | 0.313 | transfer_high | extracted core | met |
+| Offset, high range, mean ± 3 sigma of 30 samples | ±20 fF | -14.5 to 17.0 | | | offset | extracted core | met |
 | Input common-mode loop gain at 1 MHz | at least 20 dB | 26.1 | 26.7 | 25.8 | cm_input | extracted core | met |
-| Input common-mode loop phase margin | at least 55 deg | 77.5 | 88.7 | 69.9 | cm_input | extracted core | met |
-| Output CMFB loop gain at DC | at least 60 dB | 66.2 | 65.1 | 66.3 | cm_output | extracted core | met |
-| Output CMFB loop phase margin | at least 55 deg | 96.0 | 97.2 | 95.8 | cm_output | extracted core | met |
-| Reset recovery, CA carrier error 16 cycles after release | at most 1% | 1.5e-4 | 9.7e-5 | 1.8e-4 | recovery | extracted core | met |
+| Input common-mode loop phase margin | at least 55 deg | 77.9 | 88.7 | 69.9 | cm_input | extracted core | met |
+| Output CMFB loop gain at DC | at least 60 dB | 66.2 | 65.1 | 66.4 | cm_output | extracted core | met |
+| Output CMFB loop phase margin | at least 55 deg | 78.0 | 79.5 | 78.4 | cm_output | extracted core | met |
+| Reset recovery, CA carrier error 16 cycles after release | at most 1% | 5.0e-5 | 4.9e-5 | 4.3e-5 | recovery | extracted core | met |
 | Supply current, 5 V | at most 2 mA | 1.593 | | | transfer_high | extracted core | met |
-| CA differential loop phase margin | at least 55 deg | 63.8 | 64.6 | 61.1 | stability | extracted core | met |
+| CA differential loop phase margin | at least 55 deg | 64.2 | 65.0 | 61.5 | stability | extracted core | met |
 | Filter phase margin, differential | at least 55 deg | 88.1 | 97.2 | 81.7 | stability | schematic | met |
 | Filter phase margin, common mode | at least 55 deg | 76.7 | 79.3 | 74.0 | stability | schematic | met |
 | Startup, supplies at 90% to output within 1% | at most 100 us | 70.8 | 75.2 | 66.2 | startup | extracted core | met |
 | Reset period at the switches | 512 cycles | 512 | | | frame | extracted core | met |
 | Blanking after reset release | 16 cycles | 16 | | | frame | extracted core | met |
 | Whole-frame gain, 2.75 kHz AM at full scale | 1.36 to 1.84 mV/fF | 1.532 | | | frame | extracted core | met |
-| Output error where valid rises (own row) | at most 1% | 0.199 | 0.077 | 0.009 | modes | extracted core | met |
+| Output error where valid rises (own row) | at most 1% | 0.199 | 0.079 | 0.009 | modes | extracted core | met |
 | CMO output at reset release, distance from vocm (own row) | at most 0.2 V | 0.135 | 0.115 | 0.135 | recovery | extracted core | met |
-| Model against transistors, high-range sensitivity | at most 3% | 0.629 | 0.028 | 1.14 | model | model, extracted core | met |
+| Model against transistors, high-range sensitivity | at most 3% | 0.602 | 0.202 | 1.03 | model | model, extracted core | met |
 | Model offset from Cfb mismatch, mean ± 3 sigma of 30 samples (own row) | ±20 fF | −1.91 to 1.68 | | | model_offset | model | met |
 | Sequencer bench, failures and unknown outputs, RTL | 0 and 0 | 0, 0 | | | seq_bench | RTL | met |
 | Sequencer bench on the routed netlist (own rows) | 0 and 0 | 0, 0 | | | seq_flow | gate netlist | met |
@@ -49,7 +49,7 @@ The figures are from `.ci/run` (that is, `make test`, which builds the layout an
 | Sequencer setup and hold slack, fast, 5% derate | at least 0 ns | 299.07, 0.116 | | | seq_flow | routed | met |
 | Sequencer route violations | 0 | 0 | | | seq_flow | routed | met |
 
-Against the schematic runs of the same circuit (doc/crossings.md, after the demodulator retrim), the drawn core lowers the sensitivity by 0.5 to 1.2% in the high range and by 0.9 to 2.2% in the low range, and raises the resolution figure by 4% at tt. The CI run took 38.5 minutes on 8 cores (195 CPU-minutes), 8.5 minutes over its 30-minute aim. The frame bench is the long pole: signoff started it 16 minutes into the run, and it took 16.1 minutes on the extracted core against about 13 on the schematic, one minute over its 15-minute bound, so the spec check of signoff/karcv.toml ended after 32 minutes. The four faults then took 5.5 minutes (the lo/lob swap reruns the model bench at three corners, the CMO without its reset the recovery bench) and signoff/karcv_ca.toml about one minute. Against the run of 10f0791 (32.4 minutes), the model and model offset benches, the sequencer's bench and flow and the three new faults cost about 6 minutes of wall time, most of it the faults, which start only after the spec check; the model offset bench alone uses about 28 CPU-minutes, because each of its 30 samples repeats the gain chain's block runs.
+Against the schematic runs of the same circuit (doc/crossings.md, after the demodulator retrim), the drawn core lowers the sensitivity by 0.7 to 1.1% in the high range and by 1.0 to 2.0% in the low range, and raises the resolution figure by 4% at tt. The CI run took 41.5 minutes on 8 cores (229 CPU-minutes), 11.5 minutes over its 30-minute aim, with crossing runs going beside it at low priority; the run of 42849e1, with the machine to itself, took 38.5 minutes (195 CPU-minutes). The frame bench is the long pole: signoff started it 16 minutes into the run, and it took 16.1 minutes on the extracted core in the run of 42849e1 (18.1 in the last run) against about 13 on the schematic, over its 15-minute bound, so the spec check of signoff/karcv.toml ended after 32 minutes. The four faults then took 5.5 minutes (the lo/lob swap reruns the model bench at three corners, the CMO without its reset the recovery bench) and signoff/karcv_ca.toml about one minute. Against the run of 10f0791 (32.4 minutes), the model and model offset benches, the sequencer's bench and flow and the three new faults cost about 6 minutes of wall time, most of it the faults, which start only after the spec check; the model offset bench alone uses about 28 CPU-minutes, because each of its 30 samples repeats the gain chain's block runs.
 
 The crossings of the specification's ranges (fast and hot at low supply, slow and cold at high supply, slow and hot, and the passive cross corners) were run by hand for each block's shortest bench and for transfer_high, transfer_low and modes on the schematic core, where every row held, and again for transfer_high, transfer_low, modes and (at two crossings) frame on the extracted core, where four sensitivity and nonlinearity rows miss: the low range reads 7.466, 5.382 and 5.437 mV/fF at three crossings against 5.44 to 7.36, and the high range at ss, -40 C, 4.5 V with low passives reads 1.854 mV/fF and 3.44% FS. These are in doc/crossings.md and signoff/pending; the offset bench was not run at the crossings.
 
@@ -61,7 +61,7 @@ The charge amplifier, karcv_ca, is drawn: its bias mirrors and cascode reference
 
 ![karcv_ca layout](doc/karcv_ca_layout.png)
 
-The transistors stand in rows of finger islands with the schematic's finger width and count, a body tap beside every island, gate bars below and met1 straps up to met2 tracks. Each track runs left to a column of met3 straps, one a net, where the ports and the nets that benches probe are labelled; the Ci row and the CMFB capacitors sit above the rows, and the CMFB gate-line resistor sits under the load transistors so that ctlg stays a short local net. The straps and tracks follow one order in which every input and output has quiet nets on both sides, and its twin has the same kind of neighbours.
+The transistors stand in rows of finger islands with the schematic's finger width and count, a body tap beside every island, gate bars below and met1 straps up to met2 tracks. Each track runs left to a column of met3 straps, one a net, where the ports and the nets that benches probe are labelled; the Ci row and the CMFB capacitors sit above the rows, and the CMFB gate-line resistor sits under the load transistors so that ctlg stays a short local net. The straps and tracks follow one order in which every input and output has quiet nets beside it, its twin has the same kind of neighbours, and neither output runs beside a bias net.
 
 | Part | Arrangement |
 |---|---|
@@ -72,12 +72,12 @@ The transistors stand in rows of finger islands with the schematic's finger widt
 
 | Figure | Value |
 |---|---|
-| Core, drawn (signoff figure karcv_ca.area_um2) | 218.7 um x 652.2 um, 142,643 um2 |
+| Core, drawn (signoff figure karcv_ca.area_um2) | 218.7 um x 649.4 um, 142,030 um2 |
 | Extracted | 364 fingers, merged to 59 instances, with 769 capacitors |
-| Extracted wiring capacitance, inp and inn | 613.2 fF and 616.7 fF |
-| Extracted wiring capacitance, outp and outn | 221.8 fF and 167.5 fF |
+| Extracted wiring capacitance, inp and inn | 611.4 fF and 614.9 fF |
+| Extracted wiring capacitance, outp and outn | 221.3 fF and 162.6 fF |
 
-These figures are from the extracted layout of the CI runs of ae03c36 and 10f0791; the wiring capacitance is the sum of every extracted capacitor on the net (layout/net_wiring.py on that run's build/extracted/karcv_ca.spice). On inp and inn it is mostly the pair's gates beside their own source and drain straps (about 200 fF to tail and 200 fF to the drain a side), which adds about 2% to the input node's 25.7 pF. outp carries 54 fF more than outn, because its strap column stands eight places further from the core and its tracks are longer.
+These figures are from the extracted layout of the CI run of 983a060; the wiring capacitance is the sum of every extracted capacitor on the net (layout/net_wiring.py on that run's build/extracted/karcv_ca.spice). On inp and inn it is mostly the pair's gates beside their own source and drain straps (about 200 fF to tail and 200 fF to the drain a side), which adds about 2% to the input node's 25.7 pF. outp carries 59 fF more than outn, because its strap column stands six places further from the core and its tracks are longer.
 
 ## Commands
 

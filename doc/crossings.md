@@ -76,3 +76,20 @@ Against the schematic runs after the retrim (the table above), the drawn core lo
 To rule out a change elsewhere in the tree, transfer_high at ss_cold_lowrc was run once more with `--schematic` on the same tree. It gave 1.8312 mV/fF and 0.450%, the figures of the run after the retrim, so the misses at that crossing come with the drawn core. The modes figures match the schematic ones of 98fd2f4 within 0.002 points at three crossings, and rise at ff_hot_low and ss_cold_lowrc (0.028 and 0.049% against 0.0086 and 0.0154%), still far under 1%.
 
 The offset bench was not run at the crossings (its row is judged at tt with 30 samples), and frame was not run at ss_cold_high, ss_hot or ff_hot_highrc.
+
+## Extracted core after the strap-order change
+
+The expansion at ss_cold_lowrc came from the layout: outp's strap ran between the bias nets ib and vbp, and the SC CMFB turned the carrier they picked up into an output common mode that moved with dC (doc/design_notes.md, charge amplifier layout). Commit 983a060 moves both outputs away from the bias nets. Every crossing run above was repeated on its extracted core, on 2026-12-23: transfer_high at tt, ss_cold, ff_hot, ff_hot_low and ss_cold_lowrc and transfer_low at ss_cold_lowrc in a copy of the tree whose merged netlist is identical to that commit's, and the rest in the tree at 983a060 with `--out build/cross_fix/BENCH_CORNER`, up to eight at a time beside the CI run at low priority.
+
+| Bench, figure | Limit | ff_hot_low | ss_cold_high | ss_hot | ss_cold_lowrc | ff_hot_highrc |
+|---|---|---|---|---|---|---|
+| transfer_high, sens_mv_per_ff | 1.36 to 1.84 | 1.7205 | 1.4001 | 1.3827 | 1.8458, missed | 1.3688 |
+| transfer_high, nonlin_pct | at most 2; stretch 0.5 | 0.605, stretch missed | 0.045 | 0.114 | 1.567, stretch missed | 0.070 |
+| transfer_low, sens_mv_per_ff | 5.44 to 7.36 | 6.699 | 5.560 | 5.448 | 7.337 | 5.387, missed |
+| modes, valid_error_pct | at most 1 | 0.009 | 0.106 | 0.176 | 0.023 | 0.194 |
+| frame, reset_period_cycles and blank_cycles | 512 and 16 | 512, 16 | | | 512, 16 | |
+| frame, am_sens_mv_per_ff | 1.36 to 1.84 | 1.706 | | | 1.768 | |
+| frame, valid_edge_error_pct | none | 0.161 | | | 0.115 | |
+
+Two rows still miss. At ss_cold_lowrc the high range reads 1.846 mV/fF, 0.3% over its top, and its +2 pF point still stands about 4% above the line through the ±1 pF points, because the PMOS-only Ci switches stop conducting at outp's troughs at -40 C (the schematic shows the same clipping, symmetric and smaller). At ff_hot_highrc the low range reads 5.387 mV/fF, 1.0% under its floor. The low range now spans 5.387 to 7.337 mV/fF over the crossings, a ratio of 1.362 against the window's 1.353, so a retrim of the chain's gain cannot bring both ends inside. ss_hot's low range now holds by 0.15%, and the frame edge error at ss_cold_lowrc fell from 5.27 to 0.12%.
+

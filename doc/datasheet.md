@@ -53,38 +53,38 @@ Every figure below is taken with the sensor and sources the specification gives.
 
 ## Results
 
-The rows come from `signoff run signoff/karcv.toml` in CI (`.ci/run`) on a fresh clone of commit 42849e1 with an empty HOME, on 2026-12-23, which ended SIGNOFF PASS. The circuits, layout, decks and benches of this release are those of that commit. "Extracted core" means the bench ran the drawn charge amplifier as extracted from its layout, with the other blocks as schematics.
+The rows come from `signoff run signoff/karcv.toml` in CI (`.ci/run`) on a fresh clone of commit 983a060 with an empty HOME, on 2026-12-23, which ended SIGNOFF PASS. The circuits, layout, decks and benches of this release are those of that commit. "Extracted core" means the bench ran the drawn charge amplifier as extracted from its layout, with the other blocks as schematics.
 
 | Parameter | Limit | tt (typical) | ss_cold | ff_hot | Worst | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Sensitivity, high range (mV/fF) | 1.36 to 1.84 | 1.557 | 1.417 | 1.724 | 1.417 | extracted core | transfer_high, CI |
-| Sensitivity, low range (mV/fF) | 5.44 to 7.36 | 6.155 | 5.624 | 6.756 | 5.624 | extracted core | transfer_low, CI |
-| Nonlinearity, high range, five points (% FS) | at most 2 (stretch 0.5) | 0.176 | 0.333 | 0.392 | 0.392 | extracted core | transfer_high, CI |
-| Resolution, high range, .noise estimate (aF/rtHz) | at most 0.3 (stretch 0.15) | 0.0896 | 0.0755 | 0.1008 | 0.1008 | extracted core | noise, CI |
-| Reset kT/C, reported (aF) | none | 21.1 | 19.4 | 22.7 | 22.7 | extracted core | noise, CI |
-| Input offset, high range, mean ± 3σ of 30 samples (fF) | ±20 | −14.4 to 16.8 | | | 16.8 | extracted core | offset, CI |
+| Sensitivity, high range (mV/fF) | 1.36 to 1.84 | 1.558 | 1.415 | 1.726 | 1.415 | extracted core | transfer_high, CI |
+| Sensitivity, low range (mV/fF) | 5.44 to 7.36 | 6.159 | 5.619 | 6.768 | 5.619 | extracted core | transfer_low, CI |
+| Nonlinearity, high range, five points (% FS) | at most 2 (stretch 0.5) | 0.130 | 0.037 | 0.313 | 0.313 | extracted core | transfer_high, CI |
+| Resolution, high range, .noise estimate (aF/rtHz) | at most 0.3 (stretch 0.15) | 0.0897 | 0.0755 | 0.1009 | 0.1009 | extracted core | noise, CI |
+| Reset kT/C, reported (aF) | none | 21.2 | 19.5 | 22.8 | 22.8 | extracted core | noise, CI |
+| Input offset, high range, mean ± 3σ of 30 samples (fF) | ±20 | −14.5 to 17.0 | | | 17.0 | extracted core | offset, CI |
 | Input offset from Cfb mismatch alone, model, mean ± 3σ of 30 samples (fF) | ±20 (own row) | −1.91 to 1.68 | | | 1.91 | model with block runs | model_offset, CI |
 | Input common-mode loop gain at 1 MHz (dB) | at least 20 | 26.1 | 26.7 | 25.8 | 25.8 | extracted core | cm_input, CI |
-| Input common-mode loop phase margin (deg) | at least 55 | 77.5 | 88.7 | 69.9 | 69.9 | extracted core | cm_input, CI |
-| Output CMFB loop gain at DC (dB) | at least 60 | 66.2 | 65.1 | 66.3 | 65.1 | extracted core | cm_output, CI |
-| Output CMFB loop phase margin (deg) | at least 55 | 96.0 | 97.2 | 95.8 | 95.8 | extracted core | cm_output, CI |
-| CA differential loop phase margin (deg) | at least 55 | 63.8 | 64.6 | 61.1 | 61.1 | extracted core | stability, CI |
+| Input common-mode loop phase margin (deg) | at least 55 | 77.9 | 88.7 | 69.9 | 69.9 | extracted core | cm_input, CI |
+| Output CMFB loop gain at DC (dB) | at least 60 | 66.2 | 65.1 | 66.4 | 65.1 | extracted core | cm_output, CI |
+| Output CMFB loop phase margin (deg) | at least 55 | 78.0 | 79.5 | 78.4 | 78.0 | extracted core | cm_output, CI |
+| CA differential loop phase margin (deg) | at least 55 | 64.2 | 65.0 | 61.5 | 61.5 | extracted core | stability, CI |
 | Filter phase margin, differential and common mode (deg) | at least 55 | 88.1, 76.7 | 97.2, 79.3 | 81.7, 74.0 | 74.0 | schematic | stability, CI |
-| Reset recovery, CA carrier error 16 cycles after release (%) | at most 1 | 1.5e-4 | 9.7e-5 | 1.8e-4 | 1.8e-4 | extracted core | recovery, CI |
-| CMO output at reset release, distance from vocm (V) | at most 0.2 (own row) | 0.135 | 0.115 | 0.135 | 0.135 | extracted core | recovery, CI |
+| Reset recovery, CA carrier error 16 cycles after release (%) | at most 1 | 5.0e-5 | 4.9e-5 | 4.3e-5 | 5.0e-5 | extracted core | recovery, CI |
+| CMO output at reset release, distance from vocm (V) | at most 0.2 (own row) | 0.135 | 0.114 | 0.135 | 0.135 | extracted core | recovery, CI |
 | Supply current at 5 V (mA) | at most 2 | 1.593 | | | 1.593 | extracted core | transfer_high, CI |
 | Startup, supplies at 90% to output within 1% (µs) | at most 100 | 70.8 | 75.2 | 66.2 | 75.2 | extracted core | startup, CI |
-| Output error where valid rises (%) | at most 1 (own row) | 0.199 | 0.077 | 0.009 | 0.199 | extracted core | modes, CI |
+| Output error where valid rises (%) | at most 1 (own row) | 0.199 | 0.079 | 0.009 | 0.199 | extracted core | modes, CI |
 | Reset period and blanking at the switches (cycles) | 512 and 16 | 512, 16 | | | | extracted core | frame, CI |
 | Whole-frame gain, 2.75 kHz AM at full scale (mV/fF) | 1.36 to 1.84 | 1.532 | | | 1.532 | extracted core | frame, CI |
-| Model against transistors, high-range sensitivity (%) | at most 3 | 0.629 | 0.028 | 1.14 | 1.14 | model and extracted core | model, CI |
+| Model against transistors, high-range sensitivity (%) | at most 3 | 0.602 | 0.202 | 1.032 | 1.032 | model and extracted core | model, CI |
 | Sequencer bench, failures and unknown outputs, RTL | 0 and 0 | 0, 0 | | | | RTL in Icarus | seq_bench, CI |
 | Sequencer bench on the routed netlist, failures and unknown outputs | 0 and 0 (own rows) | 0, 0 | | | | gate netlist in Icarus | seq_flow, CI |
 | Sequencer setup and hold slack, slow corner, 5% derate (ns) | at least 0 | 297.55, 0.748 | | | | routed, ss −40 °C 1.60 V Liberty | seq_flow, CI |
 | Sequencer setup and hold slack, fast corner, 5% derate (ns) | at least 0 | 299.07, 0.116 | | | | routed, ff −40 °C 1.95 V Liberty | seq_flow, CI |
 | Sequencer route violations | 0 | 0 | | | | routed | seq_flow, CI |
 
-"CI" is the run of commit 42849e1 named above. The four planted faults of that configuration (blanking one cycle short, the CMO's Miller capacitors on vocm, the CMO without its reset, lo and lob swapped) were each caught by their row in the same run. The sequencer's slow and fast corners are its own Liberty corners, so its rows stand in the tt column. The filter phase margins come from the schematic filter, which is not drawn.
+"CI" is the run of commit 983a060 named above. The four planted faults of that configuration (blanking one cycle short, the CMO's Miller capacitors on vocm, the CMO without its reset, lo and lob swapped) were each caught by their row in the same run. The sequencer's slow and fast corners are its own Liberty corners, so its rows stand in the tt column. The filter phase margins come from the schematic filter, which is not drawn.
 
 Resolution is a .noise estimate of the charge amplifier alone, at the carrier plus 2.75 kHz, times the input node's capacitance over the 0.5 V carrier amplitude. Reset kT/C is a DC step once a frame, which the demodulator rejects, and is given by equation (6) of Noise and mismatch optimization for capacitive MEMS readout.
 
@@ -103,18 +103,17 @@ The demodulator and filter put 118, 128 and 107 nV/rtHz at the filter input at t
 
 ### Crossings
 
-The specification's ranges also allow five crossings of process, supply, temperature and passives. The whole circuit ran at each of them on the extracted core (doc/crossings.md, `signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER`, 2026-12-23). Four rows miss there, and they stand in signoff/pending.
+The specification's ranges also allow five crossings of process, supply, temperature and passives. The whole circuit ran at each of them on the extracted core of this release (doc/crossings.md, `signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER`, 2026-12-23). Two rows miss there, and they stand in signoff/pending.
 
 | Figure | Limit | ff, 85 °C, 4.5 V, low RC | ss, −40 °C, 5.5 V | ss, 85 °C, 4.5 V | ss, −40 °C, 4.5 V, low RC | ff, 85 °C, 5.5 V, high RC |
 |---|---|---|---|---|---|---|
-| Sensitivity, high range (mV/fF) | 1.36 to 1.84 | 1.700 | 1.400 | 1.379 | 1.854, missed | 1.368 |
-| Nonlinearity, high range (% FS) | at most 2 (stretch 0.5) | 1.82, stretch missed | 0.064 | 0.379 | 3.44, missed | 0.091 |
-| Sensitivity, low range (mV/fF) | 5.44 to 7.36 | 6.613 | 5.558 | 5.437, missed | 7.466, missed | 5.382, missed |
-| Output error where valid rises (%) | at most 1 | 0.028 | 0.105 | 0.176 | 0.049 | 0.194 |
-| Whole-frame gain, 2.75 kHz AM (mV/fF) | 1.36 to 1.84 | 1.704 | | | 1.826 | |
-| Supply current (mA) | at most 2 at tt | 1.580 | 1.669 | 1.598 | 1.610 | 1.619 |
+| Sensitivity, high range (mV/fF) | 1.36 to 1.84 | 1.721 | 1.400 | 1.383 | 1.846, missed | 1.369 |
+| Nonlinearity, high range (% FS) | at most 2 (stretch 0.5) | 0.61, stretch missed | 0.045 | 0.114 | 1.57, stretch missed | 0.070 |
+| Sensitivity, low range (mV/fF) | 5.44 to 7.36 | 6.699 | 5.560 | 5.448 | 7.337 | 5.387, missed |
+| Output error where valid rises (%) | at most 1 | 0.009 | 0.106 | 0.176 | 0.023 | 0.194 |
+| Whole-frame gain, 2.75 kHz AM (mV/fF) | 1.36 to 1.84 | 1.706 | | | 1.768 | |
 
-On the schematic core every one of these rows held at all five crossings (doc/crossings.md). The drawn core lowers the gain by 1 to 3.5% at four crossings, which takes the low range under its floor at the two crossings with high passives and hot silicon, and at the slow, cold, low-passive crossing the +2 pF point expands 8% above the line through the others, which the schematic does not do. The cause of that expansion is not found yet (doc/design_notes.md). The offset bench was not run at the crossings.
+On the schematic core every one of these rows held at all five crossings (doc/crossings.md). The drawn core lowers the gain by 1 to 2% at most crossings, which takes the low range under its floor at ff, 85 °C, 5.5 V with high passives. At ss, −40 °C, 4.5 V with low passives the PMOS-only Ci switches stop conducting at the lower output's troughs at +2 pF, which expands that point and puts the high range 0.3% over its top. The low range spans 5.387 to 7.337 mV/fF over the crossings, a ratio of 1.362 against the window's 1.353, so a gain trim cannot mend both ends. The offset bench was not run at the crossings.
 
 ## Model
 
@@ -131,20 +130,20 @@ Every parameter comes from transistor block runs at the same corner (benches/mod
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| CA gain, high range (mV/fF), phase (deg) | 0.4964, −6.20 | 0.4378, −5.57 | 0.5671, −7.00 |
-| CA gain, low range (mV/fF), phase (deg) | 1.9805, −9.12 | 1.7487, −7.78 | 2.2571, −10.88 |
+| CA gain, high range (mV/fF), phase (deg) | 0.4965, −6.20 | 0.4378, −5.56 | 0.5671, −7.00 |
+| CA gain, low range (mV/fF), phase (deg) | 1.9818, −9.13 | 1.7495, −7.79 | 2.2595, −10.91 |
 | Demodulator gain, cubic term (1/V²) | 0.7954, 0.0034 | 0.8139, 0.0018 | 0.7781, 0.0054 |
 | Filter gain, f0 (kHz), Q | 4.002, 46.4, 0.762 | 4.002, 38.1, 0.754 | 4.002, 58.2, 0.771 |
 | Offset per fF of Cfb imbalance (fF/fF) | −0.973 | −0.862 | −1.111 |
-| CA noise (aF/rtHz), downstream noise at the filter input (nV/rtHz) | 0.0896, 118 | 0.0755, 128 | 0.1008, 107 |
+| CA noise (aF/rtHz), downstream noise at the filter input (nV/rtHz) | 0.0897, 118 | 0.0755, 128 | 0.1009, 107 |
 
 The model bench compares the model with a whole-circuit transistor transient of its own, dC stepped from −2 pF to +2 pF in the high range, both measured over the same windows:
 
 | Corner | Model (mV/fF) | Transistors (mV/fF) | Error (%) |
 |---|---|---|---|
-| tt | 1.5661 | 1.5563 | 0.629 |
-| ss_cold | 1.4177 | 1.4181 | 0.028 |
-| ff_hot | 1.7405 | 1.7209 | 1.140 |
+| tt | 1.5662 | 1.5568 | 0.602 |
+| ss_cold | 1.4177 | 1.4149 | 0.202 |
+| ff_hot | 1.7407 | 1.7230 | 1.032 |
 
 The model's only offset is the Cfb mismatch, which the kit's mismatch switch turns on only in a seeded sample. At the corners it is zero. The model_offset bench runs 30 seeded samples at tt, reads each sample's Cfb values from a short run of karcv_cmo and gives the model's offset: its Cfb imbalance has a sigma of 0.61 fF and its offset runs from −1.91 to 1.68 fF as mean ± 3σ (model_offset in CI, and the same figures from `signoff sim signoff/karcv.toml model_offset --samples 30` by hand), inside the plan's 2 fF share for Cfb mismatch. The transistor offset row's spread, −14.4 to 16.8 fF, is much wider, because the demodulator's and filter's mismatch, which the model leaves out, dominates it.
 
@@ -156,7 +155,7 @@ The long records are make targets, outside CI. `make model-records` runs the tt 
 
 ![Model linearity, both ranges](plots/model_linearity.png)
 
-Linearity from the model at tt, 41 points in each range with the tt block-run parameters (make model-records at commit 3b9fec4, 2026-12-23, doc/records/model_records.md). The best-fit sensitivity is 1.568 mV/fF in the high range and 6.212 mV/fF in the low range, with 0.17 and 0.18% of full scale nonlinearity, mostly the demodulator's cubic term. The transistor bench gives 0.176% at tt from five points.
+Linearity from the model at tt, 41 points in each range with the tt block-run parameters (make model-records at commit 3b9fec4, 2026-12-23, doc/records/model_records.md, on the layout before the strap-order change, whose tt parameters differ by less than 0.1%). The best-fit sensitivity is 1.568 mV/fF in the high range and 6.212 mV/fF in the low range, with 0.17 and 0.18% of full scale nonlinearity, mostly the demodulator's cubic term. The transistor bench gives 0.176% at tt from five points.
 
 ![Model AM spectrum](plots/model_am_spectrum.png)
 
@@ -164,11 +163,11 @@ The 2.75 kHz rate channel from the model at tt: dC = 1 pF · (1 + 0.2 sin(2π·1
 
 ![Sensitivity against the carrier source resistance](plots/sensitivity_vs_source.png)
 
-Sensitivity against the carrier source's resistance, from two-point transistor transients on the extracted core at tt and ss_cold (source_impedance bench, 2026-12-23, doc/records/source_impedance.md). The sensitivity stays inside the ±15% window up to 6.2 kΩ at tt and 3.3 kΩ at ss_cold, so the carrier driver's output resistance should stay under about 3 kΩ.
+Sensitivity against the carrier source's resistance, from two-point transistor transients on the extracted core at tt and ss_cold (source_impedance bench, 2026-12-23, doc/records/source_impedance.md). The sweep ran on the layout before the strap-order change of commit 983a060, which moves the two-point sensitivity at tt and 1 kΩ by 0.05% (1.5563 to 1.5568 mV/fF in the model bench). The sensitivity stays inside the ±15% window up to 6.2 kΩ at tt and 3.3 kΩ at ss_cold, so the carrier driver's output resistance should stay under about 3 kΩ.
 
 ## Layout
 
-The charge amplifier core is drawn, 218.7 µm × 652.2 µm (142,643 µm²), from one klayout.db script. The input pair is a two-row common centroid (ABBA over BAAB) with end dummies, the Ci units stand in one interleaved row with a dummy at each end, and the CMFB capacitors and switches are mirrored about the core's axis. Extraction gives 613 fF and 617 fF of wiring on inp and inn, which adds about 2% to the input node's 25.7 pF, and 222 fF and 168 fF on outp and outn (layout/net_wiring.py on the extracted netlist of the CI runs of 10f0791 and 42849e1, whose layouts are the same). The other blocks are not drawn yet.
+The charge amplifier core is drawn, 218.7 µm × 649.4 µm (142,030 µm²), from one klayout.db script. The input pair is a two-row common centroid (ABBA over BAAB) with end dummies, the Ci units stand in one interleaved row with a dummy at each end, and the CMFB capacitors and switches are mirrored about the core's axis. Extraction gives 611 fF and 615 fF of wiring on inp and inn, which adds about 2% to the input node's 25.7 pF, and 221 fF and 163 fF on outp and outn (layout/net_wiring.py on the extracted netlist of the CI run of 983a060). Neither output strap runs beside a bias net, because outp's carrier on the bias lines moved the output common mode with dC. The other blocks are not drawn yet.
 
 ![karcv_ca layout](karcv_ca_layout.png)
 
