@@ -51,7 +51,7 @@ The figures are from `.ci/run` (that is, `make test`, which builds the layout an
 
 Against the schematic runs of the same circuit (doc/crossings.md, after the demodulator retrim), the drawn core lowers the sensitivity by 0.7 to 1.1% in the high range and by 1.0 to 2.0% in the low range, and raises the resolution figure by 4% at tt. The CI run took 41.5 minutes on 8 cores (229 CPU-minutes), 11.5 minutes over its 30-minute aim, with crossing runs going beside it at low priority; the run of 42849e1, with the machine to itself, took 38.5 minutes (195 CPU-minutes). The frame bench is the long pole: signoff started it 16 minutes into the run, and it took 16.1 minutes on the extracted core in the run of 42849e1 (18.1 in the last run) against about 13 on the schematic, over its 15-minute bound, so the spec check of signoff/karcv.toml ended after 32 minutes. The four faults then took 5.5 minutes (the lo/lob swap reruns the model bench at three corners, the CMO without its reset the recovery bench) and signoff/karcv_ca.toml about one minute. Against the run of 10f0791 (32.4 minutes), the model and model offset benches, the sequencer's bench and flow and the three new faults cost about 6 minutes of wall time, most of it the faults, which start only after the spec check; the model offset bench alone uses about 28 CPU-minutes, because each of its 30 samples repeats the gain chain's block runs.
 
-The crossings of the specification's ranges (fast and hot at low supply, slow and cold at high supply, slow and hot, and the passive cross corners) were run by hand for each block's shortest bench and for transfer_high, transfer_low and modes on the schematic core, where every row held, and again for transfer_high, transfer_low, modes and (at two crossings) frame on the extracted core, where four sensitivity and nonlinearity rows miss: the low range reads 7.466, 5.382 and 5.437 mV/fF at three crossings against 5.44 to 7.36, and the high range at ss, -40 C, 4.5 V with low passives reads 1.854 mV/fF and 3.44% FS. These are in doc/crossings.md and signoff/pending; the offset bench was not run at the crossings.
+The crossings of the specification's ranges (fast and hot at low supply, slow and cold at high supply, slow and hot, and the passive cross corners) were run by hand for each block's shortest bench and for transfer_high, transfer_low and modes on the schematic core, where every row held, and for transfer_high, transfer_low, modes and (at two crossings) frame on the extracted core. The first extracted runs found four misses, and the strap-order change of 983a060 mended two of them. Two are left: the low range reads 5.387 mV/fF at ff, 85 C, 5.5 V with high passives against its 5.44 floor, and the high range 1.846 mV/fF at ss, -40 C, 4.5 V with low passives against its 1.84 top. These are in doc/crossings.md and signoff/pending; the offset bench was not run at the crossings.
 
 Rows that are not met, and every part not built yet, are listed with their reasons in signoff/pending, which CI prints.
 

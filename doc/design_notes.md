@@ -96,7 +96,7 @@ Before the core was assembled, one NMOS and one PMOS finger row and each passive
 
 **Nonlinearity read 0.67% of full scale at ff, 85 C, 4.5 V with low passives, over the 0.5% stretch goal (the 2% row is met).** Schematic run `signoff sim doc/crossings/karcv_crossings.toml transfer_high --corner ff_hot_low` on commit 98fd2f4: both ±2 pF points fall 1.4 to 1.7% short of the line through the ±1 pF points. At that crossing the CA's differential output sits 0.33 V below zero with dC = 0, so at ±2 pF its negative peak reaches -1.45 V at the demodulator's input, past the 1.4 V the degenerated pair is sized for. A diagnostic deck of the demodulator and filter alone (run by hand with signoff sim at ff_hot_low and ff_hot, not kept in the project) lost 2.0% at a 1.14 V peak with that 0.33 V offset and 0.9% without it, and 1.0% and 0.7% at 5.5 V, so the loss grows with the offset and at the lower supply. Not mended: the CA's offset belongs to karcv_ca, and widening the demodulator's range moves every corner. It stays in signoff/pending.
 
-**The extracted core misses the sensitivity window at three crossings.** `signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER` with the extracted karcv_ca (doc/crossings.md, runs on 2026-12-23 over commits 75d19e8 to 42849e1, between which the decks, netlists and layout did not change) gives a low-range sensitivity of 7.466 mV/fF at ss, -40 C, 4.5 V with low passives, 5.382 at ff, 85 C, 5.5 V with high passives and 5.437 at ss, 85 C, 4.5 V, against 5.44 to 7.36. The schematic core gave 7.289, 5.473 and 5.531 there after the demodulator retrim, so the extracted core widens the spread from 1.332 to 1.387 between the two extremes, more than the window's 1.353, and no retrim of the chain can mend both ends. At the ss, -40 C, low-passive crossing the high range also reads 1.854 mV/fF with 3.44% of full scale nonlinearity (schematic 1.831 and 0.45%): a diagnostic rerun of that deck with the internal nodes written out (by hand, not kept) shows the CA's carrier at +2 pF 21% larger than at -2 pF (1.37 against 1.13 V peak differential) and its output common mode 0.25 V under vocm, while the -2, -1, 0 and +1 pF points lie on one line, 1.0% under the schematic's slope. transfer_high at that crossing with `--schematic` on the same tree gives 1.831 mV/fF and 0.45%, so the expansion comes from the drawn core. The frame bench there reads 1.826 mV/fF and puts valid's first rise, on a positive peak, 5.3% above the fitted sine (no row; the modes row is met at 0.049%). The cause is not found yet. The sign-off corners are met on the same extracted core. Not mended; it stands in signoff/pending.
+**The extracted core missed the sensitivity window at three crossings.** `signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER` with the extracted karcv_ca (doc/crossings.md, runs on 2026-12-23 over commits 75d19e8 to 42849e1, between which the decks, netlists and layout did not change) gave a low-range sensitivity of 7.466 mV/fF at ss, -40 C, 4.5 V with low passives, 5.382 at ff, 85 C, 5.5 V with high passives and 5.437 at ss, 85 C, 4.5 V, against 5.44 to 7.36, and at the first of these the high range read 1.854 mV/fF with 3.44% of full scale nonlinearity. The schematic core gave 7.289, 5.473, 5.531, 1.831 mV/fF and 0.45% there. The expansion at ss, -40 C came from outp's strap beside the bias nets (see the charge amplifier layout notes), and the strap-order change of commit 983a060 mended it: the same crossings then give 7.337, 5.387 and 5.448 mV/fF in the low range and 1.846 mV/fF with 1.57% in the high range. Two misses are left, the low range at ff, 85 C, 5.5 V with high passives (1.0% under) and the high range at ss, -40 C, 4.5 V with low passives (0.3% over). The low range then spans 5.387 to 7.337 mV/fF over the crossings, a ratio of 1.362 against the window's 1.353, so no trim of the chain's gain mends both ends; the spread has to shrink (the demodulator's gm Rdeg, and the Ci switches' margin at -40 C). Not mended; it stands in signoff/pending.
 
 ## Model and its block runs
 
