@@ -100,7 +100,8 @@ source-impedance: rtl layout
 	    > $(RECORDS)/source_tt.log 2>&1; echo $$? > $(RECORDS)/source_tt.status ) & \
 	( signoff sim $(SIGNOFF_CONFIG) source_impedance --corner ss_cold --out $(RECORDS)/source_ss_cold \
 	    > $(RECORDS)/source_ss_cold.log 2>&1; echo $$? > $(RECORDS)/source_ss_cold.status ) & \
-	wait; cat $(RECORDS)/source_tt.log $(RECORDS)/source_ss_cold.log
+	wait; cat $(RECORDS)/source_tt.log $(RECORDS)/source_ss_cold.log; \
+	[ "$$(cat $(RECORDS)/source_tt.status)" = 0 ] && [ "$$(cat $(RECORDS)/source_ss_cold.status)" = 0 ]
 	python3 benches/model/plot_source_impedance.py \
 	    $(RECORDS)/source_tt/spec/source_impedance/tt/source_impedance.csv \
 	    $(RECORDS)/source_ss_cold/spec/source_impedance/ss_cold/source_impedance.csv

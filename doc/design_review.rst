@@ -26,7 +26,7 @@ the last column is the one that exercises the case.
        on the same edge.
      - recovery (three frames a range, own row cmo_release: the CMO output at most 0.2 V from vocm at
        each release, every corner); startup; the planted fault cmo_no_reset, which that row catches
-       (0.52, 0.23 and 0.78 V by hand at tt, ss_cold and ff_hot on a patched copy).
+       (0.52, 0.23 and 0.78 V by hand at tt, ss_cold and ff_hot on a patched copy, extracted core).
    * - 2
      - The carrier had no DC level and vicm had no pin. A carrier on 0 V leaves 1.5 V across Cs, so
        every step of dC leaves a baseband charge on Ci and the CA clips by the second transfer point.
@@ -148,8 +148,8 @@ the last column is the one that exercises the case.
        changes the whole circuit's gain, lo and lob swapped at the clock block's outputs. The
        CMO-reset slip is kept because the recovery bench's CMO level at release, now a row of its
        own, catches it.
-     - the model bench on the lo/lob patched copy by hand at tt, ss_cold and ff_hot: sens_error_pct
-       200.7, 200.0 and 201.2 (the transistor sensitivity changes sign); the fault entries
+     - the model bench on the lo/lob patched copy by hand at tt, ss_cold and ff_hot (model against
+       the extracted core): sens_error_pct 200.7, 200.0 and 201.2 (the transistor sensitivity changes sign); the fault entries
        lo_lob_swapped and cmo_no_reset in signoff/karcv.toml.
    * - 17
      - Swapping the straps of two input-pair segments leaves four identical segments a side, so LVS

@@ -35,9 +35,8 @@ def main():
         params = block_runs.extract_params(env, workdir / "blocks")
         transistor = transistor_job.result()
 
-    # At a corner the kit's mismatch is off, so every Cfb unit is equal and the model's offset is zero.
+    # The block runs give no Cfb imbalance without a seed, where the kit's mismatch is off.
     if not env.get("SIGNOFF_SEED"):
-        params["cfb_imbalance_ff"] = 0.0
         print("note: no mismatch at a corner, so the model's Cfb imbalance and offset are zero")
     (workdir / "params.json").write_text(json.dumps(params, indent=1) + "\n")
 
