@@ -1,4 +1,4 @@
-karcv frame: whole circuit and sequencer, two frames, 2.75 kHz AM input at full scale
+karcv frame: whole circuit and sequencer, the first frame up to the next release, 2.75 kHz AM input at full scale
 .include include/whole.inc
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
@@ -10,23 +10,22 @@ Vdc dcp 0 SIN(0 2 2750)
 
 .control
 save outp outn valid xafe.rst xafe.blk xafe.cap xafe.can xafe.vocm
-tran 40n 1060u
+tran 40n 560u
 
 * timing at the switches, in whole clk cycles
+* rst is high from power-up, so the period runs from the first release to the second, near 545 us.
 meas tran trst_f1 WHEN v(xafe.rst)=2.5 FALL=1
-* rst is high from the start; the first frame's own reset rises near 544 us
-meas tran trst_r1 WHEN v(xafe.rst)=2.5 RISE=1 TD=40u
-meas tran trst_r2 WHEN v(xafe.rst)=2.5 RISE=2 TD=40u
+meas tran trst_f2 WHEN v(xafe.rst)=2.5 FALL=2
 meas tran tblk_f1 WHEN v(xafe.blk)=2.5 FALL=1
-let reset_period_cycles = floor((trst_r2 - trst_r1)/1u + 0.5)
+let reset_period_cycles = floor((trst_f2 - trst_f1)/1u + 0.5)
 let blank_cycles = floor((tblk_f1 - trst_f1)/1u + 0.5)
 print reset_period_cycles blank_cycles
 
 * largest excursion of a CA output from vocm
 let excp = abs(v(xafe.cap) - v(xafe.vocm))
 let excn = abs(v(xafe.can) - v(xafe.vocm))
-meas tran excp_max max excp from=50u to=1060u
-meas tran excn_max max excn from=50u to=1060u
+meas tran excp_max max excp from=50u to=560u
+meas tran excn_max max excn from=50u to=560u
 let ca_excursion_v = (excp_max + excn_max + abs(excp_max - excn_max))/2
 print ca_excursion_v
 

@@ -25,7 +25,7 @@ Rph2 ph2_src ph2 50
 Vph2b ph2b_src 0 {vdd}
 Rph2b ph2b_src ph2b 50
 
-* sensor with dC = 10 fF, carrier source at vicm through 1 kOhm
+* sensor with dC = 10 fF, carrier source at vicm through 1 kOhm; the full-scale run alters Csp and Csn
 Vcar car vicm dc 0 ac 1
 Rcar car pm 1k
 Csp pm inp 4.005p
@@ -109,8 +109,8 @@ if good = 0
 end
 
 * device terms
-* Every noise term of every device goes to noise_terms.txt; the post step lists them and
-* gives no resolution if any is negative or not a number.
+* Every noise term of every device goes to noise_terms.txt (noise_terms_fs.txt at full
+* scale) for the post step, which lists them and judges each run's terms.
 print all > noise_terms.txt
 
 if $ok = 1
@@ -119,6 +119,39 @@ if $ok = 1
   echo "ktc $ktc_af" >> noise_estimate.txt
 else
   echo "no figure: see the checks above"
+end
+
+* full scale, dC = +2 pF
+* The 2 pF imbalance lets the input common-mode noise (CMO and carrier source) reach the
+* output, which it hardly does at 10 fF. Same estimate, referred through the full-scale dC.
+alter csp = 5p
+alter csn = 3p
+set dc_ok = 1
+op
+.include include/dc_servo_op.inc
+set ok_fs = $ok
+if $dc_ok = 0
+  set ok_fs = 0
+end
+
+noise v(outp,outn) vcar lin 1 1.00275meg 1.00275meg 1
+let nz_in = inoise_spectrum
+let nz_out = onoise_spectrum
+let vn_in = sqrt(nz_in)
+let vn_out = sqrt(nz_out)
+echo "noise at dC = +2 pF, .noise estimate at 1.00275 MHz, input-referred at the carrier source $&vn_in V/rtHz, differential output $&vn_out V/rtHz"
+let good = nz_in > 0
+if good = 0
+  echo "check input-referred noise at full scale is not a positive number"
+  set ok_fs = 0
+end
+print all > noise_terms_fs.txt
+
+if $ok_fs = 1
+  let res_fs_af = vn_in*2e-12/0.5*1e18
+  echo "resolution_fs $&res_fs_af" > noise_estimate_fs.txt
+else
+  echo "no full-scale figure: see the checks above"
 end
 .endc
 

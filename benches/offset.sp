@@ -6,14 +6,16 @@ Vrstn rstns 0 PWL(0 0 32.2u 0 32.205u {dvdd})
 Vrng rngs 0 0
 
 * dC 0, then 1 pF at a carrier zero crossing for this sample's own gain
-Vdc dcp 0 PWL(0 0 110u 0 110.002u 1)
+* Each window starts once the output has settled (tt with mismatch): within 0.05 fF of its
+* final value by 80 us, and within 0.02% of the step 35 us after it.
+Vdc dcp 0 PWL(0 0 90u 0 90.002u 1)
 
 .control
 save outp outn
-tran 20n 170u
+tran 40n 135u
 let vout = v(outp) - v(outn)
-meas tran vout_0 avg vout from=95u to=110u
-meas tran vout_1 avg vout from=155u to=170u
+meas tran vout_0 avg vout from=80u to=90u
+meas tran vout_1 avg vout from=125u to=135u
 let gain_v_per_ff = (vout_1 - vout_0)/1000
 let offset_ff = vout_0/gain_v_per_ff
 print offset_ff

@@ -18,11 +18,14 @@ Xmp_ref1 out1 vicm tail avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=20 as=20 p
 Xmp_ref2 out1 vicm tail avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=20 as=20 pd=81 ps=81
 
 * first stage load
-Xmn_lda diode diode avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
-Xmn_ldb out1 diode avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
+* Long for low flicker at the carrier. W/L is 24 so that Xmn_out (l=1) still sinks about
+* 150 uA at reset; w=40 left the CMO output 1 V off vocm at release at ff_hot.
+Xmn_lda diode diode avss avss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=2 ad=24 as=24 pd=97 ps=97
+Xmn_ldb out1 diode avss avss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=2 ad=24 as=24 pd=97 ps=97
 
 * output stage, 150 uA
-* Five times the load's W/L at five times its current, so the stage balances with out1 at the diode level.
+* W/L of 100 against the load's 24 sinks about 150 uA with out1 at the diode level; the ratio
+* is not 5, because the load's longer channel needs more Vgs for its current.
 * l=1, not 0.5: at 0.5 um, DIBL made this device sink 270 uA at reset and pulled vocm down.
 Xmn_out cmo out1 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=50 as=50 pd=201 ps=201
 Xmp_out cmo pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2 ad=60 as=60 pd=241 ps=241

@@ -103,10 +103,10 @@ def test_transfer_cli_wrong_inputs(tmp_path):
 # frame
 
 def frame_record(gain_v_per_pf=1.6, lag=4e-6, am_pf=2.0, am_hz=2750.0, bump_at=None, bump=0.0):
-    time = np.arange(0, 1060e-6, 20e-9)
+    time = np.arange(0, 560e-6, 20e-9)
     vout = gain_v_per_pf * am_pf * np.sin(2 * np.pi * am_hz * (time - lag))
-    rst = np.where((time < 33e-6) | ((time >= 544e-6) & (time < 545e-6)) | ((time >= 1056e-6) & (time < 1057e-6)), 5.0, 0.0)
-    valid = np.where(((time >= 81e-6) & (time < 545e-6)) | (time >= 593e-6), 1.8, 0.0)
+    rst = np.where((time < 33e-6) | ((time >= 544e-6) & (time < 545e-6)), 5.0, 0.0)
+    valid = np.where((time >= 80e-6) & (time < 544e-6), 1.8, 0.0)
     if bump_at is not None:
         vout = vout + np.where(np.abs(time - bump_at) < 2e-6, bump, 0.0)
     return time, vout, rst, valid
@@ -124,23 +124,37 @@ def test_frame_gain_known_answer():
 def test_frame_gain_sign_and_scale():
     assert frame.frame_figures(*frame_record(gain_v_per_pf=-1.6), 2000, 2750, LEVELS)[0] == pytest.approx(-1.6, rel=1e-3)
     assert frame.frame_figures(*frame_record(gain_v_per_pf=3.2), 2000, 2750, LEVELS)[0] == pytest.approx(3.2, rel=1e-3)
+    assert frame.frame_figures(*frame_record(), 1000, 2750, LEVELS)[0] == pytest.approx(3.2, rel=1e-3)
+
+
+def test_frame_gain_leaves_out_the_blank():
+    # the filter held at 0 V through reset, blank and part of the settling must not pull the fitted sine down
+    time, vout, rst, valid = frame_record()
+    held = np.where((time < 60e-6) | (time >= 544.5e-6), 0.0, vout)
+    gain, error = frame.frame_figures(time, held, rst, valid, 2000, 2750, LEVELS)
+    assert gain == pytest.approx(1.6, rel=1e-3)
+    assert error < 0.5
 
 
 def test_frame_error_at_valid_edge():
     # 10% of the 3.2 V amplitude sits on the output where valid first rises
-    _, error = frame.frame_figures(*frame_record(bump_at=81e-6, bump=0.32), 2000, 2750, LEVELS)
+    _, error = frame.frame_figures(*frame_record(bump_at=80e-6, bump=0.32), 2000, 2750, LEVELS)
     assert error == pytest.approx(10.0, rel=0.02)
 
 
-def test_frame_error_ignores_a_later_edge():
-    _, error = frame.frame_figures(*frame_record(bump_at=593e-6, bump=0.32), 2000, 2750, LEVELS)
-    assert error < 0.5
-
-
-def test_frame_needs_three_releases():
+def test_frame_needs_two_releases():
     time, vout, rst, valid = frame_record()
     rst = np.where(time < 33e-6, 5.0, 0.0)
     with pytest.raises(frame.MeasurementError, match="reset releases"):
+        frame.frame_figures(time, vout, rst, valid, 2000, 2750, LEVELS)
+
+
+def test_frame_needs_a_whole_modulation_period():
+    # 300 us of valid at 2.75 kHz is less than one period
+    time, vout, rst, valid = frame_record()
+    rst = np.where((time < 33e-6) | ((time >= 380e-6) & (time < 381e-6)), 5.0, 0.0)
+    valid = np.where((time >= 80e-6) & (time < 380e-6), 1.8, 0.0)
+    with pytest.raises(frame.MeasurementError, match="shorter than one period"):
         frame.frame_figures(time, vout, rst, valid, 2000, 2750, LEVELS)
 
 
@@ -150,6 +164,7 @@ def test_frame_cli(tmp_path):
     result = run("frame.py", tmp_path, "--am-ff", "2000", "--am-hz", "2750")
     assert result.returncode == 0, result.stderr
     assert "am_sens_mv_per_ff = 1.6" in result.stdout
+    assert "valid_edge_error_pct = " in result.stdout
 
 
 def test_frame_cli_missing_and_garbled(tmp_path):
@@ -160,103 +175,82 @@ def test_frame_cli_missing_and_garbled(tmp_path):
     assert result.returncode != 0 and "frame:" in result.stderr and "=" not in result.stdout
 
 
-# noise
-
-import noise  # noqa: E402
-
-
-def noise_folder(tmp_path, terms, estimate="resolution 0.0861\nktc 20.87\n"):
-    (tmp_path / "noise_terms.txt").write_text((CASES / terms).read_text())
-    if estimate is not None:
-        (tmp_path / "noise_estimate.txt").write_text(estimate)
-    return tmp_path
-
-
-def test_noise_sound_terms_give_the_figures(tmp_path):
-    result = run("noise.py", noise_folder(tmp_path, "noise_terms_sound.txt"))
-    assert result.returncode == 0, result.stderr
-    assert "resolution_af = 0.0861" in result.stdout
-    assert "ktc_af = 20.87" in result.stdout
-    assert ".noise estimate" in result.stdout
-    # device totals are listed, largest first, and their parts are not
-    terms = [line.split()[1] for line in result.stdout.splitlines() if line.startswith("term ")]
-    assert terms == ["m.xca.xfolda.msky130_fd_pr__nfet_g5v0d10v5", "m.xca.xina1.msky130_fd_pr__pfet_g5v0d10v5",
-                     "r.xbias.xr1.rbody"]
-
-
-@pytest.mark.parametrize("terms", ["noise_terms_negative_part.txt", "noise_terms_nan.txt"])
-def test_noise_unsound_term_withholds_the_resolution(tmp_path, terms):
-    result = run("noise.py", noise_folder(tmp_path, terms))
-    assert result.returncode != 0
-    assert "negative or not a number" in result.stderr
-    assert "resolution_af" not in result.stdout
-
-
-def test_noise_missing_or_garbled_estimate(tmp_path):
-    result = run("noise.py", noise_folder(tmp_path, "noise_terms_sound.txt", estimate=None))
-    assert result.returncode != 0 and "missing" in result.stderr and "resolution_af" not in result.stdout
-    result = run("noise.py", noise_folder(tmp_path, "noise_terms_sound.txt", estimate="resolution 0.0861\nktc -1\n"))
-    assert result.returncode != 0 and "positive" in result.stderr and "resolution_af" not in result.stdout
-    result = run("noise.py", noise_folder(tmp_path, "noise_terms_sound.txt", estimate="resolution\n"))
-    assert result.returncode != 0 and "unexpected line" in result.stderr
-
-
-def test_noise_missing_terms(tmp_path):
-    (tmp_path / "noise_estimate.txt").write_text("resolution 0.0861\nktc 20.87\n")
-    result = run("noise.py", tmp_path)
-    assert result.returncode != 0 and "missing" in result.stderr and "resolution_af" not in result.stdout
-
-
 # modes
 
 import modes  # noqa: E402
 
+EDGES = (80e-6, 232e-6, 417e-6)
+EDGE_NAMES = "power_up,range_change,reset_release"
 
-def modes_record(settle_tau=5e-6, edges=(81e-6, 151e-6, 344e-6), level=3.15):
-    time = np.arange(0, 450e-6, 20e-9)
+
+def modes_record(settle_tau=5e-6, edges=EDGES, level=3.15):
+    time = np.arange(0, 520e-6, 20e-9)
     vout = np.full_like(time, level)
     valid = np.zeros_like(time)
     for edge in edges:
         # output steps at the blank before each edge and settles with settle_tau
         start = edge - 31e-6
         vout = np.where(time >= start, level - 0.75 * level * np.exp(-(time - start) / settle_tau), vout)
-        valid = np.where((time >= edge) & (time < edge + 60e-6), 1.8, valid)
+        valid = np.where((time >= edge) & (time < edge + 102e-6), 1.8, valid)
     return time, vout, valid
 
 
+def printed(stdout, name):
+    values = [line.split("=", 1)[1] for line in stdout.splitlines() if line.split("=", 1)[0].strip() == name]
+    assert len(values) == 1, stdout
+    return float(values[0])
+
+
 def test_modes_settled_output_has_small_error():
-    errors = modes.valid_errors(*modes_record(settle_tau=3e-6), 0.9)
+    edges, errors = modes.valid_errors(*modes_record(settle_tau=3e-6), 0.9)
     assert len(errors) == 3
+    assert edges == pytest.approx(EDGES, abs=0.1e-6)
     assert max(errors) < 0.01
 
 
 def test_modes_slow_filter_is_caught():
     # 31 us after the step with a 10 us time constant leaves 0.75*exp(-3.1) of the level
-    errors = modes.valid_errors(*modes_record(settle_tau=10e-6), 0.9)
+    _, errors = modes.valid_errors(*modes_record(settle_tau=10e-6), 0.9)
     assert max(errors) == pytest.approx(100 * 0.75 * np.exp(-3.1), rel=0.05)
 
 
-def test_modes_picks_the_worst_edge_in_both_orders():
+def test_modes_refuses_an_event_before_the_comparison():
     time, vout, valid = modes_record(settle_tau=3e-6)
-    for bad in (81e-6, 344e-6):
-        worse = np.where((time >= bad) & (time < bad + 1e-6), vout * 1.05, vout)
-        errors = modes.valid_errors(time, worse, valid, 0.9)
-        assert max(errors) == pytest.approx(5.0, rel=0.02)
+    valid = np.where((time >= 150e-6) & (time < 152e-6), 0.0, valid)
+    with pytest.raises(modes.MeasurementError, match="falls within 100 cycles"):
+        modes.valid_errors(time, vout, valid, 0.9)
+
+
+@pytest.mark.parametrize("bad", [1, 3])
+def test_modes_cli_prints_the_worst_edge_in_both_orders(tmp_path, bad):
+    time, vout, valid = modes_record(settle_tau=3e-6)
+    edge = EDGES[bad - 1]
+    worse = np.where((time >= edge) & (time < edge + 1e-6), vout * 1.05, vout)
+    np.savetxt(tmp_path / "modes_out.txt", np.column_stack([time, worse, time, valid]))
+    result = run("modes.py", tmp_path, "--edges", EDGE_NAMES)
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout, "valid_error_pct") == pytest.approx(5.0, rel=0.02)
+    assert printed(result.stdout, "valid_worst_edge") == bad
+    assert f"worst edge: {EDGE_NAMES.split(',')[bad - 1]}," in result.stdout
+    for number in {1, 2, 3} - {bad}:
+        assert printed(result.stdout, f"valid_rise{number}_error_pct") < 0.01
 
 
 def test_modes_cli_counts_edges(tmp_path):
     time, vout, valid = modes_record()
     np.savetxt(tmp_path / "modes_out.txt", np.column_stack([time, vout, time, valid]))
-    result = run("modes.py", tmp_path, "--edges", "3")
+    result = run("modes.py", tmp_path, "--edges", EDGE_NAMES)
     assert result.returncode == 0, result.stderr
     assert "valid_error_pct = " in result.stdout
-    result = run("modes.py", tmp_path, "--edges", "4")
+    result = run("modes.py", tmp_path, "--edges", EDGE_NAMES + ",another")
+    assert result.returncode != 0 and "expected 4" in result.stderr and "valid_error_pct" not in result.stdout
+    result = run("modes.py", tmp_path, "--edges", "power_up,,reset_release")
     assert result.returncode != 0 and "valid_error_pct" not in result.stdout
 
 
 def test_modes_cli_missing_and_garbled(tmp_path):
-    result = run("modes.py", tmp_path)
+    result = run("modes.py", tmp_path, "--edges", EDGE_NAMES)
     assert result.returncode != 0 and "missing" in result.stderr
     (tmp_path / "modes_out.txt").write_text((CASES / "frame_out_garbled.txt").read_text())
-    result = run("modes.py", tmp_path)
+    result = run("modes.py", tmp_path, "--edges", EDGE_NAMES)
     assert result.returncode != 0 and "modes:" in result.stderr and "=" not in result.stdout

@@ -309,9 +309,16 @@ def test_spectrum_refuses_short_record():
 
 # the model itself, one short run of each range
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def require_icarus():
+    # Missing tools fail these tests rather than skip them, so a machine without Icarus cannot pass.
+    missing = [tool for tool in ("iverilog", "vvp") if shutil.which(tool) is None]
+    if missing:
+        pytest.fail(f"Icarus Verilog is not installed ({', '.join(missing)} not found), so the model cannot run")
+
+
 @pytest.mark.parametrize("range_lo", [0, 1])
 def test_model_two_point_matches_the_product(tmp_path, range_lo):
+    require_icarus()
     params = run_model.check_params(plan())
     name = "low" if range_lo else "high"
     ca_peak_v = abs(params[f"ca_gain_{name}_v_per_ff"]) * run_model.TWO_POINT_FF[range_lo]
@@ -322,14 +329,14 @@ def test_model_two_point_matches_the_product(tmp_path, range_lo):
     assert measured["vout_p2"] > 0 > measured["vout_m2"]
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 def test_model_offset_follows_cfb_imbalance(tmp_path):
+    require_icarus()
     params = dict(plan(), cfb_imbalance_ff=8.0)
     assert run_model.offset_ff(params, tmp_path, noise=False) == pytest.approx(-8.0, rel=0.02)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 def test_model_stops_on_missing_plusarg(tmp_path):
+    require_icarus()
     image = run_model.compile_model(tmp_path)
     arguments = [argument for argument in run_model.plusargs(plan()) if not argument.startswith("+lpf_q=")]
     run_model.write_stimulus(tmp_path / "stimulus.txt", [(0.0, 0.0, 0, 0)])

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole-frame gain for the amplitude-modulated input, and the output error where valid rises."""
+"""Gain for the amplitude-modulated input over the first frame's valid window, and the output error where valid rises."""
 
 import argparse
 import os
@@ -57,29 +57,32 @@ def sine_fit(time, signal, frequency):
     return np.hypot(a, b), np.arctan2(b, a), lambda t: a * np.sin(omega * t) + b * np.cos(omega * t) + c
 
 
-def frame_figures(time, vout, rst, valid, am_ff, am_hz, level, frames=2):
-    # A frame runs from one release of the reset gates to the next.
+def frame_figures(time, vout, rst, valid, am_ff, am_hz, level):
+    # The first frame runs from the first release of the reset gates to the next one.
     releases = rising_edges(time, -rst, -level["rst"])
-    if len(releases) < frames + 1:
-        raise MeasurementError(f"found {len(releases)} reset releases, need {frames + 1} to bound {frames} whole frames")
-    start, stop = releases[0], releases[frames]
+    if len(releases) < 2:
+        raise MeasurementError(f"found {len(releases)} reset releases, need 2 to bound the first frame")
+    start, stop = releases[0], releases[1]
     keep = (time >= start) & (time < stop)
     grid, signal = resample(time[keep], vout[keep], 10e-9)
-    amplitude, phase, _ = sine_fit(grid, signal, am_hz)
+
+    # gain from the sine through the valid samples
+    marked = np.interp(grid, time, valid) > level["valid"]
+    if marked.sum() < len(grid) // 2:
+        raise MeasurementError("valid is high for less than half of the first frame")
+    if grid[marked][-1] - grid[marked][0] < 1 / am_hz:
+        raise MeasurementError("the valid window is shorter than one period of the modulation")
+    amplitude, phase, settled = sine_fit(grid[marked], signal[marked], am_hz)
     # The filter lags by a few degrees; a phase near 180 degrees is an inverted output.
     sign = 1.0 if np.cos(phase) > 0 else -1.0
     gain = sign * amplitude * 1e3 / am_ff
-    # The settled response is the sine through the samples where valid is high; where valid
-    # rises, the output must already sit on it.
-    marked = np.interp(grid, time, valid) > level["valid"]
-    if marked.sum() < len(grid) // 2:
-        raise MeasurementError("valid is high for less than half of the frames")
-    settled_amplitude, _, settled = sine_fit(grid[marked], signal[marked], am_hz)
+
+    # where valid rises, the output must already sit on that sine
     edges = rising_edges(time, valid, level["valid"])
     edges = edges[(edges > start) & (edges < stop)]
     if len(edges) == 0:
-        raise MeasurementError("valid never rises inside the frames")
-    error = 100 * abs(np.interp(edges[0], time, vout) - settled(edges[0])) / settled_amplitude
+        raise MeasurementError("valid never rises inside the first frame")
+    error = 100 * abs(np.interp(edges[0], time, vout) - settled(edges[0])) / amplitude
     return gain, error
 
 
