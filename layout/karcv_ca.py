@@ -655,6 +655,11 @@ def core_rows():
             (1.0, 0.5, ["ctl", "vref"], ["rst"]),
             (2.0, 0.5, ["inp", "vicm", "inn"], ["rst", "rst"]),
             (2.0, 0.5, ["outp", "vocm", "outn"], ["rst", "rst"]),
+            (2.0, 0.5, ["cira", "outn", "cira", "outn"], ["rngb"] * 3),
+            (2.0, 0.5, ["cifa", "outn"], ["avdd"]),
+            (2.0, 0.5, ["cifb", "outp"], ["avdd"]),
+            (2.0, 0.5, ["cirb", "outp", "cirb", "outp"], ["rngb"] * 3),
+            (2.0, 0.5, ["cira", "vocm", "cirb"], ["rng", "rng"]),
         ], "nmos_switches"),
         Row("p", "avdd", [
             (10.0, 1.0, ["vbp", "avdd", "vcn"], ["vbp", "vbp"]),

@@ -112,14 +112,23 @@ Xcib2 inn cirb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 Xcib3 inn cirb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 Xcib4 inn cirb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
-* output-side switches, w=7 per unit
+* output-side switches, w=7 PMOS and w=2 NMOS per unit
 * The fixed unit has an always-on copy so that all four units see the same series resistance.
+* The PMOS alone stopped conducting at the output troughs at ss, -40 C, 4.5 V. With the NMOS
+* halves a unit stays between 0.86 and 1.14 kOhm over the output swing (DC sweeps at tt,
+* ff_hot and ss, -40 C, 4.5 V).
 Xswfa cifa avss outn avdd sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2 as=2 pd=14.6 ps=14.6
+Xswfan cifa avdd outn avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 Xswfb cifb avss outp avdd sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2 as=2 pd=14.6 ps=14.6
+Xswfbn cifb avdd outp avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 Xswra cira rng outn avdd sky130_fd_pr__pfet_g5v0d10v5 w=21 l=0.5 nf=3 ad=4 as=6 pd=20 ps=28
+Xswran cira rngb outn avss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=3 ad=1.16 as=1.16 pd=5.2 ps=5.2
 Xswrb cirb rng outp avdd sky130_fd_pr__pfet_g5v0d10v5 w=21 l=0.5 nf=3 ad=4 as=6 pd=20 ps=28
+Xswrbn cirb rngb outp avss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=3 ad=1.16 as=1.16 pd=5.2 ps=5.2
 Xswta cira rngb vocm avdd sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2 as=2 pd=14.6 ps=14.6
+Xswtan cira rng vocm avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 Xswtb cirb rngb vocm avdd sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2 as=2 pd=14.6 ps=14.6
+Xswtbn cirb rng vocm avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * input reset gates
 Xrinpn inp rst vicm avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6

@@ -1,30 +1,27 @@
-* karcv_demod: Gilbert-cell demodulator, degenerated NMOS pair, resistive loads
+* karcv_demod: Gilbert-cell demodulator, one tail, split degeneration, resistive loads
 .subckt karcv_demod avdd avss ib inp inn outp outn lo lob
 
 * bias reference
-* the PMOS reference runs at 5 uA to save supply current
 Xnb ib ib avss avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=4 ad=1.74 as=2.32 pd=13.8 ps=18.4
-Xnr pbias ib avss avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-Xpr pbias pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* tail sources
-* 85 uA each, two tails so that Rdeg carries no DC current
-Xnt1 srcp ib avss avss sky130_fd_pr__nfet_g5v0d10v5 w=68 l=2 nf=34 ad=9.86 as=10.15 pd=78.9 ps=81.2
-Xnt2 srcn ib avss avss sky130_fd_pr__nfet_g5v0d10v5 w=68 l=2 nf=34 ad=9.86 as=10.15 pd=78.9 ps=81.2
+* tail
+* 280 uA, 28 units of the reference with the same finger. One tail feeds both sides
+* through equal resistors, so its noise, flicker included, reaches the outputs as
+* common mode. Split tails put each tail's noise straight into its own side.
+Xnt tail ib avss avss sky130_fd_pr__nfet_g5v0d10v5 w=224 l=2 nf=112 ad=32.5 as=33.1 pd=256.5 ps=261.1
 
 * input pair
-* gm 1.4 mS at 85 uA (1.2 mS at ff_hot), gm*Rdeg 22 to 40 over the corners
-* Body is tied to source in a deep n-well, because body effect would scale
-* the gain by gm/(gm + gmb), about 0.8, and that moves with process.
-Xm1 drp inp srcp srcp sky130_fd_pr__nfet_g5v0d10v5 w=200 l=1 nf=20 ad=29 as=31.9 pd=217.9 ps=239.7
-Xm2 drn inn srcn srcn sky130_fd_pr__nfet_g5v0d10v5 w=200 l=1 nf=20 ad=29 as=31.9 pd=217.9 ps=239.7
+* Body tied to source, because body effect would scale the gain by gm/(gm + gmb),
+* which moves with process.
+Xm1 drp inp srcp srcp sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
+Xm2 drn inn srcn srcn sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
 
 * degeneration
-* 21.0 kohm, trimmed for a conversion gain of about 0.79 at tt, which centres the
-* whole-circuit sensitivity between the ss -40 C low-passive and the ff 85 C
-* high-passive crossings; the pair stays linear to about 1.4 V differential peak,
-* where it carries 64 of its 85 uA
-Xrdeg srcp srcn avss sky130_fd_pr__res_high_po w=2.85 l=182.9
+* 6.07 kohm a side, drawn like the loads so that the gain is a resistor ratio but
+* for 1/gm. Each drops 0.85 V at 140 uA. The linear range grows with that drop,
+* and the full-scale peak plus the CA's worst offset is 1.33 V differential.
+Xrdp srcp tail avss sky130_fd_pr__res_high_po w=2.85 l=52
+Xrdn srcn tail avss sky130_fd_pr__res_high_po w=2.85 l=52
 
 * quad gate drivers
 * Each quad gate is driven by an inverter from the opposite clock phase, with
@@ -46,17 +43,13 @@ Xq3 outp gp drn avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9
 Xq4 outn gn drn avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 
 * loads
-* 45 kohm, 1120 um^2 each, in parallel with the filter's 20 kohm inputs
-Xrlp avdd outp avss sky130_fd_pr__res_high_po w=2.85 l=393.8
-Xrln avdd outn avss sky130_fd_pr__res_high_po w=2.85 l=393.8
-
-* load bleed sources
-* 65 uA each carries most of the tail current, so the loads drop only 1.6 V.
-* The output common mode then sits 0.9 V above the input common mode, which
-* keeps the pair in saturation at the full-scale peak. Long channels keep
-* their output resistance well above the 13.8 kohm load.
-Xpbp outp pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=260 l=10 nf=13 ad=40.6 as=34.8 pd=284.1 ps=243.5
-Xpbn outn pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=260 l=10 nf=13 ad=40.6 as=34.8 pd=284.1 ps=243.5
+* 10.8 kohm, with the filter's 20 kohm inputs to its virtual grounds in parallel.
+* They carry the whole pair current, and no bleed source adds noise at the outputs.
+* The value sets the output common mode, which must stay high enough for the pair
+* to remain in saturation at the full-scale peak while each output dips by its
+* carrier swing (about 0.8 V at ss -40 C 4.5 V).
+Xrlp avdd outp avss sky130_fd_pr__res_high_po w=2.85 l=94
+Xrln avdd outn avss sky130_fd_pr__res_high_po w=2.85 l=94
 
 * estimated wiring
 Cwip inp avss 20f

@@ -1,4 +1,4 @@
-* karcv_lpf: two-integrator biquad low-pass, gain 4, 50 kHz Butterworth, holds while blanked
+* karcv_lpf: two-integrator biquad low-pass, gain 4.7, 50 kHz Butterworth, holds while blanked
 .subckt karcv_lpf avdd avss ib inp inn outp outn vocm blk blkb
 
 * bias reference
@@ -106,7 +106,9 @@ Xnd2a ctrl2 ctrl2 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9
 Xnd2b dm2 dm2 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * integrating capacitors
-* 40 pF a side as four 10 pF units
+* 40 pF a side for the first integrator and 80 pF for the second, in 10 pF units.
+* The second integrator's larger capacitor lets its input resistor be halved, which
+* was the largest noise term of the filter referred to its input.
 Xc1p0 a1n o1p sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 Xc1p1 a1n o1p sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 Xc1p2 a1n o1p sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
@@ -119,23 +121,32 @@ Xc2p0 a2n outp sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 Xc2p1 a2n outp sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 Xc2p2 a2n outp sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 Xc2p3 a2n outp sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
+Xc2p4 a2n outp sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
+Xc2p5 a2n outp sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
+Xc2p6 a2n outp sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
+Xc2p7 a2n outp sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 Xc2n0 a2p outn sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 Xc2n1 a2p outn sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 Xc2n2 a2p outn sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 Xc2n3 a2p outn sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
+Xc2n4 a2p outn sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
+Xc2n5 a2p outn sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
+Xc2n6 a2p outn sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
+Xc2n7 a2p outn sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 
 * filter resistors
-* input 20 k, damping 56.3 k, second integrator 79.2 k, feedback 80 k
-* DC gain is R4/R1. R4 returns to the opposite input of amplifier 1,
+* input 20 k, damping 56.3 k, second integrator 33.5 k, feedback 94.7 k
+* DC gain is R4/R1, 4.73, which with the demodulator's 0.69 centres the
+* whole-circuit sensitivity at tt. R4 returns to the opposite input of amplifier 1,
 * which gives the two-integrator loop its inversion.
 Xr1p inp g1p avss sky130_fd_pr__res_high_po w=2.85 l=174.3
 Xr1n inn g1n avss sky130_fd_pr__res_high_po w=2.85 l=174.3
 Xr2p o1p g2p avss sky130_fd_pr__res_high_po w=2.85 l=493.1
 Xr2n o1n g2n avss sky130_fd_pr__res_high_po w=2.85 l=493.1
-Xr3p o1p g3p avss sky130_fd_pr__res_high_po w=2.85 l=694.1
-Xr3n o1n g3n avss sky130_fd_pr__res_high_po w=2.85 l=694.1
-Xr4p outp g4p avss sky130_fd_pr__res_high_po w=2.85 l=701.1
-Xr4n outn g4n avss sky130_fd_pr__res_high_po w=2.85 l=701.1
+Xr3p o1p g3p avss sky130_fd_pr__res_high_po w=2.85 l=293.2
+Xr3n o1n g3n avss sky130_fd_pr__res_high_po w=2.85 l=293.2
+Xr4p outp g4p avss sky130_fd_pr__res_high_po w=2.85 l=829.8
+Xr4n outn g4n avss sky130_fd_pr__res_high_po w=2.85 l=829.8
 
 * blanking gates
 * Each gate sits at the virtual-ground end of its resistor, so opening it
@@ -149,10 +160,10 @@ Xng2p g2p blkb a1n avss sky130_fd_pr__nfet_g5v0d10v5 w=3.6 l=0.5 ad=1.04 as=1.04
 Xpg2p g2p blk a1n avdd sky130_fd_pr__pfet_g5v0d10v5 w=7.2 l=0.5 ad=2.09 as=2.09 pd=14.98 ps=14.98
 Xng2n g2n blkb a1p avss sky130_fd_pr__nfet_g5v0d10v5 w=3.6 l=0.5 ad=1.04 as=1.04 pd=7.78 ps=7.78
 Xpg2n g2n blk a1p avdd sky130_fd_pr__pfet_g5v0d10v5 w=7.2 l=0.5 ad=2.09 as=2.09 pd=14.98 ps=14.98
-Xng3p g3p blkb a2n avss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=0.72 as=0.72 pd=5.58 ps=5.58
-Xpg3p g3p blk a2n avdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xng3n g3n blkb a2p avss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=0.72 as=0.72 pd=5.58 ps=5.58
-Xpg3n g3n blk a2p avdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xng3p g3p blkb a2n avss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xpg3p g3p blk a2n avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xng3n g3n blkb a2p avss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xpg3n g3n blk a2p avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xng4p g4p blkb a1p avss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=0.72 as=0.72 pd=5.58 ps=5.58
 Xpg4p g4p blk a1p avdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xng4n g4n blkb a1n avss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=0.72 as=0.72 pd=5.58 ps=5.58
