@@ -246,15 +246,15 @@ def test_window_edge_whole_sweep_and_none():
 
 
 def test_negligible_negative_term_is_zeroed():
-    terms = {"m.xdemod.xnt1.msky130": 4e-15, "m.xdemod.xnb2.msky130": -1.9e-50, "r.xlpf.xr1": 1e-15}
+    terms = {"m.xdemod.xnt.msky130": 4e-15, "m.xdemod.xnb2.msky130": -1.9e-50, "r.xlpf.xr1": 1e-15}
     cleaned, dropped = blocks.drop_negligible_negatives(terms, ["m.xdemod.xnb2.msky130"])
     assert dropped == ["m.xdemod.xnb2.msky130"]
     assert cleaned["m.xdemod.xnb2.msky130"] == 0.0
-    assert cleaned["m.xdemod.xnt1.msky130"] == 4e-15
+    assert cleaned["m.xdemod.xnt.msky130"] == 4e-15
 
 
 def test_sizable_negative_term_and_nan_stay():
-    terms = {"m.xdemod.xnt1.msky130": 4e-15, "m.xdemod.xnb2.msky130": -1e-20, "r.xlpf.xr1": math.nan}
+    terms = {"m.xdemod.xnt.msky130": 4e-15, "m.xdemod.xnb2.msky130": -1e-20, "r.xlpf.xr1": math.nan}
     cleaned, dropped = blocks.drop_negligible_negatives(terms, ["m.xdemod.xnb2.msky130", "r.xlpf.xr1"])
     assert dropped == []
     assert cleaned["m.xdemod.xnb2.msky130"] == -1e-20
@@ -265,3 +265,82 @@ def test_negative_term_with_no_positive_total_stays():
     terms = {"m.xdemod.xnb2.msky130": -1.9e-50}
     _, dropped = blocks.drop_negligible_negatives(terms, ["m.xdemod.xnb2.msky130"])
     assert dropped == []
+
+
+# resistor noise
+
+def test_zero_resistor_terms_give_no_figure():
+    zero = noise_terms("block_runs_noise_resistors_zero.txt")
+    with pytest.raises(Error, match="base run's res_high_po noise terms are zero"):
+        blocks.downstream_from_terms(zero, noise_terms("block_runs_noise_carrier.txt"), 4.0, post.PART)
+    with pytest.raises(Error, match="carrier run's res_high_po noise terms are zero"):
+        blocks.downstream_from_terms(noise_terms("block_runs_noise_base.txt"), zero, 4.0, post.PART)
+
+
+def test_missing_resistor_terms_give_no_figure():
+    base = noise_terms("block_runs_noise_base.txt")
+    without = {name: value for name, value in base.items() if not name.startswith("r.")}
+    with pytest.raises(Error, match="missing"):
+        blocks.downstream_from_terms(without, noise_terms("block_runs_noise_carrier.txt"), 4.0, post.PART)
+
+
+def test_resistor_term_names_of_a_run():
+    # print-all lines of the downstream run at tt: 35 res_high_po instances, two elements each
+    terms = noise_terms("block_runs_noise_tt_base.txt")
+    matched = [name for name in terms if blocks.RES_HIGH_PO_TERM.match(name)]
+    assert len(matched) == 70
+    assert "r.xbias.xr1.rbody" in matched and "r.xbias.xr1.rhead" in matched
+    assert not any(post.PART.search(name) for name in matched)
+    assert not any(blocks.RES_HIGH_PO_TERM.match(name) for name in ("r.rsp", "r.rld_ca", "r.xlpf.xr1p.rbody_thermal"))
+    assert sum(terms[name] for name in matched) > 0
+
+
+# plain decks
+
+DECKS = ROOT / "benches" / "model"
+
+
+@pytest.mark.parametrize("deck", sorted(path.name for path in DECKS.glob("*.sp")))
+def test_every_deck_has_a_title_and_one_control_block(deck):
+    lines = (DECKS / deck).read_text().splitlines()
+    assert lines[0].startswith("karcv block run: ")
+    assert sum(line.strip().lower() == ".control" for line in lines) == 1
+    assert sum(line.strip().lower() == ".endc" for line in lines) == 1
+    assert lines[-1].strip().lower() == ".end"
+
+
+def test_deck_parameters_and_includes():
+    title, body, control = blocks.load_deck(DECKS / "ca_ac.sp", low_range=1)
+    assert title == "karcv block run: charge amplifier AC at 1 MHz with the chain load"
+    assert ".param low_range=1" in body.splitlines()
+    assert ".subckt karcv_dc_servo" in body and ".include" not in body
+    assert "foreach dc_sv $dc_servos" in control and ".include" not in control
+    _, body, _ = blocks.load_deck(DECKS / "demod.sp", amp_zero=0, amp_small=0.2, amp_large=0.9)
+    assert ".param amp_zero=0 amp_small=0.2 amp_large=0.9" in body.splitlines()
+    _, body, _ = blocks.load_deck(DECKS / "two_point.sp", low_range=1, dc_pf=0.5, rcar=50)
+    assert f".include {ROOT / 'spice' / 'karcv_afe.spice'}" in body.splitlines()
+
+
+def test_deck_parameter_must_be_there_once(tmp_path):
+    with pytest.raises(Error, match="range_lo"):
+        blocks.load_deck(DECKS / "ca_ac.sp", range_lo=1)
+    twice = tmp_path / "twice.sp"
+    twice.write_text("karcv block run: twice\n.param gain=1\n.param gain=2\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(Error, match="gain"):
+        blocks.load_deck(twice, gain=3)
+    with pytest.raises(Error, match="missing"):
+        blocks.load_deck(tmp_path / "absent.sp")
+
+
+def test_filter_decks_share_their_circuit():
+    _, lpf_body, _ = blocks.load_deck(DECKS / "lpf_ac.sp")
+    _, noise_body, _ = blocks.load_deck(DECKS / "downstream_noise.sp")
+    assert lpf_body.strip() == noise_body.strip()
+
+
+def test_demod_deck_copies_are_the_amplitudes():
+    text = (DECKS / "demod.sp").read_text()
+    for name, parameter in (("za", "amp_zero"), ("sm", "amp_small"), ("lg", "amp_large")):
+        assert f"X{name} avdd lo0 lob0 blk0 blkb0 demod_copy amp={{{parameter}}}" in text
+        assert f"v(x{name}.dop)" in text
+    assert blocks.DEMOD_AMPLITUDES_V[0] == 0

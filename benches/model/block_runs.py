@@ -16,6 +16,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 INCLUDE = ROOT / "benches" / "include"
+DECKS = Path(__file__).resolve().parent
 sys.path.insert(0, str(ROOT / "model"))
 
 from run_model import NUMERIC_KEYS  # noqa: E402
@@ -194,8 +195,11 @@ def measure_two_point(time_s, vout, period=1.0 / CARRIER_HZ, dc_span_ff=4000.0):
 
 
 # Devices ahead of the switching quad, whose baseband noise the switches move to the carrier
-AHEAD_OF_QUAD = re.compile(r"^[mr]\.xdemod\.(xnt1|xnt2|xm1|xm2|xrdeg|xnb)\.")
+AHEAD_OF_QUAD = re.compile(r"^[mr]\.xdemod\.(xnt|xm1|xm2|xrdp|xrdn|xnb)\.")
 CIRCUIT_TERM = re.compile(r"^[mr]\.(xdemod|xlpf|xbias)\.")
+# The kit's res_high_po holds two resistors, rhead and rbody. Their print-all totals read
+# onoise_r.<instance>.rbody and .rhead, and their parts end in _thermal and _1overf.
+RES_HIGH_PO_TERM = re.compile(r"^r\.(xdemod|xlpf|xbias)\.\S+\.(rbody|rhead)$")
 
 
 # A negative term this far below the total cannot move the figure; larger ones still fail.
@@ -231,7 +235,8 @@ def downstream_from_terms(base_terms, carrier_terms, lpf_gain_magnitude, part=No
     Every other device of the demodulator, filter and bias comes from the base run, divided by
     the filter's gain squared.
     Bench parts (sources, bias loads) are left out. part matches the names of a device's
-    partial terms, which are already inside its total. Returns the density and the split.
+    partial terms, which are already inside its total. Both runs must hold res_high_po terms
+    above zero. Returns the density and the split.
     """
     if not (lpf_gain_magnitude > 0 and math.isfinite(lpf_gain_magnitude)):
         raise BlockRunError(f"the filter gain is not a positive number: {lpf_gain_magnitude}")
@@ -245,10 +250,18 @@ def downstream_from_terms(base_terms, carrier_terms, lpf_gain_magnitude, part=No
         raise BlockRunError("a noise run holds no terms of the demodulator, filter or bias")
     if not any(AHEAD_OF_QUAD.match(name) for name in carrier):
         raise BlockRunError("the carrier run holds no terms of the devices ahead of the quad")
-    for terms in (base, carrier):
+    for run, terms in (("base", base), ("carrier", carrier)):
         bad = [name for name, value in terms.items() if not math.isfinite(value) or value < 0]
         if bad:
             raise BlockRunError(f"noise terms are negative or not a number, first {bad[0]}")
+
+        # The kit's res_high_po cards set isnoisy=0, which ngspice ignores today. Should it ever
+        # take effect, the resistors would drop out of the sum silently, so their terms must be there.
+        resistors = [value for name, value in terms.items() if RES_HIGH_PO_TERM.match(name)]
+        if not resistors or sum(resistors) <= 0:
+            raise BlockRunError(f"the {run} run's res_high_po noise terms are {'zero' if resistors else 'missing'}; "
+                                "the resistors' noise would be left out of the sum, so no figure is given "
+                                "(the kit's cards set isnoisy=0, which ngspice has ignored so far)")
     ahead = sum(value for name, value in carrier.items() if AHEAD_OF_QUAD.match(name))
     behind = sum(value for name, value in base.items() if not AHEAD_OF_QUAD.match(name)) / lpf_gain_magnitude**2
     if ahead + behind <= 0:
@@ -272,11 +285,48 @@ def _load_noise_post():
     return module
 
 
-def _include_text(name):
-    path = INCLUDE / name
+def _parameter_line(line, values, found):
+    for name, value in values.items():
+        pattern = re.compile(rf"(?<=\s){re.escape(name)}=\S+", re.IGNORECASE)
+        line, count = pattern.subn(f"{name}={value}", line)
+        found[name] += count
+    return line
+
+
+def load_deck(path, **values):
+    """A plain deck as (title, body, control), with .param values set and relative includes resolved.
+
+    values set the named .param entries, each of which must be in the deck exactly once. Files
+    under benches/include are pasted in, because the operating-point check is included inside
+    .control. Other relative includes get absolute paths.
+    """
+    path = Path(path)
     if not path.is_file():
         raise BlockRunError(f"{path} is missing")
-    return path.read_text()
+    lines = path.read_text().splitlines()
+    found = {name: 0 for name in values}
+    body, control, inside = [], [], False
+    for line in lines[1:]:
+        stripped = line.strip().lower()
+        if stripped == ".control":
+            inside = True
+            continue
+        if stripped in (".endc", ".end"):
+            inside = False
+            continue
+        if stripped.startswith(".param"):
+            line = _parameter_line(line, values, found)
+        match = re.match(r"^\.include\s+(\S+)\s*$", line.strip(), re.IGNORECASE)
+        if match and not Path(match[1]).is_absolute():
+            included = (path.parent / match[1]).resolve()
+            if not included.is_file():
+                raise BlockRunError(f"{path}: {match[1]} is missing")
+            line = included.read_text() if included.parent == INCLUDE.resolve() else f".include {included}"
+        (control if inside else body).append(line)
+    unset = [name for name, count in found.items() if count != 1]
+    if unset:
+        raise BlockRunError(f"{path}: .param {', '.join(unset)} not found exactly once")
+    return lines[0].strip(), "\n".join(body), "\n".join(control)
 
 
 def _signoff_files(env):
@@ -297,7 +347,7 @@ def run_deck(env, folder, title, body, control):
         stale.unlink()
     header, netlist = _signoff_files(env)
     deck = "\n".join([
-        f"karcv block run: {title}",
+        title,
         f".include {header}",
         f".include {netlist}",
         body.strip(),
@@ -339,297 +389,14 @@ def _results(folder, names, file="results.txt"):
         raise BlockRunError(f"{error}{' (' + checks + ')' if checks else ''}") from None
 
 
-# circuit pieces
-
-CONTROLS = """
-* controls through 50 ohm, reset open, SC CMFB frozen in ph1
-Vrst rst_src 0 0
-Rrst rst_src rst 50
-Vrstb rstb_src 0 {vdd}
-Rrstb rstb_src rstb 50
-Vrng rng_src 0 RANGE_LEVEL
-Rrng rng_src rng 50
-Vrngb rngb_src 0 RANGEB_LEVEL
-Rrngb rngb_src rngb 50
-Vph1 ph1_src 0 {vdd}
-Rph1 ph1_src ph1 50
-Vph1b ph1b_src 0 0
-Rph1b ph1b_src ph1b 50
-Vph2 ph2_src 0 0
-Rph2 ph2_src ph2 50
-Vph2b ph2b_src 0 {vdd}
-Rph2b ph2b_src ph2b 50
-"""
-
-CA_AC_BODY = """
-* supplies and bias
-Vavdd avdd 0 {vdd}
-Ibias avdd ibias 10u
-Xbias avdd 0 ibias vicm vocm ib_ca ib_cmo ib_demod ib_lpf karcv_bias
-CONTROLS
-* sensor with dC = +10 fF, carrier source at vicm through 1 kOhm
-Vcar car vicm dc 0 ac 1
-Rcar car pm 1k
-Csp pm inp 4.005p
-Csn pm inn 3.995p
-Cpadp inp 0 3p
-Cpadn inn 0 3p
-
-* amplifiers
-Xcmo avdd 0 ib_cmo inp inn cmo vicm vocm rst rstb karcv_cmo
-Xca avdd 0 ib_ca inp inn cap can vicm vocm rst rstb rng rngb ph1 ph1b ph2 ph2b karcv_ca
-Cw_cap cap 0 15f
-Cw_can can 0 15f
-Cw_cmo cmo 0 20f
-
-* chain load, lo held high
-* The demodulator and the filter behind it load the CA as in karcv_afe. With lo static the
-* demodulator's input pair keeps its bootstrapped capacitance, which is all the CA sees.
-Vlo lo 0 {vdd}
-Vlob lob 0 0
-Xdemod avdd 0 ib_demod cap can dmp dmn lo lob karcv_demod
-Cw_dmp dmp 0 20f
-Cw_dmn dmn 0 20f
-Vblk blk 0 0
-Vblkb blkb 0 {vdd}
-Xlpf avdd 0 ib_lpf dmp dmn outp outn vocm blk blkb karcv_lpf
-Cloadp outp 0 5p
-Cloadn outn 0 5p
-
-* DC closures, from the shared servo
-SERVO
-Xsv avdd inp inn cap can cmo xca.ctl xca.vref vicm vocm karcv_dc_servo
-"""
-
-CA_AC_CONTROL = """
-op
-set dc_servos = ( xsv )
-set dc_ok = 1
-SERVO_OP
-if $dc_ok = 1
-  ac lin 1 1meg 1meg
-  let vd = v(cap) - v(can)
-  let vs = v(car) - v(vicm)
-  let vc = v(cmo)
-  let vd_re = real(vd)
-  let vd_im = imag(vd)
-  let vs_re = real(vs)
-  let vs_im = imag(vs)
-  let vc_re = real(vc)
-  let vc_im = imag(vc)
-  echo "vdiff_re $&vd_re" > results.txt
-  echo "vdiff_im $&vd_im" >> results.txt
-  echo "vsource_re $&vs_re" >> results.txt
-  echo "vsource_im $&vs_im" >> results.txt
-  echo "vcmo_re $&vc_re" >> results.txt
-  echo "vcmo_im $&vc_im" >> results.txt
-else
-  echo "no figures: operating point off"
-end
-"""
-
-DEMOD_BODY = """
-Vavdd avdd 0 {vdd}
-
-* lo high in the input's positive half cycle, 5 ns edges
-Vlo lo0 0 pulse(0 {vdd} 0 5n 5n 495n 1u)
-Vlob lob0 0 pulse({vdd} 0 0 5n 5n 495n 1u)
-Vblk blk0 0 0
-Vblkb blkb0 0 {vdd}
-
-* one copy of demodulator and filter for each input amplitude (differential peak)
-.subckt demod_copy avdd lo0 lob0 blk0 blkb0 amp=0
-Ibias avdd ibias 10u
-Xbias avdd 0 ibias vicm vocm ib_ca ib_cmo ib_demod ib_lpf karcv_bias
-Rld_ca ib_ca 0 100k
-Rld_cmo ib_cmo 0 100k
-Bsp sp 0 V = v(vocm) + {amp/2} * sin(6.283185307e6 * time)
-Bsn sn 0 V = v(vocm) - {amp/2} * sin(6.283185307e6 * time)
-Rsp sp dinp 100
-Rsn sn dinn 100
-Cw_dinp dinp 0 15f
-Cw_dinn dinn 0 15f
-Rlo lo0 lo 50
-Rlob lob0 lob 50
-Rblk blk0 blk 50
-Rblkb blkb0 blkb 50
-Xdemod avdd 0 ib_demod dinp dinn dop don lo lob karcv_demod
-Cw_dop dop 0 20f
-Cw_don don 0 20f
-Xlpf avdd 0 ib_lpf dop don outp outn vocm blk blkb karcv_lpf
-Cloadp outp 0 5p
-Cloadn outn 0 5p
-.ends demod_copy
-
-COPIES
-"""
-
-LPF_BODY = """
-* supplies and bias
-Vavdd avdd 0 {vdd}
-Ibias avdd ibias 10u
-Xbias avdd 0 ibias vicm vocm ib_ca ib_cmo ib_demod ib_lpf karcv_bias
-Rld_ca ib_ca 0 100k
-Rld_cmo ib_cmo 0 100k
-
-* demodulator as the filter's source, lo held high
-Vsp sp vocm dc 0 ac 0.5
-Vsn sn vocm dc 0 ac 0.5 180
-Rsp sp dinp 100
-Rsn sn dinn 100
-Cw_dinp dinp 0 15f
-Cw_dinn dinn 0 15f
-Vlo lo 0 {vdd}
-Vlob lob 0 0
-Vblk blk 0 0
-Vblkb blkb 0 {vdd}
-Xdemod avdd 0 ib_demod dinp dinn dop don lo lob karcv_demod
-Cw_dop dop 0 20f
-Cw_don don 0 20f
-Xlpf avdd 0 ib_lpf dop don outp outn vocm blk blkb karcv_lpf
-Cloadp outp 0 5p
-Cloadn outn 0 5p
-"""
-
-LPF_CONTROL = """
-save dop don outp outn
-op
-ac dec 20 1k 1meg
-let h = (v(outp) - v(outn)) / (v(dop) - v(don))
-let freq_hz = real(frequency)
-let h_re = real(h)
-let h_im = imag(h)
-set wr_singlescale
-set wr_vecnames
-wrdata lpf_response.txt freq_hz h_re h_im
-"""
-
-NOISE_CONTROL = """
-set sqrnoise
-op
-ac lin 1 2.75k 2.75k
-let h = (v(outp) - v(outn)) / (v(dop) - v(don))
-let h_mag = abs(h)
-echo "lpf_gain_mag $&h_mag" > results.txt
-
-* lo static, high
-* Every term of each run goes to its own file, where negative or NaN terms void the figure.
-noise v(outp,outn) vsp lin 1 2.75k 2.75k 1
-print all > noise_terms_base.txt
-noise v(dop,don) vsp lin 1 1.00275meg 1.00275meg 1
-print all > noise_terms_carrier.txt
-"""
-
-CFB_BODY = """
-* supplies and bias
-Vavdd avdd 0 {vdd}
-Ibias avdd ibias 10u
-Xbias avdd 0 ibias vicm vocm ib_ca ib_cmo ib_demod ib_lpf karcv_bias
-Rld_ca ib_ca 0 100k
-Rld_demod ib_demod 0 100k
-Rld_lpf ib_lpf 0 100k
-
-* 1 F holds vicm and vocm still at 1 MHz without moving the operating point.
-Cvicm vicm 0 1
-Cvocm vocm 0 1
-
-* reset open
-Vrst rst 0 0
-Vrstb rstb 0 {vdd}
-
-* inputs held at vicm through sources whose currents are read, cmo driven
-Vinp inp vicm dc 0 ac 0
-Vinn inn vicm dc 0 ac 0
-Vcmo cmo vocm dc 0 ac 1
-Xcmo avdd 0 ib_cmo inp inn cmo vicm vocm rst rstb karcv_cmo
-"""
-
-CFB_CONTROL = """
-op
-ac lin 1 1meg 1meg
-let ip_im = imag(i(vinp))
-let in_im = imag(i(vinn))
-let vd_re = real(v(cmo) - v(vicm))
-echo "ip_im $&ip_im" > results.txt
-echo "in_im $&in_im" >> results.txt
-echo "vdrive $&vd_re" >> results.txt
-"""
-
-TWO_POINT_BODY = """
-* supplies, reset release, range pin
-Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
-Vrstn rstns 0 PWL(0 0 32.2u 0 32.205u {dvdd})
-Vrng rngs 0 RANGE_PIN
-
-* dC steps at a carrier zero crossing
-Vdc dcp 0 PWL(0 DC_LOW 110u DC_LOW 110.002u DC_HIGH)
-
-.include AFE
-Ibias avdd ibias 10u
-Xafe avdd 0 dvdd ibias inp inn vicm clk amp_rst blank range_q outp outn karcv_afe
-Cloadp outp 0 5p
-Cloadn outn 0 5p
-
-* sensor, carrier at vicm + 0.5 V sine through RCAR ohm
-Vcar car 0 SIN(0 0.5 1meg)
-Ecar pmx car vicm 0 1
-Rcar pmx pm RCAR
-Csp pm inp 4p
-Csn pm inn 4p
-Bdcp dcxp 0 V=v(inp)+0.5*v(dcp)*v(pm,inp)
-Vdcp dcxp dcyp 0
-Cdcp dcyp inp 1p
-Fdcp pm 0 Vdcp 1
-Bdcn dcxn 0 V=v(inn)-0.5*v(dcp)*v(pm,inn)
-Vdcn dcxn dcyn 0
-Cdcn dcyn inn 1p
-Fdcn pm 0 Vdcn 1
-Cpadp inp 0 3p
-Cpadn inn 0 3p
-
-* sequencer in Icarus, outputs through kit buffers on dvdd
-.model karcv_seq_model d_cosim simulation="ivlng" sim_args=["VVP"]
-.model karcv_adc adc_bridge(in_low=0.8 in_high=0.8)
-.model karcv_dac dac_bridge(out_low=0 out_high={dvdd} t_rise=2n t_fall=2n)
-Vclk clks 0 PULSE(0 {dvdd} -2.5n 5n 5n 495n 1u)
-Rclk clks clk 50
-Rrstn rstns rst_n 50
-Rrngp rngs range_lo 50
-Aadc [clk rst_n range_lo] [d_clk d_rstn d_rng] karcv_adc
-Aseq [d_clk d_rstn d_rng] [d_rst d_blank d_range d_valid] karcv_seq_model
-Adac [d_rst d_blank d_range d_valid] [s_rst s_blank s_range s_valid] karcv_dac
-Xbuf_rst s_rst 0 0 dvdd dvdd amp_rst sky130_fd_sc_hd__buf_2
-Xbuf_blank s_blank 0 0 dvdd dvdd blank sky130_fd_sc_hd__buf_2
-Xbuf_range s_range 0 0 dvdd dvdd range_q sky130_fd_sc_hd__buf_2
-Xbuf_valid s_valid 0 0 dvdd dvdd valid sky130_fd_sc_hd__buf_2
-Cvalid valid 0 5f
-"""
-
-TWO_POINT_CONTROL = """
-save outp outn
-tran 20n 170u
-let vout_mv = (v(outp) - v(outn)) * 1000
-set wr_singlescale
-set wr_vecnames
-wrdata two_point.txt vout_mv
-"""
-
-
-def _ca_body(rng):
-    if rng not in ("high", "low"):
-        raise BlockRunError(f"range must be 'high' or 'low', not {rng!r}")
-    level, levelb = ("0", "{vdd}") if rng == "high" else ("{vdd}", "0")
-    controls = CONTROLS.replace("RANGEB_LEVEL", levelb).replace("RANGE_LEVEL", level)
-    return CA_AC_BODY.replace("CONTROLS", controls).replace("SERVO", _include_text("dc_servo.inc"))
-
-
 # block runs
 
 def ca_ac(env, workdir, rng):
     """AC run of CA, CMO and bias with the sensor at 1 MHz in one range."""
-    folder = run_deck(env, Path(workdir) / f"ca_ac_{rng}", f"charge amplifier AC at 1 MHz, {rng} range",
-                      _ca_body(rng), CA_AC_CONTROL.replace("SERVO_OP", _include_text("dc_servo_op.inc")))
+    if rng not in ("high", "low"):
+        raise BlockRunError(f"range must be 'high' or 'low', not {rng!r}")
+    deck = load_deck(DECKS / "ca_ac.sp", low_range=int(rng == "low"))
+    folder = run_deck(env, Path(workdir) / f"ca_ac_{rng}", *deck)
     for line in (folder / "run.log").read_text(errors="replace").splitlines():
         if line.startswith("op ") or line.startswith("check "):
             print(f"{rng}: {line}")
@@ -645,23 +412,14 @@ def ca_ac(env, workdir, rng):
 
 def demod(env, workdir):
     """Transient of demodulator and filter at three input amplitudes; averages over 20 carrier cycles."""
-    names = ["za", "sm", "lg"]
-    copies = "\n".join(f"X{name} avdd lo0 lob0 blk0 blkb0 demod_copy amp={amplitude}"
-                       for name, amplitude in zip(names, DEMOD_AMPLITUDES_V))
-    nodes = [f"v(x{name}.{node})" for name in names for node in ("dop", "don", "outp", "outn")]
-    control = "\n".join([
-        "save " + " ".join(nodes),
-        "tran 10n 80u 0 10n",
-        "linearize",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata demod_wave.txt " + " ".join(nodes),
-    ])
-    folder = run_deck(env, Path(workdir) / "demod", "demodulator into filter, three amplitudes at 1 MHz",
-                      DEMOD_BODY.replace("COPIES", copies), control)
+    copies = dict(zip(("za", "sm", "lg"), DEMOD_AMPLITUDES_V))
+    deck = load_deck(DECKS / "demod.sp", amp_zero=f"{copies['za']:g}", amp_small=f"{copies['sm']:g}",
+                     amp_large=f"{copies['lg']:g}")
+    folder = run_deck(env, Path(workdir) / "demod", *deck)
+    nodes = [f"v(x{name}.{net})" for name in copies for net in ("dop", "don", "outp", "outn")]
     table = read_table(folder / "demod_wave.txt", ["time"] + nodes)
     demod_dc, filter_dc = [], []
-    for name in names:
+    for name in copies:
         dop, don, outp, outn = (table[f"v(x{name}.{net})"] for net in ("dop", "don", "outp", "outn"))
         demod_dc.append(cycle_average(table["time"], dop - don, 60e-6, 80e-6))
         filter_dc.append(cycle_average(table["time"], outp - outn, 60e-6, 80e-6))
@@ -670,7 +428,7 @@ def demod(env, workdir):
 
 def lpf_ac(env, workdir):
     """AC of the filter behind the demodulator, with a biquad fit from 1 to 100 kHz."""
-    folder = run_deck(env, Path(workdir) / "lpf_ac", "filter AC behind the demodulator", LPF_BODY, LPF_CONTROL)
+    folder = run_deck(env, Path(workdir) / "lpf_ac", *load_deck(DECKS / "lpf_ac.sp"))
     table = read_table(folder / "lpf_response.txt", ["freq_hz", "h_re", "h_im"])
     band = (table["freq_hz"] >= FIT_BAND_HZ[0] * 0.999) & (table["freq_hz"] <= FIT_BAND_HZ[1] * 1.001)
     return fit_biquad(table["freq_hz"][band], table["h_re"][band] + 1j * table["h_im"][band])
@@ -678,21 +436,7 @@ def lpf_ac(env, workdir):
 
 def ca_noise(env, workdir):
     """The noise bench's own deck and post step: resolution at the carrier plus 2.75 kHz."""
-    deck = (ROOT / "benches" / "noise.sp").read_text().splitlines()
-    body, control, inside = [], [], False
-    for line in deck[1:]:
-        stripped = line.strip().lower()
-        if stripped == ".control":
-            inside = True
-            continue
-        if stripped in (".endc", ".end"):
-            inside = False
-            continue
-        match = re.match(r"^\.include\s+include/(\S+)\s*$", line.strip(), re.IGNORECASE)
-        text = _include_text(match[1]) if match else line
-        (control if inside else body).append(text)
-    folder = run_deck(env, Path(workdir) / "ca_noise", "charge amplifier resolution at the carrier, high range",
-                      "\n".join(body), "\n".join(control))
+    folder = run_deck(env, Path(workdir) / "ca_noise", *load_deck(ROOT / "benches" / "noise.sp"))
     post = _load_noise_post()
     try:
         terms = post.read_terms(folder / "noise_terms.txt")
@@ -706,8 +450,7 @@ def ca_noise(env, workdir):
 
 def downstream_noise(env, workdir):
     """.noise of demodulator and filter at 2.75 kHz, referred to the filter input."""
-    folder = run_deck(env, Path(workdir) / "downstream_noise", "demodulator and filter noise at 2.75 kHz",
-                      LPF_BODY, NOISE_CONTROL)
+    folder = run_deck(env, Path(workdir) / "downstream_noise", *load_deck(DECKS / "downstream_noise.sp"))
     post = _load_noise_post()
     terms = {}
     for run in ("base", "carrier"):
@@ -732,7 +475,7 @@ def downstream_noise(env, workdir):
 
 def cfb_values(env, workdir):
     """Cfb+ and Cfb- of karcv_cmo from the currents into held inputs, cmo driven at 1 MHz."""
-    folder = run_deck(env, Path(workdir) / "cfb", "CMO feedback capacitors at 1 MHz", CFB_BODY, CFB_CONTROL)
+    folder = run_deck(env, Path(workdir) / "cfb", *load_deck(DECKS / "cfb.sp"))
     values = _results(folder, ["ip_im", "in_im", "vdrive"])
     if abs(values["vdrive"] - 1) > 1e-3:
         raise BlockRunError(f"the cmo drive reads {values['vdrive']} V, not 1 V")
@@ -817,12 +560,13 @@ def two_point(env, workdir, rcar_ohm=1000.0, range_lo=0, vvp=None):
     folder = Path(workdir) / f"two_point_r{rcar_ohm:g}_{'low' if range_lo else 'high'}"
     vvp = Path(vvp) if vvp else compile_sequencer(folder)
     dc_pf = 0.5 if range_lo else 2.0
-    body = (TWO_POINT_BODY.replace("RANGE_PIN", "{dvdd}" if range_lo else "0")
-            .replace("DC_LOW", f"{-dc_pf:g}").replace("DC_HIGH", f"{dc_pf:g}")
-            .replace("AFE", str(ROOT / "spice" / "karcv_afe.spice"))
-            .replace("RCAR", f"{rcar_ohm:g}").replace("VVP", str(vvp.resolve())))
-    folder = run_deck(env, folder, f"whole circuit, two points at +/-{dc_pf:g} pF, carrier through {rcar_ohm:g} ohm",
-                      body, TWO_POINT_CONTROL)
+    title, body, control = load_deck(DECKS / "two_point.sp", low_range=range_lo, dc_pf=f"{dc_pf:g}",
+                                     rcar=f"{rcar_ohm:g}")
+    image = 'sim_args=["karcv_seq_cosim.vvp"]'
+    if body.count(image) != 1:
+        raise BlockRunError(f"two_point.sp does not name the sequencer image as {image}")
+    body = body.replace(image, f'sim_args=["{vvp.resolve()}"]')
+    folder = run_deck(env, folder, title, body, control)
     table = read_table(folder / "two_point.txt", ["time", "vout_mv"])
     return measure_two_point(table["time"], table["vout_mv"], dc_span_ff=2 * dc_pf * 1000)
 

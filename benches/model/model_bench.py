@@ -25,6 +25,33 @@ def sens_error_pct(model_sens, transistor_sens):
     return 100.0 * abs(model_sens - transistor_sens) / abs(transistor_sens)
 
 
+def system_resolution(params):
+    """Input-referred system density in aF/rtHz, with its CA and downstream parts.
+
+    The CA's .noise figure is raised by pi/2 for the odd harmonics that the square-wave
+    demodulator folds down. The downstream density at the filter input is referred back
+    through the demodulator's conversion gain and the CA's in-phase gain (V per fF).
+    """
+    names = ("ca_noise_af_rthz", "downstream_noise_v_rthz", "ca_gain_high_v_per_ff", "ca_phase_high_deg",
+             "demod_gain")
+    values = {}
+    for name in names:
+        value = params.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{name} is not a number: {value!r}")
+        values[name] = float(value)
+    in_phase = values["ca_gain_high_v_per_ff"] * math.cos(math.radians(values["ca_phase_high_deg"]))
+    gain_v_per_af = abs(in_phase * values["demod_gain"]) * 1e-3
+    parts = {
+        "system_ca_part_af": (math.pi / 2) * values["ca_noise_af_rthz"],
+        "system_downstream_part_af": values["downstream_noise_v_rthz"] / gain_v_per_af if gain_v_per_af else math.nan,
+    }
+    for name, value in parts.items():
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} is not a positive number: {value!r}")
+    return {"system_resolution_af": math.hypot(*parts.values()), **parts}
+
+
 def main():
     env = dict(os.environ)
     workdir = pathlib.Path(env["SIGNOFF_DIR"])
@@ -39,6 +66,7 @@ def main():
     if not env.get("SIGNOFF_SEED"):
         print("note: no mismatch at a corner, so the model's Cfb imbalance and offset are zero")
     (workdir / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+    system = system_resolution(params)
 
     model = run_model.two_point(params, workdir / "model")
 
@@ -48,6 +76,11 @@ def main():
     print(f"model_sens_mv_per_ff = {model['sens_mv_per_ff']:.6g}")
     print(f"transistor_sens_mv_per_ff = {transistor['sens_mv_per_ff']:.6g}")
     print(f"sens_error_pct = {sens_error_pct(model['sens_mv_per_ff'], transistor['sens_mv_per_ff']):.4g}")
+
+    print("note: system_resolution_af is an estimate from the two .noise runs (CA at the carrier plus 2.75 kHz, "
+          "demodulator and filter at 2.75 kHz), not a periodic noise analysis")
+    for name, value in system.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -80,6 +80,8 @@ Before the core was assembled, one NMOS and one PMOS finger row and each passive
 
 **The bias mirrors were 3% off.** L = 2 um NMOS legs with drains at 3.6 V and 1.1 V differ through channel-length modulation. L = 8 um brings the error to 1.1%.
 
+**A longer CMO load mirror left the CMO output 1 V off vocm at release at ff_hot.** The noise bench run outside CI at dC = +2 pF on commit 44a6b18 gave 57.0 nV/rtHz at the CA output against 44.5 at 10 fF, most of the rise from the CMO's load mirror Xmn_lda/ldb (w=20 l=1), because the input common mode reaches the output through the sense capacitors' imbalance and 64% of the mirror's noise at 1 MHz was flicker. At w=40 l=2 the load needed more Vgs than the output NMOS (l=1) at the same current density, which then sank about 190 uA at reset against 150 uA and read 0.975 V at release at ff_hot (recovery, `signoff sim signoff/karcv.toml recovery --corner ff_hot`). At w=48 l=2 (W/L 24) release reads 0.114, 0.086 and 0.130 V at tt, ss_cold and ff_hot and the full-scale resolution 0.105, 0.089 and 0.117 aF/rtHz (noise bench, extracted core, before the demodulator change). The input loop's phase margin fell by about 5 degrees to 72.6, 83.3 and 64.6.
+
 ## Demodulator and filter (karcv_demod, karcv_lpf)
 
 **Demodulator gain was 18% low.** Body effect scaled the pair's transconductance by gm/(gm + gmb). The pair's body is tied to its source in a deep n-well.
@@ -97,6 +99,18 @@ Before the core was assembled, one NMOS and one PMOS finger row and each passive
 **Nonlinearity read 0.67% of full scale at ff, 85 C, 4.5 V with low passives, over the 0.5% stretch goal (the 2% row is met).** Schematic run `signoff sim doc/crossings/karcv_crossings.toml transfer_high --corner ff_hot_low` on commit 98fd2f4: both ±2 pF points fall 1.4 to 1.7% short of the line through the ±1 pF points. At that crossing the CA's differential output sits 0.33 V below zero with dC = 0, so at ±2 pF its negative peak reaches -1.45 V at the demodulator's input, past the 1.4 V the degenerated pair is sized for. A diagnostic deck of the demodulator and filter alone (run by hand with signoff sim at ff_hot_low and ff_hot, not kept in the project) lost 2.0% at a 1.14 V peak with that 0.33 V offset and 0.9% without it, and 1.0% and 0.7% at 5.5 V, so the loss grows with the offset and at the lower supply. Not mended: the CA's offset belongs to karcv_ca, and widening the demodulator's range moves every corner. It stays in signoff/pending.
 
 **The extracted core missed the sensitivity window at three crossings.** `signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER` with the extracted karcv_ca (doc/crossings.md, runs on 2026-12-23 over commits 75d19e8 to 42849e1, between which the decks, netlists and layout did not change) gave a low-range sensitivity of 7.466 mV/fF at ss, -40 C, 4.5 V with low passives, 5.382 at ff, 85 C, 5.5 V with high passives and 5.437 at ss, 85 C, 4.5 V, against 5.44 to 7.36, and at the first of these the high range read 1.854 mV/fF with 3.44% of full scale nonlinearity. The schematic core gave 7.289, 5.473, 5.531, 1.831 mV/fF and 0.45% there. The expansion at ss, -40 C came from outp's strap beside the bias nets (see the charge amplifier layout notes), and the strap-order change of commit 983a060 mended it: the same crossings then give 7.337, 5.387 and 5.448 mV/fF in the low range and 1.846 mV/fF with 1.57% in the high range. Two misses are left, the low range at ff, 85 C, 5.5 V with high passives (1.0% under) and the high range at ss, -40 C, 4.5 V with low passives (0.3% over). The low range then spans 5.387 to 7.337 mV/fF over the crossings, a ratio of 1.362 against the window's 1.353, so no trim of the chain's gain mends both ends; the spread has to shrink (the demodulator's gm Rdeg, and the Ci switches' margin at -40 C). Not mended; it stands in signoff/pending.
+
+**The rate channel resolved only 0.33 aF/rtHz at tt.** The charge amplifier alone gives 0.090, but the demodulator and filter added 118 nV/rtHz at the filter input (model bench block runs in the CI run of 983a060). The demodulator had one tail source a side with its degeneration resistor between the two sources, so each tail's noise current went straight into its own side, flicker included (its corner sat at 0.6 MHz at tt). Those tails were 69% of the downstream power and the PMOS bleed sources on the outputs another 18%. The demodulator now has one 280 uA tail feeding both sources through equal 6.07 kohm resistors, so the tail's noise is common mode, and the bleed sources are gone. The downstream figure at tt is 40.8 nV/rtHz (block runs on a scratch copy of the same circuits, `signoff sim signoff/karcv.toml model_blocks --corner tt`).
+
+**The first shared-tail sketch left the pair 0.41 V of headroom at ss, -40 C, 4.5 V.** With 13.8 kohm loads and 230 uA, the outputs sat at 2.66 V against the 2.25 V input common mode, and each output dips by its carrier swing at the full-scale peak, so the pair's gate rose 1.07 V above its drain and the gain at full scale with the CA's worst offset fell 3.2% below its small-signal value (a development copy of the demod_range deck, `signoff sim` at ss_cold on a scratch copy). Loads of 10.8 kohm raise the output common mode to 2.78 V there. demod_range at ss_cold now reads 0.92 V from gate to drain at the worst instant, and the gain at full scale on the CA's worst offset is 0.8% under its small-signal value.
+
+**A 230 uA tail made the high range 0.85% nonlinear at ff_hot.** transfer_high at ff_hot on a scratch copy read 0.852% of full scale against the 0.5% stretch goal (0.313% before), with the ±2 pF points 2% short of twice the ±1 pF points. The linear range of a degenerated pair grows with the drop across each degeneration resistor, and at ff_hot the resistors are low and gm is lowest. Doubling the pair's width changed the demodulator's cubic term by 6%, while 280 uA in place of 230 uA cut it by 42%. The tail is 280 uA. demod_range now reads 0.69% compression at full scale at ff_hot and 1.2% with the CA's worst offset (0.33 V), and 1.7% at ff, 85 C, 4.5 V with low passives.
+
+**The pair's width did not narrow the demodulator's gain spread.** The conversion gain moved from 0.693 at ff_hot to 0.726 at ss_cold with w=400 pairs, and by about the same with w=200 or w=600 l=0.5. With lo held static the transconductance gain is 1.102, 1.084 and 1.063 at ss_cold, tt and ff_hot, and the switched gain is 2/pi of it to four places at every corner (demod_range, switching_ratio 0.6364 to 0.6366), so the switching adds nothing to the spread. The resistor ratios are the same at every corner to 0.02%, which leaves 1/gm against the degeneration. The spread is now 0.677 to 0.702, ±1.8%, against ±2.3% before.
+
+**With the quiet demodulator the filter became the largest noise term.** A sketch with the old filter gave 43.6 nV/rtHz at tt, of which the filter's resistors and first-stage pair made about 70%, the second integrator's 79 kohm input resistor the largest single pair of terms. Referred to the filter input, that resistor's noise scales with its value over the damping resistor, so it is now 33.5 kohm with an 80 pF integrating capacitor in place of 40 pF, which keeps the pole frequency and Q (fitted 46.3 kHz and 0.760 against 46.4 kHz and 0.762). The feedback resistor sets the DC gain, 4.73, which centres the sensitivity with the demodulator's lower gain of 0.69. The filter's phase margins are unchanged (stability, 88.0, 97.1 and 81.7 degrees).
+
+**The downstream run gives no figure at ss, -40 C, 5.5 V.** At that crossing the filter's blanking gates Xng3p and Xng3n, fully on at Vds = 0, give -5e-18 to -8e-18 V^2/Hz (`signoff sim doc/crossings/karcv_crossings.toml model_blocks --corner ss_cold_high` on scratch copies, with the old filter too), too large to count as negligible, so the block runs withhold the figure as they must. The sign-off corners are not affected. Not mended: the model bench does not run at the crossings.
 
 ## Model and its block runs
 
