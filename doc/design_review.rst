@@ -19,8 +19,12 @@ the last column is the one that exercises the case.
      - Covered by
    * - 1
      - With the CA inputs reset to vicm, the CMO sees zero input and runs open loop on its own offset
-       during reset, reaches a rail, and then clips half of each carrier cycle after release. Sensitivity
-       falls by about 15%.
+       during reset, and can leave each reset far from vocm, where its antiphase drive clips. Runs of a
+       copy without the CMO's reset gates show only the release level move: at tt the CMO output sits
+       0.52 V from vocm at release, while transfer_high reads 1.5958 against 1.5955 mV/fF and startup
+       70.97 us (extracted core, ``signoff sim signoff/karcv.toml BENCH --corner tt`` on scratch copies
+       with and without the patch, taken during the final gain trim), because a nominal run has no
+       offset to rail on.
      - blocks the sensitivity rows
      - The CMO is reset with the CA: output tied to vocm, first stage held at its balanced point, released
        on the same edge.

@@ -28,6 +28,10 @@ Each note is a failure met while the first transistor-level version of karcv was
 
 **The bias block's vicm buffer rang at 16 MHz in the input loop.** The first cm_input deck tied the proof-mass source straight to the vicm pin, which put the buffer inside the CMO loop. Benches drive the carrier from a bench follower of V(vicm), as the carrier driver does on the board.
 
+**The shortened modes bench first lost its third comparison.** Holding rst_n low clears the range synchroniser while range_lo is still high, so a second range change follows the reset release by three cycles and valid rose at 417 us instead of 414. The 516 us run ended before the third comparison and the post failed ("valid rose 2 times"). The run now ends at 520 us, and the deck says why.
+
+**The whole-frame gain depended on where the blank fell on the modulation.** The frame post fitted the 2.75 kHz sine over every sample of whole frames, so the 17-cycle holds pulled the fit by an amount set by the modulation's phase: on one record a fit over each whole frame gave 1.5227 or 1.5571 mV/fF. The shortened bench fits over the first frame's valid window only, which gave 1.55465 and 1.55505 mV/fF on the first and second frames of the same record, against 1.532 from the old post.
+
 ## Charge amplifier (karcv_ca)
 
 **The low-range crossover was 8.1 MHz.** The input pair's 0.84 pF of Cgd was multiplied by the folding-node gain of about 10. PMOS input cascodes (gate on avss) isolate it, giving 11.2 MHz at tt.
@@ -41,6 +45,8 @@ Each note is a failure met while the first transistor-level version of karcv was
 **The loads slid into triode (Vds 0.39 V).** The cascode bias vcp was too high. A longer diode sets it about 2.4 V below avdd.
 
 **ngspice could not find a model for the input devices.** The kit's bins stop at 1010 um of width per instance, so the large devices are repeated instances of at most 1000 um.
+
+**The Ci range switches stopped conducting at -40 C.** PMOS alone, they were above 20 kohm below 1.7 V at ss, -40 C, 4.5 V, so the +2 pF point expanded and the high range read 1.846 mV/fF with 1.57% nonlinearity at that crossing (extracted core). They had no NMOS halves because the noise post voided any negative term, and the kit gives a fully-on nfet_g5v0d10v5 a tiny negative thermal noise. The post now counts a negative term under 1e-9 of the positive sum as zero and names it, and each switch has an NMOS half on the complementary gate, w=2 a unit, which keeps a unit between 0.86 and 1.14 kohm over the output swing (DC sweeps at tt, ff_hot and ss, -40 C, 4.5 V). The same crossing then read 1.789 mV/fF and 0.35% (transfer_high on a scratch copy with the layout rebuilt, before the demodulator change). The new terms are positive, 0.04 to 0.11% of the noise bench's output power.
 
 ## Charge amplifier layout (karcv_ca)
 
@@ -98,7 +104,7 @@ Before the core was assembled, one NMOS and one PMOS finger row and each passive
 
 **Nonlinearity read 0.67% of full scale at ff, 85 C, 4.5 V with low passives, over the 0.5% stretch goal (the 2% row is met).** Schematic run `signoff sim doc/crossings/karcv_crossings.toml transfer_high --corner ff_hot_low` on commit 98fd2f4: both ±2 pF points fall 1.4 to 1.7% short of the line through the ±1 pF points. At that crossing the CA's differential output sits 0.33 V below zero with dC = 0, so at ±2 pF its negative peak reaches -1.45 V at the demodulator's input, past the 1.4 V the degenerated pair is sized for. A diagnostic deck of the demodulator and filter alone (run by hand with signoff sim at ff_hot_low and ff_hot, not kept in the project) lost 2.0% at a 1.14 V peak with that 0.33 V offset and 0.9% without it, and 1.0% and 0.7% at 5.5 V, so the loss grows with the offset and at the lower supply. Not mended: the CA's offset belongs to karcv_ca, and widening the demodulator's range moves every corner. It stays in signoff/pending.
 
-**The extracted core missed the sensitivity window at three crossings.** `signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER` with the extracted karcv_ca (doc/crossings.md, runs on 2026-12-23 over commits 75d19e8 to 42849e1, between which the decks, netlists and layout did not change) gave a low-range sensitivity of 7.466 mV/fF at ss, -40 C, 4.5 V with low passives, 5.382 at ff, 85 C, 5.5 V with high passives and 5.437 at ss, 85 C, 4.5 V, against 5.44 to 7.36, and at the first of these the high range read 1.854 mV/fF with 3.44% of full scale nonlinearity. The schematic core gave 7.289, 5.473, 5.531, 1.831 mV/fF and 0.45% there. The expansion at ss, -40 C came from outp's strap beside the bias nets (see the charge amplifier layout notes), and the strap-order change of commit 983a060 mended it: the same crossings then give 7.337, 5.387 and 5.448 mV/fF in the low range and 1.846 mV/fF with 1.57% in the high range. Two misses are left, the low range at ff, 85 C, 5.5 V with high passives (1.0% under) and the high range at ss, -40 C, 4.5 V with low passives (0.3% over). The low range then spans 5.387 to 7.337 mV/fF over the crossings, a ratio of 1.362 against the window's 1.353, so no trim of the chain's gain mends both ends; the spread has to shrink (the demodulator's gm Rdeg, and the Ci switches' margin at -40 C). Not mended; it stands in signoff/pending.
+**The extracted core missed the sensitivity window at three crossings.** `signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER` with the extracted karcv_ca (doc/crossings.md, runs on 2026-12-23 over commits 75d19e8 to 42849e1, between which the decks, netlists and layout did not change) gave a low-range sensitivity of 7.466 mV/fF at ss, -40 C, 4.5 V with low passives, 5.382 at ff, 85 C, 5.5 V with high passives and 5.437 at ss, 85 C, 4.5 V, against 5.44 to 7.36, and at the first of these the high range read 1.854 mV/fF with 3.44% of full scale nonlinearity. The schematic core gave 7.289, 5.473, 5.531, 1.831 mV/fF and 0.45% there. The expansion at ss, -40 C came from outp's strap beside the bias nets (see the charge amplifier layout notes), and the strap-order change of commit 983a060 mended it: the same crossings then give 7.337, 5.387 and 5.448 mV/fF in the low range and 1.846 mV/fF with 1.57% in the high range. Two misses are left, the low range at ff, 85 C, 5.5 V with high passives (1.0% under) and the high range at ss, -40 C, 4.5 V with low passives (0.3% over). The low range then spans 5.387 to 7.337 mV/fF over the crossings, a ratio of 1.362 against the window's 1.353, so no trim of the chain's gain mends both ends; the spread has to shrink (the demodulator's gm Rdeg, and the Ci switches' margin at -40 C). The NMOS halves on the Ci switches, the new demodulator and the filter's gain later closed both misses (doc/crossings.md).
 
 **The rate channel resolved only 0.33 aF/rtHz at tt.** The charge amplifier alone gives 0.090, but the demodulator and filter added 118 nV/rtHz at the filter input (model bench block runs in the CI run of 983a060). The demodulator had one tail source a side with its degeneration resistor between the two sources, so each tail's noise current went straight into its own side, flicker included (its corner sat at 0.6 MHz at tt). Those tails were 69% of the downstream power and the PMOS bleed sources on the outputs another 18%. The demodulator now has one 280 uA tail feeding both sources through equal 6.07 kohm resistors, so the tail's noise is common mode, and the bleed sources are gone. The downstream figure at tt is 40.8 nV/rtHz (block runs on a scratch copy of the same circuits, `signoff sim signoff/karcv.toml model_blocks --corner tt`).
 
@@ -116,13 +122,15 @@ Before the core was assembled, one NMOS and one PMOS finger row and each passive
 
 **The block runs gave no model parameters at ss_cold.** The downstream .noise run holds lo static, so one pull-down of the demodulator's quad-gate drivers is a fully-on nfet_g5v0d10v5 at Vds = 0, and at -40 C the kit gives it -1.9e-50 V^2/Hz (`signoff sim signoff/karcv.toml model --corner ss_cold`, 2026-12-23). Holding lo the other way moves the term to the other driver. That gate node has no path to the output, so a negative term smaller than 1e-9 of the summed positive terms is now counted as zero and named in a note, and any larger negative term or NaN still voids the run. The noise bench keeps its strict rule, since it has no such device.
 
-**A static-lo .noise put 0.8 uV/rtHz of downstream noise at the filter input.** Almost all of it was flicker noise of the demodulator's tail sources at 2.75 kHz, which the switching quad moves up to the carrier in operation. The devices ahead of the quad (tails, pair, degeneration and tail reference) are now taken from a second .noise at the carrier plus 2.75 kHz at the demodulator output, and the rest from the 2.75 kHz run divided by the filter gain. The figure is still 118 nV/rtHz at tt, mostly the tails' white noise, against the plan's allowance of 42 nV/rtHz. It makes the system resolution 0.33 aF/rtHz at tt against 0.090 for the charge amplifier alone (the resolution row counts the charge amplifier only, and is met). Not mended: quieter tails need a larger overdrive or degeneration in karcv_demod, which moves its gain at every corner. It stands in signoff/pending as a budget miss.
+**A static-lo .noise put 0.8 uV/rtHz of downstream noise at the filter input.** Almost all of it was flicker noise of the demodulator's tail sources at 2.75 kHz, which the switching quad moves up to the carrier in operation. The devices ahead of the quad (tails, pair, degeneration and tail reference) are now taken from a second .noise at the carrier plus 2.75 kHz at the demodulator output, and the rest from the 2.75 kHz run divided by the filter gain. The figure is still 118 nV/rtHz at tt, mostly the tails' white noise, against the plan's allowance of 42 nV/rtHz. It makes the system resolution 0.33 aF/rtHz at tt against 0.090 for the charge amplifier alone (the resolution row counts the charge amplifier only, and is met). The shared-tail demodulator described under the demodulator notes later mended it.
 
 **The model offset bench lost two samples of three.** In a mismatch sample the CA's AC block run put the CMO output within 0.5 V of a rail, and the operating-point check withheld the figures (`signoff sim signoff/karcv.toml model_offset --samples 30`, 20 of 30 samples). The DC servos hold the inputs at vicm through Ci with a gain of 1000, and the CMO's own offset of a few mV, times that gain, then drives its output to the rail. In operation the reset leaves the CMO balanced and the input common mode takes up its offset. The model offset bench now runs the gain chain's block runs with the kit's mismatch off and only the Cfb run with the sample's own, since the model's input-referred offset is the Cfb term alone. All 30 samples then give a figure.
 
 **The demodulator's block run held each model bench for 45 s.** It ran three copies of demodulator and filter for 80 us with a 5 ns step. At 10 ns it takes 27 s, and at tt the conversion gain moved by 0.02%, the cubic term by 0.1% and the filter gain by 0.002%.
 
 **The CMO without its reset passed every row.** With the reset gates of karcv_cmo commented out on a copy, recovery at tt still read a carrier error of 1.4e-4%, because with no mismatch the CMO's level only sets the input common mode (design review, finding 16). Its output at release read 1.99 V against vocm's 2.50 V. The recovery bench now prints the largest distance of the CMO output from vocm at the six releases, judged by a row of its own (at most 0.2 V, the release window of design review finding 1). The first version took vocm at the release instant, where vocm dips as the gates open, and read 0.18 V on the intact circuit; the mean of vocm over the run gives 0.135, 0.115 and 0.135 V at tt, ss_cold and ff_hot, and 0.52, 0.23 and 0.78 V without the reset.
+
+**Each model offset sample repeated the whole gain chain.** The gain chain's block runs are identical with the mismatch off, and one Cfb run went unused, which cost about 19 CPU-minutes for 30 samples. A sample now runs only the Cfb run with its own mismatch and the matched high-range CA run, and the model runs on a placeholder chain (no cubic term, a 200 kHz filter) whose gains cancel in the input-referred offset. At seed 1 the 30 samples gave -1.8914 to 1.9720 fF against -1.8929 to 1.9735 fF before, the largest change on one sample 0.001 fF, in 2.0 CPU-minutes against 19.2 (`signoff sim signoff/karcv.toml model_offset --corner tt --seed 1 -j 1`, before and after on commit 44a6b18's circuits). The old figure had depended by about 0.1% on the demodulator's cubic term and on how far the filter had settled in its window.
 
 ## Recorded failing case
 
