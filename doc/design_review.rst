@@ -3,7 +3,7 @@ Design review
 
 The plan was read against the specification before any block was designed, again after the first
 sequencer RTL existed, and a third time against the landed netlists and decks before the core was drawn
-(lines 14 to 18). Lines 19 to 22 are repairs that a reading of the whole-circuit benches asked for. Each
+(lines 14 to 18). Lines 19 to 22 are repairs that a reading of the whole-circuit benches asked for, and lines 23 to 31 come from a reading of the built design for noise, gain spread, faults and tests. Each
 line below is a case that broke the plan as first written. The plan was fixed
 before design, so the fix column describes what the circuits, logic and benches now do. A run named in
 the last column is the one that exercises the case.
@@ -30,7 +30,7 @@ the last column is the one that exercises the case.
        on the same edge.
      - recovery (three frames a range, own row cmo_release: the CMO output at most 0.2 V from vocm at
        each release, every corner); startup; the planted fault cmo_no_reset, which that row catches
-       (0.52, 0.23 and 0.78 V by hand at tt, ss_cold and ff_hot on a patched copy, extracted core).
+       (0.52, 0.23 and 0.78 V at tt, ss_cold and ff_hot on a patched copy, extracted core, run outside CI with ``signoff sim signoff/karcv.toml recovery --corner CORNER``).
    * - 2
      - The carrier had no DC level and vicm had no pin. A carrier on 0 V leaves 1.5 V across Cs, so
        every step of dC leaves a baseband charge on Ci and the CA clips by the second transfer point.
@@ -132,7 +132,7 @@ the last column is the one that exercises the case.
        every extracted capacitor (364 fingers to 59 instances, 717 capacitors). Both configurations
        sign off with ``extracted`` pointing at the merged netlist, which must still match the
        schematic and hold Magic's capacitance.
-     - frame at tt on an early revision of the drawn core (410 fingers), by hand with ``signoff sim``
+     - frame at tt on an early revision of the drawn core (410 fingers), outside CI with ``signoff sim``
        beside seven other simulations: 15.6 minutes on the merged netlist, and not finished after
        30 minutes on Magic's own. The CI run's time for the frame bench is in the README.
    * - 15
@@ -142,7 +142,7 @@ the last column is the one that exercises the case.
      - Circuit faults go in blocks that stay schematic. The second circuit fault returns the CMO's
        Miller capacitors to a wrong node.
      - cm_input on a patched copy (tests/faults/cmo_miller_wrong_node.patch, Miller capacitors on vocm),
-       run by hand with ``signoff sim``: pm_deg 24.3, 25.1 and 22.9 at tt, ss_cold and ff_hot; the fault
+       run outside CI with ``signoff sim``: pm_deg 24.3, 25.1 and 22.9 at tt, ss_cold and ff_hot; the fault
        entry in signoff/karcv.toml.
    * - 16
      - With no mismatch the CMO sets only the input common mode, so a CMO without its reset may pass
@@ -152,7 +152,7 @@ the last column is the one that exercises the case.
        changes the whole circuit's gain, lo and lob swapped at the clock block's outputs. The
        CMO-reset slip is kept because the recovery bench's CMO level at release, now a row of its
        own, catches it.
-     - the model bench on the lo/lob patched copy by hand at tt, ss_cold and ff_hot (model against
+     - the model bench on the lo/lob patched copy, run outside CI with ``signoff sim`` at tt, ss_cold and ff_hot (model against
        the extracted core): sens_error_pct 200.7, 200.0 and 201.2 (the transistor sensitivity changes sign); the fault entries
        lo_lob_swapped and cmo_no_reset in signoff/karcv.toml.
    * - 17
@@ -163,7 +163,7 @@ the last column is the one that exercises the case.
      - The planted layout slip straps one side-A island's gates to inn while its drains stay on da.
        Every port and every inner net that a bench names is labelled on metal in the top cell (ctlg
        on its met1 contact pad, the rest on met3).
-     - lvs on the patched layout, run by hand on a patched copy (LVS reports one more PMOS than the
+     - lvs on the patched layout, run outside CI on a patched copy (LVS reports one more PMOS than the
        schematic and inn on an extra gate); the fault entry in signoff/karcv_ca.toml.
    * - 18
      - The model's offset was to come from Cfb mismatch in block runs, but the model bench runs once a
@@ -214,3 +214,79 @@ the last column is the one that exercises the case.
      - wrong record of what is open
      - Those lines are removed; ca_crossover_low stays.
      - carrier_dc at tt on commit 3e37f40 (result in the design notes).
+   * - 23
+     - The whole chain resolved 0.331, 0.380 and 0.291 aF/rtHz at tt, ss_cold and ff_hot against the
+       product's 0.3, while the resolution row counts the charge amplifier alone (0.090) and passed.
+       The demodulator's split tails put their noise straight into each side, 69% of the 117.7
+       nV/rtHz downstream at tt, with the bleed sources another 18% and the filter 8%.
+     - misses the product's headline
+     - One 280 uA tail feeds both sources through equal 6.07 kohm resistors, so its noise is common
+       mode; no bleed sources; 10.8 kohm loads for headroom. The filter's second-integrator resistor
+       is halved with its capacitor doubled. Downstream density 40.8, 37.5 and 42.5 nV/rtHz at tt, ss_cold and
+       ff_hot.
+     - own rows system_resolution (at most 0.3) and system_resolution_stretch (0.2) on the model
+       bench at every corner: 0.185, 0.170 and 0.194 aF/rtHz in the CI run of 801bd51.
+   * - 24
+     - The noise bench ran at dC = 10 fF only. At +2 pF the CA's output noise rose 28%, mostly from
+       the flicker of the CMO's w=20 l=1 load mirror.
+     - resolution reads low at real inputs
+     - The load mirror is w=48 l=2. The noise bench runs a second operating point and .noise at
+       dC = +2 pF.
+     - own row resolution_fs, at most 0.3 at every corner: 0.104, 0.089 and 0.117 aF/rtHz in the CI run of 801bd51.
+   * - 25
+     - The kit's res_high_po cards set isnoisy=0, which ngspice ignores today, so every resistor's
+       noise rests on a parser accident.
+     - a silent false pass with another simulator build
+     - The noise post and the downstream block run give no figure when the summed res_high_po terms
+       (rbody and rhead) are zero or absent.
+     - tests/test_noise_post.py and tests/test_block_runs.py with terms files whose resistor terms are
+       zero or absent; every noise run in CI passes the check.
+   * - 26
+     - The noise post voided a run on any negative term, so the Ci range switches were PMOS alone,
+       and they stopped conducting at the output troughs at -40 C (1.846 mV/fF over the 1.84 top at
+       ss, -40 C, 4.5 V, low passives).
+     - a crossing miss caused by a bench rule
+     - The noise post counts a negative term under 1e-9 of the positive sum as zero and names it.
+       Each Ci switch has an NMOS half driven from the complementary gate.
+     - transfer_high at that crossing on the extracted core: 1.828 mV/fF and 0.445% nonlinearity
+       (commit 438a73c); the new switches' noise terms are positive, 0.04 to 0.11% of the output noise
+       power at the three corners.
+   * - 27
+     - The MIM capacitor's absolute spread uses 26 of the window's 30 points and the demodulator's
+       2/gm term about 2 more, and the design centre sat under nominal, so the low range missed at ff,
+       85 C, 5.5 V, high passives (5.387 against 5.44).
+     - crossing misses
+     - The demodulator's gain spread is ±1.8% (was ±2.3%). The filter gain leaves equal margins at
+       the two binding crossings, because the low range's gain is 1.5% short of four times the high
+       range's.
+     - transfer_high and transfer_low at the five crossings on the extracted core: high 1.400 to 1.828,
+       low 5.474 to 7.210 mV/fF (commit 438a73c); modes and the offset bench at the crossings (doc/crossings.md).
+   * - 28
+     - No circuit fault moved a figure of the model, and cmo_no_reset failed only its own row, while
+       its patched copy left reset recovery unchanged at tt.
+     - the faults check misses what the specification asks
+     - The planted fault cfb_unit_missing removes one of the sixteen Cfb units on inn and fails
+       model_offset. cmo_no_reset stays, with what its runs show (finding 1).
+     - both fault items in CI; the cmo_no_reset copy's transfer_high and startup runs in finding 1.
+   * - 29
+     - The five karcv_ca rows in signoff/pending claimed a fault of signoff, although a row whose
+       bench holds an undrawn block fails until its layout exists, and they quoted figures from before
+       the strap-order change.
+     - an untrue open item
+     - Reworded as blocks not drawn yet (karcv_bias, karcv_cmo, karcv_demod), with current figures.
+     - signoff/karcv_ca.toml in CI.
+   * - 30
+     - Three Icarus model tests skipped when iverilog was missing, and the modes test computed its
+       own worst edge instead of reading the printed figure.
+     - a check that passes when it cannot run
+     - They fail instead; the modes test asserts the printed valid_error_pct and valid_worst_edge
+       with the bad edge first and last.
+     - pytest.
+   * - 31
+     - The frame rows came late in the lock's order, so the 16-minute frame bench started 16 minutes
+       into CI, and the frame bench ran two whole frames.
+     - CI time
+     - The lock lists the longest runs first. The frame bench ends at 560 us, after the second
+       release, and takes its period, blank and AM gain from the first frame; the modes and offset
+       benches are shorter, and the model offset bench runs only the Cfb and CA runs a sample.
+     - the CI log's time: 31.3 minutes and 157 CPU-minutes in the CI run of 801bd51, the frame bench starting at once and taking 9.9 minutes (the aim of 30 minutes and 120 CPU-minutes is not met; signoff/pending).

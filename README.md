@@ -12,46 +12,74 @@ The input common-mode amplifier (CMO) senses the mean of the two inputs and driv
 
 ## Results
 
-The figures are from `.ci/run` (that is, `make test`, which builds the layout and then runs `signoff run` on signoff/karcv.toml and signoff/karcv_ca.toml) in a fresh clone of commit 983a060 with an empty HOME, on 2026-12-23. signoff/karcv.toml ended SIGNOFF PASS, with every row met and its four planted faults caught. signoff/karcv_ca.toml ended SIGNOFF OPEN, with zero DRC errors, an LVS match, its planted layout fault caught and its rows met in figure but open, as the next paragraph explains. 168 pytest tests passed. That commit moved the charge amplifier's output straps away from its bias nets (doc/design_notes.md); the run of 42849e1 before it also ended SIGNOFF PASS and SIGNOFF OPEN in the same way, and a last run of e788bbf, which changes only documents and signoff/pending since 983a060, gave the same verdicts and figures in 40.7 minutes. A run leaves its own tables in build/signoff/NAME/spec/table.md. The [datasheet](doc/datasheet.md) gives every figure with its limit, source and run, the model, the system resolution and the plots.
+The figures are from `.ci/run` (that is, `make test`, which builds the layout and then runs `signoff run` on signoff/karcv.toml and signoff/karcv_ca.toml) in a fresh clone of commit 801bd51 with an empty HOME, on 2026-12-23. signoff/karcv.toml ended SIGNOFF PASS, with every row met and its five planted faults caught. signoff/karcv_ca.toml ended SIGNOFF OPEN, with zero DRC errors, an LVS match and its planted layout fault caught, and its five rows open as the next paragraph explains. 218 pytest tests passed. The commits after 801bd51 change documents and the text of signoff/pending only. A run leaves its own tables in build/signoff/NAME/spec/table.md. The [datasheet](doc/datasheet.md) gives every figure with its limit, source and run, the model, the system resolution and the plots.
 
-"Extracted core" means the bench ran the extracted karcv_ca with the other blocks as schematics, which is what the specification asks for ("extracted where drawn"). signoff's analog kind fails a row while any block of its bench has no layout, so resolution and the four loop rows of signoff/karcv_ca.toml stand in signoff/pending with a reason that starts with "tool:", and the same rows in signoff/karcv.toml, run on the same decks with the extracted core, gate in their place.
+"Extracted core" means the bench ran the extracted karcv_ca with the other blocks as schematics, which is what the specification asks for ("extracted where drawn"). In signoff's analog kind a row fails while any block of its bench has no layout, and the noise and loop benches hold karcv_bias and karcv_cmo (cm_output also karcv_demod), which are not drawn yet. So resolution and the four loop rows of signoff/karcv_ca.toml stand in signoff/pending as parts not drawn yet, and the same rows in signoff/karcv.toml, run on the same decks with the extracted core, gate in their place.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Resolution, high range, .noise estimate | at most 0.3 aF/rtHz | 0.0897 | 0.0755 | 0.1009 | noise | extracted core | met |
-| Resolution, stretch | at most 0.15 aF/rtHz | 0.0897 | 0.0755 | 0.1009 | noise | extracted core | met |
-| Reset kT/C by equation (6) of Noise and mismatch optimization for capacitive MEMS readout (section 5), reported | none | 21.2 | 19.5 | 22.8 | noise | extracted core | reported |
-| Sensitivity, high range | 1.36 to 1.84 mV/fF | 1.558 | 1.415 | 1.726 | transfer_high | extracted core | met |
-| Sensitivity, low range | 5.44 to 7.36 mV/fF | 6.159 | 5.619 | 6.768 | transfer_low | extracted core | met |
-| Nonlinearity, high range, five points | at most 2% FS | 0.130 | 0.037 | 0.313 | transfer_high | extracted core | met |
-| Nonlinearity, stretch | at most 0.5% FS | 0.130 | 0.037 | 0.313 | transfer_high | extracted core | met |
-| Offset, high range, mean ± 3 sigma of 30 samples | ±20 fF | -14.5 to 17.0 | | | offset | extracted core | met |
+| Resolution, high range, .noise estimate | at most 0.3 aF/rtHz | 0.0894 | 0.0752 | 0.1007 | noise | extracted core | met |
+| Resolution, stretch | at most 0.15 aF/rtHz | 0.0894 | 0.0752 | 0.1007 | noise | extracted core | met |
+| Resolution at dC = +2 pF, .noise estimate (own row) | at most 0.3 aF/rtHz | 0.1044 | 0.0885 | 0.1170 | noise | extracted core | met |
+| Rate-channel resolution, whole chain, .noise estimates (own row) | at most 0.3 aF/rtHz | 0.185 | 0.170 | 0.194 | model | block runs, extracted core | met |
+| Rate-channel resolution, stretch (own row) | at most 0.2 aF/rtHz | 0.185 | 0.170 | 0.194 | model | block runs, extracted core | met |
+| Reset kT/C by equation (6) of Noise and mismatch optimization for capacitive MEMS readout (section 5), reported in aF rms | none | 21.2 | 19.5 | 22.9 | noise | extracted core | reported |
+| Sensitivity, high range | 1.36 to 1.84 mV/fF | 1.602 | 1.445 | 1.776 | transfer_high | extracted core | met |
+| Sensitivity, low range | 5.44 to 7.36 mV/fF | 6.285 | 5.711 | 6.873 | transfer_low | extracted core | met |
+| Nonlinearity, high range, five points | at most 2% FS | 0.164 | 0.087 | 0.380 | transfer_high | extracted core | met |
+| Nonlinearity, stretch | at most 0.5% FS | 0.164 | 0.087 | 0.380 | transfer_high | extracted core | met |
+| Offset, high range, mean ± 3 sigma of 30 samples | ±20 fF | -18.5 to 18.0 | | | offset | extracted core | met |
 | Input common-mode loop gain at 1 MHz | at least 20 dB | 26.1 | 26.7 | 25.8 | cm_input | extracted core | met |
-| Input common-mode loop phase margin | at least 55 deg | 77.9 | 88.7 | 69.9 | cm_input | extracted core | met |
+| Input common-mode loop phase margin | at least 55 deg | 72.5 | 83.2 | 65.1 | cm_input | extracted core | met |
 | Output CMFB loop gain at DC | at least 60 dB | 66.2 | 65.1 | 66.4 | cm_output | extracted core | met |
-| Output CMFB loop phase margin | at least 55 deg | 78.0 | 79.5 | 78.4 | cm_output | extracted core | met |
-| Reset recovery, CA carrier error 16 cycles after release | at most 1% | 5.0e-5 | 4.9e-5 | 4.3e-5 | recovery | extracted core | met |
-| Supply current, 5 V | at most 2 mA | 1.593 | | | transfer_high | extracted core | met |
-| CA differential loop phase margin | at least 55 deg | 64.2 | 65.0 | 61.5 | stability | extracted core | met |
-| Filter phase margin, differential | at least 55 deg | 88.1 | 97.2 | 81.7 | stability | schematic | met |
-| Filter phase margin, common mode | at least 55 deg | 76.7 | 79.3 | 74.0 | stability | schematic | met |
-| Startup, supplies at 90% to output within 1% | at most 100 us | 70.8 | 75.2 | 66.2 | startup | extracted core | met |
+| Output CMFB loop phase margin | at least 55 deg | 89.4 | 89.8 | 88.7 | cm_output | extracted core | met |
+| Reset recovery, CA carrier error 16 cycles after release | at most 1% | 2.6e-5 | 2.7e-5 | 1.7e-5 | recovery | extracted core | met |
+| Supply current, 5 V | at most 2 mA | 1.688 | | | transfer_high | extracted core | met |
+| CA differential loop phase margin | at least 55 deg | 68.7 | 69.3 | 66.4 | stability | extracted core | met |
+| Filter phase margin, differential | at least 55 deg | 87.7 | 97.0 | 81.6 | stability | schematic | met |
+| Filter phase margin, common mode | at least 55 deg | 76.9 | 79.2 | 74.2 | stability | schematic | met |
+| Startup, supplies at 90% to output within 1% | at most 100 us | 71.0 | 75.3 | 66.7 | startup | extracted core | met |
 | Reset period at the switches | 512 cycles | 512 | | | frame | extracted core | met |
 | Blanking after reset release | 16 cycles | 16 | | | frame | extracted core | met |
-| Whole-frame gain, 2.75 kHz AM at full scale | 1.36 to 1.84 mV/fF | 1.532 | | | frame | extracted core | met |
-| Output error where valid rises (own row) | at most 1% | 0.199 | 0.079 | 0.009 | modes | extracted core | met |
-| CMO output at reset release, distance from vocm (own row) | at most 0.2 V | 0.135 | 0.115 | 0.135 | recovery | extracted core | met |
-| Model against transistors, high-range sensitivity | at most 3% | 0.602 | 0.202 | 1.03 | model | model, extracted core | met |
-| Model offset from Cfb mismatch, mean ± 3 sigma of 30 samples (own row) | ±20 fF | −1.91 to 1.68 | | | model_offset | model | met |
+| Whole-frame gain, 2.75 kHz AM at full scale, first frame's valid window | 1.36 to 1.84 mV/fF | 1.599 | | | frame | extracted core | met |
+| Output error where valid rises (own row) | at most 1% | 0.219 | 0.082 | 0.008 | modes | extracted core | met |
+| CMO output at reset release, distance from vocm (own row) | at most 0.2 V | 0.114 | 0.086 | 0.130 | recovery | extracted core | met |
+| Model against transistors, high-range sensitivity | at most 3% | 0.683 | 0.442 | 1.163 | model | model, extracted core | met |
+| Model offset from Cfb mismatch, mean ± 3 sigma of 30 samples (own row) | ±20 fF | −1.92 to 1.69 | | | model_offset | model | met |
 | Sequencer bench, failures and unknown outputs, RTL | 0 and 0 | 0, 0 | | | seq_bench | RTL | met |
 | Sequencer bench on the routed netlist (own rows) | 0 and 0 | 0, 0 | | | seq_flow | gate netlist | met |
 | Sequencer setup and hold slack, slow, 5% derate | at least 0 ns | 297.55, 0.748 | | | seq_flow | routed | met |
 | Sequencer setup and hold slack, fast, 5% derate | at least 0 ns | 299.07, 0.116 | | | seq_flow | routed | met |
 | Sequencer route violations | 0 | 0 | | | seq_flow | routed | met |
 
-Against the schematic runs of the same circuit (doc/crossings.md, after the demodulator retrim), the drawn core lowers the sensitivity by 0.7 to 1.1% in the high range and by 1.0 to 2.0% in the low range, and raises the resolution figure by 4% at tt. The CI run took 41.5 minutes on 8 cores (229 CPU-minutes), 11.5 minutes over its 30-minute aim, with crossing runs going beside it at low priority; the run of 42849e1, with the machine to itself, took 38.5 minutes (195 CPU-minutes). The frame bench is the long pole: signoff started it 16 minutes into the run, and it took 16.1 minutes on the extracted core in the run of 42849e1 (18.1 in the last run) against about 13 on the schematic, over its 15-minute bound, so the spec check of signoff/karcv.toml ended after 32 minutes. The four faults then took 5.5 minutes (the lo/lob swap reruns the model bench at three corners, the CMO without its reset the recovery bench) and signoff/karcv_ca.toml about one minute. Against the run of 10f0791 (32.4 minutes), the model and model offset benches, the sequencer's bench and flow and the three new faults cost about 6 minutes of wall time, most of it the faults, which start only after the spec check; the model offset bench alone uses about 28 CPU-minutes, because each of its 30 samples repeats the gain chain's block runs.
+The planted faults are the CMO's Miller capacitors on vocm (input loop phase margin), blanking one cycle short (sequencer bench), the CMO without its reset (its release row), one of the sixteen Cfb units of one side removed (model offset, about −250 fF) and lo and lob swapped (model against transistors), with the input-pair gate slip in the layout (LVS) in signoff/karcv_ca.toml.
 
-The crossings of the specification's ranges (fast and hot at low supply, slow and cold at high supply, slow and hot, and the passive cross corners) were run by hand for each block's shortest bench and for transfer_high, transfer_low and modes on the schematic core, where every row held, and for transfer_high, transfer_low, modes and (at two crossings) frame on the extracted core. The first extracted runs found four misses, and the strap-order change of 983a060 mended two of them. Two are left: the low range reads 5.387 mV/fF at ff, 85 C, 5.5 V with high passives against its 5.44 floor, and the high range 1.846 mV/fF at ss, -40 C, 4.5 V with low passives against its 1.84 top. These are in doc/crossings.md and signoff/pending; the offset bench was not run at the crossings.
+The rate-channel figure is the charge amplifier's .noise estimate times π/2 for square-wave folding, root-sum-square with the demodulator's and filter's density at the filter input referred to the input. The demodulator has one tail shared by both sides, so its noise is common mode, and the downstream density is 40.8, 37.5 and 42.5 nV/rtHz at tt, ss_cold and ff_hot against a budget of 45 (118 before). The whole-frame gain is now fitted over the first frame's valid window; the old fit over whole frames, blanks included, depended on where the blank fell on the modulation (doc/design_notes.md).
+
+### CI time
+
+The CI run took 31.3 minutes on 8 cores and 157 CPU-minutes, against an aim of 30 minutes and 120 CPU-minutes. Outside runs (three transfer_high runs and two 30-sample offset runs at the crossings) shared the machine for its first 12 minutes. signoff's spec check of signoff/karcv.toml took 22.7 minutes, its five faults 7.6 minutes and signoff/karcv_ca.toml about 1.5 minutes. The frame rows now come first in the lock, so the frame bench starts at once. Wall minutes of each run, summed over corners and samples (one ngspice thread a run, so about its CPU minutes; the model bench runs three block runs at a time beside its whole-circuit run):
+
+| Bench | Runs | Longest run (min) | Sum (min) |
+|---|---|---|---|
+| offset | 30 samples | 3.7 | 63.9 |
+| modes | 3 corners | 7.3 | 21.4 |
+| transfer_high | 3 | 5.3 | 15.6 |
+| model | 3 | 4.6 | 13.5 |
+| transfer_low | 3 | 3.5 | 10.3 |
+| frame | 1 | 9.9 | 9.9 |
+| startup | 3 | 2.3 | 6.6 |
+| recovery | 3 | 2.0 | 5.6 |
+| stability | 3 | 0.6 | 1.8 |
+| model_offset | 30 samples | 0.1 | 1.6 |
+| seq_flow | 1 | 1.4 | 1.4 |
+| noise, cm_input, cm_output, seq_bench | 3 each | 0.1 | under 0.5 |
+
+The frame bench ends at 560 us, just after the second release, where it ran 1060 us before. Modes runs 520 us at a 40 ns step, and the offset bench 135 us at 40 ns. The model offset bench's samples run only the Cfb run and one CA run each (1.6 minutes for 30 samples, against about 28 before). The offset bench is the largest cost left, at 2.1 minutes a sample.
+
+### Crossings
+
+The crossings of the specification's ranges (fast and hot at low supply, slow and cold at high supply, slow and hot, and the passive cross corners) were run outside CI with `signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER` on the extracted core: transfer_high and transfer_low on commit 438a73c, modes and the 30-sample offset bench (at the two 4.5 V low-passive crossings) on commit 623b627, which differs only in two filter resistors. Every row holds at every crossing: the high range spans 1.400 to 1.828 mV/fF, the low range 5.474 to 7.210 mV/fF, the offset −14.6 to 14.5 fF and −13.8 to 13.7 fF, and the output error where valid rises at most 0.233%. The nonlinearity stretch goal (0.5%) is missed at ff, 85 C, 4.5 V with low passives (0.81%) and at ss, 85 C, 4.5 V (0.54%), with the 2% row met (doc/crossings.md, signoff/pending). The frame bench was not run at the crossings.
 
 Rows that are not met, and every part not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
@@ -72,22 +100,36 @@ The transistors stand in rows of finger islands with the schematic's finger widt
 
 | Figure | Value |
 |---|---|
-| Core, drawn (signoff figure karcv_ca.area_um2) | 218.7 um x 649.4 um, 142,030 um2 |
-| Extracted | 364 fingers, merged to 59 instances, with 769 capacitors |
-| Extracted wiring capacitance, inp and inn | 611.4 fF and 614.9 fF |
-| Extracted wiring capacitance, outp and outn | 221.3 fF and 162.6 fF |
+| Core, drawn (signoff figure karcv_ca.area_um2) | 218.7 um x 654.3 um, 143,102 um2 |
+| Extracted | 374 fingers, merged to 65 instances, with 835 capacitors |
+| Extracted wiring capacitance, inp and inn | 609.9 fF and 613.3 fF |
+| Extracted wiring capacitance, outp and outn | 227.9 fF and 165.2 fF |
 
-These figures are from the extracted layout of the CI run of 983a060; the wiring capacitance is the sum of every extracted capacitor on the net (layout/net_wiring.py on that run's build/extracted/karcv_ca.spice). On inp and inn it is mostly the pair's gates beside their own source and drain straps (about 200 fF to tail and 200 fF to the drain a side), which adds about 2% to the input node's 25.7 pF. outp carries 59 fF more than outn, because its strap column stands six places further from the core and its tracks are longer.
+These figures are from the extracted layout of commit 623b627, which the later commits do not change (`make layout`, then layout/net_wiring.py on build/extracted/karcv_ca.spice); the wiring capacitance is the sum of every extracted capacitor on the net (layout/net_wiring.py on that run's build/extracted/karcv_ca.spice). On inp and inn it is mostly the pair's gates beside their own source and drain straps (about 200 fF to tail and 200 fF to the drain a side), which adds about 2% to the input node's 25.7 pF. outp carries 63 fF more than outn, because its strap column stands six places further from the core and its tracks are longer. The Ci switches' NMOS halves sit in the NMOS switch row at the bottom of the core, away from their PMOS halves under the capacitors, which added about 110 fF to each of cira and cirb.
+
+## Design budgets
+
+The specification sets the rows. The design also works to budgets of its own, which no row gates but the datasheet and the design notes measure against.
+
+| Budget | Target | Why |
+|---|---|---|
+| CA differential crossover, low range | at least 10 MHz | fc = gm·β / (2π(CL + (1 − β)·Ci)) with β = Ci/Ct = 0.014 needs gm ≥ 4 mS and at most 0.6 pF of load on each output, and keeps the CA's phase lag at the carrier small and steady |
+| Rate-channel resolution, whole chain | under 0.2 aF/rtHz at every corner | the CA's .noise figure times π/2 is 0.16 aF/rtHz at ff_hot, which leaves about 0.12 aF/rtHz for what follows |
+| Demodulator and filter noise at the filter input | at most 45 nV/rtHz | about 0.12 aF/rtHz referred to the input through the CA's and demodulator's gain |
+| Offset from Cfb mismatch, 3σ | 2 fF of the 20 fF row | the other shares are the input common mode on the capacitor mismatch (2), the demodulator's loads and quad (10), the filter's offset (10), its resistors against the demodulator's common mode (4) and charge injection (5), about 16 fF in root sum of squares |
+| Supply current | 0.3 mA under the 2 mA row at tt | room for the blocks still to be drawn |
+| Sensitivity centre at tt | about 1.57 and 6.29 mV/fF | the MIM capacitor's absolute spread alone uses 26 of the window's 30 points |
 
 ## Commands
 
 | Job | Command |
 |---|---|
-| The whole circuit at typical, printing its figures (transfer_high, transfer_low and frame side by side; 14.1 minutes on 8 cores with little else running, the frame bench being the long one) | `make typical` |
+| The whole circuit at typical, printing its figures (transfer_high, transfer_low and frame side by side; the frame bench is the long one, 9.9 minutes in the CI run of 801bd51) | `make typical` |
 | The model's linearity and AM records, and the sensitivity against the carrier source impedance (doc/records, doc/plots) | `make model-records`, `make source-impedance` |
 | The model's two-point sensitivity for a parameter file | `python3 model/run_model.py PARAMS.json` |
 | Tests and sign-off, as CI runs them after its installs | `make test` |
 | One bench at one corner while designing | `signoff sim signoff/karcv.toml BENCH --corner tt` |
+| The demodulator's gain at small signal and full scale, with the CA's worst offset, and its headroom (a record, no row) | `signoff sim signoff/karcv.toml demod_range --corner CORNER` |
 | Build the sequencer RTL and its d_cosim wrapper | `make rtl` |
 | Draw, extract and merge the charge amplifier core | `make layout` |
 | Redraw the layout picture from the GDS | `make layout-picture` |
@@ -104,7 +146,7 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 | inp, inn | in | analog | sense electrodes of Cs+ and Cs- |
 | vicm | out | analog | input common-mode level, 0.3 avdd; the carrier driver holds the proof mass at it |
 | ibias | in | analog | 10 uA into the pin |
-| clk | in | dvdd | 1 MHz, rising at the carrier's rising zero crossing |
+| clk | in | dvdd | 1 MHz, rising at the carrier's rising zero crossing, 50% duty (each per cent off adds about 15 fF of offset; datasheet, Input tolerances) |
 | rst_n | in | dvdd | sequencer reset, low for at least 32 clk cycles at power-up |
 | range_lo | in | dvdd | 0 for ±2 pF, 1 for ±0.5 pF |
 | outp, outn | out | analog | differential output around avdd/2, positive for dC > 0 |
@@ -118,7 +160,7 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 | rtl/ | karcv_seq, the frame sequencer |
 | model/ | karcv_model, the real-number model of the whole IP, its Icarus driver and the long records |
 | flow/ | the sequencer through the stock OpenROAD flow on sky130hd, its constraints and the timing and gate-level runs |
-| benches/ | one ngspice deck a bench, the shared sensor and sequencer fixtures, the d_cosim wrapper and the Python measurements run after a deck; benches/model holds the model's block runs and command benches, benches/seq the sequencer's self-checking testbench |
+| benches/ | one ngspice deck a bench, the shared sensor and sequencer fixtures, the d_cosim wrapper and the Python measurements run after a deck; benches/model holds the model's block-run decks, their driver and the command benches, benches/seq the sequencer's self-checking testbench |
 | layout/ | the core's layout script, its extraction configuration, the finger merge, the wiring report and the picture script |
 | signoff/ | the locked limits, the two sign-off configurations (karcv.toml for every row, karcv_ca.toml for the drawn core) and the pending list |
 | tests/ | pytest tests of the RTL build, the measurements and the finger merge, with their inputs in tests/cases/, and the planted faults in tests/faults/ |

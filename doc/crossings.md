@@ -1,6 +1,6 @@
 # Crossings
 
-The three sign-off corners pair slow transistors with cold, low supply and high passives, and fast transistors with hot, high supply and low passives. The specification's ranges also allow the crossings below, so each block's shortest bench was run once at each of them, by hand and outside CI. The corners are defined in doc/crossings/karcv_crossings.toml, which includes the sign-off configuration and adds only corners.
+The three sign-off corners pair slow transistors with cold, low supply and high passives, and fast transistors with hot, high supply and low passives. The specification's ranges also allow the crossings below, so each block's shortest bench was run once at each of them, outside CI with `signoff sim`. The corners are defined in doc/crossings/karcv_crossings.toml, which includes the sign-off configuration and adds only corners.
 
 | Corner | Process | avdd | Temperature | Passives | dvdd | Why |
 |---|---|---|---|---|---|---|
@@ -32,7 +32,7 @@ Every figure below is from a schematic simulation, `signoff sim doc/crossings/ka
 | transfer_high, sens_mv_per_ff, after the retrim | 1.36 to 1.84 | 1.7402 | 1.4106 | 1.3941 | 1.8310 | 1.3808 |
 | transfer_high, nonlin_pct, after the retrim | at most 2; stretch 0.5 | 0.640, stretch missed | 0.046 | 0.122 | 0.447 | 0.070 |
 | transfer_low, sens_mv_per_ff, after the retrim | 5.44 to 7.36 | 6.856 | 5.617 | 5.531 | 7.289 | 5.473 |
-| stability, ca_fc_low_mhz (plan: at least 10) | none | 9.09 | 17.5 | 11.8 | 15.3 | 11.6 |
+| stability, ca_fc_low_mhz (budget: at least 10) | none | 9.09 | 17.5 | 11.8 | 15.3 | 11.6 |
 | demod_lpf, chain_gain (design 3.2) | none | 3.148 | 3.250 | 3.227 | 3.232 | 3.193 |
 | demod_lpf, settle_us | none | 17.3 | 26.5 | 28.5 | 16.0 | 28.5 |
 
@@ -42,7 +42,7 @@ Nonlinearity at ff_hot_low stays over the 0.5% stretch goal, 0.667% before the r
 
 The CMO output at each reset release stays between 2.10 and 2.65 V, inside vocm ± 0.5 V, in all five recovery runs.
 
-Two results fall short of the plan's own targets, which are not rows. The charge amplifier's low-range crossover is 9.1 MHz at ff_hot_low against the plan's 10 MHz, so the CA's in-phase gain term moves more there than the plan's share allows. The first noise runs at ss_cold_high and ss_cold_lowrc gave no resolution, because the demodulator then loading the CA held a fully-on NMOS with negative model noise at -40 C; the noise bench now loads the CA with a capacitor, and the figures above are from that deck.
+Two results fall short of the design budgets in the README, which are not rows. The charge amplifier's low-range crossover is 9.1 MHz at ff_hot_low against the 10 MHz of the design budgets (README), so the CA's in-phase gain term moves more there than its budget allows. The first noise runs at ss_cold_high and ss_cold_lowrc gave no resolution, because the demodulator then loading the CA held a fully-on NMOS with negative model noise at -40 C; the noise bench now loads the CA with a capacitor, and the figures above are from that deck.
 
 ## Extracted core
 
@@ -93,3 +93,21 @@ The expansion at ss_cold_lowrc came from the layout: outp's strap ran between th
 
 Two rows still miss. At ss_cold_lowrc the high range reads 1.846 mV/fF, 0.3% over its top, and its +2 pF point still stands about 4% above the line through the ±1 pF points, because the PMOS-only Ci switches stop conducting at outp's troughs at -40 C (the schematic shows the same clipping, symmetric and smaller). At ff_hot_highrc the low range reads 5.387 mV/fF, 1.0% under its floor. The low range now spans 5.387 to 7.337 mV/fF over the crossings, a ratio of 1.362 against the window's 1.353, so a retrim of the chain's gain cannot bring both ends inside. ss_hot's low range now holds by 0.15%, and the frame edge error at ss_cold_lowrc fell from 5.27 to 0.12%.
 
+
+## Quiet demodulator and NMOS halves on the Ci switches
+
+The demodulator now has one shared tail with split degeneration, the filter's gain and second integrator were retuned, the Ci range switches gained NMOS halves and the CMO's load mirror is longer (doc/design_notes.md). The whole-circuit benches ran again at every crossing on the extracted core, each as `signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER` on a copy of the tree. transfer_high and transfer_low ran on commit 438a73c, the circuits of this release. modes and the offset bench (30 samples, at the two 4.5 V low-passive crossings) ran on commit 623b627, which differs from 438a73c only in two filter resistors that raise the gain by 0.74%. Neither the output error where valid rises nor the input-referred offset depends on that gain.
+
+| Bench, figure | Limit | ff_hot_low | ss_cold_high | ss_hot | ss_cold_lowrc | ff_hot_highrc |
+|---|---|---|---|---|---|---|
+| transfer_high, sens_mv_per_ff | 1.36 to 1.84 | 1.7520 | 1.4490 | 1.4004 | 1.8279 | 1.4119 |
+| transfer_high, nonlin_pct | at most 2; stretch 0.5 | 0.812, stretch missed | 0.062 | 0.537, stretch missed | 0.445 | 0.103 |
+| transfer_high, idd_ma | at most 2, a row at tt only | 1.674 | 1.766 | 1.684 | 1.706 | 1.712 |
+| transfer_high, ca_excursion_v | none | 0.911 | 0.668 | 0.727 | 0.883 | 0.693 |
+| transfer_low, sens_mv_per_ff | 5.44 to 7.36 | 6.713 | 5.730 | 5.474 | 7.210 | 5.502 |
+| modes, valid_error_pct | at most 1 | 0.029 | 0.103 | 0.210 | 0.016 | 0.233 |
+| offset, mean ± 3σ of 30 samples (fF) | ±20 | −14.62 to 14.51 | | | −13.75 to 13.66 | |
+
+Every row holds at every crossing. The high range spans 1.4004 to 1.8279 mV/fF, a ratio of 1.305, and the low range 5.474 to 7.210, a ratio of 1.317, both inside the window's 1.353. The filter's gain was set so that the two binding ends, the high range at ss_cold_lowrc and the low range at ss_hot, each keep 0.6% of margin. The margins cannot both be larger because the low range's gain is 1.5% short of four times the high range's at every corner: parasitic feedback capacitance adds a larger share to the 0.25 pF low-range Ci than to the 1 pF high range. Trimming the fixed Ci unit against that share in the layout would centre both.
+
+The nonlinearity stretch goal is missed at ff_hot_low and ss_hot. At ff_hot_low the CA's output carries its largest differential offset (0.33 V), and demod_range there reads 1.7% of compression at full scale on that offset. The NMOS halves ended the clipping at ss_cold_lowrc (1.567% before, 0.445% now). The frame bench was not run at the crossings on this release.

@@ -32,7 +32,7 @@ The proof mass must sit at vicm in DC. The carrier driver follows the vicm pin w
 | inp, inn | in | analog | sense electrodes of Cs+ and Cs−, held at vicm |
 | vicm | out | analog | 0.3 avdd, high impedance, for the carrier driver to follow |
 | ibias | in | analog | 10 µA into the pin |
-| clk | in | dvdd | 1 MHz, rising at the carrier's rising zero crossing |
+| clk | in | dvdd | 1 MHz, rising at the carrier's rising zero crossing, 50% duty; 45% duty moves the offset by +76 fF and the sensitivity by −4.4%, and 50 ns (18°) of lag the sensitivity by −0.7% (Input tolerances) |
 | rst_n | in | dvdd | low for at least 32 clk cycles with clk running at power-up |
 | range_lo | in | dvdd | 0 for ±2 pF (high range), 1 for ±0.5 pF (low range) |
 | outp, outn | out | analog | differential around avdd/2, positive for dC > 0, 1.6 V a side at full scale |
@@ -45,7 +45,7 @@ Every figure below is taken with the sensor and sources the specification gives.
 | Condition | Value |
 |---|---|
 | Sense capacitors | 4 pF ± dC/2 each, 3 pF of pad capacitance to ground on each electrode |
-| Carrier | V(vicm) + 0.5 V sine at 1 MHz, through 1 kΩ |
+| Carrier | V(vicm) + 0.5 V sine at 1 MHz, through 1 kΩ; the sensitivity follows its amplitude (+9.8% at 0.55 V) and falls with its source resistance (Plots) |
 | clk, rst_n, range_lo | dvdd levels through 50 Ω, 5 ns edges |
 | ibias | ideal 10 µA |
 | Output load | 5 pF on each output |
@@ -53,67 +53,113 @@ Every figure below is taken with the sensor and sources the specification gives.
 
 ## Results
 
-The rows come from `signoff run signoff/karcv.toml` in CI (`.ci/run`) on a fresh clone of commit 983a060 with an empty HOME, on 2026-12-23, which ended SIGNOFF PASS. The circuits, layout, decks and benches of this release are those of that commit. "Extracted core" means the bench ran the drawn charge amplifier as extracted from its layout, with the other blocks as schematics.
+The rows come from `signoff run signoff/karcv.toml` in CI (`.ci/run`) on a fresh clone of commit 801bd51 with an empty HOME, on 2026-12-23, which ended SIGNOFF PASS. The circuits, layout, decks and benches of this release are those of that commit. "Extracted core" means the bench ran the drawn charge amplifier as extracted from its layout, with the other blocks as schematics.
 
 | Parameter | Limit | tt (typical) | ss_cold | ff_hot | Worst | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Sensitivity, high range (mV/fF) | 1.36 to 1.84 | 1.558 | 1.415 | 1.726 | 1.415 | extracted core | transfer_high, CI |
-| Sensitivity, low range (mV/fF) | 5.44 to 7.36 | 6.159 | 5.619 | 6.768 | 5.619 | extracted core | transfer_low, CI |
-| Nonlinearity, high range, five points (% FS) | at most 2 (stretch 0.5) | 0.130 | 0.037 | 0.313 | 0.313 | extracted core | transfer_high, CI |
-| Resolution, high range, .noise estimate (aF/rtHz) | at most 0.3 (stretch 0.15) | 0.0897 | 0.0755 | 0.1009 | 0.1009 | extracted core | noise, CI |
-| Reset kT/C, reported (aF) | none | 21.2 | 19.5 | 22.8 | 22.8 | extracted core | noise, CI |
-| Input offset, high range, mean ± 3σ of 30 samples (fF) | ±20 | −14.5 to 17.0 | | | 17.0 | extracted core | offset, CI |
-| Input offset from Cfb mismatch alone, model, mean ± 3σ of 30 samples (fF) | ±20 (own row) | −1.91 to 1.68 | | | 1.91 | model with block runs | model_offset, CI |
+| Sensitivity, high range (mV/fF) | 1.36 to 1.84 | 1.602 | 1.445 | 1.776 | 1.776 | extracted core | transfer_high, CI |
+| Sensitivity, low range (mV/fF) | 5.44 to 7.36 | 6.285 | 5.711 | 6.873 | 5.711 | extracted core | transfer_low, CI |
+| Nonlinearity, high range, five points (% FS) | at most 2 (stretch 0.5) | 0.164 | 0.087 | 0.380 | 0.380 | extracted core | transfer_high, CI |
+| Resolution of the CA, high range, .noise estimate (aF/rtHz) | at most 0.3 (stretch 0.15) | 0.0894 | 0.0752 | 0.1007 | 0.1007 | extracted core | noise, CI |
+| Resolution of the CA at dC = +2 pF, .noise estimate (aF/rtHz) | at most 0.3 (own row) | 0.1044 | 0.0885 | 0.1170 | 0.1170 | extracted core | noise, CI |
+| Rate-channel resolution, whole chain, .noise estimates (aF/rtHz) | at most 0.3 (own row, stretch 0.2) | 0.185 | 0.170 | 0.194 | 0.194 | block runs, extracted core | model, CI |
+| Reset kT/C, reported (aF rms; the locked row's unit reads aF/rtHz) | none | 21.2 | 19.5 | 22.9 | 22.9 | extracted core | noise, CI |
+| Input offset, high range, mean ± 3σ of 30 samples (fF) | ±20 | −18.5 to 18.0 | | | 18.5 | extracted core | offset, CI |
+| Input offset from Cfb mismatch alone, model, mean ± 3σ of 30 samples (fF) | ±20 (own row) | −1.92 to 1.69 | | | 1.92 | model with block runs | model_offset, CI |
 | Input common-mode loop gain at 1 MHz (dB) | at least 20 | 26.1 | 26.7 | 25.8 | 25.8 | extracted core | cm_input, CI |
-| Input common-mode loop phase margin (deg) | at least 55 | 77.9 | 88.7 | 69.9 | 69.9 | extracted core | cm_input, CI |
+| Input common-mode loop phase margin (deg) | at least 55 | 72.5 | 83.2 | 65.1 | 65.1 | extracted core | cm_input, CI |
 | Output CMFB loop gain at DC (dB) | at least 60 | 66.2 | 65.1 | 66.4 | 65.1 | extracted core | cm_output, CI |
-| Output CMFB loop phase margin (deg) | at least 55 | 78.0 | 79.5 | 78.4 | 78.0 | extracted core | cm_output, CI |
-| CA differential loop phase margin (deg) | at least 55 | 64.2 | 65.0 | 61.5 | 61.5 | extracted core | stability, CI |
-| Filter phase margin, differential and common mode (deg) | at least 55 | 88.1, 76.7 | 97.2, 79.3 | 81.7, 74.0 | 74.0 | schematic | stability, CI |
-| Reset recovery, CA carrier error 16 cycles after release (%) | at most 1 | 5.0e-5 | 4.9e-5 | 4.3e-5 | 5.0e-5 | extracted core | recovery, CI |
-| CMO output at reset release, distance from vocm (V) | at most 0.2 (own row) | 0.135 | 0.114 | 0.135 | 0.135 | extracted core | recovery, CI |
-| Supply current at 5 V (mA) | at most 2 | 1.593 | | | 1.593 | extracted core | transfer_high, CI |
-| Startup, supplies at 90% to output within 1% (µs) | at most 100 | 70.8 | 75.2 | 66.2 | 75.2 | extracted core | startup, CI |
-| Output error where valid rises (%) | at most 1 (own row) | 0.199 | 0.079 | 0.009 | 0.199 | extracted core | modes, CI |
+| Output CMFB loop phase margin (deg) | at least 55 | 89.4 | 89.8 | 88.7 | 88.7 | extracted core | cm_output, CI |
+| CA differential loop phase margin (deg) | at least 55 | 68.7 | 69.3 | 66.4 | 66.4 | extracted core | stability, CI |
+| Filter phase margin, differential and common mode (deg) | at least 55 | 87.7, 76.9 | 97.0, 79.2 | 81.6, 74.2 | 74.2 | schematic | stability, CI |
+| Reset recovery, CA carrier error 16 cycles after release (%) | at most 1 | 2.6e-5 | 2.7e-5 | 1.7e-5 | 2.7e-5 | extracted core | recovery, CI |
+| CMO output at reset release, distance from vocm (V) | at most 0.2 (own row) | 0.114 | 0.086 | 0.130 | 0.130 | extracted core | recovery, CI |
+| Supply current at 5 V (mA) | at most 2 | 1.688 | | | 1.688 | extracted core | transfer_high, CI |
+| Startup, supplies at 90% to output within 1% (µs) | at most 100 | 71.0 | 75.3 | 66.7 | 75.3 | extracted core | startup, CI |
+| Output error where valid rises (%) | at most 1 (own row) | 0.219 | 0.082 | 0.008 | 0.219 | extracted core | modes, CI |
 | Reset period and blanking at the switches (cycles) | 512 and 16 | 512, 16 | | | | extracted core | frame, CI |
-| Whole-frame gain, 2.75 kHz AM at full scale (mV/fF) | 1.36 to 1.84 | 1.532 | | | 1.532 | extracted core | frame, CI |
-| Model against transistors, high-range sensitivity (%) | at most 3 | 0.602 | 0.202 | 1.032 | 1.032 | model and extracted core | model, CI |
+| Whole-frame gain, 2.75 kHz AM at full scale, first frame's valid window (mV/fF) | 1.36 to 1.84 | 1.599 | | | 1.599 | extracted core | frame, CI |
+| Model against transistors, high-range sensitivity (%) | at most 3 | 0.683 | 0.442 | 1.163 | 1.163 | model and extracted core | model, CI |
 | Sequencer bench, failures and unknown outputs, RTL | 0 and 0 | 0, 0 | | | | RTL in Icarus | seq_bench, CI |
 | Sequencer bench on the routed netlist, failures and unknown outputs | 0 and 0 (own rows) | 0, 0 | | | | gate netlist in Icarus | seq_flow, CI |
 | Sequencer setup and hold slack, slow corner, 5% derate (ns) | at least 0 | 297.55, 0.748 | | | | routed, ss −40 °C 1.60 V Liberty | seq_flow, CI |
 | Sequencer setup and hold slack, fast corner, 5% derate (ns) | at least 0 | 299.07, 0.116 | | | | routed, ff −40 °C 1.95 V Liberty | seq_flow, CI |
 | Sequencer route violations | 0 | 0 | | | | routed | seq_flow, CI |
 
-"CI" is the run of commit 983a060 named above. The four planted faults of that configuration (blanking one cycle short, the CMO's Miller capacitors on vocm, the CMO without its reset, lo and lob swapped) were each caught by their row in the same run. The sequencer's slow and fast corners are its own Liberty corners, so its rows stand in the tt column. The filter phase margins come from the schematic filter, which is not drawn.
+"CI" is the run of commit 801bd51 named above. The five planted faults of that configuration (blanking one cycle short, the CMO's Miller capacitors on vocm, the CMO without its reset, one Cfb unit of one side removed, lo and lob swapped) were each caught by their row in the same run. The sequencer's slow and fast corners are its own Liberty corners, so its rows stand in the tt column. The filter phase margins come from the schematic filter, which is not drawn.
 
-Resolution is a .noise estimate of the charge amplifier alone, at the carrier plus 2.75 kHz, times the input node's capacitance over the 0.5 V carrier amplitude. Reset kT/C is a DC step once a frame, which the demodulator rejects, and is given by equation (6) of Noise and mismatch optimization for capacitive MEMS readout.
+The CA's resolution is a .noise estimate of the charge amplifier alone, at the carrier plus 2.75 kHz, times the input node's capacitance over the 0.5 V carrier amplitude. At dC = +2 pF the input common-mode noise reaches the output through the sense capacitors' imbalance, so the figure rises by about 17%. Reset kT/C is a DC step once a frame, which the demodulator rejects, and is given by equation (6) of Noise and mismatch optimization for capacitive MEMS readout. It is a charge, in aF rms; the locked row carries aF/rtHz as its unit label.
+
+The offset spread is wider than in the earlier release (−14.5 to 17.0 fF), because the new demodulator's loads and degeneration resistors are smaller and match less well (doc/design_notes.md). The model's Cfb share stays inside its 2 fF budget.
 
 ### System resolution
 
-The resolution row counts the charge amplifier alone. The model adds what follows it. Square-wave demodulation folds down the noise at every odd harmonic of the carrier as well, which raises the charge amplifier's figure by π/2, and the demodulator and filter add their own noise at 2.75 kHz. The downstream figure is a .noise estimate with lo held static, in which the noise of the devices ahead of the switching quad is taken at the carrier (where the switches bring it from) and the rest at 2.75 kHz. It is referred to the input through the charge amplifier's in-phase gain and the demodulator's conversion gain. These figures come from the model bench's block runs in CI (extracted core, other blocks schematic) and gate nothing.
+The resolution row counts the charge amplifier alone. The rate channel adds what follows it. Square-wave demodulation folds down the noise at every odd harmonic of the carrier as well, which raises the charge amplifier's figure by π/2, and the demodulator and filter add their own noise at 2.75 kHz. The downstream figure is a .noise estimate with lo held static, in which the noise of the devices ahead of the switching quad is taken at the carrier (where the switches bring it from) and the rest at 2.75 kHz. It is referred to the input through the charge amplifier's in-phase gain and the demodulator's conversion gain. The model bench prints the result (system_resolution_af), which own rows gate at 0.3 and, as a stretch goal, 0.2 aF/rtHz. These figures come from its block runs in CI (extracted core, other blocks schematic).
 
 | Figure (aF/rtHz) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Charge amplifier, .noise estimate | 0.090 | 0.075 | 0.101 |
-| Charge amplifier, times π/2 for square-wave folding | 0.141 | 0.119 | 0.158 |
-| Demodulator and filter, referred to the input | 0.300 | 0.361 | 0.244 |
-| System, root sum of squares | 0.331 | 0.380 | 0.291 |
+| Charge amplifier, .noise estimate | 0.0894 | 0.0752 | 0.1007 |
+| Charge amplifier, times π/2 for square-wave folding | 0.140 | 0.118 | 0.158 |
+| Demodulator and filter, referred to the input | 0.120 | 0.123 | 0.112 |
+| System, root sum of squares | 0.185 | 0.170 | 0.194 |
+| Earlier release (CI run of 983a060), system | 0.331 | 0.380 | 0.291 |
 
-The demodulator and filter put 118, 128 and 107 nV/rtHz at the filter input at tt, ss_cold and ff_hot, mostly the white noise of the demodulator's two tail sources, where the plan allowed 42 nV/rtHz. The system figure is therefore above 0.3 aF/rtHz at tt and ss_cold. The AM record below, from the model with these densities, shows a floor of 544 nV/rtHz at the output at tt, or 0.35 aF/rtHz. A quieter demodulator is the first improvement for a product that needs the system figure.
+The demodulator and filter put 40.8, 37.5 and 42.5 nV/rtHz at the filter input at tt, ss_cold and ff_hot, against a budget of 45. Their noise power splits as follows (per cent of the downstream power, from the device terms of the same runs):
+
+| Source | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Filter amplifiers (input pairs, loads, CMFB) and blanking gates | 26.1 | 25.1 | 28.1 |
+| Filter input resistors R1 (20 kΩ) | 16.9 | 17.1 | 16.5 |
+| Demodulator degeneration (2 × 6.07 kΩ) | 14.9 | 15.4 | 14.0 |
+| Filter damping resistors R2 (56.3 kΩ) | 14.2 | 14.3 | 13.8 |
+| Demodulator loads (2 × 10.8 kΩ) | 9.1 | 9.2 | 8.9 |
+| Filter second-integrator resistors R3 (33.2 kΩ) | 8.4 | 8.5 | 8.2 |
+| Filter feedback resistors R4 (95.4 kΩ) | 8.4 | 8.5 | 8.2 |
+| Demodulator pair | 2.0 | 1.7 | 2.4 |
+| Demodulator tail and its reference, quad and drivers, bias | under 0.1 | under 0.1 | under 0.1 |
+
+The tail's noise is common mode, because one tail feeds both sides through equal resistors; with split tails it was 69% of 118 nV/rtHz. In the whole chain the charge amplifier is 58, 48 and 67% of the power at tt, ss_cold and ff_hot. The model's AM record (Plots) is from the earlier release and does not show these figures.
+
+### Gain spread
+
+The sensitivity at each corner against tt, split by block, from the model bench's block runs in CI (the charge amplifier's in-phase gain G·cos φ, the demodulator's conversion gain and the filter's DC gain), beside the model's and the transistor benches' totals:
+
+| Term | ss_cold | ff_hot |
+|---|---|---|
+| Charge amplifier, in-phase gain (MIM absolute value, its loop gain and phase) | −11.67% | +13.95% |
+| Demodulator conversion gain (1/gm against the degeneration) | +1.73% | −1.89% |
+| Filter DC gain (a resistor ratio) | 0.00% | −0.05% |
+| Product, model | −9.97% | +11.30% |
+| transfer_high, transistors | −9.79% | +10.90% |
+
+The charge amplifier's term is nearly all the MIM capacitor's absolute value (1/Ci moves −11.6% and +14.7% between the kit's cap corners). The demodulator's term is ±1.8%, against ±2.3% in the earlier release; with lo held static its transconductance gain is 1.102, 1.084 and 1.063, and the switched gain is 2/π of it to four places at every corner (demod_range), so the switching adds nothing. The filter's gain is a ratio of like resistors.
 
 ### Crossings
 
-The specification's ranges also allow five crossings of process, supply, temperature and passives. The whole circuit ran at each of them on the extracted core of this release (doc/crossings.md, `signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER`, 2026-12-23). Two rows miss there, and they stand in signoff/pending.
+The specification's ranges also allow five crossings of process, supply, temperature and passives. The whole circuit ran at each of them on the extracted core outside CI (doc/crossings.md, `signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER`, 2026-12-23): transfer_high and transfer_low on commit 438a73c, modes and offset on commit 623b627, which differs only in two filter resistors that raise the gain by 0.74%.
 
 | Figure | Limit | ff, 85 °C, 4.5 V, low RC | ss, −40 °C, 5.5 V | ss, 85 °C, 4.5 V | ss, −40 °C, 4.5 V, low RC | ff, 85 °C, 5.5 V, high RC |
 |---|---|---|---|---|---|---|
-| Sensitivity, high range (mV/fF) | 1.36 to 1.84 | 1.721 | 1.400 | 1.383 | 1.846, missed | 1.369 |
-| Nonlinearity, high range (% FS) | at most 2 (stretch 0.5) | 0.61, stretch missed | 0.045 | 0.114 | 1.57, stretch missed | 0.070 |
-| Sensitivity, low range (mV/fF) | 5.44 to 7.36 | 6.699 | 5.560 | 5.448 | 7.337 | 5.387, missed |
-| Output error where valid rises (%) | at most 1 | 0.009 | 0.106 | 0.176 | 0.023 | 0.194 |
-| Whole-frame gain, 2.75 kHz AM (mV/fF) | 1.36 to 1.84 | 1.706 | | | 1.768 | |
+| Sensitivity, high range (mV/fF) | 1.36 to 1.84 | 1.752 | 1.449 | 1.400 | 1.828 | 1.412 |
+| Nonlinearity, high range (% FS) | at most 2 (stretch 0.5) | 0.81, stretch missed | 0.062 | 0.54, stretch missed | 0.445 | 0.103 |
+| Sensitivity, low range (mV/fF) | 5.44 to 7.36 | 6.713 | 5.730 | 5.474 | 7.210 | 5.502 |
+| Output error where valid rises (%) | at most 1 | 0.029 | 0.103 | 0.210 | 0.016 | 0.233 |
+| Input offset, mean ± 3σ of 30 samples (fF) | ±20 | −14.6 to 14.5 | | | −13.8 to 13.7 | |
 
-On the schematic core every one of these rows held at all five crossings (doc/crossings.md). The drawn core lowers the gain by 1 to 2% at most crossings, which takes the low range under its floor at ff, 85 °C, 5.5 V with high passives. At ss, −40 °C, 4.5 V with low passives the PMOS-only Ci switches stop conducting at the lower output's troughs at +2 pF, which expands that point and puts the high range 0.3% over its top. The low range spans 5.387 to 7.337 mV/fF over the crossings, a ratio of 1.362 against the window's 1.353, so a gain trim cannot mend both ends. The offset bench was not run at the crossings.
+Every row holds at every crossing. The high range's top at ss, −40 °C, 4.5 V with low passives and the low range's floor at ss, 85 °C, 4.5 V each keep 0.6% of margin: the filter's gain was set to share the margin between them, because the low range's gain is 1.5% short of four times the high range's. The NMOS halves of the Ci range switches ended the clipping that expanded the +2 pF point at −40 °C. The frame bench was not run at the crossings on this release.
+
+### Input tolerances
+
+Each figure is a transfer_high run at tt on the extracted core with one input changed in the bench (`signoff sim signoff/karcv.toml transfer_high --corner tt` on scratch copies of commit 438a73c's circuits with the change in the bench include, outside CI), against the CI run's 1.602 mV/fF and −3.3 mV at dC = 0 (−2.0 fF).
+
+| Input | Changed to | Sensitivity | Offset at dC = 0 |
+|---|---|---|---|
+| clk duty cycle | 45% high (50% nominal) | 1.531 mV/fF, −4.4% | +76 fF (+117 mV) |
+| clk phase against the carrier | 50 ns (18°) late | 1.590 mV/fF, −0.7% | +0.9 fF |
+| Carrier amplitude | 0.55 V peak (+10%) | 1.759 mV/fF, +9.8% | −2.1 fF |
+| Carrier source resistance | see the plot below | | |
+
+The duty cycle matters most. The CA's output carries a DC level after each reset (its offset and the reset step), and a clock that is not square demodulates a part of it to DC in proportion to the duty cycle's distance from 50%, about 15 fF of offset per per cent here. The clock must be square to within a few tenths of a per cent for the offset budget. The sensitivity follows the carrier amplitude in proportion, as the charge dC·V does.
 
 ## Model
 
@@ -126,36 +172,36 @@ model/karcv_model.sv is a real-number SystemVerilog model of the whole IP for sy
 | Filter | H(s) = K ω0² / (s² + s ω0/Q + ω0²), exact zero-order-hold update, both states held while blank is high |
 | Noise | seeded Gaussian samples, the charge amplifier's density times π/2 at the input and the downstream density at the filter input |
 
-Every parameter comes from transistor block runs at the same corner (benches/model/block_runs.py): an AC run of the charge amplifier with the common-mode amplifier, bias and sensor in each range, a transient of the demodulator into the filter at three input amplitudes, an AC fit of the filter, the noise bench's own deck and the downstream .noise run. Its values from the model bench in CI (extracted core, other blocks schematic):
+Every parameter comes from transistor block runs at the same corner (plain decks in benches/model/, driven by block_runs.py): an AC run of the charge amplifier with the common-mode amplifier, bias and sensor in each range, a transient of the demodulator into the filter at three input amplitudes, an AC fit of the filter, the noise bench's own deck and the downstream .noise run. Its values from the model bench in CI (extracted core, other blocks schematic):
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| CA gain, high range (mV/fF), phase (deg) | 0.4965, −6.20 | 0.4378, −5.56 | 0.5671, −7.00 |
-| CA gain, low range (mV/fF), phase (deg) | 1.9818, −9.13 | 1.7495, −7.79 | 2.2595, −10.91 |
-| Demodulator gain, cubic term (1/V²) | 0.7954, 0.0034 | 0.8139, 0.0018 | 0.7781, 0.0054 |
-| Filter gain, f0 (kHz), Q | 4.002, 46.4, 0.762 | 4.002, 38.1, 0.754 | 4.002, 58.2, 0.771 |
-| Offset per fF of Cfb imbalance (fF/fF) | −0.973 | −0.862 | −1.111 |
-| CA noise (aF/rtHz), downstream noise at the filter input (nV/rtHz) | 0.0897, 118 | 0.0755, 128 | 0.1009, 107 |
+| CA gain, high range (mV/fF), phase (deg) | 0.4963, −6.98 | 0.4377, −6.23 | 0.5669, −8.00 |
+| CA gain, low range (mV/fF), phase (deg) | 1.9764, −11.02 | 1.7464, −9.31 | 2.2491, −13.39 |
+| Demodulator gain, cubic term (1/V²) | 0.6898, 0.0043 | 0.7017, 0.0030 | 0.6768, 0.0064 |
+| Filter gain, f0 (kHz), Q | 4.761, 46.3, 0.760 | 4.761, 38.1, 0.751 | 4.759, 58.0, 0.768 |
+| Offset per fF of Cfb imbalance (fF/fF) | −0.973 | −0.863 | −1.111 |
+| CA noise (aF/rtHz), downstream noise at the filter input (nV/rtHz) | 0.0894, 40.8 | 0.0752, 37.5 | 0.1007, 42.5 |
 
 The model bench compares the model with a whole-circuit transistor transient of its own, dC stepped from −2 pF to +2 pF in the high range, both measured over the same windows:
 
 | Corner | Model (mV/fF) | Transistors (mV/fF) | Error (%) |
 |---|---|---|---|
-| tt | 1.5662 | 1.5568 | 0.602 |
-| ss_cold | 1.4177 | 1.4149 | 0.202 |
-| ff_hot | 1.7407 | 1.7230 | 1.032 |
+| tt | 1.6112 | 1.6003 | 0.683 |
+| ss_cold | 1.4506 | 1.4443 | 0.442 |
+| ff_hot | 1.7933 | 1.7727 | 1.163 |
 
-The model's only offset is the Cfb mismatch, which the kit's mismatch switch turns on only in a seeded sample. At the corners it is zero. The model_offset bench runs 30 seeded samples at tt, reads each sample's Cfb values from a short run of karcv_cmo and gives the model's offset: its Cfb imbalance has a sigma of 0.61 fF and its offset runs from −1.91 to 1.68 fF as mean ± 3σ (model_offset in CI, and the same figures from `signoff sim signoff/karcv.toml model_offset --samples 30` by hand), inside the plan's 2 fF share for Cfb mismatch. The transistor offset row's spread, −14.4 to 16.8 fF, is much wider, because the demodulator's and filter's mismatch, which the model leaves out, dominates it.
+The model's only offset is the Cfb mismatch, which the kit's mismatch switch turns on only in a seeded sample. At the corners it is zero. The model_offset bench runs 30 seeded samples at tt, reads each sample's Cfb values from a short run of karcv_cmo and gives the model's offset: its offset runs from −1.92 to 1.69 fF as mean ± 3σ (model_offset in CI), inside the design's 2 fF budget for Cfb mismatch (README, Design budgets). Each sample runs only its Cfb run and one AC run of the charge amplifier, and the model then runs on a placeholder gain chain whose terms cancel in the input-referred offset. The transistor offset row's spread, −18.5 to 18.0 fF in the same run, is much wider, because the demodulator's and filter's mismatch, which the model leaves out, dominates it.
 
 To run the model: `python3 model/run_model.py PARAMS.json` prints its two-point sensitivity in both ranges for a parameter file such as the model_params.json that `signoff sim signoff/karcv.toml model_blocks --corner tt` writes.
 
 ## Plots
 
-The long records are make targets, outside CI. `make model-records` runs the tt block runs and then the model, and writes doc/records/model_records.md with these two plots. `make source-impedance` runs the transistor sweep at tt and ss_cold and writes doc/records/source_impedance.md with the third.
+The long records are make targets, outside CI. They were not run again for this release: the three plots below are from the earlier design (split-tail demodulator, filter gain 4, PMOS-only Ci switches), whose sensitivity at tt was 2.7% lower and whose system noise floor was higher, so their shapes hold and their figures are those of that design. `make model-records` runs the tt block runs and then the model, and writes doc/records/model_records.md with these two plots. `make source-impedance` runs the transistor sweep at tt and ss_cold and writes doc/records/source_impedance.md with the third.
 
 ![Model linearity, both ranges](plots/model_linearity.png)
 
-Linearity from the model at tt, 41 points in each range with the tt block-run parameters (make model-records at commit 3b9fec4, 2026-12-23, doc/records/model_records.md, on the layout before the strap-order change, whose tt parameters differ by less than 0.1%). The best-fit sensitivity is 1.568 mV/fF in the high range and 6.212 mV/fF in the low range, with 0.17 and 0.18% of full scale nonlinearity, mostly the demodulator's cubic term. The transistor bench gives 0.176% at tt from five points.
+Linearity from the model at tt, 41 points in each range with the tt block-run parameters (make model-records at commit 3b9fec4, 2026-12-23, doc/records/model_records.md, on the layout before the strap-order change, whose tt parameters differ by less than 0.1%). The best-fit sensitivity is 1.568 mV/fF in the high range and 6.212 mV/fF in the low range, with 0.17 and 0.18% of full scale nonlinearity, mostly the demodulator's cubic term. The transistor bench of that design gave 0.130% at tt from five points (CI run of 983a060).
 
 ![Model AM spectrum](plots/model_am_spectrum.png)
 
@@ -167,7 +213,7 @@ Sensitivity against the carrier source's resistance, from two-point transistor t
 
 ## Layout
 
-The charge amplifier core is drawn, 218.7 µm × 649.4 µm (142,030 µm²), from one klayout.db script. The input pair is a two-row common centroid (ABBA over BAAB) with end dummies, the Ci units stand in one interleaved row with a dummy at each end, and the CMFB capacitors and switches are mirrored about the core's axis. Extraction gives 611 fF and 615 fF of wiring on inp and inn, which adds about 2% to the input node's 25.7 pF, and 221 fF and 163 fF on outp and outn (layout/net_wiring.py on the extracted netlist of the CI run of 983a060). Neither output strap runs beside a bias net, because outp's carrier on the bias lines moved the output common mode with dC. The other blocks are not drawn yet.
+The charge amplifier core is drawn, 218.7 µm × 654.3 µm (143,102 µm²), from one klayout.db script. The input pair is a two-row common centroid (ABBA over BAAB) with end dummies, the Ci units stand in one interleaved row with a dummy at each end, and the CMFB capacitors and switches are mirrored about the core's axis. Extraction gives 610 fF and 613 fF of wiring on inp and inn, which adds about 2% to the input node's 25.7 pF, and 228 fF and 165 fF on outp and outn (layout/net_wiring.py on the extracted netlist of commit 623b627, which later commits do not change). The Ci switches' NMOS halves sit in the NMOS switch row. Neither output strap runs beside a bias net, because outp's carrier on the bias lines moved the output common mode with dC. The other blocks are not drawn yet.
 
 ![karcv_ca layout](karcv_ca_layout.png)
 
@@ -177,3 +223,4 @@ The charge amplifier core is drawn, 218.7 µm × 649.4 µm (142,030 µm²), from
 - The output is valid only while valid is high. Between frames it holds the last value for 17 cycles and then settles for 31 more.
 - The carrier source's impedance moves the gain, because it forms a pole with the 8 pF of sensor and pad at each electrode. The plot above gives the largest impedance that keeps the ±15% window.
 - The input offset is set by the Cfb mismatch and the downstream stages (±20 fF at 3σ). The specification leaves trimming to later work.
+- clk must be square: each per cent of duty-cycle error adds about 15 fF of input offset (Input tolerances).

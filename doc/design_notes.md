@@ -50,7 +50,7 @@ Each note is a failure met while the first transistor-level version of karcv was
 
 ## Charge amplifier layout (karcv_ca)
 
-Before the core was assembled, one NMOS and one PMOS finger row and each passive (one Ci unit, the Ci row, the CMFB capacitors and the gate-line resistor) were drawn as small cells of their own, extracted with `signoff extract` and run through `signoff run --only drc,lvs` in scratch configurations under build/, which are not kept. Figures in this section are from `signoff sim` runs by hand of the named bench on the extracted core at tt, unless a CI run or a corner is named.
+Before the core was assembled, one NMOS and one PMOS finger row and each passive (one Ci unit, the Ci row, the CMFB capacitors and the gate-line resistor) were drawn as small cells of their own, extracted with `signoff extract` and run through `signoff run --only drc,lvs` in scratch configurations under build/, which are not kept. Figures in this section are from `signoff sim` runs outside CI of the named bench on the extracted core at tt, unless a CI run or a corner is named.
 
 **The first finger rows failed LVS with their gate contacts open.** Magic reads a licon on poly as a poly contact only under npc (95/20). Each gate bar's contact now has npc 0.1 um around it. The same run found the lowest mcon of each strip flush with its met1 strap, which now starts at the diffusion edge.
 
@@ -62,11 +62,11 @@ Before the core was assembled, one NMOS and one PMOS finger row and each passive
 
 **With the fingers right, cm_output still read 48.3 dB on the extracted core against 69.3 dB on the schematic.** The load gate line ctlg ran up the strap spine beside the output nets and picked up about 0.9 fF from outp, outn and the Ci bottom plates on the output side. The gate line drives the outputs with a gain of about 6600, so that coupling is a Miller capacitance of about 6 pF at ctlg, a second sense path around the 120 fF CMFB capacitors that the probe across the gate resistor does not see. The output impedance method (open-loop over closed-loop output common-mode impedance, a hand run of the same deck) gave 69 dB for the whole loop, so the loop itself was sound, but the figure of the bench is the one the row judges. The resistor now sits under the load transistors and ctlg is a short local net that couples only to bias nets and the loads' own drains. cm_output on the extracted core at tt then gave 66.8 dB and 75.1 degrees.
 
-**The first whole sign-off on the extracted core missed the low-range sensitivity and the offset.** In the run of commit 2471ab1 the low range read 5.198 mV/fF at ss_cold (5.44 to 7.36) and the offset -26.5 to 6.2 fF (3 sigma of 30 samples) against ±20 fF, both met on the schematic. The straps ran in a column of met3 lines in port order, so inn lay beside outp for 600 um and picked up 42 fF, feedback on the B side only: 17% of the low range's 250 fF Ci and a mismatch between the two sides that the carrier's common mode turned into offset. In the channels the tracks came in order of first use, so inp also ran beside cirb. Every strap and every channel now follows one order in which each input and output sits between two quiet nets, with its twin beside the same kind, and a channel that carries an input or output also gets those quiet neighbours as shield tracks. The mirrored couplings then agree within 0.3 fF (inp to outn 0.43 fF, inn to outp 0.52 fF), and by hand at ss_cold the low range gives 5.624 mV/fF and the high range 1.4175 mV/fF.
+**The first whole sign-off on the extracted core missed the low-range sensitivity and the offset.** In the run of commit 2471ab1 the low range read 5.198 mV/fF at ss_cold (5.44 to 7.36) and the offset -26.5 to 6.2 fF (3 sigma of 30 samples) against ±20 fF, both met on the schematic. The straps ran in a column of met3 lines in port order, so inn lay beside outp for 600 um and picked up 42 fF, feedback on the B side only: 17% of the low range's 250 fF Ci and a mismatch between the two sides that the carrier's common mode turned into offset. In the channels the tracks came in order of first use, so inp also ran beside cirb. Every strap and every channel now follows one order in which each input and output sits between two quiet nets, with its twin beside the same kind, and a channel that carries an input or output also gets those quiet neighbours as shield tracks. The mirrored couplings then agree within 0.3 fF (inp to outn 0.43 fF, inn to outp 0.52 fF), and a run outside CI at ss_cold (`signoff sim signoff/karcv.toml transfer_low --corner ss_cold`) gives the low range 5.624 mV/fF and the high range 1.4175 mV/fF.
 
-**At the ss, -40 C, 4.5 V, low-passive crossing the extracted core expanded the +2 pF point by 8%.** transfer_high there read 1.854 mV/fF and 3.44% of full scale on the extracted core against 1.831 mV/fF and 0.45% on the schematic (doc/crossings.md). The strap order put outp between the bias nets ib and vbp, with 87.8 fF and 80.4 fF to them, so outp's carrier reached the bias lines (10 to 47 mV at 1 MHz on ib, vbt, vcn, vcp, vref and ctl, against under 1.4 mV on the schematic), and the SC CMFB, clocked in step with the carrier, turned that into an output common mode that moved about -78 mV/pF with dC. At +2 pF outp then fell to 1.11 V at its troughs, where the PMOS-only Ci switches stop conducting at -40 C, and Ci was cut from outp for 7% of each cycle. Replacing the two couplings with capacitors to avss in the extracted netlist (a diagnostic run by hand) took the points from -3.567/+3.901 V to -3.678/+3.746 V. The order now puts outp between avdd and vocm and keeps both outputs away from the bias nets (ib to outp 0.08 fF, outp to vbp 0.27 fF). On a copy at that crossing, transfer_high then gave 1.846 mV/fF and 1.57% and transfer_low 7.337 mV/fF, and at ff, 85 C, 4.5 V with low passives the nonlinearity fell from 1.82 to 0.61%. What is left at the slow, cold, low-passive crossing is the Ci switches, which clip there on the schematic too: a diagnostic netlist with an NMOS beside each PMOS switch made the ±2 pF points symmetric (-3.577 and +3.570 V). That change is not taken: the switches that conduct during the noise bench must stay PMOS alone, because the kit's fully-on nfet_g5v0d10v5 has negative thermal noise (design review, finding 5), so a wider PMOS or a lower output common mode is the way to that margin.
+**At the ss, -40 C, 4.5 V, low-passive crossing the extracted core expanded the +2 pF point by 8%.** transfer_high there read 1.854 mV/fF and 3.44% of full scale on the extracted core against 1.831 mV/fF and 0.45% on the schematic (doc/crossings.md). The strap order put outp between the bias nets ib and vbp, with 87.8 fF and 80.4 fF to them, so outp's carrier reached the bias lines (10 to 47 mV at 1 MHz on ib, vbt, vcn, vcp, vref and ctl, against under 1.4 mV on the schematic), and the SC CMFB, clocked in step with the carrier, turned that into an output common mode that moved about -78 mV/pF with dC. At +2 pF outp then fell to 1.11 V at its troughs, where the PMOS-only Ci switches stop conducting at -40 C, and Ci was cut from outp for 7% of each cycle. Replacing the two couplings with capacitors to avss in the extracted netlist (a diagnostic run outside CI with `signoff sim`) took the points from -3.567/+3.901 V to -3.678/+3.746 V. The order now puts outp between avdd and vocm and keeps both outputs away from the bias nets (ib to outp 0.08 fF, outp to vbp 0.27 fF). On a copy at that crossing, transfer_high then gave 1.846 mV/fF and 1.57% and transfer_low 7.337 mV/fF, and at ff, 85 C, 4.5 V with low passives the nonlinearity fell from 1.82 to 0.61%. What is left at the slow, cold, low-passive crossing is the Ci switches, which clip there on the schematic too: a diagnostic netlist with an NMOS beside each PMOS switch made the ±2 pF points symmetric (-3.577 and +3.570 V). That change is not taken: the switches that conduct during the noise bench must stay PMOS alone, because the kit's fully-on nfet_g5v0d10v5 has negative thermal noise (design review, finding 5), so a wider PMOS or a lower output common mode is the way to that margin.
 
-**The unmerged extraction ran the frame bench past 30 minutes.** An early revision of the core, 410 fingers as Magic extracts them, had not finished frame at tt after 30 minutes, while the same layout with its fingers merged by layout/merge_fingers.py finished in 15.6 minutes beside seven other simulations. Both configurations sign off with the merged netlist. On the finished core the merged netlist still costs time: frame took 16.0 minutes in the CI run of ae03c36 against about 13 on the schematic, and a run by hand at tt with nothing else on the machine had not finished after 16.5 minutes when it was stopped. The bench keeps its 40 ns step, and the overrun stands in signoff/pending.
+**The unmerged extraction ran the frame bench past 30 minutes.** An early revision of the core, 410 fingers as Magic extracts them, had not finished frame at tt after 30 minutes, while the same layout with its fingers merged by layout/merge_fingers.py finished in 15.6 minutes beside seven other simulations. Both configurations sign off with the merged netlist. On the finished core the merged netlist still costs time: frame took 16.0 minutes in the CI run of ae03c36 against about 13 on the schematic, and a run outside CI at tt (`signoff sim signoff/karcv.toml frame --corner tt`) with nothing else on the machine had not finished after 16.5 minutes when it was stopped. The bench keeps its 40 ns step, and the overrun stands in signoff/pending.
 
 **The gate-line resistor's nets merged with avss.** Its substrate tap first sat under the resistor, so the met1 straps from the ctl and ctlg contacts down to their tracks crossed the tap's met1. The tap now lies above the resistor and starts 6 um to its left, where the avss strap leaves it.
 
@@ -102,11 +102,11 @@ Before the core was assembled, one NMOS and one PMOS finger row and each passive
 
 **The high-range sensitivity read 1.845 mV/fF at ss, -40 C, 4.5 V with low passives, over its 1.84 limit.** Schematic run `signoff sim doc/crossings/karcv_crossings.toml transfer_high --corner ss_cold_lowrc` on commit 98fd2f4; the low range at the same crossing read 7.342 against 7.36. Low passives make Ci small, and at -40 C the demodulator's conversion gain rises with gm through its 2/(gm Rdeg) term, so the chain stood 16.5% above tt there, while the ff, 85 C, 5.5 V high-passive crossing stood 12.1% below. The design centre had been set on the three sign-off corners only. The demodulator's degeneration resistor is now 0.9% longer (l = 182.9 um, about 21.0 kohm), which lowers the chain gain by about 0.8% and centres both ranges between those two crossings: the same runs on the work tree after the change give 1.831 and 7.289 at ss_cold_lowrc, 1.381 and 5.473 at ff_hot_highrc, and 1.572 and 6.247 at tt, where frame's whole-frame gain reads 1.545 mV/fF. The margins left are 0.5% at the top of the high range and 0.6% at the bottom of the low range; narrowing the spread itself needs a larger gm Rdeg in the demodulator.
 
-**Nonlinearity read 0.67% of full scale at ff, 85 C, 4.5 V with low passives, over the 0.5% stretch goal (the 2% row is met).** Schematic run `signoff sim doc/crossings/karcv_crossings.toml transfer_high --corner ff_hot_low` on commit 98fd2f4: both ±2 pF points fall 1.4 to 1.7% short of the line through the ±1 pF points. At that crossing the CA's differential output sits 0.33 V below zero with dC = 0, so at ±2 pF its negative peak reaches -1.45 V at the demodulator's input, past the 1.4 V the degenerated pair is sized for. A diagnostic deck of the demodulator and filter alone (run by hand with signoff sim at ff_hot_low and ff_hot, not kept in the project) lost 2.0% at a 1.14 V peak with that 0.33 V offset and 0.9% without it, and 1.0% and 0.7% at 5.5 V, so the loss grows with the offset and at the lower supply. Not mended: the CA's offset belongs to karcv_ca, and widening the demodulator's range moves every corner. It stays in signoff/pending.
+**Nonlinearity read 0.67% of full scale at ff, 85 C, 4.5 V with low passives, over the 0.5% stretch goal (the 2% row is met).** Schematic run `signoff sim doc/crossings/karcv_crossings.toml transfer_high --corner ff_hot_low` on commit 98fd2f4: both ±2 pF points fall 1.4 to 1.7% short of the line through the ±1 pF points. At that crossing the CA's differential output sits 0.33 V below zero with dC = 0, so at ±2 pF its negative peak reaches -1.45 V at the demodulator's input, past the 1.4 V the degenerated pair is sized for. A diagnostic deck of the demodulator and filter alone (run outside CI with `signoff sim` at ff_hot_low and ff_hot, not kept in the project) lost 2.0% at a 1.14 V peak with that 0.33 V offset and 0.9% without it, and 1.0% and 0.7% at 5.5 V, so the loss grows with the offset and at the lower supply. Not mended: the CA's offset belongs to karcv_ca, and widening the demodulator's range moves every corner. It stays in signoff/pending.
 
 **The extracted core missed the sensitivity window at three crossings.** `signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER` with the extracted karcv_ca (doc/crossings.md, runs on 2026-12-23 over commits 75d19e8 to 42849e1, between which the decks, netlists and layout did not change) gave a low-range sensitivity of 7.466 mV/fF at ss, -40 C, 4.5 V with low passives, 5.382 at ff, 85 C, 5.5 V with high passives and 5.437 at ss, 85 C, 4.5 V, against 5.44 to 7.36, and at the first of these the high range read 1.854 mV/fF with 3.44% of full scale nonlinearity. The schematic core gave 7.289, 5.473, 5.531, 1.831 mV/fF and 0.45% there. The expansion at ss, -40 C came from outp's strap beside the bias nets (see the charge amplifier layout notes), and the strap-order change of commit 983a060 mended it: the same crossings then give 7.337, 5.387 and 5.448 mV/fF in the low range and 1.846 mV/fF with 1.57% in the high range. Two misses are left, the low range at ff, 85 C, 5.5 V with high passives (1.0% under) and the high range at ss, -40 C, 4.5 V with low passives (0.3% over). The low range then spans 5.387 to 7.337 mV/fF over the crossings, a ratio of 1.362 against the window's 1.353, so no trim of the chain's gain mends both ends; the spread has to shrink (the demodulator's gm Rdeg, and the Ci switches' margin at -40 C). The NMOS halves on the Ci switches, the new demodulator and the filter's gain later closed both misses (doc/crossings.md).
 
-**The rate channel resolved only 0.33 aF/rtHz at tt.** The charge amplifier alone gives 0.090, but the demodulator and filter added 118 nV/rtHz at the filter input (model bench block runs in the CI run of 983a060). The demodulator had one tail source a side with its degeneration resistor between the two sources, so each tail's noise current went straight into its own side, flicker included (its corner sat at 0.6 MHz at tt). Those tails were 69% of the downstream power and the PMOS bleed sources on the outputs another 18%. The demodulator now has one 280 uA tail feeding both sources through equal 6.07 kohm resistors, so the tail's noise is common mode, and the bleed sources are gone. The downstream figure at tt is 40.8 nV/rtHz (block runs on a scratch copy of the same circuits, `signoff sim signoff/karcv.toml model_blocks --corner tt`).
+**The rate channel resolved only 0.33 aF/rtHz at tt.** The charge amplifier alone gives 0.090, but the demodulator and filter added 118 nV/rtHz at the filter input (model bench block runs in the CI run of 983a060). The demodulator had one tail source a side with its degeneration resistor between the two sources, so each tail's noise current went straight into its own side, flicker included (its corner sat at 0.6 MHz at tt). Those tails were 69% of the downstream power and the PMOS bleed sources on the outputs another 18%. The demodulator now has one 280 uA tail feeding both sources through equal 6.07 kohm resistors, so the tail's noise is common mode, and the bleed sources are gone. The downstream figure is 40.8, 37.5 and 42.5 nV/rtHz at tt, ss_cold and ff_hot in the model bench of the CI run of 801bd51, and the rate channel resolves 0.185, 0.170 and 0.194 aF/rtHz.
 
 **The first shared-tail sketch left the pair 0.41 V of headroom at ss, -40 C, 4.5 V.** With 13.8 kohm loads and 230 uA, the outputs sat at 2.66 V against the 2.25 V input common mode, and each output dips by its carrier swing at the full-scale peak, so the pair's gate rose 1.07 V above its drain and the gain at full scale with the CA's worst offset fell 3.2% below its small-signal value (a development copy of the demod_range deck, `signoff sim` at ss_cold on a scratch copy). Loads of 10.8 kohm raise the output common mode to 2.78 V there. demod_range at ss_cold now reads 0.92 V from gate to drain at the worst instant, and the gain at full scale on the CA's worst offset is 0.8% under its small-signal value.
 
@@ -114,15 +114,17 @@ Before the core was assembled, one NMOS and one PMOS finger row and each passive
 
 **The pair's width did not narrow the demodulator's gain spread.** The conversion gain moved from 0.693 at ff_hot to 0.726 at ss_cold with w=400 pairs, and by about the same with w=200 or w=600 l=0.5. With lo held static the transconductance gain is 1.102, 1.084 and 1.063 at ss_cold, tt and ff_hot, and the switched gain is 2/pi of it to four places at every corner (demod_range, switching_ratio 0.6364 to 0.6366), so the switching adds nothing to the spread. The resistor ratios are the same at every corner to 0.02%, which leaves 1/gm against the degeneration. The spread is now 0.677 to 0.702, ±1.8%, against ±2.3% before.
 
-**With the quiet demodulator the filter became the largest noise term.** A sketch with the old filter gave 43.6 nV/rtHz at tt, of which the filter's resistors and first-stage pair made about 70%, the second integrator's 79 kohm input resistor the largest single pair of terms. Referred to the filter input, that resistor's noise scales with its value over the damping resistor, so it is now 33.5 kohm with an 80 pF integrating capacitor in place of 40 pF, which keeps the pole frequency and Q (fitted 46.3 kHz and 0.760 against 46.4 kHz and 0.762). The feedback resistor sets the DC gain, 4.73, which centres the sensitivity with the demodulator's lower gain of 0.69. The filter's phase margins are unchanged (stability, 88.0, 97.1 and 81.7 degrees).
+**With the quiet demodulator the filter became the largest noise term.** A sketch with the old filter gave 43.6 nV/rtHz at tt, of which the filter's resistors and first-stage pair made about 70%, the second integrator's 79 kohm input resistor the largest single pair of terms. Referred to the filter input, that resistor's noise scales with its value over the damping resistor, so it is now 33.5 kohm with an 80 pF integrating capacitor in place of 40 pF, which keeps the pole frequency and Q (fitted 46.3 kHz and 0.760 at tt in the CI run of 801bd51, against 46.4 kHz and 0.762 before). The feedback resistor sets the DC gain, 4.73, which centres the sensitivity with the demodulator's lower gain of 0.69. The filter's phase margins are unchanged (stability in the CI run of 801bd51, 87.7, 97.0 and 81.6 degrees at tt, ss_cold and ff_hot, against 88.1, 97.2 and 81.7 before).
 
 **The downstream run gives no figure at ss, -40 C, 5.5 V.** At that crossing the filter's blanking gates Xng3p and Xng3n, fully on at Vds = 0, give -5e-18 to -8e-18 V^2/Hz (`signoff sim doc/crossings/karcv_crossings.toml model_blocks --corner ss_cold_high` on scratch copies, with the old filter too), too large to count as negligible, so the block runs withhold the figure as they must. The sign-off corners are not affected. Not mended: the model bench does not run at the crossings.
+
+**The transistor offset spread widened from -14.5 to 17.0 fF to -18.5 to 18.0 fF.** Offset bench, 30 samples at tt, CI runs of 983a060 and 801bd51. The new demodulator's loads are 10.8 kohm of res_high_po 2.85 um wide, 268 um2 each against 1120 um2 before, and its degeneration resistors 148 um2, so their mismatch is larger, and the offset budget asked for at least 750 um2 a load. The row is met with 1.5 fF to spare. Not mended in this release: wider loads of the same value keep the gain and noise and need only area, and the demodulator is to be drawn next.
 
 ## Model and its block runs
 
 **The block runs gave no model parameters at ss_cold.** The downstream .noise run holds lo static, so one pull-down of the demodulator's quad-gate drivers is a fully-on nfet_g5v0d10v5 at Vds = 0, and at -40 C the kit gives it -1.9e-50 V^2/Hz (`signoff sim signoff/karcv.toml model --corner ss_cold`, 2026-12-23). Holding lo the other way moves the term to the other driver. That gate node has no path to the output, so a negative term smaller than 1e-9 of the summed positive terms is now counted as zero and named in a note, and any larger negative term or NaN still voids the run. The noise bench keeps its strict rule, since it has no such device.
 
-**A static-lo .noise put 0.8 uV/rtHz of downstream noise at the filter input.** Almost all of it was flicker noise of the demodulator's tail sources at 2.75 kHz, which the switching quad moves up to the carrier in operation. The devices ahead of the quad (tails, pair, degeneration and tail reference) are now taken from a second .noise at the carrier plus 2.75 kHz at the demodulator output, and the rest from the 2.75 kHz run divided by the filter gain. The figure is still 118 nV/rtHz at tt, mostly the tails' white noise, against the plan's allowance of 42 nV/rtHz. It makes the system resolution 0.33 aF/rtHz at tt against 0.090 for the charge amplifier alone (the resolution row counts the charge amplifier only, and is met). The shared-tail demodulator described under the demodulator notes later mended it.
+**A static-lo .noise put 0.8 uV/rtHz of downstream noise at the filter input.** Almost all of it was flicker noise of the demodulator's tail sources at 2.75 kHz, which the switching quad moves up to the carrier in operation. The devices ahead of the quad (tails, pair, degeneration and tail reference) are now taken from a second .noise at the carrier plus 2.75 kHz at the demodulator output, and the rest from the 2.75 kHz run divided by the filter gain. The figure is still 118 nV/rtHz at tt, mostly the tails' white noise, against the 42 nV/rtHz that the design's noise budget then allowed (45 in the README's design budgets now). It makes the system resolution 0.33 aF/rtHz at tt against 0.090 for the charge amplifier alone (the resolution row counts the charge amplifier only, and is met). The shared-tail demodulator described under the demodulator notes later mended it.
 
 **The model offset bench lost two samples of three.** In a mismatch sample the CA's AC block run put the CMO output within 0.5 V of a rail, and the operating-point check withheld the figures (`signoff sim signoff/karcv.toml model_offset --samples 30`, 20 of 30 samples). The DC servos hold the inputs at vicm through Ci with a gain of 1000, and the CMO's own offset of a few mV, times that gain, then drives its output to the rail. In operation the reset leaves the CMO balanced and the input common mode takes up its offset. The model offset bench now runs the gain chain's block runs with the kit's mismatch off and only the Cfb run with the sample's own, since the model's input-referred offset is the Cfb term alone. All 30 samples then give a figure.
 
