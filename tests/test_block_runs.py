@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import math
 import sys
@@ -6,17 +5,11 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from modules import load
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[name] = module
-    spec.loader.exec_module(module)
-    return module
 
 
 blocks = load("block_runs", ROOT / "benches" / "model" / "block_runs.py")

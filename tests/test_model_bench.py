@@ -1,21 +1,14 @@
-import importlib.util
 import json
 import math
 import sys
 from pathlib import Path
 
 import pytest
+from modules import load
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[name] = module
-    spec.loader.exec_module(module)
-    return module
 
 
 model_bench = load("model_bench", ROOT / "benches" / "model" / "model_bench.py")
