@@ -238,9 +238,10 @@ def test_window_edge_whole_sweep_and_none():
         source.largest_inside([200, 50, 1000], [1.5, 1.5, 1.5], 1.36, 1.84)
 
 
-def test_negligible_negative_term_is_zeroed():
+def test_downstream_negligible_negative_term_is_zeroed():
+    # the downstream run takes the noise post's rule
     terms = {"m.xdemod.xnt.msky130": 4e-15, "m.xdemod.xnb2.msky130": -1.9e-50, "r.xlpf.xr1": 1e-15}
-    cleaned, dropped = blocks.drop_negligible_negatives(terms, ["m.xdemod.xnb2.msky130"])
+    cleaned, dropped = post.drop_negligible_negatives(terms)
     assert dropped == ["m.xdemod.xnb2.msky130"]
     assert cleaned["m.xdemod.xnb2.msky130"] == 0.0
     assert cleaned["m.xdemod.xnt.msky130"] == 4e-15
@@ -248,7 +249,7 @@ def test_negligible_negative_term_is_zeroed():
 
 def test_sizable_negative_term_and_nan_stay():
     terms = {"m.xdemod.xnt.msky130": 4e-15, "m.xdemod.xnb2.msky130": -1e-20, "r.xlpf.xr1": math.nan}
-    cleaned, dropped = blocks.drop_negligible_negatives(terms, ["m.xdemod.xnb2.msky130", "r.xlpf.xr1"])
+    cleaned, dropped = post.drop_negligible_negatives(terms)
     assert dropped == []
     assert cleaned["m.xdemod.xnb2.msky130"] == -1e-20
     assert math.isnan(cleaned["r.xlpf.xr1"])
@@ -256,7 +257,7 @@ def test_sizable_negative_term_and_nan_stay():
 
 def test_negative_term_with_no_positive_total_stays():
     terms = {"m.xdemod.xnb2.msky130": -1.9e-50}
-    _, dropped = blocks.drop_negligible_negatives(terms, ["m.xdemod.xnb2.msky130"])
+    _, dropped = post.drop_negligible_negatives(terms)
     assert dropped == []
 
 

@@ -202,29 +202,6 @@ CIRCUIT_TERM = re.compile(r"^[mr]\.(xdemod|xlpf|xbias)\.")
 RES_HIGH_PO_TERM = re.compile(r"^r\.(xdemod|xlpf|xbias)\.\S+\.(rbody|rhead)$")
 
 
-# A negative term this far below the total cannot move the figure; larger ones still fail.
-NEGLIGIBLE_FRACTION = 1e-9
-
-
-def drop_negligible_negatives(terms, unsound_names):
-    """Terms with negligible negative values set to zero, and the names of those terms.
-
-    With lo static, one pull-down of the quad-gate drivers is a fully-on nfet_g5v0d10v5 at
-    Vds = 0, whose model noise the kit gives as about -2e-50 V^2/Hz at -40 C. Its gate node
-    has no path to the output. Any NaN, or any negative term that is not negligible against
-    the sum of the positive terms, is left in place for the caller to reject.
-    """
-    total = sum(value for value in terms.values() if math.isfinite(value) and value > 0)
-    cleaned = dict(terms)
-    dropped = []
-    for name in unsound_names:
-        value = terms[name]
-        if math.isfinite(value) and value < 0 and total > 0 and -value <= NEGLIGIBLE_FRACTION * total:
-            cleaned[name] = 0.0
-            dropped.append(name)
-    return cleaned, dropped
-
-
 def downstream_from_terms(base_terms, carrier_terms, lpf_gain_magnitude, part=None):
     """Differential density at the filter input (V/rtHz) from two .noise runs with lo static.
 
@@ -439,12 +416,13 @@ def ca_noise(env, workdir):
     folder = run_deck(env, Path(workdir) / "ca_noise", *load_deck(ROOT / "benches" / "noise.sp"))
     post = _load_noise_post()
     try:
-        terms = post.read_terms(folder / "noise_terms.txt")
-        if bad := post.unsound(terms):
-            raise BlockRunError(f"{len(bad)} CA noise terms are negative or not a number, first {bad[0]}")
+        # the noise bench's own rules: negligible negative terms named, resistors must make noise
+        _, notes = post.judge("CA noise", post.read_terms(folder / "noise_terms.txt"))
         resolution, _ = post.read_estimate(folder / "noise_estimate.txt")
     except post.MeasurementError as error:
         raise BlockRunError(f"CA noise: {error}") from None
+    for note in notes:
+        print(note)
     return {"ca_noise_af_rthz": resolution}
 
 
@@ -458,7 +436,7 @@ def downstream_noise(env, workdir):
             terms[run] = post.read_terms(folder / f"noise_terms_{run}.txt")
         except post.MeasurementError as error:
             raise BlockRunError(f"downstream noise: {error}") from None
-        terms[run], dropped = drop_negligible_negatives(terms[run], post.unsound(terms[run]))
+        terms[run], dropped = post.drop_negligible_negatives(terms[run])
         for name in dropped:
             print(f"note: downstream noise, {run} run: {name} reads a negative term many orders below "
                   "the total and is counted as zero")

@@ -85,7 +85,7 @@ def unsound(terms):
 def drop_negligible_negatives(terms):
     """Terms with negligible negative values set to zero, and the names of those terms.
 
-    The kit gives a fully-on nfet_g5v0d10v5 at Vds = 0 (a closed Ci switch) a tiny negative
+    The kit gives a fully-on nfet_g5v0d10v5 at Vds = 0 (a closed switch) a tiny negative
     thermal noise. A negative term under NEGLIGIBLE_FRACTION of the summed positive terms is
     counted as zero; NaN and larger negative terms are left for the caller to reject.
     """
