@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Gain for the amplitude-modulated input over the first frame's valid window, and the output error where valid rises."""
+"""Gain for the amplitude-modulated input over the first frame, and the output error where valid rises."""
 
 import argparse
 import os
@@ -66,23 +66,27 @@ def frame_figures(time, vout, rst, valid, am_ff, am_hz, level):
     keep = (time >= start) & (time < stop)
     grid, signal = resample(time[keep], vout[keep], 10e-9)
 
-    # gain from the sine through the valid samples
+    # Gain from the sine through the whole frame, blank and hold included. With one frame the
+    # figure moves by a few per cent with where the blank falls on the modulation.
+    amplitude, phase, _ = sine_fit(grid, signal, am_hz)
+    # The filter lags by a few degrees; a phase near 180 degrees is an inverted output.
+    sign = 1.0 if np.cos(phase) > 0 else -1.0
+    gain = sign * amplitude * 1e3 / am_ff
+
+    # the settled response, the sine through the valid samples
     marked = np.interp(grid, time, valid) > level["valid"]
     if marked.sum() < len(grid) // 2:
         raise MeasurementError("valid is high for less than half of the first frame")
     if grid[marked][-1] - grid[marked][0] < 1 / am_hz:
         raise MeasurementError("the valid window is shorter than one period of the modulation")
-    amplitude, phase, settled = sine_fit(grid[marked], signal[marked], am_hz)
-    # The filter lags by a few degrees; a phase near 180 degrees is an inverted output.
-    sign = 1.0 if np.cos(phase) > 0 else -1.0
-    gain = sign * amplitude * 1e3 / am_ff
+    settled_amplitude, _, settled = sine_fit(grid[marked], signal[marked], am_hz)
 
     # where valid rises, the output must already sit on that sine
     edges = rising_edges(time, valid, level["valid"])
     edges = edges[(edges > start) & (edges < stop)]
     if len(edges) == 0:
         raise MeasurementError("valid never rises inside the first frame")
-    error = 100 * abs(np.interp(edges[0], time, vout) - settled(edges[0])) / amplitude
+    error = 100 * abs(np.interp(edges[0], time, vout) - settled(edges[0])) / settled_amplitude
     return gain, error
 
 

@@ -41,7 +41,7 @@ The figures are from `.ci/run` (that is, `make test`, which builds the layout an
 | Startup, supplies at 90% to output within 1% | at most 100 us | 71.0 | 75.3 | 66.7 | startup | extracted core | met |
 | Reset period at the switches | 512 cycles | 512 | | | frame | extracted core | met |
 | Blanking after reset release | 16 cycles | 16 | | | frame | extracted core | met |
-| Whole-frame gain, 2.75 kHz AM at full scale, first frame's valid window | 1.36 to 1.84 mV/fF | 1.599 | | | frame | extracted core | met |
+| Whole-frame gain, 2.75 kHz AM at full scale, over the first frame, blank included | 1.36 to 1.84 mV/fF | 1.566 | | | frame | extracted core | met |
 | Output error where valid rises (own row) | at most 1% | 0.219 | 0.082 | 0.008 | modes | extracted core | met |
 | CMO output at reset release, distance from vocm (own row) | at most 0.2 V | 0.114 | 0.086 | 0.130 | recovery | extracted core | met |
 | Model against transistors, high-range sensitivity | at most 3% | 0.683 | 0.442 | 1.163 | model | model, extracted core | met |
@@ -54,7 +54,7 @@ The figures are from `.ci/run` (that is, `make test`, which builds the layout an
 
 The planted faults are the CMO's Miller capacitors on vocm (input loop phase margin), blanking one cycle short (sequencer bench), the CMO without its reset (its release row), one of the sixteen Cfb units of one side removed (model offset, about −250 fF) and lo and lob swapped (model against transistors), with the input-pair gate slip in the layout (LVS) in signoff/karcv_ca.toml.
 
-The rate-channel figure is the charge amplifier's .noise estimate times π/2 for square-wave folding, root-sum-square with the demodulator's and filter's density at the filter input referred to the input. The demodulator has one tail shared by both sides, so its noise is common mode, and the downstream density is 40.8, 37.5 and 42.5 nV/rtHz at tt, ss_cold and ff_hot against a budget of 45 (118 before). The whole-frame gain is now fitted over the first frame's valid window; the old fit over whole frames, blanks included, depended on where the blank fell on the modulation (doc/design_notes.md).
+The rate-channel figure is the charge amplifier's .noise estimate times π/2 for square-wave folding, root-sum-square with the demodulator's and filter's density at the filter input referred to the input. The demodulator has one tail shared by both sides, so its noise is common mode, and the downstream density is 40.8, 37.5 and 42.5 nV/rtHz at tt, ss_cold and ff_hot against a budget of 45 (118 before). The frame bench now runs one frame. In the CI run its post fitted the AM gain over the valid window only and read 1.599 mV/fF, which leaves out the blanking that the locked row names. The post now fits the whole first frame, blank included, as before; run on the CI run's own waveform it gives 1.566 mV/fF, the figure in the table, and the frame bench rerun outside CI after that change (`signoff sim signoff/karcv.toml frame --corner tt`, extracted core) gives the same 1.566 mV/fF with 512 and 16 cycles in 9.7 minutes (doc/design_notes.md).
 
 ### CI time
 

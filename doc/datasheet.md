@@ -78,7 +78,7 @@ The rows come from `signoff run signoff/karcv.toml` in CI (`.ci/run`) on a fresh
 | Startup, supplies at 90% to output within 1% (µs) | at most 100 | 71.0 | 75.3 | 66.7 | 75.3 | extracted core | startup, CI |
 | Output error where valid rises (%) | at most 1 (own row) | 0.219 | 0.082 | 0.008 | 0.219 | extracted core | modes, CI |
 | Reset period and blanking at the switches (cycles) | 512 and 16 | 512, 16 | | | | extracted core | frame, CI |
-| Whole-frame gain, 2.75 kHz AM at full scale, first frame's valid window (mV/fF) | 1.36 to 1.84 | 1.599 | | | 1.599 | extracted core | frame, CI |
+| Whole-frame gain, 2.75 kHz AM at full scale, over the first frame, blank included (mV/fF) | 1.36 to 1.84 | 1.566 | | | 1.566 | extracted core | frame: the CI waveform with the whole-frame post, and the same figure from frame rerun outside CI after that change |
 | Model against transistors, high-range sensitivity (%) | at most 3 | 0.683 | 0.442 | 1.163 | 1.163 | model and extracted core | model, CI |
 | Sequencer bench, failures and unknown outputs, RTL | 0 and 0 | 0, 0 | | | | RTL in Icarus | seq_bench, CI |
 | Sequencer bench on the routed netlist, failures and unknown outputs | 0 and 0 (own rows) | 0, 0 | | | | gate netlist in Icarus | seq_flow, CI |

@@ -30,7 +30,7 @@ Each note is a failure met while the first transistor-level version of karcv was
 
 **The shortened modes bench first lost its third comparison.** Holding rst_n low clears the range synchroniser while range_lo is still high, so a second range change follows the reset release by three cycles and valid rose at 417 us instead of 414. The 516 us run ended before the third comparison and the post failed ("valid rose 2 times"). The run now ends at 520 us, and the deck says why.
 
-**The whole-frame gain depended on where the blank fell on the modulation.** The frame post fitted the 2.75 kHz sine over every sample of whole frames, so the 17-cycle holds pulled the fit by an amount set by the modulation's phase: on one record a fit over each whole frame gave 1.5227 or 1.5571 mV/fF. The shortened bench fits over the first frame's valid window only, which gave 1.55465 and 1.55505 mV/fF on the first and second frames of the same record, against 1.532 from the old post.
+**The whole-frame gain depended on where the blank fell on the modulation.** The frame post fitted the 2.75 kHz sine over every sample of whole frames, so the 17-cycle holds pulled the fit by an amount set by the modulation's phase: on one record a fit over each whole frame gave 1.5227 or 1.5571 mV/fF. A fit over the valid window alone gave 1.55465 and 1.55505 mV/fF on the two frames of the same record, and the shortened bench first used it, but the locked row asks for the gain with blanking included, so the post fits the whole first frame again. On the waveform of the CI run of 801bd51 the two fits give 1.566 (whole frame) and 1.599 mV/fF (valid window); the row reads the first. One frame leaves the figure a few per cent dependent on the modulation's phase at the blank, which stays far inside the 1.36 to 1.84 window.
 
 ## Charge amplifier (karcv_ca)
 
