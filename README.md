@@ -12,7 +12,7 @@ The input common-mode amplifier (CMO) senses the mean of the two inputs and driv
 
 ## Results
 
-The figures are from `.ci/run` (that is, `make test`, which builds the layout and then runs `signoff run` on signoff/karcv.toml and signoff/karcv_ca.toml) in a fresh clone of commit 801bd51 with an empty HOME, on 2026-12-23. signoff/karcv.toml ended SIGNOFF PASS, with every row met and its five planted faults caught. signoff/karcv_ca.toml ended SIGNOFF OPEN, with zero DRC errors, an LVS match and its planted layout fault caught, and its five rows open as the next paragraph explains. 218 pytest tests passed. The commits after 801bd51 change documents, the text of signoff/pending and the tests' module loader (tests/modules.py), with which the 218 tests pass again. A run leaves its own tables in build/signoff/NAME/spec/table.md. The [datasheet](doc/datasheet.md) gives every figure with its limit, source and run, the model, the system resolution and the plots.
+The figures are from `.ci/run` (that is, `make test`, which builds the layout and then runs `signoff run` on signoff/karcv.toml and signoff/karcv_ca.toml) in a fresh clone of commit 801bd51 with an empty HOME, on 2026-12-23. signoff/karcv.toml ended SIGNOFF PASS, with every row met and its five planted faults caught. signoff/karcv_ca.toml ended SIGNOFF OPEN, with zero DRC errors, an LVS match and its planted layout fault caught, and its five rows open as the next paragraph explains. 218 pytest tests passed. The commits after 801bd51 change documents, the text of signoff/pending, the tests' module loader, the block runs' use of the noise post's term rules (the model bench's block runs at ss_cold then give the CI figures again) and the frame post (below); the 218 tests pass on the last commit, and the whole .ci/run was not repeated. A run leaves its own tables in build/signoff/NAME/spec/table.md. The [datasheet](doc/datasheet.md) gives every figure with its limit, source and run, the model, the system resolution and the plots.
 
 "Extracted core" means the bench ran the extracted karcv_ca with the other blocks as schematics, which is what the specification asks for ("extracted where drawn"). In signoff's analog kind a row fails while any block of its bench has no layout, and the noise and loop benches hold karcv_bias and karcv_cmo (cm_output also karcv_demod), which are not drawn yet. So resolution and the four loop rows of signoff/karcv_ca.toml stand in signoff/pending as parts not drawn yet, and the same rows in signoff/karcv.toml, run on the same decks with the extracted core, gate in their place.
 
