@@ -120,7 +120,7 @@ Before the core was assembled, one NMOS and one PMOS finger row and each passive
 
 **The transistor offset spread widened from -14.5 to 17.0 fF to -18.5 to 18.0 fF.** Offset bench, 30 samples at tt, CI runs of 983a060 and 801bd51. The new demodulator's loads are 10.8 kohm of res_high_po 2.85 um wide, 268 um2 each against 1120 um2 before, and its degeneration resistors 148 um2, so their mismatch is larger, and the offset budget asked for at least 750 um2 a load. The row is met with 1.5 fF to spare. Not mended in this release: wider loads of the same value keep the gain and noise and need only area, and the demodulator is to be drawn next.
 
-**The demodulator range record gave no figures on its first runs.** Its deck saved only the transient's nodes, so the operating point's vectors were missing, and after the transient the DC gain, made in the operating point's plot, was out of reach. The deck now saves vicm's copy too and reads op1.dc_gain from the transient's plot.
+**The demodulator range record gave no figures on its first runs.** Its deck saved only the transient's nodes, so the operating point's vectors were missing, and after the transient the DC gain, made in the operating point's plot, was out of reach. The deck now saves v(xzero.vocm) as well and reads op1.dc_gain from the transient's plot.
 
 ## Model and its block runs
 
