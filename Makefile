@@ -49,15 +49,17 @@ signoff: rtl layout
 	done
 	@echo "== signoff/pending"; cat signoff/pending
 
-# The drawn core, its extraction and the merged netlist that sign-off simulates
-layout: build/merged/karcv_ca.spice
+# The drawn blocks, their extraction and the merged netlists that sign-off simulates
+DRAWN = karcv_ca karcv_bias karcv_cmo karcv_demod
 
-build/layout/karcv_ca.gds: layout/karcv_ca.py
+layout: $(DRAWN:%=build/merged/%.spice)
+
+build/layout/%.gds: layout/%.py layout/primitives.py
 	mkdir -p build/layout
-	$(PYTHON_EXE) layout/karcv_ca.py $@
+	$(PYTHON_EXE) layout/$*.py $@
 
-build/extracted/karcv_ca.spice: build/layout/karcv_ca.gds spice/karcv_ca.spice
-	signoff extract layout/extract.toml karcv_ca
+build/extracted/%.spice: build/layout/%.gds spice/%.spice
+	signoff extract layout/extract.toml $*
 
 # Extracted netlists with their parallel fingers merged into nf instances
 build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
