@@ -58,20 +58,25 @@ build/layout/%.gds: layout/%.py layout/primitives.py
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/$*.py $@
 
+.SECONDARY: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/extracted/%.spice)
+
 build/extracted/%.spice: build/layout/%.gds spice/%.spice
 	signoff extract layout/extract.toml $*
 
 # Extracted netlists with their parallel fingers merged into nf instances
-build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
+build/merged/%.spice: build/extracted/%.spice spice/%.spice layout/merge_fingers.py
 	mkdir -p build/merged
-	python3 layout/merge_fingers.py $< $@
+	python3 layout/merge_fingers.py $< $@ spice/$*.spice
 
-# Picture of the drawn core for the datasheet
-LAYOUT_GDS = build/layout/karcv_ca.gds
-LAYOUT_PNG = doc/karcv_ca_layout.png
+# Pictures of the drawn blocks for the datasheet. The CMO is the narrowest block, so its
+# picture is narrower too, to keep about the same scale of 4 to 5 pixels per micron.
+PICTURE_WIDTH = 1000
+PICTURE_WIDTH_karcv_cmo = 700
 
-layout-picture: $(LAYOUT_GDS) layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $(LAYOUT_GDS) $(LAYOUT_PNG)
+layout-picture: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ $(or $(PICTURE_WIDTH_$*),$(PICTURE_WIDTH))
 
 # Long records for the datasheet, outside CI. Each writes its data under build/records,
 # its plots to doc/plots and its summary to doc/records, failures included.

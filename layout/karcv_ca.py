@@ -3,14 +3,16 @@ import sys
 
 import klayout.db as db
 
-from primitives import (BAR, BAR_GAP, CAPM_M3_ENCLOSURE, MIM_GAP, SPINE_PITCH, SPINE_W, STRAP_W, TRACK_PITCH,
+from primitives import (BAR, BAR_GAP, CAPM_M3_ENCLOSURE, CAPM_VIA3_ENCLOSURE, MIM_GAP, SPINE_PITCH, SPINE_W, STRAP_W, TRACK_PITCH,
                         VIA2_SIZE, VIA3_SIZE, VIA_SPACE, Canvas, Row, cut_array, mim_unit, rect,
-                        res_high_po, snap, substrate_tap, via2_stack, wire_tracks)
+                        TRACK_W, res_high_po, snap, substrate_tap, via2_stack, wire_tracks)
 
-# Ci row
+# Ci row. A units (inp) and B units (inn) each have their centroid at the row's centre, and
+# the row with its tabs, rails and buses is the same turned by 180 degrees, with A and B
+# exchanged, so the fixed units (cifa, cifb) sit beside the centre with like neighbours.
 CI_SIDE = 11.03
-CI_ORDER = "DABABBABAD"
-CI_BOTTOMS = ["avss", "cira", "cirb", "cifa", "cifb", "cirb", "cira", "cirb", "cira", "avss"]
+CI_ORDER = "DABBABAABD"
+CI_BOTTOMS = ["avss", "cira", "cirb", "cirb", "cifa", "cifb", "cira", "cira", "cirb", "avss"]
 TAB = 2.0
 # Magic counts met4 over met3 under a capm at 84 aF/um2 as if the top plate were not
 # there, so the top plate is contacted through a small pad at the tab, not a full cover.
@@ -24,11 +26,12 @@ CS_SIDE = 5.33
 # ccp and ccn share one ctl plate, so only the capm spacing applies between them
 CC_GAP = 1.0
 def ci_array(layout, cell, origin):
-    """The Ci row D A B A B B A B A D; origin is the lower-left corner of the first capm.
+    """The Ci row; origin is the lower-left corner of the first capm.
 
-    A tops go down to the inp rail and A bottoms down to the cira bus; the B side is the
-    same mirrored upwards. Returns met4 rails for inp and inn, and met3 tab ends at the
-    row's lower (cira, cifa, avss) and upper (cirb, cifb) edges.
+    A units take their top plate south to the inp rail and their bottom plate south to the
+    cira bus; B units do the same northwards from the other third of the unit. Returns met4
+    rails for inp and inn, and met3 tab ends below the row (cira, cifa, avss) and above it
+    (cirb, cifb, avss_upper).
     """
     x0, y0 = origin.x, origin.y
     side = CI_SIDE
@@ -44,86 +47,88 @@ def ci_array(layout, cell, origin):
     avss_far = avss_near + BUS
     edge = avss_far + 1.5
 
+    # the range buses leave the row at the outermost units, one at each end
+    terminal_units = {"cira": CI_BOTTOMS.index("cira"),
+                      "cirb": len(CI_BOTTOMS) - 1 - CI_BOTTOMS[::-1].index("cirb")}
     terminals = {}
 
     for index, kind in enumerate(CI_ORDER):
         x = x0 + index * pitch
+        left_third = x + 1.0
+        right_third = x + side - 1.0 - TAB
         net_bottom = CI_BOTTOMS[index]
-        net_top = {"A": "inp", "B": "inn", "D": "avss"}[kind]
-        edges = {"A": ("south",), "B": ("north",), "D": ("south", "north")}[kind]
-        mim_unit(layout, cell, db.DPoint(x, y0), side, net_top, net_bottom, PAD, edges, 1.0)
-
-        # met4 tab on the left third, met3 tab on the right third
-        top_left = x + 1.0
-        bottom_left = x + side - 1.0 - TAB
 
         if kind == "D":
-            # dummy: a tab each way to the avss lines, top plate tied to it on the way
+            # dummy: top and bottom plates to avss, a tab each way, turned like the units
+            mim_unit(layout, cell, db.DPoint(x, y0), side, "avss", net_bottom, PAD, ("south",), 1.0)
             for sign in (-1, 1):
+                pad_x, tab_x = (left_third, right_third) if sign < 0 else (right_third, left_third)
                 base = y0 if sign < 0 else y0 + side
-                near = base + sign * enclosure
-                far = base + sign * avss_far
-                tab = rect(layout, cell, "met3", db.DBox(bottom_left, min(near, far), bottom_left + TAB,
-                                                          max(near, far)))
-                tie = db.DBox(bottom_left, min(base + sign * 0.3, base + sign * 1.5), bottom_left + TAB,
-                              max(base + sign * 0.3, base + sign * 1.5))
-                rect(layout, cell, "met4", db.DBox(top_left, min(base, base + sign * 1.5),
-                                                   bottom_left + TAB, max(base, base + sign * 1.5)))
-                cut_array(layout, cell, "via3", tie.enlarged(-0.1, -0.1), VIA3_SIZE, VIA_SPACE)
-                line = db.DBox(bottom_left, min(base + sign * avss_near, far), bottom_left + TAB,
-                               max(base + sign * avss_near, far))
-                via2_stack(layout, cell, line)
-            if index == 0:
-                end = rect(layout, cell, "met3", db.DBox(bottom_left, y0 - edge, bottom_left + TAB,
-                                                          y0 - avss_far))
-                terminals["avss"] = end
+                if sign > 0:
+                    pad = rect(layout, cell, "met4", db.DBox(pad_x, base - PAD[1], pad_x + PAD[0], base))
+                    inner = db.DBox(x, y0, x + side, y0 + side).enlarged(-CAPM_VIA3_ENCLOSURE, -CAPM_VIA3_ENCLOSURE)
+                    cut_array(layout, cell, "via3", pad.enlarged(-0.1, -0.1) & inner, VIA3_SIZE, VIA_SPACE)
+
+                def span(near, far):
+                    return min(base + sign * near, base + sign * far), max(base + sign * near, base + sign * far)
+
+                low, high = span(enclosure, avss_far)
+                rect(layout, cell, "met3", db.DBox(tab_x, low, tab_x + TAB, high))
+                low, high = span(0.0, 1.5)
+                rect(layout, cell, "met4", db.DBox(min(pad_x, tab_x), low, max(pad_x, tab_x) + TAB, high))
+                low, high = span(0.3, 1.5)
+                cut_array(layout, cell, "via3", db.DBox(tab_x, low, tab_x + TAB, high).enlarged(-0.1, -0.1),
+                          VIA3_SIZE, VIA_SPACE)
+                low, high = span(avss_near, avss_far)
+                via2_stack(layout, cell, db.DBox(tab_x, low, tab_x + TAB, high))
+                if index == 0 and sign < 0 or index == len(CI_ORDER) - 1 and sign > 0:
+                    low, high = span(avss_far, edge)
+                    name = "avss" if sign < 0 else "avss_upper"
+                    terminals[name] = rect(layout, cell, "met3", db.DBox(tab_x, low, tab_x + TAB, high))
             continue
 
         sign = -1 if kind == "A" else 1
         base = y0 if sign < 0 else y0 + side
+        net_top = "inp" if kind == "A" else "inn"
+        top_x, bottom_x = (left_third, right_third) if kind == "A" else (right_third, left_third)
+        edges = ("south",) if kind == "A" else ("north",)
+        mim_unit(layout, cell, db.DPoint(x, y0), side, net_top, net_bottom, PAD, edges, top_x - x)
 
         def span(near, far):
             return min(base + sign * near, base + sign * far), max(base + sign * near, base + sign * far)
 
         low, high = span(0.0, rail_near + 0.5)
-        rect(layout, cell, "met4", db.DBox(top_left, low, top_left + TAB, high))
+        rect(layout, cell, "met4", db.DBox(top_x, low, top_x + TAB, high))
 
         fixed = net_bottom in ("cifa", "cifb")
-        first = net_bottom in ("cira", "cirb") and net_bottom not in terminals
-        reach = edge if (fixed or first) else bus_far
-        low, high = span(enclosure, reach)
-        rect(layout, cell, "met3", db.DBox(bottom_left, low, bottom_left + TAB, high))
+        leaves = fixed or terminal_units.get(net_bottom) == index
+        low, high = span(enclosure, edge if leaves else bus_far)
+        rect(layout, cell, "met3", db.DBox(bottom_x, low, bottom_x + TAB, high))
         if not fixed:
             low, high = span(bus_near, bus_far)
-            via2_stack(layout, cell, db.DBox(bottom_left, low, bottom_left + TAB, high))
-        if fixed or first:
+            via2_stack(layout, cell, db.DBox(bottom_x, low, bottom_x + TAB, high))
+        if leaves:
             low, high = span(edge - 1.0, edge)
-            terminals[net_bottom] = db.DBox(bottom_left, low, bottom_left + TAB, high)
+            terminals[net_bottom] = db.DBox(bottom_x, low, bottom_x + TAB, high)
 
     # Rails and buses of both sides span units 1 to 8 alike, so each side sees the same
     # fringe from the other side's plates.
     first_x = x0 + pitch + 1.0
     last_x = x0 + (len(CI_ORDER) - 2) * pitch + side - 1.0
-    for net, sign in (("inp", -1), ("inn", 1)):
+    for net, bus, sign in (("inp", "cira", -1), ("inn", "cirb", 1)):
         base = y0 if sign < 0 else y0 + side
-        low = min(base + sign * rail_near, base + sign * rail_far)
-        high = max(base + sign * rail_near, base + sign * rail_far)
+        low, high = sorted((base + sign * rail_near, base + sign * rail_far))
         terminals[net] = rect(layout, cell, "met4", db.DBox(first_x, low, last_x, high))
-
-    # range buses on met2
-    for net, sign in (("cira", -1), ("cirb", 1)):
-        base = y0 if sign < 0 else y0 + side
-        low = min(base + sign * bus_near, base + sign * bus_far)
-        high = max(base + sign * bus_near, base + sign * bus_far)
+        low, high = sorted((base + sign * bus_near, base + sign * bus_far))
         rect(layout, cell, "met2", db.DBox(first_x, low, last_x, high))
 
-    # avss lines on met2 between the dummies
-    last = x0 + (len(CI_ORDER) - 1) * pitch + side - 1.0 - TAB
-    for sign in (-1, 1):
+    # avss lines on met2 between the dummies' tabs
+    last = x0 + (len(CI_ORDER) - 1) * pitch
+    for sign, start, stop in ((-1, x0 + side - 1.0 - TAB, last + side - 1.0),
+                              (1, x0 + 1.0, last + 1.0 + TAB)):
         base = y0 if sign < 0 else y0 + side
-        low = min(base + sign * avss_near, base + sign * avss_far)
-        high = max(base + sign * avss_near, base + sign * avss_far)
-        rect(layout, cell, "met2", db.DBox(x0 + side - 1.0 - TAB, low, last + TAB, high))
+        low, high = sorted((base + sign * avss_near, base + sign * avss_far))
+        rect(layout, cell, "met2", db.DBox(start, low, stop, high))
 
     return terminals
 
@@ -171,10 +176,36 @@ def cmfb_caps(layout, cell, origin):
     return terminals
 
 
-def place_rows(canvas, rows, x0, y0, spine, row_gap=1.5):
-    """Stack rows upwards from y0; returns the y span of each net's tracks and the top."""
+def lay_channel(entries, base):
+    """y of each track of a channel, upwards from base: main tracks by net, shields as a list."""
+    tracks, shields = {}, []
+    y = base
+    for net, shield in entries:
+        if shield:
+            shields.append((net, y))
+        else:
+            tracks[net] = y
+        y += TRACK_PITCH
+    return tracks, shields, y
+
+
+def finish_channel(canvas, tracks, shields, spine, right, record):
+    """Shields and twin tracks run from the strap column to the channel's end, so that both
+    nets of a twin see the same length of the same neighbours."""
+    for net, y in shields:
+        canvas.box("met2", spine[net] - 0.16, y - TRACK_W / 2, right, y + TRACK_W / 2)
+        canvas.via2(spine[net], y)
+    for net, y in tracks.items():
+        if net in TWINS:
+            canvas.box("met2", spine[net] - 0.16, y - TRACK_W / 2, right, y + TRACK_W / 2)
+    for net, y in list(tracks.items()) + shields:
+        if net in spine:
+            record.append((net, y))
+
+
+def place_rows(canvas, rows, x0, y0, spine, record, row_gap=1.5):
+    """Stack rows upwards from y0; returns the top. Every track goes into record."""
     y = y0
-    reach = {}
     widest = max(row.size()[0] for row in rows)
     for row in rows:
         gate_nets = row.gate_nets()
@@ -183,20 +214,10 @@ def place_rows(canvas, rows, x0, y0, spine, row_gap=1.5):
             height, band_nets, draw_band = row.below
             gate_nets = [net for net in band_nets if net not in gate_nets] + gate_nets
             y += height
-        gate_nets = strap_order(gate_nets)
-        sd_nets = strap_order(row.sd_nets())
-        gate_tracks = {}
-        ty = y + 0.5
-        for net in gate_nets:
-            gate_tracks[net] = ty
-            ty += TRACK_PITCH
-        diff_y = ty + 0.5 + BAR_GAP + BAR
+        gate_tracks, gate_shields, top = lay_channel(channel_order(gate_nets), y + 0.5)
+        diff_y = top + 0.5 + BAR_GAP + BAR
         width, height = row.size()
-        sd_tracks = {}
-        ty = diff_y + height + 1.0
-        for net in sd_nets:
-            sd_tracks[net] = ty
-            ty += TRACK_PITCH
+        sd_tracks, sd_shields, top = lay_channel(channel_order(row.sd_nets()), diff_y + height + 1.0)
         row_x = x0 + snap((widest - width) / 2)
         band_pins = []
         if row.below:
@@ -205,25 +226,58 @@ def place_rows(canvas, rows, x0, y0, spine, row_gap=1.5):
                 canvas.box("met1", px - STRAP_W / 2, py, px + STRAP_W / 2, gate_tracks[net] + 0.16)
                 canvas.via1(px, gate_tracks[net])
         row.draw(canvas, row_x, diff_y, sd_tracks, gate_tracks, spine, [(px, net) for px, net, py in band_pins])
-        for net, track_y in list(sd_tracks.items()) + list(gate_tracks.items()):
-            low, high = reach.get(net, (track_y, track_y))
-            reach[net] = (min(low, track_y), max(high, track_y))
-        y = ty + row_gap
-    return reach, y
+        for tracks, shields in ((gate_tracks, gate_shields), (sd_tracks, sd_shields)):
+            finish_channel(canvas, tracks, shields, spine, row_x + width, record)
+        y = top + row_gap
+    return y
 
 
-def draw_spine(canvas, spine, reach, ports, port_y):
-    for net, x in spine.items():
-        if net not in reach:
-            continue
-        low, high = reach[net]
-        if net in ports:
-            high = max(high, port_y)
+def spine_x(index):
+    return -2.0 - index * SPINE_PITCH
+
+
+def draw_spine(canvas, record, ports, port_y):
+    """The met3 strap column. The signal group's straps all span the signals' reach; any other
+    twin spans the reach of both; a shield copy spans its neighbours'. Copies join their net
+    through a via2 wherever one of its tracks passes under them."""
+    reach = {}
+    for net, y in record:
+        low, high = reach.get(net, (y, y))
+        reach[net] = (min(low, y), max(high, y))
+    for net in ports:
+        if net in reach:
+            reach[net] = (reach[net][0], max(reach[net][1], port_y))
+    for net, mate in TWINS.items():
+        if net in reach and mate in reach:
+            reach[net] = (min(reach[net][0], reach[mate][0]), max(reach[net][1], reach[mate][1]))
+    signal = (min(reach[net][0] for net in SENSITIVE), max(reach[net][1] for net in SENSITIVE))
+
+    spans = []
+    for index, net in enumerate(SPINE):
+        if index < SIGNAL_GROUP:
+            low, high = signal
+            if MAIN[net] == index:
+                low, high = min(low, reach[net][0]), max(high, reach[net][1])
+        elif MAIN[net] == index:
+            low, high = reach[net]
+        else:
+            around = [reach[SPINE[k]] for k in (index - 1, index + 1)
+                      if 0 <= k < len(SPINE) and MAIN[SPINE[k]] == k and SPINE[k] in reach]
+            low, high = min(span[0] for span in around), max(span[1] for span in around)
+        spans.append((low, high))
+
+    for index, net in enumerate(SPINE):
+        x = spine_x(index)
+        low, high = spans[index]
         canvas.box("met3", x - SPINE_W / 2, low - 0.5, x + SPINE_W / 2, high + 0.5)
+        if MAIN[net] != index:
+            for track_net, y in record:
+                if track_net == net and low <= y <= high:
+                    canvas.via2(x, y)
+            continue
         if net in ports:
             canvas.box("met3_pin", x - SPINE_W / 2, high - 0.2, x + SPINE_W / 2, high + 0.2)
         canvas.label("met3", x, high, net)
-
 
 
 def alternate(first, second, gate, count):
@@ -243,7 +297,7 @@ def pair_row(order):
     first, last = islands[0], islands[-1]
     islands[0] = (100.0, 1.0, ["tail"] + first[2], ["tail"] + first[3])
     islands[-1] = (100.0, 1.0, last[2] + ["tail"], last[3] + ["tail"])
-    return Row("p", "tail", islands, "pair_" + "".join(order))
+    return Row("p", "tail", islands, "pair_" + "".join(order), contacts="finger", both_ends=True)
 
 
 def stacked(unit_count, upper, lower, mid, top_gate, bottom_gate):
@@ -270,6 +324,15 @@ def gate_line(canvas, row, row_x, band_y):
         pins.append((box.center().x, net, box.bottom))
     pins.append((tap["avss"].left + 1.0, "avss", tap["avss"].bottom))
     return pins
+
+
+def switch_row(kind, body, half, middle, name):
+    """A row of switches mirrored about its middle island, each half the other's twin, so the
+    CMFB group sits symmetric about ctl and every twin net has the same neighbours."""
+    def mirror(island):
+        w, l, strips, gates = island
+        return (w, l, [TWINS.get(net, net) for net in reversed(strips)], list(reversed(gates)))
+    return Row(kind, body, half + [middle] + [mirror(island) for island in reversed(half)], name)
 
 
 def core_rows():
@@ -300,19 +363,6 @@ def core_rows():
             (6.0, 2.0, ["foldr", "vref"], ["vcn"]),
             (0.8, 9.0, ["avss", "vcn"], ["vcn"]),
         ], "nmos_bias"),
-        Row("n", "avss", [
-            (1.0, 0.5, ["csop", "outp"], ["ph2"]),
-            (1.0, 0.5, ["csip", "ctl", "csin"], ["ph2", "ph2"]),
-            (1.0, 0.5, ["cson", "outn"], ["ph2"]),
-            (1.0, 0.5, ["ctl", "vref"], ["rst"]),
-            (2.0, 0.5, ["inp", "vicm", "inn"], ["rst", "rst"]),
-            (2.0, 0.5, ["outp", "vocm", "outn"], ["rst", "rst"]),
-            (2.0, 0.5, ["cira", "outn", "cira", "outn"], ["rngb"] * 3),
-            (2.0, 0.5, ["cifa", "outn"], ["avdd"]),
-            (2.0, 0.5, ["cifb", "outp"], ["avdd"]),
-            (2.0, 0.5, ["cirb", "outp", "cirb", "outp"], ["rngb"] * 3),
-            (2.0, 0.5, ["cira", "vocm", "cirb"], ["rng", "rng"]),
-        ], "nmos_switches"),
         Row("p", "avdd", [
             (10.0, 1.0, ["vbp", "avdd", "vcn"], ["vbp", "vbp"]),
             (1.0, 3.7, ["avdd", "vbt"], ["vbt"]),
@@ -329,58 +379,71 @@ def core_rows():
         pair_row("ABBA"),
         pair_row("BAAB"),
         Row("p", "tailr", [(95.335, 1.0, *alternate("tailr", "dr", "vicm", 6))], "replica_input"),
-        Row("p", "avdd", [
+        switch_row("n", "avss", [
+            (2.0, 0.5, ["cira", "outn", "cira", "outn"], ["rngb"] * 3),
+            (2.0, 0.5, ["cifa", "outn"], ["avdd"]),
+            (2.0, 0.5, ["cira", "vocm"], ["rng"]),
+            (2.0, 0.5, ["inp", "vicm"], ["rst"]),
+            (2.0, 0.5, ["outp", "vocm"], ["rst"]),
+            (1.0, 0.5, ["outp", "csop"], ["ph2"]),
+            (0.5, 0.5, ["vref", "ctl"], ["rst"]),
+        ], (1.0, 0.5, ["csip", "ctl", "csin"], ["ph2", "ph2"]), "nmos_switches"),
+        switch_row("p", "avdd", [
             (7.0, 0.5, ["cira", "outn", "cira", "outn"], ["rng"] * 3),
             (7.0, 0.5, ["cifa", "outn"], ["avss"]),
-            (2.0, 0.5, ["csop", "outp"], ["ph2b"]),
-            (2.0, 0.5, ["csop", "vocm", "cson"], ["ph1b", "ph1b"]),
-            (2.0, 0.5, ["csip", "vref", "csin"], ["ph1b", "ph1b"]),
-            (2.0, 0.5, ["csip", "ctl", "csin"], ["ph2b", "ph2b"]),
-            (2.0, 0.5, ["cson", "outn"], ["ph2b"]),
-            (7.0, 0.5, ["cifb", "outp"], ["avss"]),
-            (7.0, 0.5, ["cirb", "outp", "cirb", "outp"], ["rng"] * 3),
-            (7.0, 0.5, ["cira", "vocm", "cirb"], ["rngb", "rngb"]),
-            (2.0, 0.5, ["inp", "vicm", "inn"], ["rstb", "rstb"]),
-            (2.0, 0.5, ["outp", "vocm", "outn"], ["rstb", "rstb"]),
-            (2.0, 0.5, ["ctl", "vref"], ["rstb"]),
-        ], "pmos_switches"),
+            (7.0, 0.5, ["cira", "vocm"], ["rngb"]),
+            (2.0, 0.5, ["inp", "vicm"], ["rstb"]),
+            (2.0, 0.5, ["outp", "vocm"], ["rstb"]),
+            (2.0, 0.5, ["outp", "csop"], ["ph2b"]),
+            (2.0, 0.5, ["csop", "vocm"], ["ph1b"]),
+            (2.0, 0.5, ["csip", "vref"], ["ph1b"]),
+            (1.0, 0.5, ["vref", "ctl"], ["rstb"]),
+        ], (2.0, 0.5, ["csip", "ctl", "csin"], ["ph2b", "ph2b"]), "pmos_switches"),
     ]
 
 
 PORTS = ["avdd", "avss", "ib", "inp", "inn", "outp", "outn", "vicm", "vocm",
          "rst", "rstb", "rng", "rngb", "ph1", "ph1b", "ph2", "ph2b"]
 
-# Strap order, nearest the core first, for the spine and every channel. Each net of a
-# mirrored pair sits between two quiet nets, with its twin beside the same kind of
-# neighbours, so that no input picks up more of an output than the other input does. The
-# first order put inn beside outp, which added 42 fF of feedback to one side only. The
-# outputs keep away from the bias nets: with outp between ib and vbp, 170 fF put its carrier
-# on the bias lines and the output common mode moved with dC. Each input is two straps from
-# one output and four from the other, the same for both.
-ORDER = ["outn", "avss", "inp", "vicm", "inn", "avdd", "outp", "vocm", "ib",
-         "vbp", "cifa", "vcp", "cifb", "vcn", "cira", "vbt", "cirb", "vref",
-         "da", "tailc", "db", "tailr", "fa", "tailrc", "fb", "dr", "pa", "foldr", "pb",
-         "rng", "csop", "rngb", "cson", "ctl", "csip", "tail", "csin",
-         "rst", "rstb", "ph2", "ph2b", "ph1b", "ph1"]
-
-
-QUIET = {"vocm", "avss", "vicm", "avdd", "ib", "vbp", "vcp", "vcn", "vbt", "vref",
-         "tailc", "tailr", "tailrc", "dr", "foldr", "rng", "rngb"}
+# Strap column, nearest the core first. The four signals repeat one pattern (avss on the
+# left, vicm or vocm on the right, then avss again), so each twin has the same nets on the
+# same sides, and avss closes the column at the core. The range capacitors' nets, the
+# folding nodes and the CMFB group are each mirrored about their middle strap. rst and
+# rstb run together between quiet nets, and the clocks sit at the outer end.
+SPINE = ["avss", "vicm", "avss", "inp", "vicm", "avss", "inn", "vicm", "avss",
+         "vocm", "avss", "outp", "vocm", "avss", "outn", "vocm", "avss",
+         "cira", "cifa", "vref", "cifb", "cirb", "avss",
+         "ib", "vbp", "vcp", "vcn", "vbt",
+         "avdd", "da", "fa", "pa", "tailc", "pb", "fb", "db", "avdd",
+         "csop", "csip", "ctl", "csin", "cson", "avdd",
+         "dr", "foldr", "tail", "rng", "rngb", "tailr", "rst", "rstb", "tailrc",
+         "ph2", "ph2b", "ph1b", "ph1", "avss"]
+SIGNAL_GROUP = 17
+MAIN = {net: index for index, net in enumerate(SPINE)}
 SENSITIVE = ("inp", "inn", "outp", "outn")
+TWINS = {}
+for _a, _b in (("inp", "inn"), ("outp", "outn"), ("cira", "cirb"), ("cifa", "cifb"), ("da", "db"),
+               ("fa", "fb"), ("pa", "pb"), ("csop", "cson"), ("csip", "csin")):
+    TWINS[_a], TWINS[_b] = _b, _a
 
 
-def strap_order(nets):
-    """Channel order after ORDER. A channel that carries an input or output also gets
-    the quiet straps beside it in ORDER, drawn as shields, because in a short channel its
-    next neighbour would otherwise be any signal that happens to be there."""
-    nets = list(nets)
-    for net in SENSITIVE:
-        if net in nets:
-            index = ORDER.index(net)
-            for side in (index - 1, index + 1):
-                if 0 <= side < len(ORDER) and ORDER[side] in QUIET and ORDER[side] not in nets:
-                    nets.append(ORDER[side])
-    return sorted(nets, key=lambda net: ORDER.index(net) if net in ORDER else len(ORDER))
+def channel_order(nets):
+    """Tracks of a channel as (net, shield) in strap column order. A signal brings the two
+    entries either side of it in the column as shields, so that in every channel it has the
+    same neighbours as its twin."""
+    nets = set(nets)
+    chosen = set()
+    for index, net in enumerate(SPINE):
+        if net in SENSITIVE and net in nets:
+            chosen.update(range(max(0, index - 2), min(len(SPINE), index + 3)))
+    for net in nets:
+        if net in MAIN and not any(SPINE[index] == net for index in chosen):
+            chosen.add(MAIN[net])
+    entries, seen = [], set()
+    for index in sorted(chosen):
+        entries.append((SPINE[index], SPINE[index] in seen))
+        seen.add(SPINE[index])
+    return entries + [(net, False) for net in sorted(nets) if net not in MAIN]
 
 
 def drop(canvas, box, metal, track_y, x=None, extend=0.0):
@@ -402,14 +465,14 @@ def drop(canvas, box, metal, track_y, x=None, extend=0.0):
 
 
 def channel(base, nets):
-    nets = strap_order(nets)
-    return {net: base + 0.5 + k * TRACK_PITCH for k, net in enumerate(nets)}, base + len(nets) * TRACK_PITCH + 0.5
+    tracks, shields, top = lay_channel(channel_order(nets), base + 0.5)
+    return tracks, shields, top
 
 
-def passives(canvas, base, spine, reach):
+def passives(canvas, base, spine, record):
     """Ci row, CMFB capacitors and gate-line resistor in one band above the rows, with a strap
     channel below and above it."""
-    lower, band = channel(base, ["inp", "cira", "cifa", "avss", "ctl", "csip", "csin"])
+    lower, lower_shields, band = channel(base, ["inp", "cira", "cifa", "avss", "ctl", "csip", "csin"])
     band += 3.0
     ci_origin = db.DPoint(4.0, band + 8.0)
     ci = ci_array(canvas.layout, canvas.top, ci_origin)
@@ -419,7 +482,8 @@ def passives(canvas, base, spine, reach):
     cmfb_x = ci_origin.x + len(CI_ORDER) * pitch + 22.0
     cmfb = cmfb_caps(canvas.layout, canvas.top, db.DPoint(cmfb_x, band + 8.0 + CI_SIDE / 2))
     band_top = ci_origin.y + CI_SIDE + 8.0
-    upper, top = channel(band_top + 3.0, ["inn", "cirb", "cifb", "outp", "outn", "csop", "cson"])
+    upper, upper_shields, top = channel(band_top + 3.0, ["inn", "cirb", "cifb", "avss", "outp", "outn",
+                                                         "csop", "cson"])
 
     pins = []
     pins.append((drop(canvas, ci["inp"], "met4", lower["inp"], x=middle_gap), "inp"))
@@ -428,28 +492,28 @@ def passives(canvas, base, spine, reach):
         pins.append((drop(canvas, ci[net], "met3", lower[net]), net))
     for net in ("cirb", "cifb"):
         pins.append((drop(canvas, ci[net], "met3", upper[net]), net))
+    pins.append((drop(canvas, ci["avss_upper"], "met3", upper["avss"]), "avss"))
     for net in ("ctl", "csip", "csin"):
         pins.append((drop(canvas, cmfb[net], "met3", lower[net]), net))
     for net in ("outp", "outn", "csop", "cson"):
         pins.append((drop(canvas, cmfb[net], "met4", upper[net], extend=1.5), net))
 
-    for tracks in (lower, upper):
+    right = max(x for x, net in pins) + 0.16
+    for tracks, shields in ((lower, lower_shields), (upper, upper_shields)):
         wire_tracks(canvas, tracks, [(x, net, 0.0) for x, net in pins], spine)
-        for net, track_y in tracks.items():
-            low, high = reach.get(net, (track_y, track_y))
-            reach[net] = (min(low, track_y), max(high, track_y))
+        finish_channel(canvas, tracks, shields, spine, right, record)
     return top
 
 
 def core(path):
     canvas = Canvas("karcv_ca")
-    spine = {net: -2.0 - k * SPINE_PITCH for k, net in enumerate(ORDER)}
-    rows = core_rows()
-    reach, rows_top = place_rows(canvas, rows, 0.0, 0.0, spine, row_gap=2.0)
-    top = passives(canvas, rows_top + 1.0, spine, reach)
+    spine = {net: spine_x(index) for net, index in MAIN.items()}
+    record = []
+    rows_top = place_rows(canvas, core_rows(), 0.0, 0.0, spine, record, row_gap=2.0)
+    top = passives(canvas, rows_top + 1.0, spine, record)
     # ph1 has no device in the core; its port stays for the block's pin order
-    reach["ph1"] = (top - 2.0, top)
-    draw_spine(canvas, spine, reach, ORDER, top)
+    record += [("ph1", top - 2.0), ("ph1", top)]
+    draw_spine(canvas, record, PORTS, top)
     canvas.write(path)
 
 

@@ -197,15 +197,72 @@ def totals(statements):
     return ports, widths, capacitance
 
 
+def device_key(tokens, where):
+    """(kind, terminals, model, l) of a MOS or res_high_po instance line, and its total w;
+    None for anything else. Drain and source are one set, as LVS treats them."""
+    nodes, parameters = split_parameters(tokens[1:], where)
+    model = nodes[-1].lower() if len(nodes) > 1 else ""
+    length = number(parameters.get("l", "0"), where)
+    if MOS_MODEL.search(model) and len(nodes) == 5:
+        width = number(parameters["w"], where)
+        return ("mos", nodes[1], nodes[3], frozenset((nodes[0], nodes[2])), model, round(length, 4)), width
+    if "res_high_po" in model and len(nodes) == 4:
+        # the extracted model names the width (res_high_po_2p85), the schematic gives w
+        return ("res", nodes[2], frozenset(nodes[:2]), round(length, 4)), 0.0
+    return None
+
+
+def schematic_names(path):
+    """Schematic instance name for each device key that exactly one schematic device has."""
+    found = {}
+    for statement in logical_lines(path.read_text(), path):
+        tokens = statement["text"].split()
+        if not tokens or tokens[0][0].lower() != "x":
+            continue
+        keyed = device_key(tokens, f"{path}:{statement['line']}")
+        if keyed:
+            found.setdefault(keyed[0], []).append((tokens[0], keyed[1]))
+    return {key: devices[0] for key, devices in found.items() if len(devices) == 1}
+
+
+def rename(text, names, where):
+    """Give each merged device the name of its one schematic device of the same terminals,
+    model, length and total width, so that device names read the same as in the schematic."""
+    lines = text.split("\n")
+    taken = {line.split()[0].lower() for line in lines if line.strip() and not line.startswith(("*", "+", "."))}
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if not tokens or tokens[0][0].lower() != "x" or "+" in line[:1]:
+            continue
+        # an unmerged device keeps its continuation lines, which may hold w and l
+        following = index + 1
+        while following < len(lines) and lines[following].startswith("+"):
+            tokens += lines[following][1:].split()
+            following += 1
+        keyed = device_key(tokens, where)
+        if not keyed or keyed[0] not in names:
+            continue
+        name, width = names[keyed[0]]
+        if keyed[0][0] == "mos" and abs(width - keyed[1]) > 0.01 * width:
+            continue
+        if name.lower() in taken:
+            continue
+        taken.add(name.lower())
+        lines[index] = name + line[len(tokens[0]):]
+    return "\n".join(lines)
+
+
 def main(argv):
-    if len(argv) != 3:
-        print("usage: merge_fingers.py IN OUT", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: merge_fingers.py IN OUT [SCHEMATIC]", file=sys.stderr)
         return 2
     source, target = Path(argv[1]), Path(argv[2])
     try:
         statements = list(parse(source.read_text(), source))
         merged = merge(statements)
         text = render(merged, source)
+        if len(argv) == 4:
+            text = rename(text, schematic_names(Path(argv[3])), target)
 
         # read our own output back and compare
         again = list(parse(text, target))

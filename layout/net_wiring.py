@@ -2,8 +2,9 @@
 import sys
 
 
-def wiring(path):
-    totals = {}
+def wiring_pairs(path):
+    """Summed Cw capacitance between each pair of nets (F), keyed by frozenset."""
+    pairs = {}
     with open(path) as netlist:
         for line in netlist:
             words = line.split()
@@ -11,11 +12,18 @@ def wiring(path):
                 continue
             if len(words) < 4:
                 raise ValueError(f"{path}: short capacitor line: {line.strip()}")
-            value = float(words[3])
-            for net in words[1:3]:
-                totals[net] = totals.get(net, 0.0) + value
-    if not totals:
+            key = frozenset(words[1:3])
+            pairs[key] = pairs.get(key, 0.0) + float(words[3])
+    if not pairs:
         raise ValueError(f"{path}: no wiring capacitors")
+    return pairs
+
+
+def wiring(path):
+    totals = {}
+    for pair, value in wiring_pairs(path).items():
+        for net in pair:
+            totals[net] = totals.get(net, 0.0) + value
     return totals
 
 

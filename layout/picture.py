@@ -9,10 +9,12 @@ import klayout.lay as lay
 
 # layer, datatype, fill, dither pattern (0 solid, 1 hollow, 5 to 12 hatched)
 LAYERS = [
+    (64, 18, 0x7f7f7f, 1),   # dnwell
     (64, 20, 0xc8c8c8, 1),   # nwell
     (65, 20, 0x98df8a, 0),   # diff
     (65, 44, 0x98df8a, 0),   # tap
     (66, 20, 0xd62728, 0),   # poly
+    (86, 20, 0x8c6d00, 12),  # rpm, the res_high_po marker
     (67, 20, 0x9467bd, 9),   # li1
     (68, 20, 0x1f77b4, 5),   # met1
     (69, 20, 0xff7f0e, 6),   # met2

@@ -228,12 +228,14 @@ class Row:
     An island is (w, l, strips, gates): len(strips) == len(gates) + 1, each a net name.
     """
 
-    def __init__(self, kind, body, islands, name="", below=None):
+    def __init__(self, kind, body, islands, name="", below=None, contacts="bar", both_ends=False):
         self.kind = kind
         self.body = body
         self.islands = islands
         self.name = name
         self.below = below
+        self.contacts = contacts
+        self.both_ends = both_ends
 
     def island_x(self, index, x0):
         x = x0 + TAP_W + TAP_GAP
@@ -250,7 +252,7 @@ class Row:
     def sd_nets(self):
         nets = [self.body]
         for island in self.islands:
-            for net in island[2]:
+            for net in island[2] + (island[3] if self.both_ends else []):
                 if net not in nets:
                     nets.append(net)
         return nets
@@ -262,6 +264,42 @@ class Row:
                 if net not in nets:
                     nets.append(net)
         return nets
+
+    def gate_bar(self, canvas, run, by1, gate_pins):
+        """Poly bar under a run of gates, contacted under the middle finger, or under every
+        finger with a met1 bar along the contacts."""
+        canvas.box("poly", run[0][0], by1, run[-1][1], by1 + BAR)
+        middle = run[len(run) // 2]
+        cx = (middle[0] + middle[1]) / 2
+        gate_pins.append((cx, run[0][2], by1 + 0.39))
+        if self.contacts == "bar":
+            canvas.box("licon", cx - 0.085, by1 + 0.14, cx + 0.085, by1 + 0.31)
+            canvas.box("li", cx - 0.165, by1 + 0.06, cx + 0.165, by1 + 0.39)
+            canvas.box("mcon", cx - 0.085, by1 + 0.14, cx + 0.085, by1 + 0.31)
+            canvas.box("npc", cx - 0.2, by1 + 0.04, cx + 0.2, by1 + 0.41)
+            return
+        for left, right, net in run:
+            canvas.cuts("licon", left, by1 + 0.14, right, by1 + 0.31, 0.17, 0.17, 0.08)
+            canvas.cuts("mcon", left, by1 + 0.14, right, by1 + 0.31, 0.17, 0.19, 0.08)
+        reach = max(0.165, (run[0][1] - run[0][0]) / 2 - 0.005)
+        first = (run[0][0] + run[0][1]) / 2 - reach
+        last = (run[-1][0] + run[-1][1]) / 2 + reach
+        canvas.box("li", first, by1 + 0.06, last, by1 + 0.39)
+        canvas.box("met1", first, by1 + 0.06, last, by1 + 0.39)
+        canvas.box("npc", first - 0.035, by1 + 0.04, last + 0.035, by1 + 0.41)
+
+    def top_bar(self, canvas, run, by1, sd_pins):
+        """Poly bar over a run of gates, each finger contacted and strapped up to its gate
+        track in the channel above, so that the gate is fed from both ends."""
+        canvas.box("poly", run[0][0], by1, run[-1][1], by1 + BAR)
+        for left, right, net in run:
+            cx = (left + right) / 2
+            canvas.cuts("licon", left, by1 + 0.14, right, by1 + 0.31, 0.17, 0.17, 0.08)
+            canvas.box("mcon", cx - 0.085, by1 + 0.14, cx + 0.085, by1 + 0.31)
+            reach = max(0.165, (right - left) / 2 - 0.005)
+            canvas.box("li", cx - reach, by1 + 0.06, cx + reach, by1 + 0.39)
+            canvas.box("npc", cx - reach - 0.035, by1 + 0.04, cx + reach + 0.035, by1 + 0.41)
+            sd_pins.append((cx, net, by1 + 0.06))
 
     def tap(self, canvas, x, y0, height, pins):
         implant = "nsdm" if self.kind == "p" else "psdm"
@@ -294,7 +332,8 @@ class Row:
                 x += STRIP
                 if k < len(gates):
                     canvas.box("diff", x, y0, x + l, y0 + w)
-                    canvas.box("poly", x, y0 - BAR_GAP, x + l, y0 + w + ENDCAP)
+                    poly_top = y0 + w + (BAR_GAP + BAR if self.both_ends else ENDCAP)
+                    canvas.box("poly", x, y0 - BAR_GAP, x + l, poly_top)
                     gate_spans.append((x, x + l, gates[k]))
                     x += l
             if l < 0.5:
@@ -307,16 +346,9 @@ class Row:
             run = []
             for span in gate_spans + [None]:
                 if run and (span is None or span[2] != run[-1][2]):
-                    by2 = y0 - BAR_GAP
-                    by1 = by2 - BAR
-                    canvas.box("poly", run[0][0], by1, run[-1][1], by2)
-                    middle = run[len(run) // 2]
-                    cx = (middle[0] + middle[1]) / 2
-                    canvas.box("licon", cx - 0.085, by1 + 0.14, cx + 0.085, by1 + 0.31)
-                    canvas.box("li", cx - 0.165, by1 + 0.06, cx + 0.165, by1 + 0.39)
-                    canvas.box("mcon", cx - 0.085, by1 + 0.14, cx + 0.085, by1 + 0.31)
-                    canvas.box("npc", cx - 0.2, by1 + 0.04, cx + 0.2, by1 + 0.41)
-                    gate_pins.append((cx, run[0][2], by1 + 0.39))
+                    self.gate_bar(canvas, run, y0 - BAR_GAP - BAR, gate_pins)
+                    if self.both_ends:
+                        self.top_bar(canvas, run, y0 + w + BAR_GAP, sd_pins)
                     run = []
                 if span is not None:
                     run.append(span)

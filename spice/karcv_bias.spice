@@ -3,29 +3,29 @@
 
 * input diode
 * l=8 keeps the legs within about 1% although their drains sit 2.5 V above this diode.
-Xmn_in ibias ibias avss avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=4 as=4 pd=17 ps=17
+Xmn_in ibias ibias avss avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=4.8 as=4.8 pd=17.2 ps=17.2
 
 * nmos mirror legs
-Xmn_ref pref ibias avss avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=4 as=4 pd=17 ps=17
-Xmn_cas pcas ibias avss avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=4 as=4 pd=17 ps=17
+Xmn_ref pref ibias avss avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=4.8 as=4.8 pd=17.2 ps=17.2
+Xmn_cas pcas ibias avss avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=4.8 as=4.8 pd=17.2 ps=17.2
 
 * cascode gate
 * Narrow long diode sits about 2 V below avdd, which leaves the mirror devices 0.6 V of drain swing.
-Xmp_casd pcas pcas avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+Xmp_casd pcas pcas avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
 * pmos reference, low-voltage cascode
-Xmp_ref sref pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
-Xmc_ref pref pcas sref avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=4 as=4 pd=17 ps=17
+Xmp_ref sref pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4.8 as=2.4 pd=17.2 ps=8.6
+Xmc_ref pref pcas sref avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=4.8 as=4.8 pd=17.2 ps=17.2
 
 * block currents, cascoded
-Xmp_ca sca pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
-Xmc_ca ib_ca pcas sca avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=4 as=4 pd=17 ps=17
-Xmp_cmo scmo pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
-Xmc_cmo ib_cmo pcas scmo avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=4 as=4 pd=17 ps=17
-Xmp_demod sdemod pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
-Xmc_demod ib_demod pcas sdemod avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=4 as=4 pd=17 ps=17
-Xmp_lpf slpf pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
-Xmc_lpf ib_lpf pcas slpf avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=4 as=4 pd=17 ps=17
+Xmp_ca sca pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4.8 as=2.4 pd=17.2 ps=8.6
+Xmc_ca ib_ca pcas sca avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=4.8 as=4.8 pd=17.2 ps=17.2
+Xmp_cmo scmo pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4.8 as=2.4 pd=17.2 ps=8.6
+Xmc_cmo ib_cmo pcas scmo avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=4.8 as=4.8 pd=17.2 ps=17.2
+Xmp_demod sdemod pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4.8 as=2.4 pd=17.2 ps=8.6
+Xmc_demod ib_demod pcas sdemod avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=4.8 as=4.8 pd=17.2 ps=17.2
+Xmp_lpf slpf pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4.8 as=2.4 pd=17.2 ps=8.6
+Xmc_lpf ib_lpf pcas slpf avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=4.8 as=4.8 pd=17.2 ps=17.2
 
 * reference divider
 * Ten equal units, 5 uA at 5 V. vicm is tapped three units up and vocm five.
@@ -41,31 +41,37 @@ Xr9 d8 d9 avss sky130_fd_pr__res_high_po w=0.69 l=200
 Xr10 d9 avdd avss sky130_fd_pr__res_high_po w=0.69 l=200
 
 * vicm buffer, first stage
-Xmi_tail itail pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
-Xmi_inm ia vicm itail avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
-Xmi_inp io1 tap_icm itail avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
-Xmi_lda ia ia avss avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
-Xmi_ldb io1 ia avss avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
+Xmi_tail itail pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4.8 as=2.4 pd=17.2 ps=8.6
+Xmi_inm ia vicm itail avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4.8 as=2.4 pd=17.2 ps=8.6
+Xmi_inp io1 tap_icm itail avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4.8 as=2.4 pd=17.2 ps=8.6
+Xmi_lda ia ia avss avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2.4 as=1.2 pd=9.2 ps=4.6
+Xmi_ldb io1 ia avss avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2.4 as=1.2 pd=9.2 ps=4.6
 
 * vicm buffer, output stage
 * 60 uA class A, since the carrier pushes 25 uA peak into vicm during each reset.
-Xmi_src vicm pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 ad=24 as=24 pd=97 ps=97
-Xmi_snk vicm io1 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=12 as=12 pd=49 ps=49
+* six w=8 units, interleaved with the mirror legs
+Xmi_src1 vicm pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4.8 as=2.4 pd=17.2 ps=8.6
+Xmi_src2 vicm pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4.8 as=2.4 pd=17.2 ps=8.6
+Xmi_src3 vicm pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4.8 as=2.4 pd=17.2 ps=8.6
+Xmi_src4 vicm pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4.8 as=2.4 pd=17.2 ps=8.6
+Xmi_src5 vicm pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4.8 as=2.4 pd=17.2 ps=8.6
+Xmi_src6 vicm pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4.8 as=2.4 pd=17.2 ps=8.6
+Xmi_snk vicm io1 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=14.4 as=14.4 pd=49.2 ps=49.2
 Xci_cc io1 vicm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * vocm buffer, first stage
-Xmo_tail otail pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
-Xmo_inm oa vocm otail avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
-Xmo_inp oo1 tap_ocm otail avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
-Xmo_lda oa oa avss avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
-Xmo_ldb oo1 oa avss avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
+Xmo_tail otail pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4.8 as=2.4 pd=17.2 ps=8.6
+Xmo_inm oa vocm otail avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4.8 as=2.4 pd=17.2 ps=8.6
+Xmo_inp oo1 tap_ocm otail avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4.8 as=2.4 pd=17.2 ps=8.6
+Xmo_lda oa oa avss avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2.4 as=1.2 pd=9.2 ps=4.6
+Xmo_ldb oo1 oa avss avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2.4 as=1.2 pd=9.2 ps=4.6
 
 * vocm buffer, output stage
-Xmo_src vocm pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 ad=12 as=12 pd=49 ps=49
-Xmo_snk vocm oo1 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=6 as=6 pd=25 ps=25
+* three w=8 units, interleaved with the mirror legs
+Xmo_src1 vocm pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4.8 as=2.4 pd=17.2 ps=8.6
+Xmo_src2 vocm pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4.8 as=2.4 pd=17.2 ps=8.6
+Xmo_src3 vocm pref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4.8 as=2.4 pd=17.2 ps=8.6
+Xmo_snk vocm oo1 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=7.2 as=7.2 pd=25.2 ps=25.2
 Xco_cc oo1 vocm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
-* estimated wiring
-Cw_vicm vicm avss 0.5p
-Cw_vocm vocm avss 0.5p
 .ends karcv_bias

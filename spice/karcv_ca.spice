@@ -143,7 +143,8 @@ Xroutnn outn rst vocm avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.5
 Xroutnp outn rstb vocm avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * CMFB control reset gate
-Xrctln ctl rst vref avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
-Xrctlp ctl rstb vref avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* Two fingers, one each side of the CMFB switches' middle, so ctl's switches stay mirrored.
+Xrctln ctl rst vref avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=2 ad=0.6 as=0.6 pd=3.4 ps=3.4
+Xrctlp ctl rstb vref avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=2 ad=1.2 as=1.2 pd=4.4 ps=4.4
 
 .ends karcv_ca

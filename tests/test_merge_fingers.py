@@ -10,9 +10,10 @@ SCRIPT = ROOT / "layout" / "merge_fingers.py"
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def merge(case, tmp_path):
+def merge(case, tmp_path, schematic=None):
     out = tmp_path / "merged.spice"
-    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / case), str(out)],
+    extra = [str(CASES / schematic)] if schematic else []
+    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / case), str(out), *extra],
                             capture_output=True, text=True)
     return result, out
 
@@ -73,3 +74,53 @@ def test_bad_input_is_refused(case, tmp_path):
     assert result.returncode != 0
     assert result.stderr.startswith("merge_fingers:")
     assert not out.exists()
+
+
+# names taken from the schematic
+
+def named(schematic, tmp_path):
+    result, out = merge("merge_fingers_named.spice", tmp_path, schematic)
+    assert result.returncode == 0, result.stderr
+    return devices(out)
+
+
+def test_fingers_take_the_schematic_name(tmp_path):
+    found = named("merge_fingers_named_schematic.spice", tmp_path)
+    assert "X0" not in found and "X1" not in found
+    nodes, values = found["Xsink"]
+    assert nodes == ["out", "g", "avss", "avss", "sky130_fd_pr__nfet_g5v0d10v5"]
+    assert values["w"] == pytest.approx(4.0)
+    assert values["nf"] == 2
+
+
+def test_parallel_schematic_devices_leave_the_name(tmp_path):
+    found = named("merge_fingers_named_schematic.spice", tmp_path)
+    assert "Xb1" not in found and "Xb2" not in found
+    assert found["X3"][0][:4] == ["b", "g", "avss", "avss"]
+    assert found["X3"][1]["w"] == pytest.approx(6.0)
+
+
+def test_width_outside_one_percent_leaves_the_name(tmp_path):
+    found = named("merge_fingers_named_schematic.spice", tmp_path)
+    assert "X2" in found and "Xwide" not in found
+
+    # the same device at 4.03 um in the schematic, within 1 %
+    found = named("merge_fingers_named_close.spice", tmp_path)
+    assert "X2" not in found
+    assert found["Xwide"][1]["w"] == pytest.approx(4.0)
+
+
+def test_resistor_takes_the_schematic_name(tmp_path):
+    result, out = merge("merge_fingers_named.spice", tmp_path, "merge_fingers_named_schematic.spice")
+    assert result.returncode == 0, result.stderr
+    lines = out.read_text().splitlines()
+    assert "Xr1 a b avss sky130_fd_pr__res_high_po_2p85 l=52" in lines
+    assert not any(line.startswith("X5 ") for line in lines)
+
+
+def test_device_over_two_lines_takes_the_schematic_name(tmp_path):
+    result, out = merge("merge_fingers_apart.spice", tmp_path, "merge_fingers_apart_schematic.spice")
+    assert result.returncode == 0, result.stderr
+    found = devices(out)
+    assert sorted(found) == ["X0", "X1", "X2", "X3", "Xsplit"]
+    assert found["Xsplit"][0][:4] == ["b", "g", "vss", "vss"]
