@@ -3,7 +3,7 @@ Design review
 
 The plan was read against the specification before any block was designed, again after the first
 sequencer RTL existed, and a third time against the landed netlists and decks before the core was drawn
-(lines 14 to 18). Lines 19 to 22 are repairs that a reading of the whole-circuit benches asked for, and lines 23 to 31 come from a reading of the built design for noise, gain spread, faults and tests. Each
+(lines 14 to 18). Lines 19 to 22 are repairs that a reading of the whole-circuit benches asked for, lines 23 to 31 come from a reading of the built design for noise, gain spread, faults and tests, and lines 32 to 34 from a reading of the drawn core's extraction. Each
 line below is a case that broke the plan as first written. The plan was fixed
 before design, so the fix column describes what the circuits, logic and benches now do. A run named in
 the last column is the one that exercises the case.
@@ -290,3 +290,32 @@ the last column is the one that exercises the case.
        release, and takes its period, blank and AM gain from the first frame; the modes and offset
        benches are shorter, and the model offset bench runs only the Cfb and CA runs a sample.
      - the CI log's time: 31.3 minutes and 157 CPU-minutes in the CI run of 801bd51, the frame bench starting at once and taking 9.9 minutes (the aim of 30 minutes and 120 CPU-minutes is not met; signoff/pending).
+   * - 32
+     - In the met3 strap column each twin had different neighbours: inn beside avdd where inp had
+       almost none, inp beside avss, outp beside vocm and avdd. avdd ripple near the carrier then
+       reached one input only, 157 aF per mV at the input.
+     - supply and reference noise enter as signal
+     - The four signals repeat one strap pattern, avss, signal, vicm or vocm, avss, so each twin has
+       the same nets on the same sides; avss closes the column at the core; every channel carries the
+       same neighbours beside each signal as shield tracks.
+     - layout/twin_couplings.py on the extraction of commit 2a5a14b (every coupling over 5 fF from
+       the four nets within 9.4% of its twin's, README); the supply bench at tt, ss_cold and ff_hot,
+       157 aF per mV on commit 8f9ed06 and 3.0 on 2a5a14b (datasheet, Supply rejection), outside CI.
+   * - 33
+     - The CMFB's switched nets ran the core's height beside unrelated nets (cson beside ctl, cirb
+       beside vref, csin beside rst), because the NMOS switch halves sat at the far end of the core
+       from their PMOS halves and capacitors.
+     - output common-mode error at each reset release
+     - Both switch rows sit under the capacitors, each mirrored about the CMFB's middle switch; the
+       CMFB straps are mirrored about ctl and the range straps about vref; rst and rstb run as a pair
+       between quiet nets.
+     - the extracted couplings of commit 2a5a14b (csip and csin 40.0 fF each to ctl, cson 0.2,
+       cirb 0.1 to vref, csin 0.0 to rst; README); recovery and cm_output on the extracted blocks in CI.
+   * - 34
+     - The input pair's gates were contacted at one end of each gate bar, four contacts a side for 40
+       fingers, about 110 ohm a side, whose noise a capacitance-only extraction does not simulate.
+     - resolution optimistic by about 20% by hand
+     - Every finger is contacted at both ends, under a met1 bar at the bottom and by its own strap at
+       the top: about 11 ohm a side by hand, about 2% on the resolution figure.
+     - the gate resistance from the drawn geometry and its noise share in the design notes (by hand,
+       with the pair's gm from an operating point at tt); the noise bench in CI.

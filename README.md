@@ -83,29 +83,62 @@ The crossings of the specification's ranges (fast and hot at low supply, slow an
 
 Rows that are not met, and every part not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
-## Drawn core
+## Drawn blocks
 
-The charge amplifier, karcv_ca, is drawn: its bias mirrors and cascode references, the folded-cascode amplifier, the SC CMFB, the reset and range gates and the Ci array. layout/karcv_ca.py draws it with plain klayout.db shapes, and `make layout` writes build/layout/karcv_ca.gds, extracts it with Magic through `signoff extract` (capacitance only) and merges the extracted fingers back into nf instances with layout/merge_fingers.py, keeping every extracted capacitor. Both sign-off configurations simulate that merged netlist, so every bench in the results above runs the extracted core, while the other blocks stay schematics with junction areas and the estimated wiring between blocks in karcv_afe.
+The charge amplifier (karcv_ca), the bias (karcv_bias), the input common-mode amplifier (karcv_cmo) and the demodulator (karcv_demod) are drawn. Each has its own script in layout/, written with plain klayout.db shapes and the few primitives they share in layout/primitives.py (a finger row with its taps and strap tracks, a MIM unit, a res_high_po body). `make layout` writes build/layout/CELL.gds, extracts it with Magic through `signoff extract` (capacitance only) and merges the extracted fingers back into nf instances with layout/merge_fingers.py, keeping every extracted capacitor and giving each merged device its schematic name. Both sign-off configurations simulate those merged netlists. The filter and the clock block are still schematics, and the wiring between blocks in karcv_afe is estimated by layout/afe_wiring.py from the drawn blocks' port positions and a floor plan (CA at the bottom, CMO and demodulator above its port edge, bias above the CMO).
+
+| Block | Size | Area (signoff figure) | Fingers merged to instances | Extracted capacitors |
+|---|---|---|---|---|
+| karcv_ca | 232.8 um x 692.1 um | 161,090 um2 | 376 to 65 | 579 |
+| karcv_bias | 204.8 um x 81.8 um | 16,751 um2 | 35 to 28 | 264 |
+| karcv_cmo | 145.1 um x 185.6 um | 26,931 um2 | 34 to 16 | 76 |
+| karcv_demod | 215.0 um x 91.5 um | 19,670 um2 | 208 to 12 | 80 |
 
 ![karcv_ca layout](doc/karcv_ca_layout.png)
 
-The transistors stand in rows of finger islands with the schematic's finger width and count, a body tap beside every island, gate bars below and met1 straps up to met2 tracks. Each track runs left to a column of met3 straps, one a net, where the ports and the nets that benches probe are labelled; the Ci row and the CMFB capacitors sit above the rows, and the CMFB gate-line resistor sits under the load transistors so that ctlg stays a short local net. The straps and tracks follow one order in which every input and output has quiet nets beside it, its twin has the same kind of neighbours, and neither output runs beside a bias net.
+In the core the transistors stand in rows of finger islands with the schematic's finger width and count, a body tap beside every island, gate bars below and met1 straps up to met2 tracks. Each track runs left to a column of met3 straps, where the ports and the nets that benches probe are labelled. The Ci row and the CMFB capacitors sit above the rows, with both switch rows just under them, and the CMFB gate-line resistor sits under the load transistors so that ctlg stays a short local net.
 
 | Part | Arrangement |
 |---|---|
-| Input pair, four 10-finger segments a side | two rows, ABBA over BAAB, a dummy finger at each row end |
+| Strap column | the four signals in one repeated pattern (avss, signal, vicm or vocm, avss), so each twin has the same nets on the same sides; avss at the core's edge; the range nets mirrored about vref, the folding nodes about tailc, the CMFB group about ctl; rst and rstb together between quiet nets |
+| Input pair, four 10-finger segments a side | two rows, ABBA over BAAB, a dummy finger at each row end, every finger's gate contacted at both ends |
 | Input cascodes, folding sinks | interleaved ABBA in one row and ABBA over four short rows |
-| Ci, four 250 fF units a side | one row D A B A B B A B A D, the fixed units third and fourth |
-| CMFB capacitors and switches | mirrored about the core's axis |
+| Ci, four 250 fF units a side | one row D A B B A B A A B D, both centroids at the middle, the fixed units at places 4 and 5, the row the same turned through 180 degrees |
+| Switches | NMOS row under the PMOS row, under the capacitors, each mirrored about the CMFB's middle switch |
 
-| Figure | Value |
+| Part | Arrangement |
 |---|---|
-| Core, drawn (signoff figure karcv_ca.area_um2) | 218.7 um x 654.3 um, 143,102 um2 |
-| Extracted | 374 fingers, merged to 65 instances, with 835 capacitors |
-| Extracted wiring capacitance, inp and inn | 609.9 fF and 613.3 fF |
-| Extracted wiring capacitance, outp and outn | 227.9 fF and 165.2 fF |
+| karcv_bias, PMOS mirror | sixteen w=8 units in one row, the reference in the middle and each leg pair mirrored about it; the ten divider resistors side by side with a dummy at each end |
+| karcv_cmo, input stage | four fingers a device, R R R R P N N P, N P P N R R R R, inp and inn mirrored about the centre |
+| karcv_cmo, Cfb | eight rows of D + four units + D, rows alternating ABBA and BAAB, inp rails below and inn rails above equal in length |
+| karcv_demod, pair | A, BB, A segments of ten fingers, each side in its own isolated p-well with its body on its source |
+| karcv_demod, quad and resistors | q1 q2 q2 q1 and q3 q4 q4 q3; degeneration and loads identical bodies mirrored about the centre |
 
-These figures are from the extracted layout of commit 623b627, which the later commits do not change (`make layout`, then layout/net_wiring.py on build/extracted/karcv_ca.spice); the wiring capacitance is the sum of every extracted capacitor on the net (layout/net_wiring.py on that run's build/extracted/karcv_ca.spice). On inp and inn it is mostly the pair's gates beside their own source and drain straps (about 200 fF to tail and 200 fF to the drain a side), which adds about 2% to the input node's 25.7 pF. outp carries 63 fF more than outn, because its strap column stands six places further from the core and its tracks are longer. The Ci switches' NMOS halves sit in the NMOS switch row at the bottom of the core, away from their PMOS halves under the capacitors, which added about 110 fF to each of cira and cirb.
+The pictures of the other three blocks are in the [datasheet](doc/datasheet.md).
+
+### Twin couplings
+
+Every coupling of more than 5 fF from inp, inn, outp or outn to another net, beside its twin's, from layout/twin_couplings.py on build/extracted/karcv_ca.spice. "Before" is the core of commit 8f9ed06, "after" the core of commit 2a5a14b. The couplings that the earlier order left unequal are listed with them.
+
+| Coupling | Before (fF) | After (fF) | Twin | Before (fF) | After (fF) |
+|---|---|---|---|---|---|
+| inp to tail | 206.0 | 220.6 | inn to tail | 206.0 | 225.8 |
+| inp to da | 198.2 | 205.5 | inn to db | 197.3 | 210.5 |
+| inp to avss | 106.0 | 169.0 | inn to avss | 29.8 | 174.4 |
+| inp to vicm | 80.2 | 126.7 | inn to vicm | 80.4 | 130.4 |
+| inp to avdd | 2.0 | 2.1 | inn to avdd | 81.8 | 2.2 |
+| inp to cira | 7.3 | 7.6 | inn to cirb | 7.5 | 7.6 |
+| outp to avss | 21.3 | 134.2 | outn to avss | 124.0 | 138.1 |
+| outp to vocm | 88.8 | 107.3 | outn to vocm | 1.2 | 110.0 |
+| outp to avdd | 91.4 | 6.4 | outn to avdd | 8.5 | 6.7 |
+| outp to cirb | 4.1 | 4.9 | outn to cira | 3.0 | 5.4 |
+| outp to vicm | 0.6 | 2.3 | outn to vicm | 5.8 | 2.8 |
+| csop to ctl | 0.2 | 0.6 | cson to ctl | 59.3 | 0.2 |
+| csip to ctl | 73.1 | 40.0 | csin to ctl | 2.9 | 40.0 |
+| cira to vref | 0.3 | 0.5 | cirb to vref | 58.7 | 0.1 |
+| csip to rst | 0.0 | 0.0 | csin to rst | 42.2 | 0.0 |
+
+After the change every coupling of more than 5 fF from the four nets is within 9.4% of its twin's (outn to cira against outp to cirb), and the other three blocks have none over 10% (twin_couplings.py on their extractions). The wiring on each input is 748.0 fF and 767.8 fF (609.9 and 613.3 before), and on the outputs 279.6 fF and 288.1 fF (227.9 and 165.2), the difference being the shields. An avdd ripple near the carrier now reads 3.0 aF per mV at the input, against 157 aF per mV before (supply bench, datasheet).
 
 ## Design budgets
 

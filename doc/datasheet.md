@@ -213,9 +213,35 @@ Sensitivity against the carrier source's resistance, from two-point transistor t
 
 ## Layout
 
-The charge amplifier core is drawn, 218.7 µm × 654.3 µm (143,102 µm²), from one klayout.db script. The input pair is a two-row common centroid (ABBA over BAAB) with end dummies, the Ci units stand in one interleaved row with a dummy at each end, and the CMFB capacitors and switches are mirrored about the core's axis. Extraction gives 610 fF and 613 fF of wiring on inp and inn, which adds about 2% to the input node's 25.7 pF, and 228 fF and 165 fF on outp and outn (layout/net_wiring.py on the extracted netlist of commit 623b627, which later commits do not change). The Ci switches' NMOS halves sit in the NMOS switch row. Neither output strap runs beside a bias net, because outp's carrier on the bias lines moved the output common mode with dC. The other blocks are not drawn yet.
+Four blocks are drawn, each from its own klayout.db script: the charge amplifier core, the bias, the input common-mode amplifier and the demodulator. The filter and the clock block are still schematics. Every bench runs the drawn blocks as extracted (capacitance only, fingers merged back into nf instances).
+
+| Block | Size | Area | Matching |
+|---|---|---|---|
+| karcv_ca | 232.8 µm × 692.1 µm | 161,090 µm² | pair ABBA over BAAB with end dummies, gates contacted at both finger ends; Ci row D A B B A B A A B D; switches and CMFB mirrored; signal straps in one repeated pattern |
+| karcv_bias | 204.8 µm × 81.8 µm | 16,751 µm² | mirror units interleaved about the reference; divider bodies alike with end dummies |
+| karcv_cmo | 145.1 µm × 185.6 µm | 26,931 µm² | input stage common-centroid; two Cfb arrays of sixteen 250 fF units interleaved with dummies |
+| karcv_demod | 215.0 µm × 91.5 µm | 19,670 µm² | pair A BB A in isolated p-wells; quad interleaved; resistors mirrored |
+
+The areas are signoff's figures (CELL.area_um2, `signoff run signoff/karcv_ca.toml`). On the core every coupling of more than 5 fF from inp, inn, outp or outn matches its twin's within 9.4%, and the other blocks' within 3.3% (layout/twin_couplings.py on the extractions of commit 2a5a14b); the README lists them against the earlier core.
 
 ![karcv_ca layout](karcv_ca_layout.png)
+
+![karcv_bias layout](karcv_bias_layout.png)
+
+![karcv_cmo layout](karcv_cmo_layout.png)
+
+![karcv_demod layout](karcv_demod_layout.png)
+
+### Supply rejection
+
+An avdd ripple near the carrier reaches the differential output through any coupling that one side has and the other has not, and the demodulator turns it into a baseband error like a signal. The supply bench (benches/supply.sp, `signoff sim signoff/karcv.toml supply --corner CORNER`, outside CI) puts 1 V of AC on avdd at the carrier plus 2.75 kHz, with the reset open and the high range, and refers the differential CA output to the input through the carrier's own transfer at dC = 10 fF. The figure is the magnitude, so it bounds the error whatever its phase.
+
+| Core | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Before, commit 8f9ed06 (extracted core, other blocks schematics) | 157.2 aF/mV | 157.2 aF/mV | 157.4 aF/mV |
+| After, commit 2a5a14b (every drawn block extracted) | 2.99 aF/mV | 2.90 aF/mV | 3.05 aF/mV |
+
+Before, 0.56 nV/rtHz of avdd noise near the carrier equalled the whole 0.09 aF/rtHz of the CA's resolution. Now that takes about 30 nV/rtHz. What is left comes from the twin nets inside the core that still see different shares of the supplies (fa and fb to avss 111 and 164 fF, da and db to avdd 52 and 63 fF).
 
 ## Integration notes
 

@@ -76,6 +76,16 @@ Before the core was assembled, one NMOS and one PMOS finger row and each passive
 
 **The gate-line resistor extracts as sky130_fd_pr__res_high_po_0p69, not as the generic model.** Magic's extraction section maps every 0.68 to 0.70 um wide high-po body to the kit's fixed-width device, and LVS accepts it against the schematic's res_high_po w=0.69. The two models differ, so at tt and l = 19.5 um the extracted resistor reads 9.98 kohm where the schematic reads 9.49 kohm (ngspice operating points of the two calls). The drawn body is 0.69 um x 19.5 um between the inner contact edges, and Magic reports l = 19.5.
 
+**Each twin had different neighbours in the strap column.** The earlier order gave each input and output two quiet neighbours, but not the same ones as its twin: on the extraction of commit 8f9ed06, inp ran beside avss (106.0 fF, inn 29.8), inn beside avdd (81.8 fF, inp 2.0), outp beside vocm and avdd (88.8 and 91.4 fF, outn 1.2 and 8.5). avdd ripple then reaches one input only, and the supply bench (benches/supply.sp, avdd ripple at the carrier plus 2.75 kHz referred to the input) read 157 aF per mV at tt, ss_cold and ff_hot on that core. The four signals now repeat one pattern, avss on the core side, then the signal, then vicm or vocm, then avss again, so each twin has the same nets on the same sides out to the second strap. The column starts with avss at the core. avss, vicm and vocm appear more than once; each extra strap joins its net by a via2 wherever that net's tracks pass under it. In every channel a signal brings its two neighbours either side from the column order as shield tracks, and twin tracks run to the channel's end so both see the same length. Every coupling over 5 fF from inp, inn, outp or outn now matches its twin's within 9.4% (layout/twin_couplings.py on the extraction of commit 2a5a14b), and the supply figure is 3.0 aF per mV (datasheet). The shields add about 140 fF to each input and 60 to 120 fF to each output.
+
+**The CMFB's switched nets coupled to one side of ctl and vref.** On 8f9ed06, cson ran beside ctl (59.3 fF, csop 0.2), cirb beside vref (58.7 fF, cira 0.3) and csin beside rst for most of the core (42.2 fF). The NMOS switch halves sat at the bottom of the core, 500 um from their PMOS halves and capacitors, so these straps ran the core's height. Both switch rows now sit together under the capacitors, each mirrored about its middle island, which is the CMFB's csip, ctl, csin switch; the ctl reset gate is split into one finger each side. In the strap column the CMFB group stands mirrored about ctl between two avdd straps, the range nets mirrored about vref, and rst and rstb run as a pair between quiet nets. On 2a5a14b csip and csin each have 40.0 fF to ctl, csop and cson under 1 fF, cira and cirb 0.5 and 0.1 fF to vref and nothing measurable to rst.
+
+**The fixed Ci units had unlike neighbours.** In the row D A B A B B A B A D, cifa sat at place 3 and cifb at place 4, and cifa read 147.9 fF of wiring against cifb's 156.4, cira to cifb 16.6 fF against cirb to cifa 0.7. The row is now D A B B A B A A B D, with both sides' centroids at the middle and the fixed units at places 4 and 5. The B units take their tabs from the other third of the unit, so the whole row with its rails and buses is the same turned through 180 degrees with A and B exchanged. cifa and cifb read 110.2 and 112.1 fF, cira to cifb 0.8 fF and cirb to cifa 1.1 fF.
+
+**The input pair's gates were fed from one end.** Each 100 um finger was reached through one poly contact a run, four a side for 40 fingers. The pair rows now have a poly bar at both ends of every finger, each finger contacted in both bars (two licons at the bottom under a met1 bar along the run, two at the top with a met1 strap of its own up to a gate track in the channel above). By hand from the kit's Magic figures (poly 48.2 ohm/sq, 152 ohm a poly contact), one finger of W/L = 100 fed from both ends is 4820/12 = 402 ohm plus 38 ohm of contacts, so 40 fingers give about 11 ohm a side, against about 110 ohm before. With the pair's gm of 4.42 mS a side (an operating point at tt on the schematic) and gamma about 0.7, 4kTR is about 7% of the pair's channel noise power. The pair's channel noise is 62% of the CA's output noise power in the noise bench at tt, so the gate resistance adds about 4% of noise power, 2% to the resolution figure (0.0898 aF/rtHz at tt would read about 0.092), where the one-ended contacts added about 42% of power, 19%. The capacitance-only extraction does not simulate the gate resistance, so this share is by hand. The first top contacts held two mcons under a 0.32 um strap and failed 168 met1 enclosure checks in the KLayout deck; each top contact now has one mcon.
+
+**The redrawn core lowered the output CMFB loop's phase margin.** cm_output at tt read 89.35 degrees on the core of 8f9ed06 and 77.2 degrees on the redrawn one, with the other blocks as schematics in both runs, and the crossover moved from 4.7 to 8.1 MHz. The loop gain at DC is unchanged (66.2 and 66.3 dB). The outputs' new coupling to vocm is not the cause: with the two outp/outn to vocm capacitors taken out of a copy of the extracted netlist the margin read 76.9 degrees. The cause was not isolated further. The margin is 76 to 78 degrees at the three corners with every block extracted, above the 55 of the row.
+
 ## Clock block (karcv_clkgen)
 
 **ph1 and ph2 overlapped by only 0.2 ns at ss, -40 C, 5.5 V.** The non-overlap generator waited for the other phase through two fast inverters. Four inverters of L = 2 um in each feedback path give 1.3 to 2.2 ns of gap at that corner and at ff, 85 C, 4.5 V (standalone ngspice runs of the block).
@@ -87,6 +97,22 @@ Before the core was assembled, one NMOS and one PMOS finger row and each passive
 **The bias mirrors were 3% off.** L = 2 um NMOS legs with drains at 3.6 V and 1.1 V differ through channel-length modulation. L = 8 um brings the error to 1.1%.
 
 **A longer CMO load mirror left the CMO output 1 V off vocm at release at ff_hot.** The noise bench run outside CI at dC = +2 pF on commit 44a6b18 gave 57.0 nV/rtHz at the CA output against 44.5 at 10 fF, most of the rise from the CMO's load mirror Xmn_lda/ldb (w=20 l=1), because the input common mode reaches the output through the sense capacitors' imbalance and 64% of the mirror's noise at 1 MHz was flicker. At w=40 l=2 the load needed more Vgs than the output NMOS (l=1) at the same current density, which then sank about 190 uA at reset against 150 uA and read 0.975 V at release at ff_hot (recovery, `signoff sim signoff/karcv.toml recovery --corner ff_hot`). At w=48 l=2 (W/L 24) release reads 0.114, 0.086 and 0.130 V at tt, ss_cold and ff_hot and the full-scale resolution 0.105, 0.089 and 0.117 aF/rtHz (noise bench, extracted core, before the demodulator change). The input loop's phase margin fell by about 5 degrees to 72.6, 83.3 and 64.6.
+
+## Bias, CMO and demodulator layouts (karcv_bias, karcv_cmo, karcv_demod)
+
+Each block is drawn by its own script in layout/ with the primitives of layout/primitives.py, and `make layout` extracts and merges it like the core. Figures are from scratch DRC and LVS runs of one cell and from `signoff sim` runs outside CI at the named corner on commit 2a5a14b's blocks.
+
+**The drawn CMO's input loop had 53 degrees at ff_hot.** With the CMO extracted, cm_input read 62.4, 74.6 and 53.0 degrees at tt, ss_cold and ff_hot against 70.5 at tt with its schematic. The extracted block adds 119 fF on the load mirror's gate (diode), 36 fF from the first-stage output to diode and 101 fF on the first-stage output, none of which the schematic's estimate held. Modelling the input devices as 20 um fingers instead of 10 um (another model bin, an edit of a copy of the merged netlist) changed nothing (52.8 degrees). On copies, Rz at 4.5 kohm gave 58.0 degrees, Cc at 1.25 pF 63.1, and both 68.0 degrees with the gain at 1 MHz 23.9 dB. Both are taken: Rz is 18 um long and each Cc unit 12.33 um square. cm_input then reads 78.5, 85.8 and 68.0 degrees and 24.2, 24.7 and 23.9 dB.
+
+**The CMO's input row failed Magic's latch-up rule LU.3.** Its 16 fingers stood in one 29 um island with taps only at the ends. It is now two islands with a body tap between them and a dummy finger at each end of both halves. A dummy's gate must go to tail, as in the core: on avdd, netgen no longer drops it as a shorted device and LVS fails.
+
+**The CMO's Cfb dummies put 61 fF of avss on each input.** Continuous avss columns under the dummy units and 2 um rails gave inp and inn 61 fF to avss each, and the twin check flagged them against each other. The dummy plates are now joined by a 1 um strip on their outer side and the rails and bars are 1 um wide, which gives about 37 fF a side and brings inp from 215 to 163 fF.
+
+**The demodulator's pair needs an isolated p-well.** Each side's body is tied to its own source, so each sits in a deep n-well ring. The first ring put the n-tap on the outer edge of the nwell and failed the nwell overlap of the tap. The tap now sits in a ring from 1.1 um inside to 0.6 um outside the deep n-well edge. The ring's met1 on its top side then touched a track's via pad and shorted avdd to a drain, so the ring is contacted on met1 only on its left and right sides. Magic reports the p-well to deep n-well junction, about 195 fF on each source, as wiring capacitance to avdd.
+
+**lob coupled 2.7 fF onto srcn only.** In the demodulator's first layout the quad gate channel's lob track ran beside the n-side source. avss shield tracks at both ends of the pair's channel bring it under 0.1 fF.
+
+**Extracted devices lost their schematic names.** The downstream noise split names the devices ahead of the switching quad by their schematic names (xnt, xm1, xm2, xrdp, xrdn, xnb), and the extracted netlist numbers its devices, so the split would have found none of them. layout/merge_fingers.py now takes the schematic and gives each merged device the name of the one schematic device with the same terminals, model, length and total width; parallel schematic devices on the same nets keep the extracted name.
 
 ## Demodulator and filter (karcv_demod, karcv_lpf)
 
