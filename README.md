@@ -163,10 +163,12 @@ The specification sets the rows. The design also works to budgets of its own, wh
 | Tests and sign-off, as CI runs them after its installs | `make test` |
 | One bench at one corner while designing | `signoff sim signoff/karcv.toml BENCH --corner tt` |
 | The demodulator's gain at small signal and full scale, with the CA's worst offset, and its headroom (a record, no row) | `signoff sim signoff/karcv.toml demod_range --corner CORNER` |
+| avdd ripple near the carrier referred to the input, in aF per mV (a record, no row) | `signoff sim signoff/karcv.toml supply --corner CORNER` |
+| Every coupling over 5 fF from a block's differential nets beside its twin's | `python3 layout/twin_couplings.py build/extracted/CELL.spice` |
 | Build the sequencer RTL and its d_cosim wrapper | `make rtl` |
-| Draw, extract and merge the charge amplifier core | `make layout` |
-| Redraw the layout picture from the GDS | `make layout-picture` |
-| DRC, LVS and the extracted core's loops and noise | `signoff run signoff/karcv_ca.toml` |
+| Draw, extract and merge the four drawn blocks | `make layout` |
+| Redraw the layout pictures from the GDS files | `make layout-picture` |
+| DRC and LVS of the drawn blocks, and the loops and noise on their extractions | `signoff run signoff/karcv_ca.toml` |
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice, Icarus Verilog, Yosys, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`) and the SKY130 kit under `$PDK_ROOT`. The record targets draw their plots with matplotlib (`python3 -m pip install matplotlib`), which CI does not install, since it runs no record. `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
@@ -194,8 +196,8 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 | model/ | karcv_model, the real-number model of the whole IP, its Icarus driver and the long records |
 | flow/ | the sequencer through the stock OpenROAD flow on sky130hd, its constraints and the timing and gate-level runs |
 | benches/ | one ngspice deck a bench, the shared sensor and sequencer fixtures, the d_cosim wrapper and the Python measurements run after a deck; benches/model holds the model's block-run decks, their driver and the command benches, benches/seq the sequencer's self-checking testbench |
-| layout/ | the core's layout script, its extraction configuration, the finger merge, the wiring report and the picture script |
-| signoff/ | the locked limits, the two sign-off configurations (karcv.toml for every row, karcv_ca.toml for the drawn core) and the pending list |
+| layout/ | one layout script a drawn block and their shared primitives, the extraction configuration, the finger merge, the wiring and twin-coupling reports, the estimate of the wiring between blocks and the picture script |
+| signoff/ | the locked limits, the two sign-off configurations (karcv.toml for every row, karcv_ca.toml for the core configuration of drawn blocks) and the pending list |
 | tests/ | pytest tests of the RTL build, the measurements and the finger merge, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet, design notes (failures met, with cause and fix), the design review, the crossing runs, the long records and the plots |
 
