@@ -20,12 +20,14 @@ LOAD_L = 94.0
 DEGENERATION_L = 52.0
 RESISTOR_GAP = 3.0
 
-# Spine order, nearest the core first. Each output has avdd on its inner side and its own
-# gate line on the outer side, so both see the same neighbours. inp/inn leave at the bottom
-# edge and lo/lob at the top edge in the same two columns, so the clocks never run beside
-# the inputs.
-SPINE = ["avss", "tail", "ib", "srcp", "srcn", "drp", "drn", "gp", "outp", "avdd", "outn", "gn",
-         ("inp", "lo"), ("inn", "lob")]
+# Spine order, nearest the core first. The outputs stand mirrored about avdd between two avss
+# shield straps, and the quad gate lines gp and gn stay beyond the shields. Each gate line
+# switches both outputs, so a gate line beside one output only puts its clock on the
+# output difference. inp/inn leave at the bottom edge and lo/lob at the top edge in the same
+# two columns, so the clocks never run beside the inputs. avss repeats; the outermost avss
+# strap is the port, and the others join it through the avss tracks passing under them.
+SPINE = ["avss", "tail", "ib", "srcp", "srcn", "drp", "drn", "gp", "gn", "avss", "outp", "avdd", "outn",
+         "avss", ("inp", "lo"), ("inn", "lob")]
 BOTTOM_PORTS = ["avss", "ib", "inp", "inn"]
 TOP_PORTS = ["avdd", "outp", "outn", "lo", "lob"]
 
@@ -162,7 +164,7 @@ def demod(path):
 
     # quad and gate drivers
     y = band(canvas, [centred(quad)], tub_top + 2.0, ["lob", "gp", "gn", "lo"],
-                ["gp", "outp", "drp", "avss", "drn", "outn", "gn"], tracks)
+                ["gp", "gn", "avss", "outp", "drp", "avss", "drn", "outn", "avss"], tracks)
     y = band(canvas, [centred(pull_ups)], y + 1.0, ["lob", "lo"], ["gp", "avdd", "gn"], tracks)
 
     # loads, avdd ends outwards
@@ -187,6 +189,15 @@ def demod(path):
         low, high = reach.get(net, (ty, ty))
         reach[net] = (min(low, ty), max(high, ty))
     bottom = -1.0
+    outputs = (min(reach["outp"][0], reach["outn"][0]) - 0.5, top)
+    for k, entry in enumerate(SPINE):
+        x = -2.0 - k * SPINE_PITCH
+        if entry != "avss" or x == spine["avss"]:
+            continue
+        canvas.box("met3", x - SPINE_W / 2, outputs[0], x + SPINE_W / 2, outputs[1])
+        for net, ty in tracks:
+            if net == "avss" and outputs[0] <= ty <= outputs[1]:
+                canvas.via2(x, ty)
     for net, (low, high) in reach.items():
         x = spine[net]
         low, high = low - 0.5, high + 0.5

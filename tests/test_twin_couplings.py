@@ -71,3 +71,12 @@ def test_missing_netlist_fails(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.spice")],
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_gate_lines_named_alone_are_their_own_twins():
+    # by name gp and gn pair up and the case looks balanced; each switches both outputs,
+    # so outp to gp must match outn to gp, which it does not
+    assert run("twin_couplings_gate_line.spice", "outp", "outn").returncode == 0
+    result = run("twin_couplings_gate_line.spice", "outp", "outn", "--alone", "gp", "gn")
+    assert result.returncode == 1
+    assert rows(result)[("outp", "gp")] == ("gp/outn", 10.0, 0.0, True)

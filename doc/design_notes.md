@@ -112,6 +112,8 @@ Each block is drawn by its own script in layout/ with the primitives of layout/p
 
 **lob coupled 2.7 fF onto srcn only.** In the demodulator's first layout the quad gate channel's lob track ran beside the n-side source. avss shield tracks at both ends of the pair's channel bring it under 0.1 fF.
 
+**The model bench gave no figure at ss_cold once the demodulator was drawn.** In the CI run of d7daa62 the downstream noise run's carrier run read -8.6e-24 V^2/Hz from the quad-gate pull-down xnb2, 1.9e-8 of the 4.5e-16 total, where a negative term is counted as zero only under 1e-9 of it; the kit gives that fully-on NMOS negative thermal noise at -40 C. On the schematic the term was negligible, because gp and gn reach the two outputs alike through the quad's overlap capacitance, which is common mode. The drawn block ran gp beside outp and gn beside outn, 17 fF each in strap column and channel, and since gp and gn are complementary that is a differential path from the gate lines, for the carrier edges as much as for the driver's noise. The twin check had paired gp with gn by name and passed it. The outputs now stand mirrored about avdd between two avss shield straps with gp and gn beyond them, and the quad's channel carries gp and gn at its row edge under an avss track. Each gate line then has 0.6 fF to each output, the same on both, and the model bench at ss_cold gives its figures (0.170 aF/rtHz, `signoff sim signoff/karcv.toml model --corner ss_cold`). layout/twin_couplings.py takes the gate lines with --alone, so they count as their own twins.
+
 **Extracted devices lost their schematic names.** The downstream noise split names the devices ahead of the switching quad by their schematic names (xnt, xm1, xm2, xrdp, xrdn, xnb), and the extracted netlist numbers its devices, so the split would have found none of them. layout/merge_fingers.py now takes the schematic and gives each merged device the name of the one schematic device with the same terminals, model, length and total width; parallel schematic devices on the same nets keep the extracted name.
 
 ## Demodulator and filter (karcv_demod, karcv_lpf)
