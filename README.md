@@ -12,74 +12,74 @@ The input common-mode amplifier (CMO) senses the mean of the two inputs and driv
 
 ## Results
 
-The figures are from `.ci/run` (that is, `make test`, which builds the layout and then runs `signoff run` on signoff/karcv.toml and signoff/karcv_ca.toml) in a fresh clone of commit 801bd51 with an empty HOME, on 2026-12-23. signoff/karcv.toml ended SIGNOFF PASS, with every row met and its five planted faults caught. signoff/karcv_ca.toml ended SIGNOFF OPEN, with zero DRC errors, an LVS match and its planted layout fault caught, and its five rows open as the next paragraph explains. 218 pytest tests passed. The commits after 801bd51 change documents, the text of signoff/pending, the tests' module loader, the block runs' use of the noise post's term rules (the model bench's block runs at ss_cold then give the CI figures again) and the frame post (below); the 218 tests pass on the last commit, and the whole .ci/run was not repeated. A run leaves its own tables in build/signoff/NAME/spec/table.md. The [datasheet](doc/datasheet.md) gives every figure with its limit, source and run, the model, the system resolution and the plots.
+The figures are from `.ci/run` (that is, `make test`, which builds the layouts and then runs `signoff run` on signoff/karcv.toml and signoff/karcv_ca.toml) in a fresh clone of commit 28ae34b with an empty HOME, on 2026-12-23. Both configurations ended SIGNOFF PASS: signoff/karcv.toml with all 33 rows met and its five planted faults caught, and signoff/karcv_ca.toml with zero DRC errors in both decks and an LVS match for all four drawn blocks, its six row items met and its planted layout fault caught. 236 pytest tests passed. An earlier CI run of commit d7daa62 ended SIGNOFF FAIL, because the model bench gave no figure at ss_cold (design notes, Bias, CMO and demodulator layouts); commit 28ae34b mends the demodulator layout. A run leaves its own tables in build/signoff/NAME/spec/table.md. The [datasheet](doc/datasheet.md) gives every figure with its limit, source and run, the model, the system resolution and the plots.
 
-"Extracted core" means the bench ran the extracted karcv_ca with the other blocks as schematics, which is what the specification asks for ("extracted where drawn"). In signoff's analog kind a row fails while any block of its bench has no layout, and the noise and loop benches hold karcv_bias and karcv_cmo (cm_output also karcv_demod), which are not drawn yet. So resolution and the four loop rows of signoff/karcv_ca.toml stand in signoff/pending as parts not drawn yet, and the same rows in signoff/karcv.toml, run on the same decks with the extracted core, gate in their place.
+"Extracted blocks" means the bench ran the drawn charge amplifier, bias, input common-mode amplifier and demodulator as extracted from their layouts, with the filter and the clock block as schematics, which is what the specification asks for ("extracted where drawn"). signoff marks such a row "met on the schematic" in its own table when a schematic block is in the bench. The noise and loop benches hold only drawn blocks, so signoff/karcv_ca.toml judges its rows on layouts alone.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Resolution, high range, .noise estimate | at most 0.3 aF/rtHz | 0.0894 | 0.0752 | 0.1007 | noise | extracted core | met |
-| Resolution, stretch | at most 0.15 aF/rtHz | 0.0894 | 0.0752 | 0.1007 | noise | extracted core | met |
-| Resolution at dC = +2 pF, .noise estimate (own row) | at most 0.3 aF/rtHz | 0.1044 | 0.0885 | 0.1170 | noise | extracted core | met |
-| Rate-channel resolution, whole chain, .noise estimates (own row) | at most 0.3 aF/rtHz | 0.185 | 0.170 | 0.194 | model | block runs, extracted core | met |
-| Rate-channel resolution, stretch (own row) | at most 0.2 aF/rtHz | 0.185 | 0.170 | 0.194 | model | block runs, extracted core | met |
-| Reset kT/C by equation (6) of Noise and mismatch optimization for capacitive MEMS readout (section 5), reported in aF rms | none | 21.2 | 19.5 | 22.9 | noise | extracted core | reported |
-| Sensitivity, high range | 1.36 to 1.84 mV/fF | 1.602 | 1.445 | 1.776 | transfer_high | extracted core | met |
-| Sensitivity, low range | 5.44 to 7.36 mV/fF | 6.285 | 5.711 | 6.873 | transfer_low | extracted core | met |
-| Nonlinearity, high range, five points | at most 2% FS | 0.164 | 0.087 | 0.380 | transfer_high | extracted core | met |
-| Nonlinearity, stretch | at most 0.5% FS | 0.164 | 0.087 | 0.380 | transfer_high | extracted core | met |
-| Offset, high range, mean ± 3 sigma of 30 samples | ±20 fF | -18.5 to 18.0 | | | offset | extracted core | met |
-| Input common-mode loop gain at 1 MHz | at least 20 dB | 26.1 | 26.7 | 25.8 | cm_input | extracted core | met |
-| Input common-mode loop phase margin | at least 55 deg | 72.5 | 83.2 | 65.1 | cm_input | extracted core | met |
-| Output CMFB loop gain at DC | at least 60 dB | 66.2 | 65.1 | 66.4 | cm_output | extracted core | met |
-| Output CMFB loop phase margin | at least 55 deg | 89.4 | 89.8 | 88.7 | cm_output | extracted core | met |
-| Reset recovery, CA carrier error 16 cycles after release | at most 1% | 2.6e-5 | 2.7e-5 | 1.7e-5 | recovery | extracted core | met |
-| Supply current, 5 V | at most 2 mA | 1.688 | | | transfer_high | extracted core | met |
-| CA differential loop phase margin | at least 55 deg | 68.7 | 69.3 | 66.4 | stability | extracted core | met |
+| Resolution, high range, .noise estimate | at most 0.3 aF/rtHz | 0.0899 | 0.0757 | 0.1011 | noise | extracted blocks | met |
+| Resolution, stretch | at most 0.15 aF/rtHz | 0.0899 | 0.0757 | 0.1011 | noise | extracted blocks | met |
+| Resolution at dC = +2 pF, .noise estimate (own row) | at most 0.3 aF/rtHz | 0.1060 | 0.0899 | 0.1187 | noise | extracted blocks | met |
+| Rate-channel resolution, whole chain, .noise estimates (own row) | at most 0.3 aF/rtHz | 0.184 | 0.170 | 0.193 | model | block runs, extracted blocks | met |
+| Rate-channel resolution, stretch (own row) | at most 0.2 aF/rtHz | 0.184 | 0.170 | 0.193 | model | block runs, extracted blocks | met |
+| Reset kT/C by equation (6) of Noise and mismatch optimization for capacitive MEMS readout (section 5), reported in aF rms | none | 21.3 | 19.6 | 23.0 | noise | extracted blocks | reported |
+| Sensitivity, high range | 1.36 to 1.84 mV/fF | 1.603 | 1.446 | 1.778 | transfer_high | extracted blocks | met |
+| Sensitivity, low range | 5.44 to 7.36 mV/fF | 6.265 | 5.701 | 6.843 | transfer_low | extracted blocks | met |
+| Nonlinearity, high range, five points | at most 2% FS | 0.163 | 0.085 | 0.375 | transfer_high | extracted blocks | met |
+| Nonlinearity, stretch | at most 0.5% FS | 0.163 | 0.085 | 0.375 | transfer_high | extracted blocks | met |
+| Offset, high range, mean ± 3 sigma of 30 samples | ±20 fF | −15.6 to 18.1 | | | offset | extracted blocks | met |
+| Input common-mode loop gain at 1 MHz | at least 20 dB | 24.2 | 24.7 | 23.9 | cm_input | extracted blocks | met |
+| Input common-mode loop phase margin | at least 55 deg | 78.5 | 85.8 | 68.0 | cm_input | extracted blocks | met |
+| Output CMFB loop gain at DC | at least 60 dB | 66.3 | 65.2 | 66.5 | cm_output | extracted blocks | met |
+| Output CMFB loop phase margin | at least 55 deg | 76.4 | 77.6 | 76.2 | cm_output | extracted blocks | met |
+| Reset recovery, CA carrier error 16 cycles after release | at most 1% | 1.5e-6 | 9.4e-7 | 4.6e-6 | recovery | extracted blocks | met |
+| Supply current, 5 V | at most 2 mA | 1.691 | | | transfer_high | extracted blocks | met |
+| CA differential loop phase margin | at least 55 deg | 68.3 | 68.9 | 66.0 | stability | extracted blocks | met |
 | Filter phase margin, differential | at least 55 deg | 87.7 | 97.0 | 81.6 | stability | schematic | met |
 | Filter phase margin, common mode | at least 55 deg | 76.9 | 79.2 | 74.2 | stability | schematic | met |
-| Startup, supplies at 90% to output within 1% | at most 100 us | 71.0 | 75.3 | 66.7 | startup | extracted core | met |
-| Reset period at the switches | 512 cycles | 512 | | | frame | extracted core | met |
-| Blanking after reset release | 16 cycles | 16 | | | frame | extracted core | met |
-| Whole-frame gain, 2.75 kHz AM at full scale, over the first frame, blank included | 1.36 to 1.84 mV/fF | 1.566 | | | frame | extracted core | met |
-| Output error where valid rises (own row) | at most 1% | 0.219 | 0.082 | 0.008 | modes | extracted core | met |
-| CMO output at reset release, distance from vocm (own row) | at most 0.2 V | 0.114 | 0.086 | 0.130 | recovery | extracted core | met |
-| Model against transistors, high-range sensitivity | at most 3% | 0.683 | 0.442 | 1.163 | model | model, extracted core | met |
-| Model offset from Cfb mismatch, mean ± 3 sigma of 30 samples (own row) | ±20 fF | −1.92 to 1.69 | | | model_offset | model | met |
+| Startup, supplies at 90% to output within 1% | at most 100 us | 71.0 | 75.3 | 66.7 | startup | extracted blocks | met |
+| Reset period at the switches | 512 cycles | 512 | | | frame | extracted blocks | met |
+| Blanking after reset release | 16 cycles | 16 | | | frame | extracted blocks | met |
+| Whole-frame gain, 2.75 kHz AM at full scale, over the first frame, blank included | 1.36 to 1.84 mV/fF | 1.567 | | | frame | extracted blocks | met |
+| Output error where valid rises (own row) | at most 1% | 0.219 | 0.081 | 0.008 | modes | extracted blocks | met |
+| CMO output at reset release, distance from vocm (own row) | at most 0.2 V | 0.114 | 0.092 | 0.124 | recovery | extracted blocks | met |
+| Model against transistors, high-range sensitivity | at most 3% | 1.676 | 1.181 | 2.287 | model | model, extracted blocks | met |
+| Model offset from Cfb mismatch, mean ± 3 sigma of 30 samples (own row) | ±20 fF | −1.59 to 1.60 | | | model_offset | model, extracted blocks | met |
 | Sequencer bench, failures and unknown outputs, RTL | 0 and 0 | 0, 0 | | | seq_bench | RTL | met |
 | Sequencer bench on the routed netlist (own rows) | 0 and 0 | 0, 0 | | | seq_flow | gate netlist | met |
 | Sequencer setup and hold slack, slow, 5% derate | at least 0 ns | 297.55, 0.748 | | | seq_flow | routed | met |
 | Sequencer setup and hold slack, fast, 5% derate | at least 0 ns | 299.07, 0.116 | | | seq_flow | routed | met |
 | Sequencer route violations | 0 | 0 | | | seq_flow | routed | met |
 
-The planted faults are the CMO's Miller capacitors on vocm (input loop phase margin), blanking one cycle short (sequencer bench), the CMO without its reset (its release row), one of the sixteen Cfb units of one side removed (model offset, about −250 fF) and lo and lob swapped (model against transistors), with the input-pair gate slip in the layout (LVS) in signoff/karcv_ca.toml.
+The planted faults are the CMO's Miller capacitors on vocm (input loop phase margin), blanking one cycle short (sequencer bench), the CMO without its reset (its release row), one of the sixteen Cfb units of one side removed (model offset, about −247 fF) and lo and lob swapped (model against transistors), with the input-pair gate slip in the layout (LVS) in signoff/karcv_ca.toml. The three CMO faults patch the CMO's schematic and its layout script alike and rebuild its extraction, since the benches simulate the drawn block.
 
-The rate-channel figure is the charge amplifier's .noise estimate times π/2 for square-wave folding, root-sum-square with the demodulator's and filter's density at the filter input referred to the input. The demodulator has one tail shared by both sides, so its noise is common mode, and the downstream density is 40.8, 37.5 and 42.5 nV/rtHz at tt, ss_cold and ff_hot against a budget of 45 (118 before). The frame bench now runs one frame. In the CI run its post fitted the AM gain over the valid window only and read 1.599 mV/fF, which leaves out the blanking that the locked row names. The post now fits the whole first frame, blank included, as before; run on the CI run's own waveform it gives 1.566 mV/fF, the figure in the table, and the frame bench rerun outside CI after that change (`signoff sim signoff/karcv.toml frame --corner tt`, extracted core) gives the same 1.566 mV/fF with 512 and 16 cycles in 9.7 minutes (doc/design_notes.md).
+The rate-channel figure is the charge amplifier's .noise estimate times π/2 for square-wave folding, root-sum-square with the demodulator's and filter's density at the filter input referred to the input. The demodulator has one tail shared by both sides, so its noise is common mode, and the downstream density is 40.8, 37.5 and 42.5 nV/rtHz at tt, ss_cold and ff_hot against a budget of 45. The model's agreement with the transistors moved from 0.68, 0.44 and 1.16% to 1.68, 1.18 and 2.29% once every drawn block ran extracted, inside the 3% row; the cause has not been looked into.
 
 ### CI time
 
-The CI run took 31.3 minutes on 8 cores and 157 CPU-minutes, against an aim of 30 minutes and 120 CPU-minutes. Outside runs (three transfer_high runs and two 30-sample offset runs at the crossings) shared the machine for its first 12 minutes. signoff's spec check of signoff/karcv.toml took 22.7 minutes, its five faults 7.6 minutes and signoff/karcv_ca.toml about 1.5 minutes. The frame rows now come first in the lock, so the frame bench starts at once. Wall minutes of each run, summed over corners and samples (one ngspice thread a run, so about its CPU minutes; the model bench runs three block runs at a time beside its whole-circuit run):
+The CI run took 39.6 minutes on 8 cores and 213 CPU-minutes, against an aim of 30 minutes and 120 CPU-minutes. signoff's spec check of signoff/karcv.toml took 28.2 minutes, its five faults 9.8 minutes (the three CMO faults now rebuild the CMO's layout and extraction) and signoff/karcv_ca.toml about 1.7 minutes. The frame bench took 10.7 minutes, under the 15 minutes at which it was to be looked at again. Minutes of each run from its folder's file times, summed over corners and samples (one ngspice thread a run, so about its CPU minutes; the model bench runs three block runs at a time beside its whole-circuit run):
 
 | Bench | Runs | Longest run (min) | Sum (min) |
 |---|---|---|---|
-| offset | 30 samples | 3.7 | 63.9 |
-| modes | 3 corners | 7.3 | 21.4 |
-| transfer_high | 3 | 5.3 | 15.6 |
-| model | 3 | 4.6 | 13.5 |
-| transfer_low | 3 | 3.5 | 10.3 |
-| frame | 1 | 9.9 | 9.9 |
-| startup | 3 | 2.3 | 6.6 |
-| recovery | 3 | 2.0 | 5.6 |
-| stability | 3 | 0.6 | 1.8 |
-| model_offset | 30 samples | 0.1 | 1.6 |
-| seq_flow | 1 | 1.4 | 1.4 |
+| offset | 30 samples | 2.7 | 74.0 |
+| modes | 3 corners | 9.8 | 28.3 |
+| transfer_high | 3 | 8.0 | 22.7 |
+| transfer_low | 3 | 5.3 | 15.5 |
+| frame | 1 | 10.7 | 10.7 |
+| model | 3 | 3.5 | 10.3 |
+| startup | 3 | 3.2 | 9.2 |
+| recovery | 3 | 3.4 | 9.1 |
+| stability | 3 | 0.8 | 2.3 |
+| model_offset | 30 samples | 0.1 | 2.2 |
+| seq_flow | 1 | 1.9 | 1.9 |
 | noise, cm_input, cm_output, seq_bench | 3 each | 0.1 | under 0.5 |
 
-The frame bench ends at 560 us, just after the second release, where it ran 1060 us before. Modes runs 520 us at a 40 ns step, and the offset bench 135 us at 40 ns. The model offset bench's samples run only the Cfb run and one CA run each (1.6 minutes for 30 samples, against about 28 before). The offset bench is the largest cost left, at 2.1 minutes a sample.
+Against the CI run of 801bd51, with only the core extracted, the spec benches went from about 157 to 187 minutes summed. The larger extracted netlists of the bias, CMO and demodulator cost part of it (the first CI run of this layout, d7daa62, summed 143 minutes with the model bench failing at one corner); the rest was not separated. The offset bench is the largest cost, at 2.5 minutes a sample.
 
 ### Crossings
 
-The crossings of the specification's ranges (fast and hot at low supply, slow and cold at high supply, slow and hot, and the passive cross corners) were run outside CI with `signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER` on the extracted core: transfer_high and transfer_low on commit 438a73c, modes and the 30-sample offset bench (at the two 4.5 V low-passive crossings) on commit 623b627, which differs only in two filter resistors. Every row holds at every crossing: the high range spans 1.400 to 1.828 mV/fF, the low range 5.474 to 7.210 mV/fF, the offset −14.6 to 14.5 fF and −13.8 to 13.7 fF, and the output error where valid rises at most 0.233%. The nonlinearity stretch goal (0.5%) is missed at ff, 85 C, 4.5 V with low passives (0.81%) and at ss, 85 C, 4.5 V (0.54%), with the 2% row met (doc/crossings.md, signoff/pending). The frame bench was not run at the crossings.
+The crossings of the specification's ranges (fast and hot at low supply, slow and cold at high supply, slow and hot, and the passive cross corners) were run outside CI, before the bias, CMO and demodulator were drawn, and have not been run again with them. They ran with `signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER` on the extracted core: transfer_high and transfer_low on commit 438a73c, modes and the 30-sample offset bench (at the two 4.5 V low-passive crossings) on commit 623b627, which differs only in two filter resistors. Every row holds at every crossing: the high range spans 1.400 to 1.828 mV/fF, the low range 5.474 to 7.210 mV/fF, the offset −14.6 to 14.5 fF and −13.8 to 13.7 fF, and the output error where valid rises at most 0.233%. The nonlinearity stretch goal (0.5%) is missed at ff, 85 C, 4.5 V with low passives (0.81%) and at ss, 85 C, 4.5 V (0.54%), with the 2% row met (doc/crossings.md, signoff/pending). The frame bench was not run at the crossings.
 
 Rows that are not met, and every part not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
@@ -92,7 +92,7 @@ The charge amplifier (karcv_ca), the bias (karcv_bias), the input common-mode am
 | karcv_ca | 232.8 um x 692.1 um | 161,090 um2 | 376 to 65 | 579 |
 | karcv_bias | 204.8 um x 81.8 um | 16,751 um2 | 35 to 28 | 264 |
 | karcv_cmo | 145.1 um x 185.6 um | 26,931 um2 | 34 to 16 | 76 |
-| karcv_demod | 215.0 um x 91.5 um | 19,670 um2 | 208 to 12 | 80 |
+| karcv_demod | 217.0 um x 92.9 um | 20,157 um2 | 208 to 12 | 80 |
 
 ![karcv_ca layout](doc/karcv_ca_layout.png)
 
@@ -138,7 +138,7 @@ Every coupling of more than 5 fF from inp, inn, outp or outn to another net, bes
 | cira to vref | 0.3 | 0.5 | cirb to vref | 58.7 | 0.1 |
 | csip to rst | 0.0 | 0.0 | csin to rst | 42.2 | 0.0 |
 
-After the change every coupling of more than 5 fF from the four nets is within 9.4% of its twin's (outn to cira against outp to cirb), and the other three blocks have none over 10% (twin_couplings.py on their extractions). The wiring on each input is 748.0 fF and 767.8 fF (609.9 and 613.3 before), and on the outputs 279.6 fF and 288.1 fF (227.9 and 165.2), the difference being the shields. An avdd ripple near the carrier now reads 3.0 aF per mV at the input, against 157 aF per mV before (supply bench, datasheet).
+After the change every coupling of more than 5 fF from the four nets is within 9.4% of its twin's (outn to cira against outp to cirb), and the other three blocks have none over 10% (twin_couplings.py on their extractions of commit 28ae34b, the demodulator's quad gate lines gp and gn taken as their own twins with --alone, since each switches both outputs). The wiring on each input is 748.0 fF and 767.8 fF (609.9 and 613.3 before), and on the outputs 279.6 fF and 288.1 fF (227.9 and 165.2), the difference being the shields. An avdd ripple near the carrier now reads 3.0 aF per mV at the input, against 157 aF per mV before (supply bench, datasheet).
 
 ## Design budgets
 

@@ -53,44 +53,44 @@ Every figure below is taken with the sensor and sources the specification gives.
 
 ## Results
 
-The rows come from `signoff run signoff/karcv.toml` in CI (`.ci/run`) on a fresh clone of commit 801bd51 with an empty HOME, on 2026-12-23, which ended SIGNOFF PASS. The circuits, layout, decks and benches of this release are those of that commit. "Extracted core" means the bench ran the drawn charge amplifier as extracted from its layout, with the other blocks as schematics.
+The rows come from `signoff run signoff/karcv.toml` in CI (`.ci/run`) on a fresh clone of commit 28ae34b with an empty HOME, on 2026-12-23, which ended SIGNOFF PASS, as did signoff/karcv_ca.toml. The circuits, layouts, decks and benches of this release are those of that commit. "Extracted blocks" means the bench ran the drawn charge amplifier, bias, input common-mode amplifier and demodulator as extracted from their layouts, with the filter and the clock block as schematics.
 
 | Parameter | Limit | tt (typical) | ss_cold | ff_hot | Worst | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Sensitivity, high range (mV/fF) | 1.36 to 1.84 | 1.602 | 1.445 | 1.776 | 1.776 | extracted core | transfer_high, CI |
-| Sensitivity, low range (mV/fF) | 5.44 to 7.36 | 6.285 | 5.711 | 6.873 | 5.711 | extracted core | transfer_low, CI |
-| Nonlinearity, high range, five points (% FS) | at most 2 (stretch 0.5) | 0.164 | 0.087 | 0.380 | 0.380 | extracted core | transfer_high, CI |
-| Resolution of the CA, high range, .noise estimate (aF/rtHz) | at most 0.3 (stretch 0.15) | 0.0894 | 0.0752 | 0.1007 | 0.1007 | extracted core | noise, CI |
-| Resolution of the CA at dC = +2 pF, .noise estimate (aF/rtHz) | at most 0.3 (own row) | 0.1044 | 0.0885 | 0.1170 | 0.1170 | extracted core | noise, CI |
-| Rate-channel resolution, whole chain, .noise estimates (aF/rtHz) | at most 0.3 (own row, stretch 0.2) | 0.185 | 0.170 | 0.194 | 0.194 | block runs, extracted core | model, CI |
-| Reset kT/C, reported (aF rms; the locked row's unit reads aF/rtHz) | none | 21.2 | 19.5 | 22.9 | 22.9 | extracted core | noise, CI |
-| Input offset, high range, mean ± 3σ of 30 samples (fF) | ±20 | −18.5 to 18.0 | | | 18.5 | extracted core | offset, CI |
-| Input offset from Cfb mismatch alone, model, mean ± 3σ of 30 samples (fF) | ±20 (own row) | −1.92 to 1.69 | | | 1.92 | model with block runs | model_offset, CI |
-| Input common-mode loop gain at 1 MHz (dB) | at least 20 | 26.1 | 26.7 | 25.8 | 25.8 | extracted core | cm_input, CI |
-| Input common-mode loop phase margin (deg) | at least 55 | 72.5 | 83.2 | 65.1 | 65.1 | extracted core | cm_input, CI |
-| Output CMFB loop gain at DC (dB) | at least 60 | 66.2 | 65.1 | 66.4 | 65.1 | extracted core | cm_output, CI |
-| Output CMFB loop phase margin (deg) | at least 55 | 89.4 | 89.8 | 88.7 | 88.7 | extracted core | cm_output, CI |
-| CA differential loop phase margin (deg) | at least 55 | 68.7 | 69.3 | 66.4 | 66.4 | extracted core | stability, CI |
+| Sensitivity, high range (mV/fF) | 1.36 to 1.84 | 1.603 | 1.446 | 1.778 | 1.778 | extracted blocks | transfer_high, CI |
+| Sensitivity, low range (mV/fF) | 5.44 to 7.36 | 6.265 | 5.701 | 6.843 | 5.701 | extracted blocks | transfer_low, CI |
+| Nonlinearity, high range, five points (% FS) | at most 2 (stretch 0.5) | 0.163 | 0.085 | 0.375 | 0.375 | extracted blocks | transfer_high, CI |
+| Resolution of the CA, high range, .noise estimate (aF/rtHz) | at most 0.3 (stretch 0.15) | 0.0899 | 0.0757 | 0.1011 | 0.1011 | extracted blocks | noise, CI |
+| Resolution of the CA at dC = +2 pF, .noise estimate (aF/rtHz) | at most 0.3 (own row) | 0.1060 | 0.0899 | 0.1187 | 0.1187 | extracted blocks | noise, CI |
+| Rate-channel resolution, whole chain, .noise estimates (aF/rtHz) | at most 0.3 (own row, stretch 0.2) | 0.185 | 0.170 | 0.193 | 0.193 | block runs, extracted blocks | model, CI |
+| Reset kT/C, reported (aF rms; the locked row's unit reads aF/rtHz) | none | 21.3 | 19.6 | 23.0 | 23.0 | extracted blocks | noise, CI |
+| Input offset, high range, mean ± 3σ of 30 samples (fF) | ±20 | −15.6 to 18.1 | | | 18.1 | extracted blocks | offset, CI |
+| Input offset from Cfb mismatch alone, model, mean ± 3σ of 30 samples (fF) | ±20 (own row) | −1.59 to 1.60 | | | 1.60 | model with block runs | model_offset, CI |
+| Input common-mode loop gain at 1 MHz (dB) | at least 20 | 24.2 | 24.7 | 23.9 | 23.9 | extracted blocks | cm_input, CI |
+| Input common-mode loop phase margin (deg) | at least 55 | 78.5 | 85.8 | 68.0 | 68.0 | extracted blocks | cm_input, CI |
+| Output CMFB loop gain at DC (dB) | at least 60 | 66.3 | 65.2 | 66.5 | 65.2 | extracted blocks | cm_output, CI |
+| Output CMFB loop phase margin (deg) | at least 55 | 76.4 | 77.6 | 76.2 | 76.2 | extracted blocks | cm_output, CI |
+| CA differential loop phase margin (deg) | at least 55 | 68.3 | 68.9 | 66.0 | 66.0 | extracted blocks | stability, CI |
 | Filter phase margin, differential and common mode (deg) | at least 55 | 87.7, 76.9 | 97.0, 79.2 | 81.6, 74.2 | 74.2 | schematic | stability, CI |
-| Reset recovery, CA carrier error 16 cycles after release (%) | at most 1 | 2.6e-5 | 2.7e-5 | 1.7e-5 | 2.7e-5 | extracted core | recovery, CI |
-| CMO output at reset release, distance from vocm (V) | at most 0.2 (own row) | 0.114 | 0.086 | 0.130 | 0.130 | extracted core | recovery, CI |
-| Supply current at 5 V (mA) | at most 2 | 1.688 | | | 1.688 | extracted core | transfer_high, CI |
-| Startup, supplies at 90% to output within 1% (µs) | at most 100 | 71.0 | 75.3 | 66.7 | 75.3 | extracted core | startup, CI |
-| Output error where valid rises (%) | at most 1 (own row) | 0.219 | 0.082 | 0.008 | 0.219 | extracted core | modes, CI |
-| Reset period and blanking at the switches (cycles) | 512 and 16 | 512, 16 | | | | extracted core | frame, CI |
-| Whole-frame gain, 2.75 kHz AM at full scale, over the first frame, blank included (mV/fF) | 1.36 to 1.84 | 1.566 | | | 1.566 | extracted core | frame: the CI waveform with the whole-frame post, and the same figure from frame rerun outside CI after that change |
-| Model against transistors, high-range sensitivity (%) | at most 3 | 0.683 | 0.442 | 1.163 | 1.163 | model and extracted core | model, CI |
+| Reset recovery, CA carrier error 16 cycles after release (%) | at most 1 | 1.5e-6 | 9.4e-7 | 4.6e-6 | 4.6e-6 | extracted blocks | recovery, CI |
+| CMO output at reset release, distance from vocm (V) | at most 0.2 (own row) | 0.114 | 0.092 | 0.124 | 0.124 | extracted blocks | recovery, CI |
+| Supply current at 5 V (mA) | at most 2 | 1.691 | | | 1.691 | extracted blocks | transfer_high, CI |
+| Startup, supplies at 90% to output within 1% (µs) | at most 100 | 71.0 | 75.3 | 66.7 | 75.3 | extracted blocks | startup, CI |
+| Output error where valid rises (%) | at most 1 (own row) | 0.219 | 0.081 | 0.008 | 0.219 | extracted blocks | modes, CI |
+| Reset period and blanking at the switches (cycles) | 512 and 16 | 512, 16 | | | | extracted blocks | frame, CI |
+| Whole-frame gain, 2.75 kHz AM at full scale, over the first frame, blank included (mV/fF) | 1.36 to 1.84 | 1.567 | | | 1.567 | extracted blocks | frame, CI |
+| Model against transistors, high-range sensitivity (%) | at most 3 | 1.676 | 1.181 | 2.287 | 2.287 | model and extracted blocks | model, CI |
 | Sequencer bench, failures and unknown outputs, RTL | 0 and 0 | 0, 0 | | | | RTL in Icarus | seq_bench, CI |
 | Sequencer bench on the routed netlist, failures and unknown outputs | 0 and 0 (own rows) | 0, 0 | | | | gate netlist in Icarus | seq_flow, CI |
 | Sequencer setup and hold slack, slow corner, 5% derate (ns) | at least 0 | 297.55, 0.748 | | | | routed, ss −40 °C 1.60 V Liberty | seq_flow, CI |
 | Sequencer setup and hold slack, fast corner, 5% derate (ns) | at least 0 | 299.07, 0.116 | | | | routed, ff −40 °C 1.95 V Liberty | seq_flow, CI |
 | Sequencer route violations | 0 | 0 | | | | routed | seq_flow, CI |
 
-"CI" is the run of commit 801bd51 named above. The five planted faults of that configuration (blanking one cycle short, the CMO's Miller capacitors on vocm, the CMO without its reset, one Cfb unit of one side removed, lo and lob swapped) were each caught by their row in the same run. The sequencer's slow and fast corners are its own Liberty corners, so its rows stand in the tt column. The filter phase margins come from the schematic filter, which is not drawn.
+"CI" is the run of commit 28ae34b named above. The five planted faults of that configuration (blanking one cycle short, the CMO's Miller capacitors on vocm, the CMO without its reset, one Cfb unit of one side removed, lo and lob swapped) were each caught by their row in the same run. The sequencer's slow and fast corners are its own Liberty corners, so its rows stand in the tt column. The filter phase margins come from the schematic filter, which is not drawn.
 
 The CA's resolution is a .noise estimate of the charge amplifier alone, at the carrier plus 2.75 kHz, times the input node's capacitance over the 0.5 V carrier amplitude. At dC = +2 pF the input common-mode noise reaches the output through the sense capacitors' imbalance, so the figure rises by about 17%. Reset kT/C is a DC step once a frame, which the demodulator rejects, and is given by equation (6) of Noise and mismatch optimization for capacitive MEMS readout. It is a charge, in aF rms; the locked row carries aF/rtHz as its unit label.
 
-The offset spread is wider than in the earlier release (−14.5 to 17.0 fF), because the new demodulator's loads and degeneration resistors are smaller and match less well (doc/design_notes.md). The model's Cfb share stays inside its 2 fF budget.
+The offset spread is wider than in the release before the quiet demodulator (−14.5 to 17.0 fF), because that demodulator's loads and degeneration resistors are smaller and match less well (doc/design_notes.md). The model's Cfb share stays inside its 2 fF budget. The output CMFB loop's phase margin fell from about 89 to 76 degrees with the redrawn core, and the input loop's was restored with a larger Miller network once the CMO was drawn (design notes).
 
 ### System resolution
 
@@ -98,13 +98,13 @@ The resolution row counts the charge amplifier alone. The rate channel adds what
 
 | Figure (aF/rtHz) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Charge amplifier, .noise estimate | 0.0894 | 0.0752 | 0.1007 |
-| Charge amplifier, times π/2 for square-wave folding | 0.140 | 0.118 | 0.158 |
-| Demodulator and filter, referred to the input | 0.120 | 0.123 | 0.112 |
-| System, root sum of squares | 0.185 | 0.170 | 0.194 |
+| Charge amplifier, .noise estimate | 0.0899 | 0.0757 | 0.1011 |
+| Charge amplifier, times π/2 for square-wave folding | 0.141 | 0.119 | 0.159 |
+| Demodulator and filter, referred to the input | 0.119 | 0.122 | 0.110 |
+| System, root sum of squares | 0.184 | 0.170 | 0.193 |
 | Earlier release (CI run of 983a060), system | 0.331 | 0.380 | 0.291 |
 
-The demodulator and filter put 40.8, 37.5 and 42.5 nV/rtHz at the filter input at tt, ss_cold and ff_hot, against a budget of 45. Their noise power splits as follows (per cent of the downstream power, from the device terms of the same runs):
+The demodulator and filter put 40.8, 37.5 and 42.5 nV/rtHz at the filter input at tt, ss_cold and ff_hot, against a budget of 45 (CI run of 28ae34b, the demodulator extracted). Their noise power splits as follows (per cent of the downstream power, from the device terms of the CI run of 801bd51 with the demodulator as a schematic, whose downstream figures are the same to 0.1 nV/rtHz):
 
 | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -220,9 +220,9 @@ Four blocks are drawn, each from its own klayout.db script: the charge amplifier
 | karcv_ca | 232.8 µm × 692.1 µm | 161,090 µm² | pair ABBA over BAAB with end dummies, gates contacted at both finger ends; Ci row D A B B A B A A B D; switches and CMFB mirrored; signal straps in one repeated pattern |
 | karcv_bias | 204.8 µm × 81.8 µm | 16,751 µm² | mirror units interleaved about the reference; divider bodies alike with end dummies |
 | karcv_cmo | 145.1 µm × 185.6 µm | 26,931 µm² | input stage common-centroid; two Cfb arrays of sixteen 250 fF units interleaved with dummies |
-| karcv_demod | 215.0 µm × 91.5 µm | 19,670 µm² | pair A BB A in isolated p-wells; quad interleaved; resistors mirrored |
+| karcv_demod | 217.0 µm × 92.9 µm | 20,157 µm² | pair A BB A in isolated p-wells; quad interleaved; resistors mirrored; outputs shielded from the quad gate lines |
 
-The areas are signoff's figures (CELL.area_um2, `signoff run signoff/karcv_ca.toml`). On the core every coupling of more than 5 fF from inp, inn, outp or outn matches its twin's within 9.4%, and the other blocks' within 3.3% (layout/twin_couplings.py on the extractions of commit 2a5a14b); the README lists them against the earlier core.
+The areas are signoff's figures (CELL.area_um2, `signoff run signoff/karcv_ca.toml`). On the core every coupling of more than 5 fF from inp, inn, outp or outn matches its twin's within 9.4%, and the other blocks' within 3.3% (layout/twin_couplings.py on the extractions of commit 28ae34b, with the demodulator's quad gate lines gp and gn taken as their own twins); the README lists them against the earlier core.
 
 ![karcv_ca layout](karcv_ca_layout.png)
 
