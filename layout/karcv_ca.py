@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 
 from primitives import (BAR, BAR_GAP, CAPM_M3_ENCLOSURE, CAPM_VIA3_ENCLOSURE, MIM_GAP, SPINE_PITCH, SPINE_W, STRAP_W, TRACK_PITCH,
-                        VIA2_SIZE, VIA3_SIZE, VIA_SPACE, Canvas, Row, cut_array, mim_unit, rect,
+                        VIA2_SIZE, VIA3_SIZE, VIA_SPACE, Canvas, Row, alternate, cut_array, mim_unit, rect,
                         TRACK_W, res_high_po, snap, substrate_tap, via2_stack, wire_tracks)
 
 # Ci row. A units (inp) and B units (inn) each have their centroid at the row's centre, and
@@ -278,14 +278,6 @@ def draw_spine(canvas, record, ports, port_y):
         if net in ports:
             canvas.box("met3_pin", x - SPINE_W / 2, high - 0.2, x + SPINE_W / 2, high + 0.2)
         canvas.label("met3", x, high, net)
-
-
-def alternate(first, second, gate, count):
-    """Strips and gates of count fingers that alternate between two nets, starting on first."""
-    strips = [first]
-    for k in range(count):
-        strips.append(second if k % 2 == 0 else first)
-    return strips, [gate] * count
 
 
 def pair_row(order):

@@ -3,11 +3,8 @@ import sys
 
 import klayout.db as db
 
-from primitives import BAR, BAR_GAP, LAYERS, SPINE_PITCH, SPINE_W, STRAP_W, TRACK_PITCH, TRACK_W, Canvas, Row, \
+from primitives import BAR, BAR_GAP, SPINE_PITCH, SPINE_W, STRAP_W, TRACK_PITCH, TRACK_W, Canvas, Row, alternate, \
     res_high_po
-
-# the shared layer table has no deep n-well
-LAYERS.setdefault("dnwell", (64, 18))
 
 # isolated p-well
 TUB_MARGIN = 2.2     # device row to the deep n-well edge
@@ -30,13 +27,6 @@ SPINE = ["avss", "tail", "ib", "srcp", "srcn", "drp", "drn", "gp", "gn", "avss",
          "avss", ("inp", "lo"), ("inn", "lob")]
 BOTTOM_PORTS = ["avss", "ib", "inp", "inn"]
 TOP_PORTS = ["avdd", "outp", "outn", "lo", "lob"]
-
-
-def alternate(first, second, gate, count):
-    strips = [first]
-    for k in range(count):
-        strips.append(second if k % 2 == 0 else first)
-    return strips, [gate] * count
 
 
 def channel(y, nets):

@@ -232,7 +232,7 @@ def rename(text, names, where):
     taken = {line.split()[0].lower() for line in lines if line.strip() and not line.startswith(("*", "+", "."))}
     for index, line in enumerate(lines):
         tokens = line.split()
-        if not tokens or tokens[0][0].lower() != "x" or "+" in line[:1]:
+        if not tokens or tokens[0][0].lower() != "x":
             continue
         # an unmerged device keeps its continuation lines, which may hold w and l
         following = index + 1

@@ -9,7 +9,7 @@ LAYERS = {
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "hvi": (75, 20),
     "hvntm": (125, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "rpm": (86, 20), "poly_res": (66, 13),
+    "rpm": (86, 20), "poly_res": (66, 13), "dnwell": (64, 18),
     "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5), "met4_label": (71, 5),
     "met1_pin": (68, 16), "met2_pin": (69, 16), "met3_pin": (70, 16), "met4_pin": (71, 16),
 }
@@ -219,6 +219,14 @@ class Canvas:
 
     def write(self, path):
         self.layout.write(path)
+
+
+def alternate(first, second, gate, count):
+    """Strips and gates of count fingers that alternate between two nets, starting on first."""
+    strips = [first]
+    for k in range(count):
+        strips.append(second if k % 2 == 0 else first)
+    return strips, [gate] * count
 
 
 class Row:

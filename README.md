@@ -58,7 +58,7 @@ The rate-channel figure is the charge amplifier's .noise estimate times π/2 for
 
 ### CI time
 
-The CI run took 39.6 minutes on 8 cores and 213 CPU-minutes, against an aim of 30 minutes and 120 CPU-minutes. signoff's spec check of signoff/karcv.toml took 28.2 minutes, its five faults 9.8 minutes (the three CMO faults now rebuild the CMO's layout and extraction) and signoff/karcv_ca.toml about 1.7 minutes. The frame bench took 10.7 minutes, under the 15 minutes at which it was to be looked at again. Minutes of each run from its folder's file times, summed over corners and samples (one ngspice thread a run, so about its CPU minutes; the model bench runs three block runs at a time beside its whole-circuit run):
+The CI run took 39.6 minutes on 8 cores and 213 CPU-minutes, against an aim of 30 minutes and 120 CPU-minutes. signoff's spec check of signoff/karcv.toml took 28.2 minutes, its five faults 9.8 minutes (the three CMO faults now rebuild the CMO's layout and extraction) and signoff/karcv_ca.toml about 1.7 minutes. The frame bench took 10.7 minutes, over the 10-minute aim for one run and under the 15 minutes at which it was to be looked at again, and the longest modes run 9.8 minutes; no run came near the 30-minute time-out. Minutes of each run from its folder's file times, summed over corners and samples (one ngspice thread a run, so about its CPU minutes; the model bench runs three block runs at a time beside its whole-circuit run):
 
 | Bench | Runs | Longest run (min) | Sum (min) |
 |---|---|---|---|
@@ -87,7 +87,7 @@ Rows that are not met, and every part not built yet, are listed with their reaso
 
 The charge amplifier (karcv_ca), the bias (karcv_bias), the input common-mode amplifier (karcv_cmo) and the demodulator (karcv_demod) are drawn. Each has its own script in layout/, written with plain klayout.db shapes and the few primitives they share in layout/primitives.py (a finger row with its taps and strap tracks, a MIM unit, a res_high_po body). `make layout` writes build/layout/CELL.gds, extracts it with Magic through `signoff extract` (capacitance only) and merges the extracted fingers back into nf instances with layout/merge_fingers.py, keeping every extracted capacitor and giving each merged device its schematic name. Both sign-off configurations simulate those merged netlists. The filter and the clock block are still schematics, and the wiring between blocks in karcv_afe is estimated by layout/afe_wiring.py from the drawn blocks' port positions and a floor plan (CA at the bottom, CMO and demodulator above its port edge, bias above the CMO).
 
-| Block | Size | Area (signoff figure) | Fingers merged to instances | Extracted capacitors |
+| Block | Size | Area (signoff figure, CI run of 28ae34b) | Fingers merged to instances | Extracted capacitors |
 |---|---|---|---|---|
 | karcv_ca | 232.8 um x 692.1 um | 161,090 um2 | 376 to 65 | 579 |
 | karcv_bias | 204.8 um x 81.8 um | 16,751 um2 | 35 to 28 | 264 |

@@ -222,7 +222,7 @@ Four blocks are drawn, each from its own klayout.db script: the charge amplifier
 | karcv_cmo | 145.1 µm × 185.6 µm | 26,931 µm² | input stage common-centroid; two Cfb arrays of sixteen 250 fF units interleaved with dummies |
 | karcv_demod | 217.0 µm × 92.9 µm | 20,157 µm² | pair A BB A in isolated p-wells; quad interleaved; resistors mirrored; outputs shielded from the quad gate lines |
 
-The areas are signoff's figures (CELL.area_um2, `signoff run signoff/karcv_ca.toml`). On the core every coupling of more than 5 fF from inp, inn, outp or outn matches its twin's within 9.4%, and the other blocks' within 3.3% (layout/twin_couplings.py on the extractions of commit 28ae34b, with the demodulator's quad gate lines gp and gn taken as their own twins); the README lists them against the earlier core.
+The areas are signoff's figures (CELL.area_um2 of `signoff run signoff/karcv_ca.toml` in the CI run of 28ae34b), and the sizes are the drawn layouts' bounding boxes. On the core every coupling of more than 5 fF from inp, inn, outp or outn matches its twin's within 9.4%, and the other blocks' within 3.3% (layout/twin_couplings.py on the extractions of commit 28ae34b, with the demodulator's quad gate lines gp and gn taken as their own twins); the README lists them against the earlier core.
 
 ![karcv_ca layout](karcv_ca_layout.png)
 

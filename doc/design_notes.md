@@ -102,6 +102,8 @@ Before the core was assembled, one NMOS and one PMOS finger row and each passive
 
 Each block is drawn by its own script in layout/ with the primitives of layout/primitives.py, and `make layout` extracts and merges it like the core. Figures are from scratch DRC and LVS runs of one cell and from `signoff sim` runs outside CI at the named corner on commit 2a5a14b's blocks.
 
+**make deleted the GDS and the extracted netlist after each build.** With pattern rules from layout script to GDS to extraction to merged netlist, make treated the two middle files as intermediates and removed them, so the DRC and LVS runs that read the GDS found none. The Makefile marks both as secondary.
+
 **The drawn CMO's input loop had 53 degrees at ff_hot.** With the CMO extracted, cm_input read 62.4, 74.6 and 53.0 degrees at tt, ss_cold and ff_hot against 70.5 at tt with its schematic. The extracted block adds 119 fF on the load mirror's gate (diode), 36 fF from the first-stage output to diode and 101 fF on the first-stage output, none of which the schematic's estimate held. Modelling the input devices as 20 um fingers instead of 10 um (another model bin, an edit of a copy of the merged netlist) changed nothing (52.8 degrees). On copies, Rz at 4.5 kohm gave 58.0 degrees, Cc at 1.25 pF 63.1, and both 68.0 degrees with the gain at 1 MHz 23.9 dB. Both are taken: Rz is 18 um long and each Cc unit 12.33 um square. cm_input then reads 78.5, 85.8 and 68.0 degrees and 24.2, 24.7 and 23.9 dB.
 
 **The CMO's input row failed Magic's latch-up rule LU.3.** Its 16 fingers stood in one 29 um island with taps only at the ends. It is now two islands with a body tap between them and a dummy finger at each end of both halves. A dummy's gate must go to tail, as in the core: on avdd, netgen no longer drops it as a shorted device and LVS fails.
