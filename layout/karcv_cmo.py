@@ -213,7 +213,7 @@ def core(path):
         (24.0, 2.0, ["diode", "avss", "out1", "avss", "diode"], ["diode"] * 4),
     ], "nmos_output")
     pmos = Row("p", "avdd", [
-        (120.0, 2.0, ["cmo", "avdd"], ["pbias"]),
+        (60.0, 2.0, ["avdd", "cmo", "avdd"], ["pbias"] * 2),
         (48.0, 2.0, ["avdd", "tail"], ["pbias"]),
     ], "pmos_output")
     pmos_x = 4.0 + nmos.size()[0] + 6.0

@@ -28,7 +28,8 @@ Xmn_ldb out1 diode avss avss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=2 nf=2 ad=14.4 
 * is not 5, because the load's longer channel needs more Vgs for its current.
 * l=1, not 0.5: at 0.5 um, DIBL made this device sink 270 uA at reset and pulled vocm down.
 Xmn_out cmo out1 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2
-Xmp_out cmo pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2 ad=72 as=72 pd=241.2 ps=241.2
+* Two 60 um fingers on a shared drain, because the kit's models stop at 100 um a finger.
+Xmp_out cmo pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2 nf=2 ad=36 as=72 pd=121.2 ps=242.4
 
 * miller compensation
 * Rz of about 4.5 kohm puts a left-half-plane zero near the second pole (6 pF of Cfb load).

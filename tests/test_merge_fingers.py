@@ -67,6 +67,33 @@ def test_lines_keep_their_order(tmp_path):
         [line for line in source if not line.startswith(("X0", "X5"))]
 
 
+def test_dummy_node_total_counted_once(tmp_path):
+    result, out = merge("merge_fingers_dummy_total.spice", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "the 38.4 um2 total of tail on the shorted finger X1 counted once" in result.stdout
+
+    # The shares are 3 + 6 + 3 + 3 + 14.4 = 29.4 um2, and the dummies' other sides 3 and 6.
+    found = devices(out)
+    assert found["X1"][1] == pytest.approx({"ad": 9.0, "pd": 31.8, "as": 9.0, "ps": 31.8, "w": 20.0, "l": 1.0,
+                                            "nf": 2})
+    assert found["X0"][1]["as"] == pytest.approx(3.0)
+    assert found["X4"][1]["ad"] == pytest.approx(14.4)
+    area = sum(values["ad"] for nodes, values in found.values() if nodes[0] == "tail") + \
+        sum(values["as"] for nodes, values in found.values() if nodes[2] == "tail")
+    assert area == pytest.approx(38.4)
+
+
+def test_dummy_with_its_own_shares_is_kept(tmp_path):
+    case = tmp_path / "shares.spice"
+    case.write_text((CASES / "merge_fingers_dummy_total.spice").read_text()
+                    .replace("as=38.4 ps=134", "as=3 ps=10.6"))
+    out = tmp_path / "merged.spice"
+    result = subprocess.run([sys.executable, str(SCRIPT), str(case), str(out)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "counted once" not in result.stdout
+    assert devices(out)["X1"][1]["as"] == pytest.approx(3.0)
+
+
 @pytest.mark.parametrize("case", ["merge_fingers_missing_w.spice", "merge_fingers_stray.spice",
                                   "merge_fingers_no_ends.spice", "merge_fingers_absent.spice"])
 def test_bad_input_is_refused(case, tmp_path):

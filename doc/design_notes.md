@@ -82,7 +82,7 @@ Before the core was assembled, one NMOS and one PMOS finger row and each passive
 
 **The fixed Ci units had unlike neighbours.** In the row D A B A B B A B A D, cifa sat at place 3 and cifb at place 4, and cifa read 147.9 fF of wiring against cifb's 156.4, cira to cifb 16.6 fF against cirb to cifa 0.7. The row is now D A B B A B A A B D, with both sides' centroids at the middle and the fixed units at places 4 and 5. The B units take their tabs from the other third of the unit, so the whole row with its rails and buses is the same turned through 180 degrees with A and B exchanged. cifa and cifb read 110.2 and 112.1 fF, cira to cifb 0.8 fF and cirb to cifa 1.1 fF.
 
-**The input pair's gates were fed from one end.** Each 100 um finger was reached through one poly contact a run, four a side for 40 fingers. The pair rows now have a poly bar at both ends of every finger, each finger contacted in both bars (two licons at the bottom under a met1 bar along the run, two at the top with a met1 strap of its own up to a gate track in the channel above). By hand from the kit's Magic figures (poly 48.2 ohm/sq, 152 ohm a poly contact), one finger of W/L = 100 fed from both ends is 4820/12 = 402 ohm plus 38 ohm of contacts, so 40 fingers give about 11 ohm a side, against about 110 ohm before. With the pair's gm of 4.42 mS a side (an operating point at tt on the schematic) and gamma about 0.7, 4kTR is about 7% of the pair's channel noise power. The pair's channel noise is 62% of the CA's output noise power in the noise bench at tt, so the gate resistance adds about 4% of noise power, 2% to the resolution figure (0.0898 aF/rtHz at tt would read about 0.092), where the one-ended contacts added about 42% of power, 19%. The capacitance-only extraction does not simulate the gate resistance, so this share is by hand. The first top contacts held two mcons under a 0.32 um strap and failed 168 met1 enclosure checks in the KLayout deck; each top contact now has one mcon.
+**The input pair's gates were fed from one end.** Each 100 um finger was reached through one poly contact a run, four a side for 40 fingers. The pair rows now have a poly bar at both ends of every finger, each finger contacted in both bars (two licons at the bottom under a met1 bar along the run, two at the top with a met1 strap of its own up to a gate track in the channel above). Estimated from the kit's sheet and contact resistances in its Magic technology file (poly 48.2 ohm/sq, 152 ohm a poly contact), one finger of W/L = 100 fed from both ends is 4820/12 = 402 ohm plus 38 ohm of contacts, so 40 fingers give about 11 ohm a side, against about 110 ohm before. With the pair's gm of 4.42 mS a side (an operating point at tt on the schematic) and gamma about 0.7, 4kTR is about 7% of the pair's channel noise power. The pair's channel noise is 62% of the CA's output noise power in the noise bench at tt, so the gate resistance adds about 4% of noise power, 2% to the resolution figure (0.0898 aF/rtHz at tt would read about 0.092), where the one-ended contacts added about 42% of power, 19%. The capacitance-only extraction does not simulate the gate resistance, so this share is an estimate from those sheet figures and the pair's operating point, not a simulation. The first top contacts held two mcons under a 0.32 um strap and failed 168 met1 enclosure checks in the KLayout deck; each top contact now has one mcon.
 
 **The redrawn core lowered the output CMFB loop's phase margin.** cm_output at tt read 89.35 degrees on the core of 8f9ed06 and 77.2 degrees on the redrawn one, with the other blocks as schematics in both runs, and the crossover moved from 4.7 to 8.1 MHz. The loop gain at DC is unchanged (66.2 and 66.3 dB). The outputs' new coupling to vocm is not the cause: with the two outp/outn to vocm capacitors taken out of a copy of the extracted netlist the margin read 76.9 degrees. The cause was not isolated further. The margin is 76 to 78 degrees at the three corners with every block extracted, above the 55 of the row.
 
@@ -117,6 +117,14 @@ Each block is drawn by its own script in layout/ with the primitives of layout/p
 **The model bench gave no figure at ss_cold once the demodulator was drawn.** In the CI run of d7daa62 the downstream noise run's carrier run read -8.6e-24 V^2/Hz from the quad-gate pull-down xnb2, 1.9e-8 of the 4.5e-16 total, where a negative term is counted as zero only under 1e-9 of it; the kit gives that fully-on NMOS negative thermal noise at -40 C. On the schematic the term was negligible, because gp and gn reach the two outputs alike through the quad's overlap capacitance, which is common mode. The drawn block ran gp beside outp and gn beside outn, 17 fF each in strap column and channel, and since gp and gn are complementary that is a differential path from the gate lines, for the carrier edges as much as for the driver's noise. The twin check had paired gp with gn by name and passed it. The outputs now stand mirrored about avdd between two avss shield straps with gp and gn beyond them, and the quad's channel carries gp and gn at its row edge under an avss track. Each gate line then has 0.6 fF to each output, the same on both, and the model bench at ss_cold gives its figures (0.170 aF/rtHz, `signoff sim signoff/karcv.toml model --corner ss_cold`). layout/twin_couplings.py takes the gate lines with --alone, so they count as their own twins.
 
 **Extracted devices lost their schematic names.** The downstream noise split names the devices ahead of the switching quad by their schematic names (xnt, xm1, xm2, xrdp, xrdn, xnb), and the extracted netlist numbers its devices, so the split would have found none of them. layout/merge_fingers.py now takes the schematic and gives each merged device the name of the one schematic device with the same terminals, model, length and total width; parallel schematic devices on the same nets keep the extracted name.
+
+**The CMO's output PMOS was one 120 um finger.** The kit's pfet_g5v0d10v5 models are binned by finger width and stop at 100 um, so Xmp_out had no bin of its own. It is now two 60 um fingers on a shared drain (nf=2, ad=36 as=72 pd=121.2 ps=242.4), in the same bin as the 48 um tail, and Magic extracts it with those areas. cm_input on the extracted blocks (`signoff sim signoff/karcv.toml cm_input --corner CORNER`) reads 24.16, 24.75 and 23.91 dB and 78.7, 85.8 and 68.2 degrees at tt, ss_cold and ff_hot, against 24.16, 24.75 and 23.91 dB and 78.5, 85.8 and 68.0 degrees before, and recovery at tt gives a CMO release of 0.113 V.
+
+**The merged netlists counted the tail junctions twice.** On a net that holds dummy fingers, Magic gives one dummy terminal the whole net's diffusion area and perimeter on top of the share every other finger already carries. The CMO's tail summed to 207.6 um2 against 112.8 drawn, and the CA's to 6336 um2 against 3258. layout/merge_fingers.py now gives that terminal only what the other shares leave out. The CA pair's body is its tail, so that junction has no bias and the CA's figures do not move; the CMO's input loop margin moved by about 0.1 degree.
+
+**The output CMFB margin fell from 89 to 76 degrees with the symmetric core, and the old figure was the stray one.** cm_output at tt reads 89.0 degrees (crossover 2.8 MHz) with the core of commit 8f9ed06 and 76.4 degrees (7.7 MHz) with today's, both with today's other blocks extracted. Without wiring capacitance both cores give 79.5 degrees, and the schematic core 82.7. The difference is seven couplings of about 43 fF each in the old core, 299 fF in all, from the Ci bottom plates to the bias lines vbp, vcp, vcn and vbt. Adding them to today's netlist gives 88.7 degrees and removing them from the old one 74.7; cifa to vbp alone gives 94.3. cifa sits on outn through its fixed switch, so outn's common mode moved the tail source's gate, a second common-mode feedback path beside the SC CMFB. The strap order removed those couplings together with the carrier they put on the bias lines, so the 76 degrees is the loop itself, 21 degrees over the row. Runs were `signoff sim ... cm_output --corner tt` on scratch copies of the merged netlist; the core is unchanged.
+
+**The demodulator's degeneration is below its budget.** The demod_gain bench runs karcv_demod alone into the filter's 20 kohm inputs and reads gm Rdeg as the source swing over the gate swing with lo held static. On the demodulator of commit 10f2143 it gives 13.4, 17.9 and 10.3 at tt, ss_cold and ff_hot (`signoff sim signoff/karcv_ca.toml demod_gain --corner CORNER`, extracted), against the 20 of the sensitivity-spread budget, so the conversion gain at full scale stands 7.4, 5.6 and 9.6% below 2/pi of its resistor ratio where 20 allows 4.76%. The pair runs at 140 uA a side in moderate inversion. The row demod_gain_loss is listed in signoff/pending.
 
 ## Demodulator and filter (karcv_demod, karcv_lpf)
 
