@@ -27,25 +27,25 @@ Xlpf avdd avss ib_lpf dmp dmn outp outn vocm blk blkb karcv_lpf
 Cw_cap cap avss 7.7f
 * can, 77 um
 Cw_can can avss 7.7f
-* inp_link, 79 um
-Cw_inp_link inp avss 7.9f
-* inn_link, 79 um
-Cw_inn_link inn avss 7.9f
+* inp_link, 82 um
+Cw_inp_link inp avss 8.2f
+* inn_link, 82 um
+Cw_inn_link inn avss 8.2f
 * vicm, 456 um
 Cw_vicm vicm avss 45.6f
 * vocm, 774 um
 Cw_vocm vocm avss 77.4f
 * ib_ca, 310 um
 Cw_ib_ca ib_ca avss 31.0f
-* ib_cmo, 199 um
-Cw_ib_cmo ib_cmo avss 19.9f
-* ib_demod, 333 um
-Cw_ib_demod ib_demod avss 33.3f
+* ib_cmo, 196 um
+Cw_ib_cmo ib_cmo avss 19.6f
+* ib_demod, 338 um
+Cw_ib_demod ib_demod avss 33.8f
 * ib_lpf, 318 um
 Cw_ib_lpf ib_lpf avss 31.8f
-* dmp, 133 um
-Cw_dmp dmp avss 13.3f
-* dmn, 133 um
-Cw_dmn dmn avss 13.3f
+* dmp, 124 um
+Cw_dmp dmp avss 12.4f
+* dmn, 124 um
+Cw_dmn dmn avss 12.4f
 
 .ends karcv_afe

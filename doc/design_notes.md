@@ -156,7 +156,13 @@ Each block is drawn by its own script in layout/ with the primitives of layout/p
 
 **The downstream run gives no figure at ss, -40 C, 5.5 V.** At that crossing the filter's blanking gates Xng3p and Xng3n, fully on at Vds = 0, give -5e-18 to -8e-18 V^2/Hz (`signoff sim doc/crossings/karcv_crossings.toml model_blocks --corner ss_cold_high` on scratch copies, with the old filter too), too large to count as negligible, so the block runs withhold the figure as they must. The sign-off corners are not affected. Not mended: the model bench does not run at the crossings.
 
-**The transistor offset spread widened from -14.5 to 17.0 fF to -18.5 to 18.0 fF.** Offset bench, 30 samples at tt, CI runs of 983a060 and 801bd51. The new demodulator's loads are 10.8 kohm of res_high_po 2.85 um wide, 268 um2 each against 1120 um2 before, and its degeneration resistors 148 um2, so their mismatch is larger, and the offset budget asked for at least 750 um2 a load. The row is met with 1.5 fF to spare. Not mended in this release: wider loads of the same value keep the gain and noise and need only area, and the demodulator is to be drawn next.
+**The transistor offset spread widened from -14.5 to 17.0 fF to -18.5 to 18.0 fF.** Offset bench, 30 samples at tt, CI runs of 983a060 and 801bd51. The new demodulator's loads are 10.8 kohm of res_high_po 2.85 um wide, 268 um2 each against 1120 um2 before, and its degeneration resistors 148 um2, so their mismatch is larger, and the offset budget asked for at least 750 um2 a load. The row was met with 1.5 fF to spare; the loads' area is mended below.
+
+**The offset spread came from the demodulator's loads.** Seeded operating points of the bias, demodulator and filter with the kit's mismatch (100 samples at tt, schematic, lo held high and then low so that everything ahead of the quad cancels in the mean of the two) put the loads' term at 19.9 fF at 3 sigma referred to the input. The kit's res_high_po coefficient (2.06% over the root of the area in um2) gives 17.9 fF for 268 um2 bodies. The filter and the rest of the demodulator add about 5.5 fF, and the pair and degeneration nothing at DC, since the quad chops them. Each load is now four of the same bodies, two in parallel in series with two in parallel, so it keeps its 10.8 kohm at 1072 um2, and the loads' term falls to 7.9 fF. The offset bench reads -9.86 to 8.95 fF (`signoff sim signoff/karcv.toml offset --corner tt --samples 30`, extracted blocks, the 135 us deck), against -15.6 to 18.1 fF before.
+
+**The high-range sensitivity fell 2.7% from -40 to 85 C.** transfer_high at tt read 1.6268 mV/fF at -40 C and 1.5822 mV/fF at 85 C (`signoff sim signoff/karcv.toml transfer_high --corner tt --at temp=T`, extracted blocks), -219 ppm/C end to end. The block runs (`model_blocks --corner tt --at temp=T`) gave the demodulator's conversion gain as 0.6981, 0.6898 and 0.6836 at -40, 27 and 85 C, while the CA's gain rose 0.5% and the filter's moved 0.05%. The tail was a fixed 280 uA mirrored from the 10 uA at ibias, so the pair's 1/gm, 6 to 8% of the degeneration, grew with temperature while the resistor ratios stayed put. The tail now comes from a constant-gm loop on a res_high_po body of the degeneration's width, and the current at ib only starts the loop. A static-lo operating point of the demodulator schematic into the filter gives its DC gain as -2.1% from -40 to 85 C with the old tail and -0.03% with the loop. What is left is compression at -40 C, where the loop gives 190 uA and the +/-2 pF points fall 1.2% short (0.49% of full scale at tt and -40 C, against 0.19% at 27 C).
+
+**A 280 uA tail from the constant-gm loop took the pair out of saturation at ff_hot.** The loop's current goes as 1/(mu R^2), so with low resistors at 85 C it reached 440 uA. The demodulator's output common mode fell from 3.90 to 3.29 V, demod_range at ff_hot read 3.4% compression at full scale with the CA's worst offset (gate 0.89 V above drain), transfer_high at ff_hot read 1.10% nonlinearity, and the model bench read 3.75% against its 3% row. Schematic demod_range runs with the loop resistor at 96 and 104 um bracketed the choice: the longer resistor relieves ff_hot (1.60 down to 0.75% compression with the offset) and costs linear range at ss_cold (1.27 up to 1.91%). It is 100 um, which gives 245 uA at tt, 202 uA at ss_cold and 383 uA at ff_hot, and demod_range reads 0.94% at ff_hot and 1.55% at ss_cold with the CA's worst offset, against 1.20% and 0.79% with the old tail.
 
 **The demodulator range record gave no figures on its first runs.** Its deck saved only the transient's nodes, so the operating point's vectors were missing, and after the transient the DC gain, made in the operating point's plot, was out of reach. The deck now saves v(xzero.vocm) as well and reads op1.dc_gain from the transient's plot.
 
