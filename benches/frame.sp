@@ -1,19 +1,25 @@
 karcv frame: whole circuit and sequencer, the first frame up to the next release, 2.75 kHz AM input at full scale
 .include include/whole.inc
-Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
-Vrstn rstns 0 PWL(0 0 32.2u 0 32.205u {dvdd})
+Vavdd avdd 0 PWL(0 0 1u {vdd})
+Vdvdd dvdd 0 PWL(0 0 1u {dvdd})
+
+* supplies up in 1 us, reset released four cycles later; amp_rst falls at 6 us
+Vrstn rstns 0 PWL(0 0 5.2u 0 5.205u {dvdd})
 Vrng rngs 0 0
 
-* dC = 2 pF sin(2 pi 2.75 kHz t)
-Vdc dcp 0 SIN(0 2 2750)
+* dC = 2 pF sin(2 pi 2.75 kHz (t + 27 us))
+* The 26.73 degree phase keeps the modulation where it stood against the frame when the
+* reset was released at 32.2 us, since the whole-frame gain moves with the phase at the blank.
+Vdc dcp 0 SIN(0 2 2750 0 0 26.73)
+
+.option klu
 
 .control
 save outp outn valid xafe.rst xafe.blk xafe.cap xafe.can xafe.vocm
-tran 40n 560u
+tran 40n 531u
 
 * timing at the switches, in whole clk cycles
-* rst is high from power-up, so the period runs from the first release to the second, near 545 us.
+* rst is high from the start, so the period runs from the first release to the second, near 518 us.
 meas tran trst_f1 WHEN v(xafe.rst)=2.5 FALL=1
 meas tran trst_f2 WHEN v(xafe.rst)=2.5 FALL=2
 meas tran tblk_f1 WHEN v(xafe.blk)=2.5 FALL=1
@@ -24,8 +30,8 @@ print reset_period_cycles blank_cycles
 * largest excursion of a CA output from vocm
 let excp = abs(v(xafe.cap) - v(xafe.vocm))
 let excn = abs(v(xafe.can) - v(xafe.vocm))
-meas tran excp_max max excp from=50u to=560u
-meas tran excn_max max excn from=50u to=560u
+meas tran excp_max max excp from=23u to=531u
+meas tran excn_max max excn from=23u to=531u
 let ca_excursion_v = (excp_max + excn_max + abs(excp_max - excn_max))/2
 print ca_excursion_v
 

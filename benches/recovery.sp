@@ -56,6 +56,8 @@ Vrngb_l rngb_ls 0 0
 Rrngb_l rngb_ls rngb_l 50
 Xl avdd rng_l rngb_l rst rstb ph1 ph1b ph2 ph2b cmo_l outp_l outn_l car front dcs=0.25p
 
+.option klu
+
 .control
 save v(outp_h) v(outn_h) v(cmo_h) v(outp_l) v(outn_l) v(cmo_l) v(xh.vocm) v(xl.vocm)
 tran 2n 120u 0 2n

@@ -15,14 +15,16 @@ Rdvdd_share dvdd_share 0 1meg
 * full-scale input
 Vdc dcp 0 2
 
+.option klu
+
 .control
 save outp outn avdd_share dvdd_share
-tran 20n 150u
+tran 20n 120u
 meas tran t_avdd WHEN v(avdd_share)=0.9 RISE=1
 meas tran t_dvdd WHEN v(dvdd_share)=0.9 RISE=1
 let t_supplies = (t_avdd + t_dvdd + abs(t_avdd - t_dvdd))/2
 let vout = v(outp) - v(outn)
-meas tran vout_final avg vout from=130u to=150u
+meas tran vout_final avg vout from=105u to=120u
 * last time the output leaves the 1% band, 1% of the 3.2 V full-scale output
 let err = abs(vout - vout_final)
 meas tran t_settled WHEN err=0.032 CROSS=LAST

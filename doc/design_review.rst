@@ -314,8 +314,9 @@ the last column is the one that exercises the case.
    * - 34
      - The input pair's gates were contacted at one end of each gate bar, four contacts a side for 40
        fingers, about 110 ohm a side, whose noise a capacitance-only extraction does not simulate.
-     - resolution optimistic by about 20% by hand
+     - resolution optimistic by about 20%, estimated from the poly sheet resistance and the pair's gm
      - Every finger is contacted at both ends, under a met1 bar at the bottom and by its own strap at
-       the top: about 11 ohm a side by hand, about 2% on the resolution figure.
-     - the gate resistance from the drawn geometry and its noise share in the design notes (by hand,
-       with the pair's gm from an operating point at tt); the noise bench in CI.
+       the top: about 11 ohm a side from the kit's poly sheet and contact resistances, about 2% on
+       the resolution figure.
+     - the gate resistance from the drawn geometry and the kit's sheet resistances, and its noise
+       share with the pair's gm from an operating point at tt, in the design notes; the noise bench in CI.

@@ -73,8 +73,8 @@ def test_cycle_average_needs_whole_cycles_inside_the_wave():
 
 
 def test_two_point_known_step():
-    time, value = carrier_wave(-3100.0, ripple=40.0, stop=170e-6, step=20e-9)
-    value = np.where(time > 110.002e-6, value + 6200.0, value)
+    time, value = carrier_wave(-3100.0, ripple=40.0, stop=137e-6, step=20e-9)
+    value = np.where(time > 82.002e-6, value + 6200.0, value)
     figures = blocks.measure_two_point(time, value)
     assert figures["vout_m2_mv"] == pytest.approx(-3100.0, abs=0.01)
     assert figures["vout_p2_mv"] == pytest.approx(3100.0, abs=0.01)
@@ -86,28 +86,100 @@ def test_two_point_known_step():
 
 
 def test_two_point_short_run_fails():
-    time, value = carrier_wave(1.0, stop=150e-6)
+    time, value = carrier_wave(1.0, stop=130e-6)
     with pytest.raises(Error, match="spans"):
         blocks.measure_two_point(time, value)
 
 
 # charge amplifier figures
 
-def test_ca_figures_gain_phase_offset():
-    vdiff = 1e-2 * complex(math.cos(math.radians(-170.0)), math.sin(math.radians(-170.0)))
-    figures = blocks.ca_figures(vdiff, 1.0, complex(-0.97, 0.05))
+def ca_runs(per_ff, feedthrough_ff=0j, dc_ff=10.0, dc_fs_ff=2000.0, fs_ratio=1.0, vsource=1.0, cmo=(-0.97, -0.95)):
+    """Responses of a CA whose output is per_ff times (dC + feedthrough_ff), each run scaled by vsource."""
+    def run(dc, gain, vcmo):
+        return (gain * (dc + feedthrough_ff) * vsource, vsource, vcmo * vsource)
+    return {"pos": run(dc_ff, per_ff, cmo[0]), "neg": run(-dc_ff, per_ff, cmo[1]),
+            "fs_pos": run(dc_fs_ff, per_ff * fs_ratio, cmo[0]), "fs_neg": run(-dc_fs_ff, per_ff * fs_ratio, cmo[1])}
+
+
+def polar(magnitude, degrees):
+    return magnitude * complex(math.cos(math.radians(degrees)), math.sin(math.radians(degrees)))
+
+
+def test_ca_figures_known_signal():
+    runs = ca_runs(polar(1e-3, -170.0), complex(0.12, 0.25), fs_ratio=0.99, vsource=complex(0.6, 0.8))
+    figures = blocks.ca_figures(runs, 10.0, 2000.0)
     assert figures["gain_v_per_ff"] == pytest.approx(5e-4)
     assert figures["phase_deg"] == pytest.approx(-170.0)
-    assert figures["offset_ff_per_ff_cfb"] == pytest.approx(-0.97)
-    halved = blocks.ca_figures(vdiff, 2.0, complex(-0.97, 0.05))
+    assert figures["feedthrough_ff"] == pytest.approx(complex(0.12, 0.25))
+    assert figures["fs_in_phase_ratio"] == pytest.approx(0.99)
+    assert figures["offset_ff_per_ff_cfb"] == pytest.approx(-0.96)
+    halved = blocks.ca_figures(runs, 10.0, 2000.0, carrier_peak=0.25)
     assert halved["gain_v_per_ff"] == pytest.approx(2.5e-4)
-    assert halved["offset_ff_per_ff_cfb"] == pytest.approx(-0.485)
-    assert blocks.ca_figures(-vdiff, 1.0, 0)["phase_deg"] == pytest.approx(10.0)
 
 
-def test_ca_figures_zero_source_fails():
+def test_ca_figures_feedthrough_leaves_the_gain_alone():
+    # The single +10 fF run read this feedthrough as 1.2% of gain and 1.4 degrees of phase.
+    clean = blocks.ca_figures(ca_runs(polar(1e-3, -7.4)), 10.0, 2000.0)
+    fed = blocks.ca_figures(ca_runs(polar(1e-3, -7.4), complex(0.12, 0.25)), 10.0, 2000.0)
+    assert fed["gain_v_per_ff"] == pytest.approx(clean["gain_v_per_ff"], rel=1e-12)
+    assert fed["phase_deg"] == pytest.approx(clean["phase_deg"], abs=1e-9)
+    assert clean["feedthrough_ff"] == pytest.approx(0)
+
+
+def test_ca_figures_unequal_runs_in_both_orders():
+    runs = ca_runs(polar(1e-3, -7.4), complex(0.12, 0.25), cmo=(-0.90, -1.00))
+    swapped = dict(runs, pos=runs["neg"], neg=runs["pos"], fs_pos=runs["fs_neg"], fs_neg=runs["fs_pos"])
+    figures = blocks.ca_figures(runs, 10.0, 2000.0)
+    flipped = blocks.ca_figures(swapped, 10.0, 2000.0)
+    assert flipped["gain_v_per_ff"] == pytest.approx(figures["gain_v_per_ff"])
+    assert flipped["phase_deg"] == pytest.approx(figures["phase_deg"] + 180.0)
+    assert flipped["feedthrough_ff"] == pytest.approx(-figures["feedthrough_ff"])
+    assert flipped["offset_ff_per_ff_cfb"] == pytest.approx(figures["offset_ff_per_ff_cfb"]) == pytest.approx(-0.95)
+    assert flipped["fs_in_phase_ratio"] == pytest.approx(1.0)
+
+
+GARBLED_CA_RUNS = {
+    "no negative run": lambda runs: {case: run for case, run in runs.items() if case != "neg"},
+    "no change with dC": lambda runs: dict(runs, neg=runs["pos"]),
+    "source off": lambda runs: dict(runs, pos=(runs["pos"][0], 0.0, runs["pos"][2])),
+}
+
+
+@pytest.mark.parametrize("garble", GARBLED_CA_RUNS)
+def test_ca_figures_garbled_runs_fail(garble):
     with pytest.raises(Error):
-        blocks.ca_figures(1e-3, 0.0, 0.0)
+        blocks.ca_figures(GARBLED_CA_RUNS[garble](ca_runs(polar(1e-3, -7.4))), 10.0, 2000.0)
+
+
+@pytest.mark.parametrize("dc_ff, dc_fs_ff", [(0.0, 2000.0), (10.0, -2000.0), (math.nan, 2000.0)])
+def test_ca_figures_bad_dc_fails(dc_ff, dc_fs_ff):
+    with pytest.raises(Error, match="dC"):
+        blocks.ca_figures(ca_runs(polar(1e-3, -7.4)), dc_ff, dc_fs_ff)
+
+
+def recorded_ca_runs(case):
+    names = ["dc_ff", "dc_fs_ff"] + [f"{signal}_{run}_{part}" for run in blocks.CA_CASES
+                                     for signal in ("vdiff", "vsource", "vcmo") for part in ("re", "im")]
+    values = blocks.read_results(CASES / case, names)
+    runs = {run: tuple(complex(values[f"{signal}_{run}_re"], values[f"{signal}_{run}_im"])
+                       for signal in ("vdiff", "vsource", "vcmo")) for run in blocks.CA_CASES}
+    return runs, values["dc_ff"], values["dc_fs_ff"]
+
+
+def test_ca_figures_of_the_extracted_ca_at_tt():
+    # high range, every drawn block extracted, signoff's tt header
+    figures = blocks.ca_figures(*recorded_ca_runs("block_runs_ca_tt_high.txt"))
+    assert figures["gain_v_per_ff"] == pytest.approx(4.94707e-4, rel=1e-5)
+    assert figures["phase_deg"] == pytest.approx(-7.41553, abs=1e-4)
+    assert figures["feedthrough_ff"].real == pytest.approx(0.1175, abs=1e-4)
+    assert figures["feedthrough_ff"].imag == pytest.approx(0.2493, abs=1e-4)
+    assert figures["fs_in_phase_ratio"] == pytest.approx(0.99995, abs=1e-5)
+    assert figures["offset_ff_per_ff_cfb"] == pytest.approx(-0.9451075, rel=1e-6)
+
+
+def test_ca_results_without_a_case_fail():
+    with pytest.raises(Error, match="lacks"):
+        recorded_ca_runs("block_runs_ca_no_full_scale.txt")
 
 
 def test_cfb_from_current():

@@ -112,17 +112,37 @@ def cycle_average(time_s, value, start, stop, period=1.0 / CARRIER_HZ):
     return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)) / (stop - start))
 
 
-def ca_figures(vdiff, vsource, vcmo, dc_ff=SENSOR_DC_FF, carrier_peak=CARRIER_PEAK_V):
-    """CA gain (V peak per fF at the carrier peak), phase of vdiff/vsource in degrees, and Re(vcmo/vsource)."""
-    if vsource == 0 or dc_ff <= 0:
-        raise BlockRunError("the carrier source or the sensor's dC is zero")
-    ratio = complex(vdiff) / complex(vsource)
-    if ratio == 0:
-        raise BlockRunError("the CA output is zero")
+def ca_figures(runs, dc_ff, dc_fs_ff, carrier_peak=CARRIER_PEAK_V):
+    """CA figures from AC runs at +dC and -dC (pos, neg) and at full scale both ways (fs_pos, fs_neg).
+
+    runs maps each case to (vdiff, vsource, vcmo). The difference of the flipped pair gives the
+    gain (V peak per fF at the carrier peak) and phase of vdiff/vsource in degrees, and their mean
+    the output that does not follow dC, in fF of that gain (feedthrough_ff, complex). The full-scale
+    pair gives the in-phase gain again (fs_in_phase_ratio, against the small pair's), and
+    offset_ff_per_ff_cfb is Re(vcmo/vsource), averaged over the small pair.
+    """
+    if not (dc_ff > 0 and dc_fs_ff > 0):
+        raise BlockRunError(f"the sensor's dC must be positive, not {dc_ff} and {dc_fs_ff} fF")
+    missing = [case for case in ("pos", "neg", "fs_pos", "fs_neg") if case not in runs]
+    if missing:
+        raise BlockRunError(f"the CA runs lack {missing}")
+    ratios, cmo = {}, {}
+    for case, (vdiff, vsource, vcmo) in runs.items():
+        if vsource == 0:
+            raise BlockRunError(f"the carrier source of the {case} run is zero")
+        ratios[case] = complex(vdiff) / complex(vsource)
+        cmo[case] = complex(vcmo) / complex(vsource)
+    per_ff = (ratios["pos"] - ratios["neg"]) / (2 * dc_ff)
+    if per_ff == 0:
+        raise BlockRunError("the CA output does not follow dC")
+    fs_per_ff = (ratios["fs_pos"] - ratios["fs_neg"]) / (2 * dc_fs_ff)
+    phase = math.atan2(per_ff.imag, per_ff.real)
     return {
-        "gain_v_per_ff": abs(ratio) * carrier_peak / dc_ff,
-        "phase_deg": math.degrees(math.atan2(ratio.imag, ratio.real)),
-        "offset_ff_per_ff_cfb": (complex(vcmo) / complex(vsource)).real,
+        "gain_v_per_ff": abs(per_ff) * carrier_peak,
+        "phase_deg": math.degrees(phase),
+        "offset_ff_per_ff_cfb": ((cmo["pos"] + cmo["neg"]) / 2).real,
+        "feedthrough_ff": (ratios["pos"] + ratios["neg"]) / 2 / per_ff,
+        "fs_in_phase_ratio": (fs_per_ff / per_ff).real,
     }
 
 
@@ -188,9 +208,9 @@ def capacitance_from_current(current, freq_hz, voltage=1.0):
 
 
 def measure_two_point(time_s, vout, period=1.0 / CARRIER_HZ, dc_span_ff=4000.0):
-    """vout_m2, vout_p2 (units of vout) and their difference over dc_span_ff, from 95-110 us and 155-170 us."""
-    low = cycle_average(time_s, vout, 95e-6, 110e-6, period)
-    high = cycle_average(time_s, vout, 155e-6, 170e-6, period)
+    """vout_m2, vout_p2 (units of vout) and their difference over dc_span_ff, from 77-82 us and 132-137 us."""
+    low = cycle_average(time_s, vout, 77e-6, 82e-6, period)
+    high = cycle_average(time_s, vout, 132e-6, 137e-6, period)
     return {"vout_m2_mv": low, "vout_p2_mv": high, "sens_mv_per_ff": (high - low) / dc_span_ff}
 
 
@@ -368,8 +388,11 @@ def _results(folder, names, file="results.txt"):
 
 # block runs
 
+CA_CASES = ("pos", "neg", "fs_pos", "fs_neg")
+
+
 def ca_ac(env, workdir, rng):
-    """AC run of CA, CMO and bias with the sensor at 1 MHz in one range."""
+    """AC runs of CA, CMO and bias with the sensor at 1 MHz in one range, dC flipped."""
     if rng not in ("high", "low"):
         raise BlockRunError(f"range must be 'high' or 'low', not {rng!r}")
     deck = load_deck(DECKS / "ca_ac.sp", low_range=int(rng == "low"))
@@ -377,11 +400,18 @@ def ca_ac(env, workdir, rng):
     for line in (folder / "run.log").read_text(errors="replace").splitlines():
         if line.startswith("op ") or line.startswith("check "):
             print(f"{rng}: {line}")
-    values = _results(folder, ["vdiff_re", "vdiff_im", "vsource_re", "vsource_im", "vcmo_re", "vcmo_im"])
-    figures = ca_figures(complex(values["vdiff_re"], values["vdiff_im"]),
-                         complex(values["vsource_re"], values["vsource_im"]),
-                         complex(values["vcmo_re"], values["vcmo_im"]))
-    result = {f"ca_gain_{rng}_v_per_ff": figures["gain_v_per_ff"], f"ca_phase_{rng}_deg": figures["phase_deg"]}
+    names = ["dc_ff", "dc_fs_ff"] + [f"{signal}_{case}_{part}" for case in CA_CASES
+                                     for signal in ("vdiff", "vsource", "vcmo") for part in ("re", "im")]
+    values = _results(folder, names)
+    runs = {case: tuple(complex(values[f"{signal}_{case}_re"], values[f"{signal}_{case}_im"])
+                        for signal in ("vdiff", "vsource", "vcmo")) for case in CA_CASES}
+    figures = ca_figures(runs, values["dc_ff"], values["dc_fs_ff"])
+    feedthrough = figures["feedthrough_ff"]
+    print(f"note: {rng} range, the CA output that does not follow dC reads {feedthrough.real:.4f} "
+          f"{feedthrough.imag:+.4f}j fF; the flipped runs leave it out of the gain")
+    result = {f"ca_gain_{rng}_v_per_ff": figures["gain_v_per_ff"], f"ca_phase_{rng}_deg": figures["phase_deg"],
+              f"ca_feedthrough_{rng}_re_ff": feedthrough.real, f"ca_feedthrough_{rng}_im_ff": feedthrough.imag,
+              f"ca_fs_in_phase_ratio_{rng}": figures["fs_in_phase_ratio"]}
     if rng == "high":
         result["offset_ff_per_ff_cfb"] = figures["offset_ff_per_ff_cfb"]
     return result
@@ -467,7 +497,8 @@ def cfb_values(env, workdir):
 def extract_params(env, workdir, details=None):
     """Every block run for one corner or sample, three at a time, as the model's parameter set.
 
-    details, if given, receives the cross-checks (the fitted filter gain and both Cfb values).
+    details, if given, receives the cross-checks (the fitted filter gain, both Cfb values, and the
+    CA's feedthrough and full-scale gain ratio in each range).
     """
     workdir = Path(workdir)
     jobs = {
@@ -513,6 +544,8 @@ def extract_params(env, workdir, details=None):
     if details is not None:
         details.update(lpf_k=results["lpf_ac"]["lpf_k"], cfb_pos_ff=results["cfb"]["cfb_pos_ff"],
                        cfb_neg_ff=results["cfb"]["cfb_neg_ff"])
+        for name in ("ca_high", "ca_low"):
+            details.update({key: value for key, value in results[name].items() if key not in PARAMETER_NAMES})
     return {name: params[name] for name in PARAMETER_NAMES}
 
 

@@ -26,11 +26,20 @@ Rph2 ph2_src ph2 50
 Vph2b ph2b_src 0 {vdd}
 Rph2b ph2b_src ph2b 50
 
-* sensor with dC = +10 fF, carrier source at vicm through 1 kOhm
+* sensor at 4 pF a side, carrier source at vicm through 1 kOhm
+* .control sets Csp and Csn to 4 pF +/- dC/2 for each case: +10 fF and -10 fF for the gain, and
+* the range's full scale both ways as a check. The extracted CA gives about 0.28 fF of output at
+* dC = 0, which one run at +10 fF counted as 1.2% of gain, so the gain is taken from each pair's
+* difference.
+.csparam cs_mid = 4e-12
+.csparam half_pos = 5e-15
+.csparam half_neg = -5e-15
+.csparam half_fs_pos = {(1 - 0.75*low_range)*1e-12}
+.csparam half_fs_neg = {-(1 - 0.75*low_range)*1e-12}
 Vcar car vicm dc 0 ac 1
 Rcar car pm 1k
-Csp pm inp 4.005p
-Csn pm inn 3.995p
+Csp pm inp 4p
+Csn pm inn 4p
 Cpadp inp 0 3p
 Cpadn inn 0 3p
 
@@ -65,22 +74,32 @@ set dc_servos = ( xsv )
 set dc_ok = 1
 .include ../include/dc_servo_op.inc
 if $dc_ok = 1
-  ac lin 1 1meg 1meg
-  let vd = v(cap) - v(can)
-  let vs = v(car) - v(vicm)
-  let vc = v(cmo)
-  let vd_re = real(vd)
-  let vd_im = imag(vd)
-  let vs_re = real(vs)
-  let vs_im = imag(vs)
-  let vc_re = real(vc)
-  let vc_im = imag(vc)
-  echo "vdiff_re $&vd_re" > results.txt
-  echo "vdiff_im $&vd_im" >> results.txt
-  echo "vsource_re $&vs_re" >> results.txt
-  echo "vsource_im $&vs_im" >> results.txt
-  echo "vcmo_re $&vc_re" >> results.txt
-  echo "vcmo_im $&vc_im" >> results.txt
+  let dc_ff = 2e15*half_pos
+  let dc_fs_ff = 2e15*half_fs_pos
+  echo "dc_ff $&dc_ff" > results.txt
+  echo "dc_fs_ff $&dc_fs_ff" >> results.txt
+  foreach case pos neg fs_pos fs_neg
+    let csp_value = cs_mid + half_{$case}
+    let csn_value = cs_mid - half_{$case}
+    alter csp = $&csp_value
+    alter csn = $&csn_value
+    ac lin 1 1meg 1meg
+    let vd = v(cap) - v(can)
+    let vs = v(car) - v(vicm)
+    let vc = v(cmo)
+    let vd_re = real(vd)
+    let vd_im = imag(vd)
+    let vs_re = real(vs)
+    let vs_im = imag(vs)
+    let vc_re = real(vc)
+    let vc_im = imag(vc)
+    echo "vdiff_{$case}_re $&vd_re" >> results.txt
+    echo "vdiff_{$case}_im $&vd_im" >> results.txt
+    echo "vsource_{$case}_re $&vs_re" >> results.txt
+    echo "vsource_{$case}_im $&vs_im" >> results.txt
+    echo "vcmo_{$case}_re $&vc_re" >> results.txt
+    echo "vcmo_{$case}_im $&vc_im" >> results.txt
+  end
 else
   echo "no figures: operating point off"
 end

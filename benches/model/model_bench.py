@@ -59,7 +59,8 @@ def main():
     # The whole-circuit run is the long one, so it starts first and the block runs go beside it.
     with ThreadPoolExecutor(max_workers=1) as pool:
         transistor_job = pool.submit(block_runs.two_point, env, workdir / "two_point")
-        params = block_runs.extract_params(env, workdir / "blocks")
+        checks = {}
+        params = block_runs.extract_params(env, workdir / "blocks", checks)
         transistor = transistor_job.result()
 
     # The block runs give no Cfb imbalance without a seed, where the kit's mismatch is off.
@@ -72,6 +73,9 @@ def main():
 
     for name, value in params.items():
         if isinstance(value, (int, float)):
+            print(f"{name} = {value:.6g}")
+    for name, value in checks.items():
+        if name.startswith("ca_"):
             print(f"{name} = {value:.6g}")
     print(f"model_sens_mv_per_ff = {model['sens_mv_per_ff']:.6g}")
     print(f"transistor_sens_mv_per_ff = {transistor['sens_mv_per_ff']:.6g}")

@@ -4,13 +4,13 @@ karcv block run: whole circuit, two points at -FS and +FS
 .param low_range=0 dc_pf=2 rcar=1k
 
 * supplies, reset release, range pin
-Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
-Vrstn rstns 0 PWL(0 0 32.2u 0 32.205u {dvdd})
+Vavdd avdd 0 PWL(0 0 1u {vdd})
+Vdvdd dvdd 0 PWL(0 0 1u {dvdd})
+Vrstn rstns 0 PWL(0 0 5.2u 0 5.205u {dvdd})
 Vrng rngs 0 {low_range*dvdd}
 
-* dC steps at a carrier zero crossing
-Vdc dcp 0 PWL(0 {-dc_pf} 110u {-dc_pf} 110.002u {dc_pf})
+* dC steps at a carrier zero crossing, 60 us after blank falls
+Vdc dcp 0 PWL(0 {-dc_pf} 82u {-dc_pf} 82.002u {dc_pf})
 
 .include ../../spice/karcv_afe.spice
 Ibias avdd ibias 10u
@@ -53,9 +53,11 @@ Xbuf_range s_range 0 0 dvdd dvdd range_q sky130_fd_sc_hd__buf_2
 Xbuf_valid s_valid 0 0 dvdd dvdd valid sky130_fd_sc_hd__buf_2
 Cvalid valid 0 5f
 
+.option klu
+
 .control
 save outp outn
-tran 20n 170u
+tran 20n 137u
 let vout_mv = (v(outp) - v(outn)) * 1000
 set wr_singlescale
 set wr_vecnames

@@ -32,6 +32,25 @@ Each note is a failure met while the first transistor-level version of karcv was
 
 **The whole-frame gain depended on where the blank fell on the modulation.** The frame post fitted the 2.75 kHz sine over every sample of whole frames, so the 17-cycle holds pulled the fit by an amount set by the modulation's phase: on one record a fit over each whole frame gave 1.5227 or 1.5571 mV/fF. A fit over the valid window alone gave 1.55465 and 1.55505 mV/fF on the two frames of the same record, and the shortened bench first used it, but the locked row asks for the gain with blanking included, so the post fits the whole first frame again. On the waveform of the CI run of 801bd51 the two fits give 1.566 (whole frame) and 1.599 mV/fF (valid window); the row reads the first. One frame leaves the figure a few per cent dependent on the modulation's phase at the blank, which stays far inside the 1.36 to 1.84 window.
 
+**Every whole-circuit bench began with 32 cycles of reset after the operating point.** That cost 32 us of circuit in each run, and each bench then waited 45 to 60 us more than its figure needed. A deck with rst_n released after 4 cycles gave the same output waveform at tt, later by the 28 cycles it had saved, to 0.01 mV at +/-2 pF over 200 us (scratch decks at tt, extracted blocks of commit 10f2143). The benches now ramp the supplies in 1 us from a zero operating point and release rst_n at 5.2 us, and each window sits where its figure has settled. The table gives each bench before (the decks of commit 10f2143) and after, both run on the extracted blocks of commit 10f2143 in one scratch tree with `signoff sim` at the corner named.
+
+| Bench, figure | Circuit time, before and after (us) | tt, before and after | ss_cold, before and after |
+|---|---|---|---|
+| transfer_high, sensitivity (mV/fF) and nonlinearity (% FS) | 350, 282 | 1.60251 and 0.1630, 1.60251 and 0.1628 | 1.44549 and 0.0846, 1.44546 and 0.0844 |
+| transfer_low, sensitivity (mV/fF) | 230, 182 | 6.26508, 6.26523 | 5.70074, 5.70084 |
+| offset, samples 1 to 3 (fF) | 135, 81 | -3.4837, 0.7160, 5.5128 against -3.4886, 0.7115, 5.5265 | 0.1212, 0.1208 (no mismatch) |
+| modes, valid error (%) | 520, 493 | 0.219332, 0.219324 | 0.0806111, the run after this table |
+| frame, whole-frame gain (mV/fF) | 560, 531 | 1.56651, 1.56651 | not run (tt row) |
+| startup (us) | 150, 120 | 71.041, 71.039 | 75.258, 75.250 |
+| recovery, CMO release (V) | 120, 120 | 0.113669, 0.113669 | 0.0921505, 0.0921505 |
+| model two-point run, sensitivity (mV/fF) | 170, 137 | 1.601255, 1.601203 | 1.444941, 1.445087 |
+
+The tolerances kept are 0.02% on a sensitivity, 0.01% of full scale on nonlinearity, 0.02 fF on an offset sample and 0.01 us on start-up. The frame deck puts a 26.73 degree phase on the modulation so that it stands where it did against the frame, because one frame's gain moves with the modulation's phase at the blank. recovery's carrier error reads 1.0e-5% against 1.5e-6% before, both far under its 1% row, since the figure is the difference of two equal amplitudes.
+
+**A 100 ns print step read the sensitivity 1.1% low.** The first shortened decks also raised the print step, which is ngspice's largest time step, from 20 or 40 ns to 100 ns. transfer_high at tt then read 1.584 mV/fF against 1.603, and the model's two-point run 1.0% low at ff_hot, while a deck with the old start and the same 100 ns step gave the shortened deck's waveform to 0.01 mV. At 10 points a carrier cycle the trapezoidal steps shift the CA output's phase against lo. The offset's gain moved by 0.9% and its output at dC = 0 by 0.3%, so the offset read about 1% of itself high. Every deck keeps its old step: 20 ns for transfer_high, transfer_low, startup and the model's two-point run, 40 ns for modes, frame and offset.
+
+**KLU stopped the model's two-point run at ff_hot.** With the supplies on at t = 0 the operating point fails its gmin and source stepping at ff_hot and falls back to a transient operating point, and with `.option klu` the transient then stopped at 31 ns with "timestep too small". The same deck ran with ngspice's default solver. A 1 us supply ramp from a zero operating point gives KLU a plain start, and the same figures as the early release from the operating point (1.5844 against 1.5841 mV/fF at tt, 1.7568 at ff_hot, with the 100 ns step). The transient decks take `.option klu`; the noise and AC decks do not, since KLU breaks .noise.
+
 ## Charge amplifier (karcv_ca)
 
 **The low-range crossover was 8.1 MHz.** The input pair's 0.84 pF of Cgd was multiplied by the folding-node gain of about 10. PMOS input cascodes (gate on avss) isolate it, giving 11.2 MHz at tt.
@@ -179,6 +198,10 @@ Each block is drawn by its own script in layout/ with the primitives of layout/p
 **The CMO without its reset passed every row.** With the reset gates of karcv_cmo commented out on a copy, recovery at tt still read a carrier error of 1.4e-4%, because with no mismatch the CMO's level only sets the input common mode (design review, finding 16). Its output at release read 1.99 V against vocm's 2.50 V. The recovery bench now prints the largest distance of the CMO output from vocm at the six releases, judged by a row of its own (at most 0.2 V, the release window of design review finding 1). The first version took vocm at the release instant, where vocm dips as the gates open, and read 0.18 V on the intact circuit; the mean of vocm over the run gives 0.135, 0.115 and 0.135 V at tt, ss_cold and ff_hot, and 0.52, 0.23 and 0.78 V without the reset.
 
 **Each model offset sample repeated the whole gain chain.** The gain chain's block runs are identical with the mismatch off, and one Cfb run went unused, which cost about 19 CPU-minutes for 30 samples. A sample now runs only the Cfb run with its own mismatch and the matched high-range CA run, and the model runs on a placeholder chain (no cubic term, a 200 kHz filter) whose gains cancel in the input-referred offset. At seed 1 the 30 samples gave -1.8914 to 1.9720 fF against -1.8929 to 1.9735 fF before, the largest change on one sample 0.001 fF, in 2.0 CPU-minutes against 19.2 (`signoff sim signoff/karcv.toml model_offset --corner tt --seed 1 -j 1`, before and after on commit 44a6b18's circuits). The old figure had depended by about 0.1% on the demodulator's cubic term and on how far the filter had settled in its window.
+
+**The model read 1.7, 1.2 and 2.3% above the transistors.** The CA's block run took its gain from one AC run at dC = +10 fF, and the extracted CA also gives an output at dC = 0, 0.118 + 0.249j fF in units of its own gain at tt, which that run counted as signal. It read the gain 1.2% high and the phase -6.00 degrees instead of -7.42, so the in-phase gain was 1.5% high. The whole-circuit run steps between -2 and +2 pF, where the term cancels. ca_ac.sp now runs the sensor at +10 and -10 fF and takes the gain from their difference, and runs each range's full scale both ways as a check, whose in-phase gain is within 0.007% of the small pair's. On the same netlists the model bench gives 0.187, 0.042 and 0.59% at tt, ss_cold and ff_hot, against 1.629, 1.139 and 2.234% with the single run (`signoff sim signoff/karcv.toml model --corner CORNER`, extracted blocks, the transistor figure from the 170 us two-point deck). The low range's model sensitivity agrees with a +/-0.5 pF whole-circuit run within 0.29, 0.05 and 0.82%, against 1.96, 1.30 and 2.79% before. The model offset's CMO term now comes from the mean of the pair and moved by 2e-6 of itself.
+
+**The drawn CA turns the inputs' carrier common mode into 0.12 fF in phase and 0.25 fF in quadrature.** At 1 MHz the input common-mode loop leaves about 2% of the carrier on inp and inn (1.18 + 1.56j % at tt, AC probe of the model's CA deck), and vicm carries about 1%, because the sensor's current returns through the bias's output. inn has 19.8 fF more wiring than inp (767.8 against 748.0 fF), spread over its large neighbours: 5.4 fF more to avss, 5.2 fF more to its pair drain db than inp has to da, 5.2 fF more to tail and 3.7 fF more to vicm. avss and the folding nodes stay still, so the extra capacitance to them takes a charge of that capacitance times the inputs' common mode, and the extra to vicm takes it times vicm's difference from the inputs, which is almost all quadrature. On scratch copies of the extracted netlist at tt, balancing the input couplings to avss took out 0.058 + 0.089j fF, to da and db 0.054 + 0.087j fF, and to vicm 0.001 + 0.067j fF, while tail, the Ci nets, the outputs, vocm and avdd each moved it by under 0.003 fF. With every twin coupling set to its pair's mean, 0.012 - 0.004j fF was left, the same as with no wiring at all. Each pair is within the twin check (at most 3.1% apart), and the term is fixed: in phase it is a static input of about 0.12 fF, far inside the offset row, and the demodulator rejects most of the quadrature part. The layout is unchanged, and where inn's extra wiring lies in the drawing was not traced.
 
 ## Recorded failing case
 
