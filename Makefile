@@ -94,7 +94,7 @@ model-records: rtl layout
 	python3 model/plot_records.py $(RECORDS)/model doc/plots
 	{ echo "# Model records"; echo; \
 	  echo "Written by make model-records on $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)."; \
-	  echo "Parameters: block runs at tt (signoff sim $(SIGNOFF_CONFIG) model_blocks --corner tt, extracted core)."; \
+	  echo "Parameters: block runs at tt (signoff sim $(SIGNOFF_CONFIG) model_blocks --corner tt, extracted blocks with the filter as a schematic)."; \
 	  echo; echo '```'; cat $(MODEL_PARAMS); echo '```'; echo; \
 	  echo "## Linearity"; echo; echo '```'; cat $(RECORDS)/model/linearity_summary.txt; echo '```'; echo; \
 	  echo "## AM spectrum"; echo; echo '```'; cat $(RECORDS)/model/am_summary.txt; echo '```'; \

@@ -95,7 +95,6 @@ def linearity(params, outdir, source=""):
         seconds = time.monotonic() - started
         windows = [(FIRST_POINT_US + index * POINT_US + SETTLE_US, FIRST_POINT_US + (index + 1) * POINT_US)
                    for index in range(POINTS)]
-        windows[0] = (FIRST_POINT_US - (POINT_US - SETTLE_US), FIRST_POINT_US)
         settled = settled_points(trace["t_us"], trace["vout"], trace["valid"], windows)
         slope, intercept, deviation = linearity_fit(levels, settled, full_scale)
         rows = "".join(f"{level:.6g},{value:.9g},{dev:.6g}\n" for level, value, dev in zip(levels, settled, deviation))

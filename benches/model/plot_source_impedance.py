@@ -74,7 +74,7 @@ def main(argv=None):
         print(f"{corner}: largest source resistance inside the window {edge_text(edge)}")
     axes.set_xlabel("carrier source resistance (ohm)")
     axes.set_ylabel("sensitivity (mV/fF)")
-    axes.set_title("High range, extracted core, transistor transient (source_impedance bench)", fontsize=9)
+    axes.set_title("High range, extracted blocks, transistor transient (source_impedance bench)", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     runs = ", ".join(str(_run_folder(sweep[4])) for sweep in sweeps)
@@ -90,7 +90,8 @@ def main(argv=None):
         "The carrier reaches the proof mass through its driver's output resistance, which forms a "
         "low-pass with the sense capacitors and the input nodes behind them. We swept that resistance "
         "in the two-point whole-circuit run (dC of -2 pF, then +2 pF, high range) on the extracted "
-        "core with the other blocks as schematics, as a transistor transient. The figures come from "
+        "blocks (charge amplifier, bias, input common-mode amplifier, demodulator) with the filter, "
+        "clock block and kit buffers as schematics, as a transistor transient. The figures come from "
         "the source_impedance bench, and the window is the high-range sensitivity limit.",
         "",
         "| Source resistance (ohm) | " + " | ".join(f"{sweep[0]} (mV/fF)" for sweep in sweeps) + " |",
