@@ -15,14 +15,18 @@ Vdc dcp 0 SIN(0 2 2750 0 0 26.73)
 .option klu
 
 .control
+* The sequencer's XSPICE parts make ngspice drop trtol to 1; the analog default of 7 gives
+* the same figures within the tolerances in the design notes, at half the time points.
+set xtrtol=7
 save outp outn valid xafe.rst xafe.blk xafe.cap xafe.can xafe.vocm
 tran 40n 531u
 
 * timing at the switches, in whole clk cycles
-* rst is high from the start, so the period runs from the first release to the second, near 518 us.
-meas tran trst_f1 WHEN v(xafe.rst)=2.5 FALL=1
-meas tran trst_f2 WHEN v(xafe.rst)=2.5 FALL=2
-meas tran tblk_f1 WHEN v(xafe.blk)=2.5 FALL=1
+* rst can cross 2.5 V while the supplies ramp, so crossings count from 2 us; the period runs
+* from the first release to the second, near 518 us.
+meas tran trst_f1 WHEN v(xafe.rst)=2.5 TD=2u FALL=1
+meas tran trst_f2 WHEN v(xafe.rst)=2.5 TD=2u FALL=2
+meas tran tblk_f1 WHEN v(xafe.blk)=2.5 TD=2u FALL=1
 let reset_period_cycles = floor((trst_f2 - trst_f1)/1u + 0.5)
 let blank_cycles = floor((tblk_f1 - trst_f1)/1u + 0.5)
 print reset_period_cycles blank_cycles

@@ -16,6 +16,9 @@ Vdc dcp 0 0.5
 .option klu
 
 .control
+* The sequencer's XSPICE parts make ngspice drop trtol to 1; the analog default of 7 gives
+* the same figures within the tolerances in the design notes, at half the time points.
+set xtrtol=7
 save outp outn valid
 tran 40n 493u
 let vout = v(outp) - v(outn)

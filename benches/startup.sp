@@ -18,6 +18,9 @@ Vdc dcp 0 2
 .option klu
 
 .control
+* The sequencer's XSPICE parts make ngspice drop trtol to 1; the analog default of 7 gives
+* the same figures within the tolerances in the design notes, at half the time points.
+set xtrtol=7
 save outp outn avdd_share dvdd_share
 tran 20n 120u
 meas tran t_avdd WHEN v(avdd_share)=0.9 RISE=1

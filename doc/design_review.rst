@@ -3,7 +3,7 @@ Design review
 
 The plan was read against the specification before any block was designed, again after the first
 sequencer RTL existed, and a third time against the landed netlists and decks before the core was drawn
-(lines 14 to 18). Lines 19 to 22 are repairs that a reading of the whole-circuit benches asked for, lines 23 to 31 come from a reading of the built design for noise, gain spread, faults and tests, and lines 32 to 34 from a reading of the drawn core's extraction. Each
+(lines 14 to 18). Lines 19 to 22 are repairs that a reading of the whole-circuit benches asked for, lines 23 to 31 come from a reading of the built design for noise, gain spread, faults and tests, lines 32 to 34 from a reading of the drawn core's extraction, and lines 38, 40 and 41 from a reading of the drawn blocks, the model bench and the CI run for CI time, the model's agreement and the offset's margin (lines 35 to 37 and 39 belong to the trim mode, not built yet). Each
 line below is a case that broke the plan as first written. The plan was fixed
 before design, so the fix column describes what the circuits, logic and benches now do. A run named in
 the last column is the one that exercises the case.
@@ -320,3 +320,36 @@ the last column is the one that exercises the case.
        the resolution figure.
      - the gate resistance from the drawn geometry and the kit's sheet resistances, and its noise
        share with the pair's gm from an operating point at tt, in the design notes; the noise bench in CI.
+   * - 38
+     - The plan counted 1.5 s of CPU for each microsecond of whole-circuit transient. A 135 us offset
+       sample took 111 s, 0.82 s a microsecond, and the CI run took 155 CPU-minutes on a quiet
+       machine and 77 minutes held to two cores, with every bench starting from 32 cycles of reset
+       and waiting well past its figure's settling.
+     - CI time on a two-core machine
+     - Every whole-circuit bench ramps the supplies in 1 us and releases rst_n after four cycles, and
+       ends once its figure has settled; the transient decks take KLU and keep their print steps,
+       since a 100 ns step read the sensitivity 1.1% low. Each shortened bench gives the long one's
+       figure within its stated tolerance at tt and ss_cold (design notes). Budget: 100 CPU-minutes,
+       125 with the trim mode, no run over 9 minutes.
+     - each bench's CPU-minutes and the whole run's CPU-minutes and wall minutes from the CI run, in the
+       README.
+   * - 40
+     - The model's agreement grew to 1.68, 1.18 and 2.29% because the CA's block run took its gain at
+       +10 fF, and the extracted CA gives 0.118 + 0.249j fF of output at dC = 0 in units of its own
+       gain, a fixed carrier feedthrough that the whole-circuit run's -2 to +2 pF step cancels.
+     - misleads, and erodes a locked row's margin
+     - The CA's gain comes from two AC runs with the imbalance flipped, and each range's full scale is
+       run both ways as a check. The feedthrough comes from inn's 19.8 fF of extra wiring to avss, its
+       pair drain and vicm, against inp's (design notes).
+     - the model bench at every corner in CI (sens_error_pct, README); the low range against a
+       whole-circuit run at +/-0.5 pF, outside CI (design notes).
+   * - 41
+     - The offset read -15.6 to 18.1 fF against +/-20 at 3 sigma of 30 samples, where a 3 sigma from 30
+       samples is itself uncertain by about 13%, because the demodulator's loads were 268 um2 each
+       against the offset budget's 750.
+     - risks the locked offset row
+     - Each demodulator load is four bodies of the same size, two in parallel in series with two in
+       parallel, 1072 um2 at the same value, which takes the loads' term from 19.9 to 7.9 fF at 3 sigma.
+       The offset's terms are in the datasheet.
+     - the offset bench in CI (README); seeded operating points of the bias, demodulator and filter for
+       the terms, outside CI (design notes).

@@ -14,7 +14,6 @@ RING_OUT = 0.6       # and outside it
 
 RESISTOR_W = 2.85
 LOAD_L = 94.0
-BIAS_L = 100.0
 DEGENERATION_L = 52.0
 RESISTOR_GAP = 3.0
 LOAD_GAP = 2.0       # body to body between load rows
@@ -25,8 +24,8 @@ LOAD_GAP = 2.0       # body to body between load rows
 # output difference. inp/inn leave at the bottom edge and lo/lob at the top edge in the same
 # two columns, so the clocks never run beside the inputs. avss repeats; the outermost avss
 # strap is the port, and the others join it through the avss tracks passing under them.
-SPINE = ["avss", "tail", "ib", "ng", "pg", "nr", "srcp", "srcn", "drp", "drn", "gp", "gn", "avss", "outp", "avdd",
-         "outn", "avss", ("inp", "lo"), ("inn", "lob")]
+SPINE = ["avss", "tail", "ib", "srcp", "srcn", "drp", "drn", "gp", "gn", "avss", "outp", "avdd", "outn",
+         "avss", ("inp", "lo"), ("inn", "lob")]
 BOTTOM_PORTS = ["avss", "ib", "inp", "inn"]
 TOP_PORTS = ["avdd", "outp", "outn", "lo", "lob"]
 
@@ -90,15 +89,9 @@ def demod(path):
     canvas = Canvas("karcv_demod")
     tracks = []
 
-    # constant-gm loop with its start-up, then the tail and its reference
-    start_diode = (2.0, 2.0, *alternate("avss", "ib", "ib", 4))
-    start_switch = (2.0, 2.0, ["pg", "ng"], ["ib"])
-    multiplied = (2.0, 2.0, *alternate("nr", "pg", "ng", 8))
-    loop_rows = [Row("n", "avss", [multiplied, start_diode, start_switch, multiplied], "loop"),
-                 Row("p", "avdd", [(4.0, 2.0, ["pg", "avdd", "pg"], ["pg", "pg"]),
-                                   (4.0, 2.0, ["ng", "avdd", "ng"], ["pg", "pg"])], "loop_mirror")]
-    tail = (2.0, 2.0, *alternate("avss", "tail", "ng", 7))
-    reference = (2.0, 2.0, *alternate("avss", "ng", "ng", 4))
+    # tail and bias reference
+    tail = (2.0, 2.0, *alternate("avss", "tail", "ib", 7))
+    reference = (2.0, 2.0, *alternate("avss", "ib", "ib", 4))
     tail_rows = [Row("n", "avss", [tail] * 4 + [reference] + [tail] * 4, "tail_reference"),
                  Row("n", "avss", [tail] * 8, "tail")]
 
@@ -126,20 +119,8 @@ def demod(path):
         return row, centre - row.size()[0] / 2
 
     y = 0.0
-    y = band(canvas, [centred(loop_rows[1])], y, ["pg"], ["pg", "avdd", "ng"], tracks)
-    y = band(canvas, [centred(loop_rows[0])], y + 1.0, ["ib", "ng"], ["pg", "ib", "ng", "avss", "nr"], tracks)
-    loop_y = dict(tracks[-5:])
-
-    # loop resistor, alone in its row
-    body_y = y + 2.0
-    pads = res_high_po(canvas.layout, canvas.top, db.DPoint(centre - BIAS_L / 2, body_y), ("nr", "avss"),
-                       RESISTOR_W, BIAS_L)
-    for net in ("nr", "avss"):
-        drop(canvas, pads[net], loop_y[net], pads[net].center().x)
-    y = body_y + RESISTOR_W + 1.0
-
-    y = band(canvas, [centred(tail_rows[0])], y, ["ng"], ["ng", "avss", "tail"], tracks)
-    y = band(canvas, [centred(tail_rows[1])], y + 1.0, ["ng"], ["avss", "tail"], tracks)
+    y = band(canvas, [centred(tail_rows[0])], y, ["ib"], ["ib", "avss", "tail"], tracks)
+    y = band(canvas, [centred(tail_rows[1])], y + 1.0, ["ib"], ["avss", "tail"], tracks)
     tail_y = dict(tracks[-2:])["tail"]
 
     # degeneration, tail ends inwards

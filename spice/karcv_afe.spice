@@ -39,13 +39,13 @@ Cw_vocm vocm avss 77.4f
 Cw_ib_ca ib_ca avss 31.0f
 * ib_cmo, 196 um
 Cw_ib_cmo ib_cmo avss 19.6f
-* ib_demod, 338 um
-Cw_ib_demod ib_demod avss 33.8f
+* ib_demod, 335 um
+Cw_ib_demod ib_demod avss 33.5f
 * ib_lpf, 318 um
 Cw_ib_lpf ib_lpf avss 31.8f
-* dmp, 124 um
-Cw_dmp dmp avss 12.4f
-* dmn, 124 um
-Cw_dmn dmn avss 12.4f
+* dmp, 116 um
+Cw_dmp dmp avss 11.6f
+* dmn, 116 um
+Cw_dmn dmn avss 11.6f
 
 .ends karcv_afe

@@ -1,30 +1,16 @@
 * karcv_demod: Gilbert-cell demodulator, one tail, split degeneration, resistive loads
 .subckt karcv_demod avdd avss ib inp inn outp outn lo lob
 
-* tail bias
-* A constant-gm loop on res_high_po sets the tail, so the pair's gm tracks the
-* degeneration over temperature and the gain stays a resistor ratio. Mirrored from
-* the bias block's 10 uA, the gain fell 2% from -40 to 85 C. The current at ib only
-* starts the loop.
-* The loop's current goes as 1/(mu R^2): 190 to 291 uA from -40 to 85 C at tt and
-* 383 uA at ff_hot. Xrb sets 245 uA at tt, because 280 uA took the pair out of
-* saturation at the full-scale peak at ff_hot.
-Xnb ng ng avss avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=4 ad=2.4 as=3.6 pd=10.4 ps=15.6
-Xnk pg ng nr avss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 nf=16 ad=9.6 as=9.6 pd=41.6 ps=41.6
-Xrb nr avss avss sky130_fd_pr__res_high_po w=2.85 l=100
-Xpd pg pg avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=2 ad=2.4 as=4.8 pd=10.4 ps=17.2
-Xpm ng pg avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=2 ad=2.4 as=4.8 pd=10.4 ps=17.2
-
-* start-up
-* Pulls pg low while the loop is off. Running, ng sits near ib and the device is off.
-Xsd ib ib avss avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=4 ad=2.4 as=3.6 pd=10.4 ps=15.6
-Xsu pg ib ng avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
+* bias reference
+Xnb ib ib avss avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=4 ad=2.4 as=3.6 pd=10.4 ps=15.6
 
 * tail
-* 245 uA at tt, 28 units of the reference with the same finger. One tail feeds both
-* sides through equal resistors, so its noise, flicker included, reaches the outputs as
+* 280 uA, 28 units of the reference with the same finger. One tail feeds both sides
+* through equal resistors, so its noise, flicker included, reaches the outputs as
 * common mode. Split tails put each tail's noise straight into its own side.
-Xnt tail ng avss avss sky130_fd_pr__nfet_g5v0d10v5 w=224 l=2 nf=112 ad=76.8 as=76.8 pd=332.8 ps=332.8
+* A constant-gm tail held the gain over temperature but took the pair out of saturation
+* at ff, 85 C, 4.5 V, low passives (design notes).
+Xnt tail ib avss avss sky130_fd_pr__nfet_g5v0d10v5 w=224 l=2 nf=112 ad=76.8 as=76.8 pd=332.8 ps=332.8
 
 * input pair
 * Body tied to source, because body effect would scale the gain by gm/(gm + gmb),

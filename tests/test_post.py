@@ -145,6 +145,16 @@ def test_frame_error_at_valid_edge():
     assert error == pytest.approx(10.0, rel=0.02)
 
 
+def test_frame_ignores_releases_before_its_start():
+    # a fall of rst while the supplies ramp, ahead of the real first frame
+    time, vout, rst, valid = frame_record()
+    rst = np.where((time >= 0.3e-6) & (time < 0.5e-6), 0.0, rst)
+    gain, _ = frame.frame_figures(time, vout, rst, valid, 2000, 2750, LEVELS, after=2e-6)
+    assert gain == pytest.approx(1.6, rel=1e-3)
+    with pytest.raises(frame.MeasurementError, match="less than half"):
+        frame.frame_figures(time, vout, rst, valid, 2000, 2750, LEVELS)
+
+
 def test_frame_needs_two_releases():
     time, vout, rst, valid = frame_record()
     rst = np.where(time < 33e-6, 5.0, 0.0)
@@ -164,7 +174,7 @@ def test_frame_needs_a_whole_modulation_period():
 def test_frame_cli(tmp_path):
     time, vout, rst, valid = frame_record()
     np.savetxt(tmp_path / "frame_out.txt", np.column_stack([time, vout, time, rst, time, valid]))
-    result = run("frame.py", tmp_path, "--am-ff", "2000", "--am-hz", "2750")
+    result = run("frame.py", tmp_path, "--am-ff", "2000", "--am-hz", "2750", "--after-us", "2")
     assert result.returncode == 0, result.stderr
     assert "am_sens_mv_per_ff = 1.6" in result.stdout
     assert "valid_edge_error_pct = " in result.stdout

@@ -56,6 +56,9 @@ Cvalid valid 0 5f
 .option klu
 
 .control
+* The sequencer's XSPICE parts make ngspice drop trtol to 1; the analog default of 7 gives
+* the same figures within the tolerances in the design notes, at half the time points.
+set xtrtol=7
 save outp outn
 tran 20n 137u
 let vout_mv = (v(outp) - v(outn)) * 1000

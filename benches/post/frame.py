@@ -57,9 +57,12 @@ def sine_fit(time, signal, frequency):
     return np.hypot(a, b), np.arctan2(b, a), lambda t: a * np.sin(omega * t) + b * np.cos(omega * t) + c
 
 
-def frame_figures(time, vout, rst, valid, am_ff, am_hz, level):
-    # The first frame runs from the first release of the reset gates to the next one.
+def frame_figures(time, vout, rst, valid, am_ff, am_hz, level, after=0.0):
+    # The first frame runs from the first release of the reset gates to the next one. rst can
+    # cross its level while the supplies ramp, before the sequencer holds it, so releases count
+    # from after.
     releases = rising_edges(time, -rst, -level["rst"])
+    releases = releases[releases >= after]
     if len(releases) < 2:
         raise MeasurementError(f"found {len(releases)} reset releases, need 2 to bound the first frame")
     start, stop = releases[0], releases[1]
@@ -95,13 +98,14 @@ def main(argv=None):
     parser.add_argument("--am-ff", type=float, required=True, help="amplitude of dC, fF")
     parser.add_argument("--am-hz", type=float, required=True, help="modulation frequency, Hz")
     parser.add_argument("--file", default="frame_out.txt")
+    parser.add_argument("--after-us", type=float, default=0.0, help="reset releases before this time are ignored, us")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     avdd = float(os.environ.get("SIGNOFF_VDD", "5"))
     dvdd = float(os.environ.get("SIGNOFF_DVDD", "1.8"))
     try:
         gain, error = frame_figures(*read_record(folder / args.file), args.am_ff, args.am_hz,
-                                    {"rst": avdd / 2, "valid": dvdd / 2})
+                                    {"rst": avdd / 2, "valid": dvdd / 2}, args.after_us * 1e-6)
     except MeasurementError as error:
         print(f"frame: {error}", file=sys.stderr)
         return 1

@@ -39,13 +39,17 @@ Each note is a failure met while the first transistor-level version of karcv was
 | transfer_high, sensitivity (mV/fF) and nonlinearity (% FS) | 350, 282 | 1.60251 and 0.1630, 1.60251 and 0.1628 | 1.44549 and 0.0846, 1.44546 and 0.0844 |
 | transfer_low, sensitivity (mV/fF) | 230, 182 | 6.26508, 6.26523 | 5.70074, 5.70084 |
 | offset, samples 1 to 3 (fF) | 135, 81 | -3.4837, 0.7160, 5.5128 against -3.4886, 0.7115, 5.5265 | 0.1212, 0.1208 (no mismatch) |
-| modes, valid error (%) | 520, 493 | 0.219332, 0.219324 | 0.0806111, the run after this table |
+| modes, valid error (%) | 520, 493 | 0.219332, 0.219324 | 0.0806111, not rerun with this start |
 | frame, whole-frame gain (mV/fF) | 560, 531 | 1.56651, 1.56651 | not run (tt row) |
 | startup (us) | 150, 120 | 71.041, 71.039 | 75.258, 75.250 |
 | recovery, CMO release (V) | 120, 120 | 0.113669, 0.113669 | 0.0921505, 0.0921505 |
 | model two-point run, sensitivity (mV/fF) | 170, 137 | 1.601255, 1.601203 | 1.444941, 1.445087 |
 
 The tolerances kept are 0.02% on a sensitivity, 0.01% of full scale on nonlinearity, 0.02 fF on an offset sample and 0.01 us on start-up. The frame deck puts a 26.73 degree phase on the modulation so that it stands where it did against the frame, because one frame's gain moves with the modulation's phase at the blank. recovery's carrier error reads 1.0e-5% against 1.5e-6% before, both far under its 1% row, since the figure is the difference of two equal amplitudes.
+
+**The sequencer's XSPICE parts tightened every whole-circuit run sevenfold.** ngspice lowers trtol from its analog default of 7 to 1 in any deck with 'A' devices ("Reducing trtol to 1 for xspice 'A' devices"), and the d_cosim sequencer and its bridges are such devices, so the truncation-error control took about 75 time points at each clock edge. `set xtrtol=7` in the control section restores the default. On the same scratch tree as the table above, with the shortened decks, it gave: transfer_high 1.60275 mV/fF and 0.1652% (tt) and 1.44509 and 0.0849% (ss_cold); transfer_low 6.2667 and 5.69809 mV/fF; offset samples 1 to 3 -3.4960, 0.7040 and 5.5270 fF; startup 71.038 and 75.249 us; the model's two-point run 1.601431 and 1.444691 mV/fF; frame at tt 1.56654 mV/fF with 512 and 16 cycles; modes 0.2267% (tt) and 0.1073% (ss_cold). Against the long decks that is within 0.05% on a sensitivity, 0.005% of full scale on nonlinearity, 0.015 fF on an offset sample and 0.01 us on start-up. The valid error moves most, from 0.2193 to 0.2267% at tt and from 0.0806 to 0.1073% at ss_cold, both at the power-up edge, because it is the small difference of two outputs 100 cycles apart; the tolerance kept for it is 0.03 points against its 1% row. An offset sample then ran in 60 s where it had taken about 180 s beside the same load, and the 40 ns decks gained about twice as much as the 20 ns ones, whose print step now sets most of their time points. Every whole-circuit deck sets it; recovery has no XSPICE part and keeps its own.
+
+**The frame bench read a 6-cycle period after the supply ramp.** With xtrtol at 7, v(xafe.rst) rose with avdd during the 1 us ramp and fell through 2.5 V at 0.5 us, before the sequencer held the reset, and frame counted that as the first release. Its measures now count crossings from 2 us (TD=2u) and its post ignores releases before 2 us (`--after-us 2`), which a known-answer test covers.
 
 **A 100 ns print step read the sensitivity 1.1% low.** The first shortened decks also raised the print step, which is ngspice's largest time step, from 20 or 40 ns to 100 ns. transfer_high at tt then read 1.584 mV/fF against 1.603, and the model's two-point run 1.0% low at ff_hot, while a deck with the old start and the same 100 ns step gave the shortened deck's waveform to 0.01 mV. At 10 points a carrier cycle the trapezoidal steps shift the CA output's phase against lo. The offset's gain moved by 0.9% and its output at dC = 0 by 0.3%, so the offset read about 1% of itself high. Every deck keeps its old step: 20 ns for transfer_high, transfer_low, startup and the model's two-point run, 40 ns for modes, frame and offset.
 
@@ -177,11 +181,13 @@ Each block is drawn by its own script in layout/ with the primitives of layout/p
 
 **The transistor offset spread widened from -14.5 to 17.0 fF to -18.5 to 18.0 fF.** Offset bench, 30 samples at tt, CI runs of 983a060 and 801bd51. The new demodulator's loads are 10.8 kohm of res_high_po 2.85 um wide, 268 um2 each against 1120 um2 before, and its degeneration resistors 148 um2, so their mismatch is larger, and the offset budget asked for at least 750 um2 a load. The row was met with 1.5 fF to spare; the loads' area is mended below.
 
-**The offset spread came from the demodulator's loads.** Seeded operating points of the bias, demodulator and filter with the kit's mismatch (100 samples at tt, schematic, lo held high and then low so that everything ahead of the quad cancels in the mean of the two) put the loads' term at 19.9 fF at 3 sigma referred to the input. The kit's res_high_po coefficient (2.06% over the root of the area in um2) gives 17.9 fF for 268 um2 bodies. The filter and the rest of the demodulator add about 5.5 fF, and the pair and degeneration nothing at DC, since the quad chops them. Each load is now four of the same bodies, two in parallel in series with two in parallel, so it keeps its 10.8 kohm at 1072 um2, and the loads' term falls to 7.9 fF. The offset bench reads -9.86 to 8.95 fF (`signoff sim signoff/karcv.toml offset --corner tt --samples 30`, extracted blocks, the 135 us deck), against -15.6 to 18.1 fF before.
+**The offset spread came from the demodulator's loads.** Seeded operating points of the bias, demodulator and filter with the kit's mismatch (100 samples at tt, schematic, lo held high and then low so that everything ahead of the quad cancels in the mean of the two) put the loads' term at 19.9 fF at 3 sigma referred to the input. The kit's res_high_po coefficient (2.06% over the root of the area in um2) gives 17.9 fF for 268 um2 bodies. The filter and the rest of the demodulator add about 5.5 fF, and the pair and degeneration nothing at DC, since the quad chops them. Each load is now four of the same bodies, two in parallel in series with two in parallel, so it keeps its 10.8 kohm at 1072 um2, and the loads' term falls to 7.9 fF. The offset bench read -9.86 to 8.95 fF (`signoff sim signoff/karcv.toml offset --corner tt --samples 30`, extracted blocks, the 135 us deck, with the constant-gm tail of commit ba9effc), against -15.6 to 18.1 fF before.
 
 **The high-range sensitivity fell 2.7% from -40 to 85 C.** transfer_high at tt read 1.6268 mV/fF at -40 C and 1.5822 mV/fF at 85 C (`signoff sim signoff/karcv.toml transfer_high --corner tt --at temp=T`, extracted blocks), -219 ppm/C end to end. The block runs (`model_blocks --corner tt --at temp=T`) gave the demodulator's conversion gain as 0.6981, 0.6898 and 0.6836 at -40, 27 and 85 C, while the CA's gain rose 0.5% and the filter's moved 0.05%. The tail was a fixed 280 uA mirrored from the 10 uA at ibias, so the pair's 1/gm, 6 to 8% of the degeneration, grew with temperature while the resistor ratios stayed put. The tail now comes from a constant-gm loop on a res_high_po body of the degeneration's width, and the current at ib only starts the loop. A static-lo operating point of the demodulator schematic into the filter gives its DC gain as -2.1% from -40 to 85 C with the old tail and -0.03% with the loop. What is left is compression at -40 C, where the loop gives 190 uA and the +/-2 pF points fall 1.2% short (0.49% of full scale at tt and -40 C, against 0.19% at 27 C).
 
 **A 280 uA tail from the constant-gm loop took the pair out of saturation at ff_hot.** The loop's current goes as 1/(mu R^2), so with low resistors at 85 C it reached 440 uA. The demodulator's output common mode fell from 3.90 to 3.29 V, demod_range at ff_hot read 3.4% compression at full scale with the CA's worst offset (gate 0.89 V above drain), transfer_high at ff_hot read 1.10% nonlinearity, and the model bench read 3.75% against its 3% row. Schematic demod_range runs with the loop resistor at 96 and 104 um bracketed the choice: the longer resistor relieves ff_hot (1.60 down to 0.75% compression with the offset) and costs linear range at ss_cold (1.27 up to 1.91%). It is 100 um, which gives 245 uA at tt, 202 uA at ss_cold and 383 uA at ff_hot, and demod_range reads 0.94% at ff_hot and 1.55% at ss_cold with the CA's worst offset, against 1.20% and 0.79% with the old tail.
+
+**The constant-gm tail broke three rows at the crossings.** With the tail from the constant-gm loop (commit ba9effc), `signoff sim doc/crossings/karcv_crossings.toml transfer_high transfer_low modes --corner CROSSINGS` on commit 6637f60 gave a high-range nonlinearity of 2.04% at ff, 85 C, 4.5 V with low passives against the 2% row (1.82% and 0.81% with the mirrored tail on earlier releases), a high-range sensitivity of 1.8416 mV/fF at ss, -40 C, 4.5 V with low passives against the 1.84 top, and a low-range sensitivity of 5.382 mV/fF at ss, 85 C, 4.5 V against the 5.44 floor. The loop's current goes as 1/(mu R^2), so at low resistors and 85 C it rises to about 400 uA, the loads drop more, and at 4.5 V the pair leaves saturation at the full-scale peak; the spread of the gain over the crossings also grew, from a ratio of 1.305 to 1.332 in the high range against the window's 1.353. The tail is mirrored from ib again, and the four-body loads stay. The scale-factor drift is back at about -220 ppm/C and stands in signoff/pending. A tail that is only partly constant-gm, which would trade some drift for linear range at the hot, low-supply corners, was not tried.
 
 **The demodulator range record gave no figures on its first runs.** Its deck saved only the transient's nodes, so the operating point's vectors were missing, and after the transient the DC gain, made in the operating point's plot, was out of reach. The deck now saves v(xzero.vocm) as well and reads op1.dc_gain from the transient's plot.
 
