@@ -12,7 +12,7 @@ The input common-mode amplifier (CMO) senses the mean of the two inputs and driv
 
 ## Results
 
-The figures are from `.ci/run` (that is, `make test`, which builds the layouts and then runs `signoff run` on signoff/karcv.toml and signoff/karcv_ca.toml) in a fresh clone of commit 28ae34b with an empty HOME, on 2026-12-23. Both configurations ended SIGNOFF PASS: signoff/karcv.toml with all 33 rows met and its five planted faults caught, and signoff/karcv_ca.toml with zero DRC errors in both decks and an LVS match for all four drawn blocks, its six row items met and its planted layout fault caught. 236 pytest tests passed. An earlier CI run of commit d7daa62 ended SIGNOFF FAIL, because the model bench gave no figure at ss_cold (design notes, Bias, CMO and demodulator layouts); commit 28ae34b mends the demodulator layout. A run leaves its own tables in build/signoff/NAME/spec/table.md. The [datasheet](doc/datasheet.md) gives every figure with its limit, source and run, the model, the system resolution and the plots.
+The figures are from `.ci/run` (that is, `make test`, which builds the layouts and then runs `signoff run` on signoff/karcv.toml and signoff/karcv_ca.toml) in a fresh clone of commit fd12f29 with an empty HOME, on 2026-12-24. signoff/karcv.toml ended SIGNOFF PASS, with all 33 rows met and its five planted faults caught. signoff/karcv_ca.toml ended SIGNOFF OPEN: zero DRC errors in both decks, an LVS match for all four drawn blocks, its planted layout fault caught and 9 of its 10 row items met, the one miss being the demodulator's own row (Drawn blocks alone, below), which signoff/pending lists. 248 pytest tests passed. A run leaves its own tables in build/signoff/NAME/spec/table.md. The [datasheet](doc/datasheet.md) gives every figure with its limit, source and run, the model, the system resolution, the offset's terms, the scale-factor drift and the plots.
 
 "Extracted blocks" means the bench ran the drawn charge amplifier, bias, input common-mode amplifier and demodulator as extracted from their layouts, with the filter and the clock block as schematics, which is what the specification asks for ("extracted where drawn"). signoff marks such a row "met on the schematic" in its own table when a schematic block is in the bench. The noise and loop benches hold only drawn blocks, so signoff/karcv_ca.toml judges its rows on layouts alone.
 
@@ -21,31 +21,31 @@ The figures are from `.ci/run` (that is, `make test`, which builds the layouts a
 | Resolution, high range, .noise estimate | at most 0.3 aF/rtHz | 0.0899 | 0.0757 | 0.1011 | noise | extracted blocks | met |
 | Resolution, stretch | at most 0.15 aF/rtHz | 0.0899 | 0.0757 | 0.1011 | noise | extracted blocks | met |
 | Resolution at dC = +2 pF, .noise estimate (own row) | at most 0.3 aF/rtHz | 0.1060 | 0.0899 | 0.1187 | noise | extracted blocks | met |
-| Rate-channel resolution, whole chain, .noise estimates (own row) | at most 0.3 aF/rtHz | 0.184 | 0.170 | 0.193 | model | block runs, extracted blocks | met |
-| Rate-channel resolution, stretch (own row) | at most 0.2 aF/rtHz | 0.184 | 0.170 | 0.193 | model | block runs, extracted blocks | met |
+| Rate-channel resolution, whole chain, .noise estimates (own row) | at most 0.3 aF/rtHz | 0.186 | 0.171 | 0.195 | model | block runs, extracted blocks | met |
+| Rate-channel resolution, stretch (own row) | at most 0.2 aF/rtHz | 0.186 | 0.171 | 0.195 | model | block runs, extracted blocks | met |
 | Reset kT/C by equation (6) of Noise and mismatch optimization for capacitive MEMS readout (section 5), reported in aF rms | none | 21.3 | 19.6 | 23.0 | noise | extracted blocks | reported |
-| Sensitivity, high range | 1.36 to 1.84 mV/fF | 1.603 | 1.446 | 1.778 | transfer_high | extracted blocks | met |
-| Sensitivity, low range | 5.44 to 7.36 mV/fF | 6.265 | 5.701 | 6.843 | transfer_low | extracted blocks | met |
-| Nonlinearity, high range, five points | at most 2% FS | 0.163 | 0.085 | 0.375 | transfer_high | extracted blocks | met |
-| Nonlinearity, stretch | at most 0.5% FS | 0.163 | 0.085 | 0.375 | transfer_high | extracted blocks | met |
-| Offset, high range, mean ± 3 sigma of 30 samples | ±20 fF | −15.6 to 18.1 | | | offset | extracted blocks | met |
+| Sensitivity, high range | 1.36 to 1.84 mV/fF | 1.603 | 1.445 | 1.778 | transfer_high | extracted blocks | met |
+| Sensitivity, low range | 5.44 to 7.36 mV/fF | 6.266 | 5.697 | 6.843 | transfer_low | extracted blocks | met |
+| Nonlinearity, high range, five points | at most 2% FS | 0.165 | 0.087 | 0.377 | transfer_high | extracted blocks | met |
+| Nonlinearity, stretch | at most 0.5% FS | 0.165 | 0.087 | 0.377 | transfer_high | extracted blocks | met |
+| Offset, high range, mean ± 3 sigma of 30 samples | ±20 fF | −13.0 to 9.7 | | | offset | extracted blocks | met |
 | Input common-mode loop gain at 1 MHz | at least 20 dB | 24.2 | 24.7 | 23.9 | cm_input | extracted blocks | met |
-| Input common-mode loop phase margin | at least 55 deg | 78.5 | 85.8 | 68.0 | cm_input | extracted blocks | met |
+| Input common-mode loop phase margin | at least 55 deg | 78.7 | 85.8 | 68.2 | cm_input | extracted blocks | met |
 | Output CMFB loop gain at DC | at least 60 dB | 66.3 | 65.2 | 66.5 | cm_output | extracted blocks | met |
-| Output CMFB loop phase margin | at least 55 deg | 76.4 | 77.6 | 76.2 | cm_output | extracted blocks | met |
-| Reset recovery, CA carrier error 16 cycles after release | at most 1% | 1.5e-6 | 9.4e-7 | 4.6e-6 | recovery | extracted blocks | met |
-| Supply current, 5 V | at most 2 mA | 1.691 | | | transfer_high | extracted blocks | met |
+| Output CMFB loop phase margin | at least 55 deg | 76.5 | 77.6 | 76.2 | cm_output | extracted blocks | met |
+| Reset recovery, CA carrier error 16 cycles after release | at most 1% | 2.8e-6 | 5.1e-6 | 3.3e-6 | recovery | extracted blocks | met |
+| Supply current, 5 V | at most 2 mA | 1.693 | | | transfer_high | extracted blocks | met |
 | CA differential loop phase margin | at least 55 deg | 68.3 | 68.9 | 66.0 | stability | extracted blocks | met |
 | Filter phase margin, differential | at least 55 deg | 87.7 | 97.0 | 81.6 | stability | schematic | met |
 | Filter phase margin, common mode | at least 55 deg | 76.9 | 79.2 | 74.2 | stability | schematic | met |
-| Startup, supplies at 90% to output within 1% | at most 100 us | 71.0 | 75.3 | 66.7 | startup | extracted blocks | met |
+| Startup, supplies at 90% to output within 1% | at most 100 us | 71.0 | 75.2 | 66.7 | startup | extracted blocks | met |
 | Reset period at the switches | 512 cycles | 512 | | | frame | extracted blocks | met |
 | Blanking after reset release | 16 cycles | 16 | | | frame | extracted blocks | met |
-| Whole-frame gain, 2.75 kHz AM at full scale, over the first frame, blank included | 1.36 to 1.84 mV/fF | 1.567 | | | frame | extracted blocks | met |
-| Output error where valid rises (own row) | at most 1% | 0.219 | 0.081 | 0.008 | modes | extracted blocks | met |
-| CMO output at reset release, distance from vocm (own row) | at most 0.2 V | 0.114 | 0.092 | 0.124 | recovery | extracted blocks | met |
-| Model against transistors, high-range sensitivity | at most 3% | 1.676 | 1.181 | 2.287 | model | model, extracted blocks | met |
-| Model offset from Cfb mismatch, mean ± 3 sigma of 30 samples (own row) | ±20 fF | −1.59 to 1.60 | | | model_offset | model, extracted blocks | met |
+| Whole-frame gain, 2.75 kHz AM at full scale, over the first frame, blank included | 1.36 to 1.84 mV/fF | 1.566 | | | frame | extracted blocks | met |
+| Output error where valid rises (own row) | at most 1% | 0.226 | 0.096 | 0.011 | modes | extracted blocks | met |
+| CMO output at reset release, distance from vocm (own row) | at most 0.2 V | 0.113 | 0.092 | 0.123 | recovery | extracted blocks | met |
+| Model against transistors, high-range sensitivity | at most 3% | 0.185 | 0.072 | 0.574 | model | model, extracted blocks | met |
+| Model offset from Cfb mismatch, mean ± 3 sigma of 30 samples (own row) | ±20 fF | −1.44 to 1.36 | | | model_offset | model, extracted blocks | met |
 | Sequencer bench, failures and unknown outputs, RTL | 0 and 0 | 0, 0 | | | seq_bench | RTL | met |
 | Sequencer bench on the routed netlist (own rows) | 0 and 0 | 0, 0 | | | seq_flow | gate netlist | met |
 | Sequencer setup and hold slack, slow, 5% derate | at least 0 ns | 297.55, 0.748 | | | seq_flow | routed | met |
@@ -54,32 +54,36 @@ The figures are from `.ci/run` (that is, `make test`, which builds the layouts a
 
 The planted faults are the CMO's Miller capacitors on vocm (input loop phase margin), blanking one cycle short (sequencer bench), the CMO without its reset (its release row), one of the sixteen Cfb units of one side removed (model offset, about −247 fF) and lo and lob swapped (model against transistors), with the input-pair gate slip in the layout (LVS) in signoff/karcv_ca.toml. The three CMO faults patch the CMO's schematic and its layout script alike and rebuild its extraction, since the benches simulate the drawn block.
 
-The rate-channel figure is the charge amplifier's .noise estimate times π/2 for square-wave folding, root-sum-square with the demodulator's and filter's density at the filter input referred to the input. The demodulator has one tail shared by both sides, so its noise is common mode, and the downstream density is 40.8, 37.5 and 42.5 nV/rtHz at tt, ss_cold and ff_hot against a budget of 45. The model's agreement with the transistors moved from 0.68, 0.44 and 1.16% to 1.68, 1.18 and 2.29% once every drawn block ran extracted, inside the 3% row; the cause has not been looked into.
+The rate-channel figure is the charge amplifier's .noise estimate times π/2 for square-wave folding, root-sum-square with the demodulator's and filter's density at the filter input referred to the input. The demodulator has one tail shared by both sides, so its noise is common mode, and the downstream density is 40.8, 37.5 and 42.5 nV/rtHz at tt, ss_cold and ff_hot against a budget of 45. The model's agreement with the transistors is 0.19, 0.07 and 0.57%. It had grown to 1.68, 1.18 and 2.29% once every drawn block ran extracted, because the CA's block run took its gain at +10 fF of imbalance and counted a fixed carrier feedthrough of the drawn CA (0.11 + 0.25j fF at tt) as signal; the gain now comes from two runs with the imbalance flipped (design notes).
 
 ### CI time
 
-The CI run took 39.6 minutes on 8 cores and 213 CPU-minutes, against an aim of 30 minutes and 120 CPU-minutes. signoff's spec check of signoff/karcv.toml took 28.2 minutes, its five faults 9.8 minutes (the three CMO faults now rebuild the CMO's layout and extraction) and signoff/karcv_ca.toml about 1.7 minutes. The frame bench took 10.7 minutes, over the 10-minute aim for one run and under the 15 minutes at which it was to be looked at again, and the longest modes run 9.8 minutes; no run came near the 30-minute time-out. Minutes of each run from its folder's file times, summed over corners and samples (one ngspice thread a run, so about its CPU minutes; the model bench runs three block runs at a time beside its whole-circuit run):
+The CI run of fd12f29 took 13.0 minutes on 8 cores and 61.2 CPU-minutes (user 3607.8 s and system 64.1 s of the whole `.ci/run` from `/usr/bin/time -v`, on a machine running nothing else), against the budget of 20 minutes and 100 CPU-minutes. signoff's spec check of signoff/karcv.toml took 7.0 minutes, its five faults 4.6 and signoff/karcv_ca.toml about 2. The longest single run was frame at 3.0 minutes, against the 9-minute bound. Minutes of each run from its folder's file times, summed over corners and samples (one ngspice thread a run, so about its CPU minutes when the pool is full; the model bench runs its block runs beside its whole-circuit run):
 
 | Bench | Runs | Longest run (min) | Sum (min) |
 |---|---|---|---|
-| offset | 30 samples | 2.7 | 74.0 |
-| modes | 3 corners | 9.8 | 28.3 |
-| transfer_high | 3 | 8.0 | 22.7 |
-| transfer_low | 3 | 5.3 | 15.5 |
-| frame | 1 | 10.7 | 10.7 |
-| model | 3 | 3.5 | 10.3 |
-| startup | 3 | 3.2 | 9.2 |
-| recovery | 3 | 3.4 | 9.1 |
-| stability | 3 | 0.8 | 2.3 |
-| model_offset | 30 samples | 0.1 | 2.2 |
-| seq_flow | 1 | 1.9 | 1.9 |
+| offset | 30 samples | 0.8 | 13.9 |
+| model | 3 corners | 1.3 | 8.9 |
+| modes | 3 | 2.3 | 6.6 |
+| recovery | 3 | 1.6 | 4.4 |
+| transfer_high | 3 | 1.4 | 4.2 |
+| frame | 1 | 3.0 | 3.0 |
+| transfer_low | 3 | 0.9 | 2.8 |
+| model_offset | 30 samples | 0.1 | 2.8 |
+| startup | 3 | 0.6 | 1.8 |
+| stability | 3 | 0.5 | 1.5 |
+| seq_flow | 1 | 1.3 | 1.3 |
 | noise, cm_input, cm_output, seq_bench | 3 each | 0.1 | under 0.5 |
+| fault cmo_no_reset (recovery) | 3 | 3.0 | 7.2 |
+| fault cfb_unit_missing (model_offset) | 30 | 0.2 | 5.5 |
+| fault lo_lob_swapped (model) | 3 | 1.5 | 3.7 |
+| faults cmo_miller_wrong_node and blank_one_short | 3 and 1 | 0.1 | 0.2 |
 
-Against the CI run of 801bd51, with only the core extracted, the spec benches went from about 157 to 187 minutes summed. The larger extracted netlists of the bias, CMO and demodulator cost part of it (the first CI run of this layout, d7daa62, summed 143 minutes with the model bench failing at one corner); the rest was not separated. The offset bench is the largest cost, at 2.5 minutes a sample.
+The CI run of 10f2143 took 155 CPU-minutes on a quiet machine and 77 minutes held to two cores. Three changes made the difference, each checked against the long benches at tt and ss_cold (design notes, Benches and simulation). Every whole-circuit bench ramps the supplies in 1 us, releases rst_n after four cycles and ends once its figure has settled, which took the circuit time of the CI run from about 9,400 to 7,000 us. The transient decks use KLU. And the sequencer's XSPICE parts made ngspice lower its truncation-error tolerance trtol from 7 to 1 in every whole-circuit run; `set xtrtol=7` restores the default, which halves the time points. The print steps stay as they were, since a 100 ns step read the sensitivity 1.1% low.
 
 ### Crossings
 
-The crossings of the specification's ranges (fast and hot at low supply, slow and cold at high supply, slow and hot, and the passive cross corners) were run outside CI, before the bias, CMO and demodulator were drawn, and have not been run again with them. They ran with `signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER` on the extracted core: transfer_high and transfer_low on commit 438a73c, modes and the 30-sample offset bench (at the two 4.5 V low-passive crossings) on commit 623b627, which differs only in two filter resistors. Every row holds at every crossing: the high range spans 1.400 to 1.828 mV/fF, the low range 5.474 to 7.210 mV/fF, the offset −14.6 to 14.5 fF and −13.8 to 13.7 fF, and the output error where valid rises at most 0.233%. The nonlinearity stretch goal (0.5%) is missed at ff, 85 C, 4.5 V with low passives (0.81%) and at ss, 85 C, 4.5 V (0.54%), with the 2% row met (doc/crossings.md, signoff/pending). The frame bench was not run at the crossings.
+The crossings of the specification's ranges (fast and hot at low supply, slow and cold at high supply, slow and hot, and the passive cross corners) ran outside CI with every drawn block extracted, on commit c9f6c4b: transfer_high, transfer_low and modes at all five, the 30-sample offset at the two 4.5 V low-passive crossings and frame at ff, 85 C, 4.5 V with low passives (`signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER`, doc/crossings.md). Every row holds at every crossing: the high range spans 1.398 to 1.829 mV/fF, the low range 5.444 to 7.190 mV/fF, the offset reads −10.8 to 8.1 fF and −10.4 to 7.6 fF, the output error where valid rises is at most 0.242%, and frame gives 512 and 16 cycles and 1.731 mV/fF. The low range's floor at ss, 85 C, 4.5 V keeps only 0.08%. The nonlinearity stretch goal (0.5%) is missed at ff, 85 C, 4.5 V with low passives (0.80%) and at ss, 85 C, 4.5 V (0.53%), with the 2% row met (signoff/pending).
 
 Rows that are not met, and every part not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
@@ -87,12 +91,12 @@ Rows that are not met, and every part not built yet, are listed with their reaso
 
 The charge amplifier (karcv_ca), the bias (karcv_bias), the input common-mode amplifier (karcv_cmo) and the demodulator (karcv_demod) are drawn. Each has its own script in layout/, written with plain klayout.db shapes and the few primitives they share in layout/primitives.py (a finger row with its taps and strap tracks, a MIM unit, a res_high_po body). `make layout` writes build/layout/CELL.gds, extracts it with Magic through `signoff extract` (capacitance only) and merges the extracted fingers back into nf instances with layout/merge_fingers.py, keeping every extracted capacitor and giving each merged device its schematic name. Both sign-off configurations simulate those merged netlists. The filter and the clock block are still schematics, and the wiring between blocks in karcv_afe is estimated by layout/afe_wiring.py from the drawn blocks' port positions and a floor plan (CA at the bottom, CMO and demodulator above its port edge, bias above the CMO).
 
-| Block | Size | Area (signoff figure, CI run of 28ae34b) | Fingers merged to instances | Extracted capacitors |
+| Block | Size | Area (signoff figure, CI run of fd12f29) | Fingers merged to instances | Extracted capacitors |
 |---|---|---|---|---|
 | karcv_ca | 232.8 um x 692.1 um | 161,090 um2 | 376 to 65 | 579 |
 | karcv_bias | 204.8 um x 81.8 um | 16,751 um2 | 35 to 28 | 264 |
-| karcv_cmo | 145.1 um x 185.6 um | 26,931 um2 | 34 to 16 | 76 |
-| karcv_demod | 217.0 um x 92.9 um | 20,157 um2 | 208 to 12 | 80 |
+| karcv_cmo | 147.7 um x 185.6 um | 27,413 um2 | 35 to 16 | 76 |
+| karcv_demod | 217.0 um x 109.2 um | 23,682 um2 | 208 to 12 | 88 |
 
 ![karcv_ca layout](doc/karcv_ca_layout.png)
 
@@ -112,9 +116,22 @@ In the core the transistors stand in rows of finger islands with the schematic's
 | karcv_cmo, input stage | four fingers a device, R R R R P N N P, N P P N R R R R, inp and inn mirrored about the centre |
 | karcv_cmo, Cfb | eight rows of D + four units + D, rows alternating ABBA and BAAB, inp rails below and inn rails above equal in length |
 | karcv_demod, pair | A, BB, A segments of ten fingers, each side in its own isolated p-well with its body on its source |
-| karcv_demod, quad and resistors | q1 q2 q2 q1 and q3 q4 q4 q3; degeneration and loads identical bodies mirrored about the centre |
+| karcv_demod, quad and resistors | q1 q2 q2 q1 and q3 q4 q4 q3; degeneration and loads identical bodies mirrored about the centre, each load four bodies in two rows of series pairs |
 
 The pictures of the other three blocks are in the [datasheet](doc/datasheet.md).
+
+### Drawn blocks alone
+
+signoff/karcv_ca.toml also judges each drawn block on its own, with a short bench that holds the block with its real source and load and rows of the project's own taken from the plan's budgets (CI run of fd12f29, extracted blocks):
+
+| Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| vicm against 0.3 avdd (mV) | bias_levels | ±100 | 1.02 | 1.50 | 1.32 | met |
+| vocm against 0.5 avdd (mV) | bias_levels | ±100 | 0.87 | 1.37 | 1.12 | met |
+| CMO gain at 1 MHz times 1 MHz, into its Cfb load (MHz) | cmo_gain | at least 34 | 53.2 | 52.8 | 55.9 | met |
+| Demodulator conversion gain at full scale, shortfall from 2/π of its resistor ratio (%) | demod_gain | at most 4.76 (gm·Rdeg at least 20) | 7.44 | 5.65 | 9.56 | missed, in signoff/pending |
+
+The bias limit is the 0.1 V carrier DC error that the CA's swing budget holds, and the CMO's is the gain-bandwidth that 20 dB of input loop gain needs with a feedback factor of 4/13.6. The demodulator's pair runs in moderate inversion at 140 uA a side, so gm·Rdeg is 13.4, 17.9 and 10.3 against the 20 of the sensitivity-spread budget; more tail current or degeneration costs supply current or headroom at 4.5 V.
 
 ### Twin couplings
 
@@ -157,7 +174,7 @@ The specification sets the rows. The design also works to budgets of its own, wh
 
 | Job | Command |
 |---|---|
-| The whole circuit at typical, printing its figures (transfer_high, transfer_low and frame side by side; the frame bench is the long one, 9.9 minutes in the CI run of 801bd51) | `make typical` |
+| The whole circuit at typical, printing its figures (transfer_high, transfer_low and frame side by side; the frame bench is the long one, 3.0 minutes in the CI run of fd12f29) | `make typical` |
 | The model's linearity and AM records, and the sensitivity against the carrier source impedance (doc/records, doc/plots) | `make model-records`, `make source-impedance` |
 | The model's two-point sensitivity for a parameter file | `python3 model/run_model.py PARAMS.json` |
 | Tests and sign-off, as CI runs them after its installs | `make test` |
@@ -165,6 +182,8 @@ The specification sets the rows. The design also works to budgets of its own, wh
 | The demodulator's gain at small signal and full scale, with the CA's worst offset, and its headroom (a record, no row) | `signoff sim signoff/karcv.toml demod_range --corner CORNER` |
 | avdd ripple near the carrier referred to the input, in aF per mV (a record, no row) | `signoff sim signoff/karcv.toml supply --corner CORNER` |
 | Every coupling over 5 fF from a block's differential nets beside its twin's | `python3 layout/twin_couplings.py build/extracted/CELL.spice` |
+| The high-range sensitivity at -40, 27 and 85 C at tt, for the scale-factor drift (datasheet) | `signoff sim signoff/karcv.toml transfer_high --corner tt --at temp=-40,27,85 -j 3` |
+| The whole circuit at the crossings of the specification's ranges (doc/crossings.md) | `signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER` |
 | Build the sequencer RTL and its d_cosim wrapper | `make rtl` |
 | Draw, extract and merge the four drawn blocks | `make layout` |
 | Redraw the layout pictures from the GDS files | `make layout-picture` |

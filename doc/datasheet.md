@@ -53,58 +53,87 @@ Every figure below is taken with the sensor and sources the specification gives.
 
 ## Results
 
-The rows come from `signoff run signoff/karcv.toml` in CI (`.ci/run`) on a fresh clone of commit 28ae34b with an empty HOME, on 2026-12-23, which ended SIGNOFF PASS, as did signoff/karcv_ca.toml. The circuits, layouts, decks and benches of this release are those of that commit. "Extracted blocks" means the bench ran the drawn charge amplifier, bias, input common-mode amplifier and demodulator as extracted from their layouts, with the filter and the clock block as schematics.
+The rows come from `signoff run signoff/karcv.toml` in CI (`.ci/run`) on a fresh clone of commit fd12f29 with an empty HOME, on 2026-12-24, which ended SIGNOFF PASS; signoff/karcv_ca.toml ended SIGNOFF OPEN on its demodulator row alone (Drawn blocks alone, below). The circuits, layouts, decks and benches of this release are those of that commit. "Extracted blocks" means the bench ran the drawn charge amplifier, bias, input common-mode amplifier and demodulator as extracted from their layouts, with the filter and the clock block as schematics.
 
 | Parameter | Limit | tt (typical) | ss_cold | ff_hot | Worst | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Sensitivity, high range (mV/fF) | 1.36 to 1.84 | 1.603 | 1.446 | 1.778 | 1.778 | extracted blocks | transfer_high, CI |
-| Sensitivity, low range (mV/fF) | 5.44 to 7.36 | 6.265 | 5.701 | 6.843 | 5.701 | extracted blocks | transfer_low, CI |
-| Nonlinearity, high range, five points (% FS) | at most 2 (stretch 0.5) | 0.163 | 0.085 | 0.375 | 0.375 | extracted blocks | transfer_high, CI |
+| Sensitivity, high range (mV/fF) | 1.36 to 1.84 | 1.603 | 1.445 | 1.778 | 1.778 | extracted blocks | transfer_high, CI |
+| Sensitivity, low range (mV/fF) | 5.44 to 7.36 | 6.266 | 5.697 | 6.843 | 5.697 | extracted blocks | transfer_low, CI |
+| Nonlinearity, high range, five points (% FS) | at most 2 (stretch 0.5) | 0.165 | 0.087 | 0.377 | 0.377 | extracted blocks | transfer_high, CI |
 | Resolution of the CA, high range, .noise estimate (aF/rtHz) | at most 0.3 (stretch 0.15) | 0.0899 | 0.0757 | 0.1011 | 0.1011 | extracted blocks | noise, CI |
 | Resolution of the CA at dC = +2 pF, .noise estimate (aF/rtHz) | at most 0.3 (own row) | 0.1060 | 0.0899 | 0.1187 | 0.1187 | extracted blocks | noise, CI |
-| Rate-channel resolution, whole chain, .noise estimates (aF/rtHz) | at most 0.3 (own row, stretch 0.2) | 0.185 | 0.170 | 0.193 | 0.193 | block runs, extracted blocks | model, CI |
+| Rate-channel resolution, whole chain, .noise estimates (aF/rtHz) | at most 0.3 (own row, stretch 0.2) | 0.186 | 0.171 | 0.195 | 0.195 | block runs, extracted blocks | model, CI |
 | Reset kT/C, reported (aF rms; the locked row's unit reads aF/rtHz) | none | 21.3 | 19.6 | 23.0 | 23.0 | extracted blocks | noise, CI |
-| Input offset, high range, mean ± 3σ of 30 samples (fF) | ±20 | −15.6 to 18.1 | | | 18.1 | extracted blocks | offset, CI |
-| Input offset from Cfb mismatch alone, model, mean ± 3σ of 30 samples (fF) | ±20 (own row) | −1.59 to 1.60 | | | 1.60 | model with block runs | model_offset, CI |
+| Input offset, high range, mean ± 3σ of 30 samples (fF) | ±20 | −13.0 to 9.7 | | | −13.0 | extracted blocks | offset, CI |
+| Input offset from Cfb mismatch alone, model, mean ± 3σ of 30 samples (fF) | ±20 (own row) | −1.44 to 1.36 | | | −1.44 | model with block runs | model_offset, CI |
 | Input common-mode loop gain at 1 MHz (dB) | at least 20 | 24.2 | 24.7 | 23.9 | 23.9 | extracted blocks | cm_input, CI |
-| Input common-mode loop phase margin (deg) | at least 55 | 78.5 | 85.8 | 68.0 | 68.0 | extracted blocks | cm_input, CI |
+| Input common-mode loop phase margin (deg) | at least 55 | 78.7 | 85.8 | 68.2 | 68.2 | extracted blocks | cm_input, CI |
 | Output CMFB loop gain at DC (dB) | at least 60 | 66.3 | 65.2 | 66.5 | 65.2 | extracted blocks | cm_output, CI |
-| Output CMFB loop phase margin (deg) | at least 55 | 76.4 | 77.6 | 76.2 | 76.2 | extracted blocks | cm_output, CI |
+| Output CMFB loop phase margin (deg) | at least 55 | 76.5 | 77.6 | 76.2 | 76.2 | extracted blocks | cm_output, CI |
 | CA differential loop phase margin (deg) | at least 55 | 68.3 | 68.9 | 66.0 | 66.0 | extracted blocks | stability, CI |
 | Filter phase margin, differential and common mode (deg) | at least 55 | 87.7, 76.9 | 97.0, 79.2 | 81.6, 74.2 | 74.2 | schematic | stability, CI |
-| Reset recovery, CA carrier error 16 cycles after release (%) | at most 1 | 1.5e-6 | 9.4e-7 | 4.6e-6 | 4.6e-6 | extracted blocks | recovery, CI |
-| CMO output at reset release, distance from vocm (V) | at most 0.2 (own row) | 0.114 | 0.092 | 0.124 | 0.124 | extracted blocks | recovery, CI |
-| Supply current at 5 V (mA) | at most 2 | 1.691 | | | 1.691 | extracted blocks | transfer_high, CI |
-| Startup, supplies at 90% to output within 1% (µs) | at most 100 | 71.0 | 75.3 | 66.7 | 75.3 | extracted blocks | startup, CI |
-| Output error where valid rises (%) | at most 1 (own row) | 0.219 | 0.081 | 0.008 | 0.219 | extracted blocks | modes, CI |
+| Reset recovery, CA carrier error 16 cycles after release (%) | at most 1 | 2.8e-6 | 5.1e-6 | 3.3e-6 | 5.1e-6 | extracted blocks | recovery, CI |
+| CMO output at reset release, distance from vocm (V) | at most 0.2 (own row) | 0.113 | 0.092 | 0.123 | 0.123 | extracted blocks | recovery, CI |
+| Supply current at 5 V (mA) | at most 2 | 1.693 | | | 1.693 | extracted blocks | transfer_high, CI |
+| Startup, supplies at 90% to output within 1% (µs) | at most 100 | 71.0 | 75.2 | 66.7 | 75.2 | extracted blocks | startup, CI |
+| Output error where valid rises (%) | at most 1 (own row) | 0.226 | 0.096 | 0.011 | 0.226 | extracted blocks | modes, CI |
 | Reset period and blanking at the switches (cycles) | 512 and 16 | 512, 16 | | | | extracted blocks | frame, CI |
-| Whole-frame gain, 2.75 kHz AM at full scale, over the first frame, blank included (mV/fF) | 1.36 to 1.84 | 1.567 | | | 1.567 | extracted blocks | frame, CI |
-| Model against transistors, high-range sensitivity (%) | at most 3 | 1.676 | 1.181 | 2.287 | 2.287 | model and extracted blocks | model, CI |
+| Whole-frame gain, 2.75 kHz AM at full scale, over the first frame, blank included (mV/fF) | 1.36 to 1.84 | 1.566 | | | 1.566 | extracted blocks | frame, CI |
+| Model against transistors, high-range sensitivity (%) | at most 3 | 0.185 | 0.072 | 0.574 | 0.574 | model and extracted blocks | model, CI |
 | Sequencer bench, failures and unknown outputs, RTL | 0 and 0 | 0, 0 | | | | RTL in Icarus | seq_bench, CI |
 | Sequencer bench on the routed netlist, failures and unknown outputs | 0 and 0 (own rows) | 0, 0 | | | | gate netlist in Icarus | seq_flow, CI |
 | Sequencer setup and hold slack, slow corner, 5% derate (ns) | at least 0 | 297.55, 0.748 | | | | routed, ss −40 °C 1.60 V Liberty | seq_flow, CI |
 | Sequencer setup and hold slack, fast corner, 5% derate (ns) | at least 0 | 299.07, 0.116 | | | | routed, ff −40 °C 1.95 V Liberty | seq_flow, CI |
 | Sequencer route violations | 0 | 0 | | | | routed | seq_flow, CI |
 
-"CI" is the run of commit 28ae34b named above. The five planted faults of that configuration (blanking one cycle short, the CMO's Miller capacitors on vocm, the CMO without its reset, one Cfb unit of one side removed, lo and lob swapped) were each caught by their row in the same run. The sequencer's slow and fast corners are its own Liberty corners, so its rows stand in the tt column. The filter phase margins come from the schematic filter, which is not drawn.
+"CI" is the run of commit fd12f29 named above. The five planted faults of that configuration (blanking one cycle short, the CMO's Miller capacitors on vocm, the CMO without its reset, one Cfb unit of one side removed, lo and lob swapped) were each caught by their row in the same run. The sequencer's slow and fast corners are its own Liberty corners, so its rows stand in the tt column. The filter phase margins come from the schematic filter, which is not drawn.
 
 The CA's resolution is a .noise estimate of the charge amplifier alone, at the carrier plus 2.75 kHz, times the input node's capacitance over the 0.5 V carrier amplitude. At dC = +2 pF the input common-mode noise reaches the output through the sense capacitors' imbalance, so the figure rises by about 17%. Reset kT/C is a DC step once a frame, which the demodulator rejects, and is given by equation (6) of Noise and mismatch optimization for capacitive MEMS readout. It is a charge, in aF rms; the locked row carries aF/rtHz as its unit label.
 
-The offset spread is wider than in the release before the quiet demodulator (−14.5 to 17.0 fF), because that demodulator's loads and degeneration resistors are smaller and match less well (doc/design_notes.md). The model's Cfb share stays inside its 2 fF budget. The output CMFB loop's phase margin fell from about 89 to 76 degrees with the redrawn core, and the input loop's was restored with a larger Miller network once the CMO was drawn (design notes).
+The output CMFB loop's phase margin fell from about 89 to 76 degrees with the redrawn core, because the old core's Ci bottom plates coupled about 300 fF to the tail's bias lines, a second common-mode path that the strap order removed; the 76 degrees is the loop itself (design notes). The input loop's margin was restored with a larger Miller network once the CMO was drawn.
+
+### Offset
+
+The offset reads −13.0 to 9.7 fF (mean −1.6 fF, 3σ 11.4 fF) in CI, against −15.6 to 18.1 fF before the demodulator's loads grew from 268 to 1072 µm² each at the same 10.8 kΩ. The terms below come from seeded operating points of the bias, demodulator and filter schematics at tt with the kit's mismatch on, lo held high and then low so that everything ahead of the switching quad cancels in the mean of the two, referred to the input by the sensitivity at tt (scratch decks on commit c9f6c4b, 2026-12-24; the Cfb term from the model_offset bench in CI). Charge injection at the reset switches and the CA's and CMO's own terms appear only in a transient and were not separated, so the whole-circuit figure is the offset bench's.
+
+| Term | 3σ, referred to the input (fF) | Samples |
+|---|---|---|
+| Demodulator loads (and the rest of the demodulator, unchopped) | 8.7 | 100 |
+| Demodulator tail, bias and quad with ideal loads | 1.9 | 40 |
+| Filter, with the tail, bias and quad, ideal demodulator loads | 5.4 | 40 |
+| Demodulator and filter together, at the filter output | 11.0 | 100 |
+| Input pair and degeneration of the demodulator | 0 at DC, chopped to the carrier | |
+| Cfb mismatch (model offset bench) | 1.4 | 30 |
+| Whole circuit, offset bench | 11.4 (mean −1.6) | 30 |
+
+The loads' term is 19.9 fF with the earlier 268 µm² bodies in the same kind of run, and the kit's res_high_po coefficient (2.06% over the root of the area in µm²) gives about the same. The demodulator and filter now make nearly all of the offset, and the filter's share is the next to shrink.
+
+### Drawn blocks alone
+
+signoff/karcv_ca.toml judges each drawn block on its own as well, with a short bench holding the block with its real source and load, and rows of the project's own taken from the plan's budgets (CI run of fd12f29, extracted blocks).
+
+| Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| vicm against 0.3 avdd (mV) | bias_levels | ±100 | 1.02 | 1.50 | 1.32 | met |
+| vocm against 0.5 avdd (mV) | bias_levels | ±100 | 0.87 | 1.37 | 1.12 | met |
+| CMO gain at 1 MHz times 1 MHz, into its Cfb load (MHz) | cmo_gain | at least 34 | 53.2 | 52.8 | 55.9 | met |
+| Demodulator conversion gain at full scale, shortfall from 2/π of its resistor ratio (%) | demod_gain | at most 4.76 | 7.44 | 5.65 | 9.56 | missed |
+
+The demodulator's limit is what gm·Rdeg of 20 allows, the sensitivity-spread budget's figure. Its pair runs in moderate inversion at 140 µA a side, so gm·Rdeg is 13.4, 17.9 and 10.3, and the conversion gain's spread over the corners, ±1.8%, is what the sensitivity window actually spends on it (Gain spread).
 
 ### System resolution
 
-The resolution row counts the charge amplifier alone. The rate channel adds what follows it. Square-wave demodulation folds down the noise at every odd harmonic of the carrier as well, which raises the charge amplifier's figure by π/2, and the demodulator and filter add their own noise at 2.75 kHz. The downstream figure is a .noise estimate with lo held static, in which the noise of the devices ahead of the switching quad is taken at the carrier (where the switches bring it from) and the rest at 2.75 kHz. It is referred to the input through the charge amplifier's in-phase gain and the demodulator's conversion gain. The model bench prints the result (system_resolution_af), which own rows gate at 0.3 and, as a stretch goal, 0.2 aF/rtHz. These figures come from its block runs in CI (extracted core, other blocks schematic).
+The resolution row counts the charge amplifier alone. The rate channel adds what follows it. Square-wave demodulation folds down the noise at every odd harmonic of the carrier as well, which raises the charge amplifier's figure by π/2, and the demodulator and filter add their own noise at 2.75 kHz. The downstream figure is a .noise estimate with lo held static, in which the noise of the devices ahead of the switching quad is taken at the carrier (where the switches bring it from) and the rest at 2.75 kHz. It is referred to the input through the charge amplifier's in-phase gain and the demodulator's conversion gain. The model bench prints the result (system_resolution_af), which own rows gate at 0.3 and, as a stretch goal, 0.2 aF/rtHz. These figures come from its block runs in CI (extracted blocks, the filter a schematic).
 
 | Figure (aF/rtHz) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Charge amplifier, .noise estimate | 0.0899 | 0.0757 | 0.1011 |
 | Charge amplifier, times π/2 for square-wave folding | 0.141 | 0.119 | 0.159 |
-| Demodulator and filter, referred to the input | 0.119 | 0.122 | 0.110 |
-| System, root sum of squares | 0.184 | 0.170 | 0.193 |
+| Demodulator and filter, referred to the input | 0.120 | 0.123 | 0.112 |
+| System, root sum of squares | 0.186 | 0.171 | 0.195 |
 | Earlier release (CI run of 983a060), system | 0.331 | 0.380 | 0.291 |
 
-The demodulator and filter put 40.8, 37.5 and 42.5 nV/rtHz at the filter input at tt, ss_cold and ff_hot, against a budget of 45 (CI run of 28ae34b, the demodulator extracted). Their noise power splits as follows (per cent of the downstream power, from the device terms of the CI run of 801bd51 with the demodulator as a schematic, whose downstream figures are the same to 0.1 nV/rtHz):
+The demodulator and filter put 40.8, 37.5 and 42.5 nV/rtHz at the filter input at tt, ss_cold and ff_hot, against a budget of 45 (CI run of fd12f29, the demodulator extracted). Their noise power splits as follows (per cent of the downstream power, from the device terms of the CI run of 801bd51 with the demodulator as a schematic, whose downstream figures are the same to 0.1 nV/rtHz):
 
 | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -118,7 +147,7 @@ The demodulator and filter put 40.8, 37.5 and 42.5 nV/rtHz at the filter input a
 | Demodulator pair | 2.0 | 1.7 | 2.4 |
 | Demodulator tail and its reference, quad and drivers, bias | under 0.1 | under 0.1 | under 0.1 |
 
-The tail's noise is common mode, because one tail feeds both sides through equal resistors; with split tails it was 69% of 118 nV/rtHz. In the whole chain the charge amplifier is 58, 48 and 67% of the power at tt, ss_cold and ff_hot. The model's AM record (Plots) is from the earlier release and does not show these figures.
+The tail's noise is common mode, because one tail feeds both sides through equal resistors; with split tails it was 69% of 118 nV/rtHz. In the whole chain the charge amplifier is 58, 48 and 67% of the power at tt, ss_cold and ff_hot. The model's AM record (Plots) shows the same floor at the output, 312 nV/rtHz.
 
 ### Gain spread
 
@@ -126,27 +155,28 @@ The sensitivity at each corner against tt, split by block, from the model bench'
 
 | Term | ss_cold | ff_hot |
 |---|---|---|
-| Charge amplifier, in-phase gain (MIM absolute value, its loop gain and phase) | −11.67% | +13.95% |
-| Demodulator conversion gain (1/gm against the degeneration) | +1.73% | −1.89% |
-| Filter DC gain (a resistor ratio) | 0.00% | −0.05% |
-| Product, model | −9.97% | +11.30% |
-| transfer_high, transistors | −9.79% | +10.90% |
+| Charge amplifier, in-phase gain (MIM absolute value, its loop gain and phase) | −11.59% | +13.90% |
+| Demodulator conversion gain (1/gm against the degeneration) | +1.69% | −1.90% |
+| Filter DC gain (a resistor ratio) | +0.02% | −0.04% |
+| Product, model | −9.89% | +11.25% |
+| transfer_high, transistors | −9.84% | +10.94% |
 
 The charge amplifier's term is nearly all the MIM capacitor's absolute value (1/Ci moves −11.6% and +14.7% between the kit's cap corners). The demodulator's term is ±1.8%, against ±2.3% in the earlier release; with lo held static its transconductance gain is 1.102, 1.084 and 1.063, and the switched gain is 2/π of it to four places at every corner (demod_range), so the switching adds nothing. The filter's gain is a ratio of like resistors.
 
 ### Crossings
 
-The specification's ranges also allow five crossings of process, supply, temperature and passives. The whole circuit ran at each of them on the extracted core outside CI (doc/crossings.md, `signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER`, 2026-12-23): transfer_high and transfer_low on commit 438a73c, modes and offset on commit 623b627, which differs only in two filter resistors that raise the gain by 0.74%.
+The specification's ranges also allow five crossings of process, supply, temperature and passives. The whole circuit ran at each of them with every drawn block extracted, outside CI (doc/crossings.md, `signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER` on commit c9f6c4b, 2026-12-24).
 
 | Figure | Limit | ff, 85 °C, 4.5 V, low RC | ss, −40 °C, 5.5 V | ss, 85 °C, 4.5 V | ss, −40 °C, 4.5 V, low RC | ff, 85 °C, 5.5 V, high RC |
 |---|---|---|---|---|---|---|
-| Sensitivity, high range (mV/fF) | 1.36 to 1.84 | 1.752 | 1.449 | 1.400 | 1.828 | 1.412 |
-| Nonlinearity, high range (% FS) | at most 2 (stretch 0.5) | 0.81, stretch missed | 0.062 | 0.54, stretch missed | 0.445 | 0.103 |
-| Sensitivity, low range (mV/fF) | 5.44 to 7.36 | 6.713 | 5.730 | 5.474 | 7.210 | 5.502 |
-| Output error where valid rises (%) | at most 1 | 0.029 | 0.103 | 0.210 | 0.016 | 0.233 |
-| Input offset, mean ± 3σ of 30 samples (fF) | ±20 | −14.6 to 14.5 | | | −13.8 to 13.7 | |
+| Sensitivity, high range (mV/fF) | 1.36 to 1.84 | 1.754 | 1.449 | 1.398 | 1.829 | 1.413 |
+| Nonlinearity, high range (% FS) | at most 2 (stretch 0.5) | 0.80, stretch missed | 0.064 | 0.53, stretch missed | 0.43 | 0.105 |
+| Sensitivity, low range (mV/fF) | 5.44 to 7.36 | 6.679 | 5.718 | 5.444 | 7.190 | 5.483 |
+| Output error where valid rises (%) | at most 1 | 0.008 | 0.108 | 0.221 | 0.013 | 0.242 |
+| Input offset, mean ± 3σ of 30 samples (fF) | ±20 | −10.8 to 8.1 | | | −10.4 to 7.6 | |
+| Whole-frame gain (mV/fF), period and blank (cycles) | 1.36 to 1.84; 512 and 16 | 1.731; 512, 16 | | | | |
 
-Every row holds at every crossing. The high range's top at ss, −40 °C, 4.5 V with low passives and the low range's floor at ss, 85 °C, 4.5 V each keep 0.6% of margin: the filter's gain was set to share the margin between them, because the low range's gain is 1.5% short of four times the high range's. The NMOS halves of the Ci range switches ended the clipping that expanded the +2 pF point at −40 °C. The frame bench was not run at the crossings on this release.
+Every row holds at every crossing. The thinnest margin is the low range at ss, 85 °C, 4.5 V, 0.08% over its floor, with the high range's top at ss, −40 °C, 4.5 V, low RC 0.6% under; the two cannot both be wider because the low range's gain is short of four times the high range's. A demodulator tail from a constant-gm loop, tried for the scale-factor drift, broke the nonlinearity row and both sensitivity windows at these crossings and was taken out (doc/crossings.md).
 
 ### Input tolerances
 
@@ -172,26 +202,26 @@ model/karcv_model.sv is a real-number SystemVerilog model of the whole IP for sy
 | Filter | H(s) = K ω0² / (s² + s ω0/Q + ω0²), exact zero-order-hold update, both states held while blank is high |
 | Noise | seeded Gaussian samples, the charge amplifier's density times π/2 at the input and the downstream density at the filter input |
 
-Every parameter comes from transistor block runs at the same corner (plain decks in benches/model/, driven by block_runs.py): an AC run of the charge amplifier with the common-mode amplifier, bias and sensor in each range, a transient of the demodulator into the filter at three input amplitudes, an AC fit of the filter, the noise bench's own deck and the downstream .noise run. Its values from the model bench in CI (extracted core, other blocks schematic):
+Every parameter comes from transistor block runs at the same corner (plain decks in benches/model/, driven by block_runs.py): an AC run of the charge amplifier with the common-mode amplifier, bias and sensor in each range, a transient of the demodulator into the filter at three input amplitudes, an AC fit of the filter, the noise bench's own deck and the downstream .noise run. Its values from the model bench in CI (CI run of fd12f29, extracted blocks, the filter a schematic). The CA's gain comes from two AC runs with the imbalance flipped (±10 fF), so that a fixed carrier feedthrough of the drawn CA, 0.11 + 0.25j fF of output in units of its own gain at tt, does not count as signal (design notes).
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| CA gain, high range (mV/fF), phase (deg) | 0.4963, −6.98 | 0.4377, −6.23 | 0.5669, −8.00 |
-| CA gain, low range (mV/fF), phase (deg) | 1.9764, −11.02 | 1.7464, −9.31 | 2.2491, −13.39 |
-| Demodulator gain, cubic term (1/V²) | 0.6898, 0.0043 | 0.7017, 0.0030 | 0.6768, 0.0064 |
-| Filter gain, f0 (kHz), Q | 4.761, 46.3, 0.760 | 4.761, 38.1, 0.751 | 4.759, 58.0, 0.768 |
-| Offset per fF of Cfb imbalance (fF/fF) | −0.973 | −0.863 | −1.111 |
-| CA noise (aF/rtHz), downstream noise at the filter input (nV/rtHz) | 0.0894, 40.8 | 0.0752, 37.5 | 0.1007, 42.5 |
+| CA gain, high range (mV/fF), phase (deg) | 0.4947, −7.42 | 0.4366, −6.62 | 0.5648, −8.44 |
+| CA gain, low range (mV/fF), phase (deg) | 1.9663, −12.33 | 1.7399, −10.39 | 2.2343, −14.97 |
+| Demodulator gain, cubic term (1/V²) | 0.6898, 0.0043 | 0.7015, 0.0030 | 0.6767, 0.0064 |
+| Filter gain, f0 (kHz), Q | 4.760, 46.3, 0.760 | 4.762, 38.1, 0.751 | 4.759, 58.0, 0.768 |
+| Offset per fF of Cfb imbalance (fF/fF) | −0.945 | −0.841 | −1.075 |
+| CA noise (aF/rtHz), downstream noise at the filter input (nV/rtHz) | 0.0899, 40.8 | 0.0758, 37.5 | 0.1012, 42.5 |
 
-The model bench compares the model with a whole-circuit transistor transient of its own, dC stepped from −2 pF to +2 pF in the high range, both measured over the same windows:
+The model bench compares the model with a whole-circuit transistor transient of its own, dC stepped from −2 pF to +2 pF in the high range, each read once settled:
 
 | Corner | Model (mV/fF) | Transistors (mV/fF) | Error (%) |
 |---|---|---|---|
-| tt | 1.6112 | 1.6003 | 0.683 |
-| ss_cold | 1.4506 | 1.4443 | 0.442 |
-| ff_hot | 1.7933 | 1.7727 | 1.163 |
+| tt | 1.6042 | 1.6013 | 0.185 |
+| ss_cold | 1.4455 | 1.4445 | 0.072 |
+| ff_hot | 1.7847 | 1.7746 | 0.574 |
 
-The model's only offset is the Cfb mismatch, which the kit's mismatch switch turns on only in a seeded sample. At the corners it is zero. The model_offset bench runs 30 seeded samples at tt, reads each sample's Cfb values from a short run of karcv_cmo and gives the model's offset: its offset runs from −1.92 to 1.69 fF as mean ± 3σ (model_offset in CI), inside the design's 2 fF budget for Cfb mismatch (README, Design budgets). Each sample runs only its Cfb run and one AC run of the charge amplifier, and the model then runs on a placeholder gain chain whose terms cancel in the input-referred offset. The transistor offset row's spread, −18.5 to 18.0 fF in the same run, is much wider, because the demodulator's and filter's mismatch, which the model leaves out, dominates it.
+The model's only offset is the Cfb mismatch, which the kit's mismatch switch turns on only in a seeded sample. At the corners it is zero. The model_offset bench runs 30 seeded samples at tt, reads each sample's Cfb values from a short run of karcv_cmo and gives the model's offset: its offset runs from −1.44 to 1.36 fF as mean ± 3σ (model_offset in CI), inside the design's 2 fF budget for Cfb mismatch (README, Design budgets). Each sample runs only its Cfb run and one AC run of the charge amplifier, and the model then runs on a placeholder gain chain whose terms cancel in the input-referred offset. The transistor offset row's spread, −13.0 to 9.7 fF in the same run, is much wider, because the demodulator's and filter's mismatch, which the model leaves out, dominates it (Offset).
 
 To run the model: `python3 model/run_model.py PARAMS.json` prints its two-point sensitivity in both ranges for a parameter file such as the model_params.json that `signoff sim signoff/karcv.toml model_blocks --corner tt` writes.
 
@@ -242,10 +272,10 @@ Four blocks are drawn, each from its own klayout.db script: the charge amplifier
 |---|---|---|---|
 | karcv_ca | 232.8 µm × 692.1 µm | 161,090 µm² | pair ABBA over BAAB with end dummies, gates contacted at both finger ends; Ci row D A B B A B A A B D; switches and CMFB mirrored; signal straps in one repeated pattern |
 | karcv_bias | 204.8 µm × 81.8 µm | 16,751 µm² | mirror units interleaved about the reference; divider bodies alike with end dummies |
-| karcv_cmo | 145.1 µm × 185.6 µm | 26,931 µm² | input stage common-centroid; two Cfb arrays of sixteen 250 fF units interleaved with dummies |
-| karcv_demod | 217.0 µm × 92.9 µm | 20,157 µm² | pair A BB A in isolated p-wells; quad interleaved; resistors mirrored; outputs shielded from the quad gate lines |
+| karcv_cmo | 147.7 µm × 185.6 µm | 27,413 µm² | input stage common-centroid; two Cfb arrays of sixteen 250 fF units interleaved with dummies; output PMOS in two 60 µm fingers |
+| karcv_demod | 217.0 µm × 109.2 µm | 23,682 µm² | pair A BB A in isolated p-wells; quad interleaved; resistors mirrored, each load four bodies (1072 µm²); outputs shielded from the quad gate lines |
 
-The areas are signoff's figures (CELL.area_um2 of `signoff run signoff/karcv_ca.toml` in the CI run of 28ae34b), and the sizes are the drawn layouts' bounding boxes. On the core every coupling of more than 5 fF from inp, inn, outp or outn matches its twin's within 9.4%, and the other blocks' within 3.3% (layout/twin_couplings.py on the extractions of commit 28ae34b, with the demodulator's quad gate lines gp and gn taken as their own twins); the README lists them against the earlier core.
+The areas are signoff's figures (CELL.area_um2 of `signoff run signoff/karcv_ca.toml` in the CI run of fd12f29), and the sizes are the drawn layouts' bounding boxes. On the core every coupling of more than 5 fF from inp, inn, outp or outn matches its twin's within 9.4%, and the other blocks' within 3.3% (layout/twin_couplings.py on the extractions of commit 28ae34b; the redrawn demodulator of c9f6c4b within 2.1%, with the demodulator's quad gate lines gp and gn taken as their own twins); the README lists them against the earlier core.
 
 ![karcv_ca layout](karcv_ca_layout.png)
 

@@ -181,7 +181,7 @@ Each block is drawn by its own script in layout/ with the primitives of layout/p
 
 **The transistor offset spread widened from -14.5 to 17.0 fF to -18.5 to 18.0 fF.** Offset bench, 30 samples at tt, CI runs of 983a060 and 801bd51. The new demodulator's loads are 10.8 kohm of res_high_po 2.85 um wide, 268 um2 each against 1120 um2 before, and its degeneration resistors 148 um2, so their mismatch is larger, and the offset budget asked for at least 750 um2 a load. The row was met with 1.5 fF to spare; the loads' area is mended below.
 
-**The offset spread came from the demodulator's loads.** Seeded operating points of the bias, demodulator and filter with the kit's mismatch (100 samples at tt, schematic, lo held high and then low so that everything ahead of the quad cancels in the mean of the two) put the loads' term at 19.9 fF at 3 sigma referred to the input. The kit's res_high_po coefficient (2.06% over the root of the area in um2) gives 17.9 fF for 268 um2 bodies. The filter and the rest of the demodulator add about 5.5 fF, and the pair and degeneration nothing at DC, since the quad chops them. Each load is now four of the same bodies, two in parallel in series with two in parallel, so it keeps its 10.8 kohm at 1072 um2, and the loads' term falls to 7.9 fF. The offset bench read -9.86 to 8.95 fF (`signoff sim signoff/karcv.toml offset --corner tt --samples 30`, extracted blocks, the 135 us deck, with the constant-gm tail of commit ba9effc), against -15.6 to 18.1 fF before.
+**The offset spread came from the demodulator's loads.** Seeded operating points of the bias, demodulator and filter with the kit's mismatch (100 samples at tt, schematic, lo held high and then low so that everything ahead of the quad cancels in the mean of the two) put the loads' term at 19.9 fF at 3 sigma referred to the input. The kit's res_high_po coefficient (2.06% over the root of the area in um2) gives 17.9 fF for 268 um2 bodies. The filter and the rest of the demodulator add about 5.5 fF, and the pair and degeneration nothing at DC, since the quad chops them. Each load is now four of the same bodies, two in parallel in series with two in parallel, so it keeps its 10.8 kohm at 1072 um2, and the loads' term falls to 7.9 fF. The offset bench read -9.86 to 8.95 fF (`signoff sim signoff/karcv.toml offset --corner tt --samples 30`, extracted blocks, the 135 us deck, with the constant-gm tail of commit ba9effc), against -15.6 to 18.1 fF before. With the tail mirrored from ib again (commit c9f6c4b, 140 uA a side) the same runs give 8.7 fF for the loads and 11.0 fF for the demodulator and filter together, and the offset bench reads -13.0 to 9.7 fF in the CI run of fd12f29.
 
 **The high-range sensitivity fell 2.7% from -40 to 85 C.** transfer_high at tt read 1.6268 mV/fF at -40 C and 1.5822 mV/fF at 85 C (`signoff sim signoff/karcv.toml transfer_high --corner tt --at temp=T`, extracted blocks), -219 ppm/C end to end. The block runs (`model_blocks --corner tt --at temp=T`) gave the demodulator's conversion gain as 0.6981, 0.6898 and 0.6836 at -40, 27 and 85 C, while the CA's gain rose 0.5% and the filter's moved 0.05%. The tail was a fixed 280 uA mirrored from the 10 uA at ibias, so the pair's 1/gm, 6 to 8% of the degeneration, grew with temperature while the resistor ratios stayed put. The tail now comes from a constant-gm loop on a res_high_po body of the degeneration's width, and the current at ib only starts the loop. A static-lo operating point of the demodulator schematic into the filter gives its DC gain as -2.1% from -40 to 85 C with the old tail and -0.03% with the loop. What is left is compression at -40 C, where the loop gives 190 uA and the +/-2 pF points fall 1.2% short (0.49% of full scale at tt and -40 C, against 0.19% at 27 C).
 
