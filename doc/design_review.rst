@@ -332,7 +332,7 @@ the last column is the one that exercises the case.
        figure within its stated tolerance at tt and ss_cold (design notes). Budget: 100 CPU-minutes,
        125 with the trim mode, no run over 9 minutes.
      - each bench's CPU-minutes and the whole run's CPU-minutes and wall minutes from the CI run, in the
-       README.
+       README: 61.2 CPU-minutes and 13.0 minutes on 8 cores, 31.8 minutes held to two cores (fd12f29).
    * - 40
      - The model's agreement grew to 1.68, 1.18 and 2.29% because the CA's block run took its gain at
        +10 fF, and the extracted CA gives 0.118 + 0.249j fF of output at dC = 0 in units of its own
