@@ -18,8 +18,7 @@ Vdc dcp 0 2
 .option klu
 
 .control
-* The sequencer's XSPICE parts make ngspice drop trtol to 1; the analog default of 7 gives
-* the same figures within the tolerances in the design notes, at half the time points.
+* XSPICE parts make ngspice drop trtol to 1; 7 gives the same figures (design notes)
 set xtrtol=7
 save outp outn avdd_share dvdd_share
 tran 20n 120u

@@ -15,8 +15,7 @@ Vdc dcp 0 PWL(0 -2 82u -2 82.002u -1 132u -1 132.002u 0 182u 0 182.002u 1 232u 1
 .option klu
 
 .control
-* The sequencer's XSPICE parts make ngspice drop trtol to 1; the analog default of 7 gives
-* the same figures within the tolerances in the design notes, at half the time points.
+* XSPICE parts make ngspice drop trtol to 1; 7 gives the same figures (design notes)
 set xtrtol=7
 save outp outn xafe.cap xafe.can xafe.vocm vavdd#branch
 tran 20n 282u

@@ -56,8 +56,7 @@ Cvalid valid 0 5f
 .option klu
 
 .control
-* The sequencer's XSPICE parts make ngspice drop trtol to 1; the analog default of 7 gives
-* the same figures within the tolerances in the design notes, at half the time points.
+* XSPICE parts make ngspice drop trtol to 1; 7 gives the same figures (design notes)
 set xtrtol=7
 save outp outn
 tran 20n 137u

@@ -209,6 +209,10 @@ Each block is drawn by its own script in layout/ with the primitives of layout/p
 
 **The drawn CA turns the inputs' carrier common mode into 0.12 fF in phase and 0.25 fF in quadrature.** At 1 MHz the input common-mode loop leaves about 2% of the carrier on inp and inn (1.18 + 1.56j % at tt, AC probe of the model's CA deck), and vicm carries about 1%, because the sensor's current returns through the bias's output. inn has 19.8 fF more wiring than inp (767.8 against 748.0 fF), spread over its large neighbours: 5.4 fF more to avss, 5.2 fF more to its pair drain db than inp has to da, 5.2 fF more to tail and 3.7 fF more to vicm. avss and the folding nodes stay still, so the extra capacitance to them takes a charge of that capacitance times the inputs' common mode, and the extra to vicm takes it times vicm's difference from the inputs, which is almost all quadrature. On scratch copies of the extracted netlist at tt, balancing the input couplings to avss took out 0.058 + 0.089j fF, to da and db 0.054 + 0.087j fF, and to vicm 0.001 + 0.067j fF, while tail, the Ci nets, the outputs, vocm and avdd each moved it by under 0.003 fF. With every twin coupling set to its pair's mean, 0.012 - 0.004j fF was left, the same as with no wiring at all. Each pair is within the twin check (at most 3.1% apart), and the term is fixed: in phase it is a static input of about 0.12 fF, far inside the offset row, and the demodulator rejects most of the quadrature part. The layout is unchanged, and where inn's extra wiring lies in the drawing was not traced.
 
+**The model's linearity record read its first point before it settled.** model/records.py took the -2 pF (-0.5 pF) point over 20 to 100 us, the first 20 us of valid, while the stimulus holds that point until 250 us and the output settles to 0.05% of full scale by about 95 us. `make model-records` on commit 6637f60 gave 0.276 and 0.275% of full scale, and the same traces read over 170 to 250 us gave 0.228 and 0.221%. The first point now uses the same window as the others (the last 80 us of its hold), and the record of commit c9f6c4b reads 0.155 and 0.151%.
+
+**The block runs gave no parameters at tt, -40 C.** `signoff sim signoff/karcv.toml model_blocks --corner tt --at temp=-40,27,85` (commit 6637f60, and again on c9f6c4b) voided its CA noise run and its downstream noise run at -40 C: the NMOS halves of the Ci switches (-6.7e-20 to -2.3e-19 V^2/Hz) and the filter's blanking gates (-3.0e-18 V^2/Hz) read negative thermal noise, 2e-5 to 9e-5 of the positive total against the 1e-9 that is counted as zero. ss_cold, also at -40 C, passes in CI. The gain runs completed, and the drift table in the datasheet reads them from their run folders. Not mended: the scale-factor drift is a figure outside CI, and the noise rule stays strict.
+
 ## Recorded failing case
 
 **The carrier centred on 0 V (design review, finding 2).** `make carrier-dc` runs transfer_high with the proof mass's carrier on 0 V instead of vicm, so 1.5 V of DC sits across each sense capacitor and every step of dC leaves a baseband charge on Ci. At tt (schematic, `signoff sim signoff/karcv.toml carrier_dc --corner tt` on commit 3e37f40) the -2 pF point reads -3.17 V as it should, the -1 pF point already -0.86 V, and from 0 pF on the output stays near -0.04 V, because the CA outputs have clipped (largest excursion 2.79 V from vocm). Sensitivity reads 0.71 mV/fF and nonlinearity 65% of full scale. This is why vicm is a pin that the carrier driver follows, and why every bench steps dC at carrier zero crossings.
