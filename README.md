@@ -58,7 +58,7 @@ The rate-channel figure is the charge amplifier's .noise estimate times π/2 for
 
 ### CI time
 
-The CI run of fd12f29 took 13.0 minutes on 8 cores and 61.2 CPU-minutes (user 3607.8 s and system 64.1 s of the whole `.ci/run` from `/usr/bin/time -v`, on a machine running nothing else), against the budget of 20 minutes and 100 CPU-minutes. signoff's spec check of signoff/karcv.toml took 7.0 minutes, its five faults 4.6 and signoff/karcv_ca.toml about 2. The longest single run was frame at 3.0 minutes, against the 9-minute bound. The same commit in another fresh clone with the whole `.ci/run` held to two cores (`taskset -c 0,1`, which signoff's pool follows) took 31.8 minutes and 61.5 CPU-minutes, with the same verdicts. Minutes of each run from its folder's file times, summed over corners and samples (one ngspice thread a run, so about its CPU minutes when the pool is full; the model bench runs its block runs beside its whole-circuit run):
+The CI run of fd12f29 took 13.0 minutes on 8 cores and 61.2 CPU-minutes (user 3607.8 s and system 64.1 s of the whole `.ci/run` from `/usr/bin/time -v`, on a machine running nothing else), against the budget of 20 minutes and 100 CPU-minutes. signoff's spec check of signoff/karcv.toml took 7.0 minutes, its five faults 4.6 and signoff/karcv_ca.toml about 2. The longest single run was frame at 3.0 minutes, against the 9-minute bound. The same commit in another fresh clone with the whole `.ci/run` held to two cores (`taskset -c 0,1`, which signoff's pool follows) took 31.8 minutes and 61.5 CPU-minutes, with the same verdicts. Two later CI runs in fresh clones, of 56f8eef and d23fed1, whose decks and circuits simulate as fd12f29's (documents and deck comments changed), took 14.5 and 14.9 minutes and 68.6 and 72.3 CPU-minutes with the same verdicts, so the run-to-run spread of the CPU figure is about 20%. Minutes of each run from its folder's file times, summed over corners and samples (one ngspice thread a run, so about its CPU minutes when the pool is full; the model bench runs its block runs beside its whole-circuit run):
 
 | Bench | Runs | Longest run (min) | Sum (min) |
 |---|---|---|---|
