@@ -342,8 +342,8 @@ def core_rows():
 
     cascode_islands = []
     for drain, source in (("fa", "da"), ("fb", "db"), ("fb", "db"), ("fa", "da")):
-        cascode_islands.append((100.0, 0.5, *alternate(source, drain, "avss", 10)))
-    cascode_islands.append((95.335, 0.5, *alternate("dr", "foldr", "avss", 3)))
+        cascode_islands.append((100.0, 1.0, *alternate(source, drain, "avss", 2)))
+    cascode_islands.append((57.14, 1.0, *alternate("dr", "foldr", "avss", 1)))
     loads = ["pa", "avdd", "pb", "avdd"] * 2
     return folding_rows + [
         Row("n", "avss", [

@@ -1,5 +1,5 @@
 // Real-number model of the karcv readout at baseband, for Icarus (iverilog -g2012).
-// The carrier is not simulated: the CA's in-phase carrier amplitude, the demodulator's
+// The carrier is not simulated: the CA's carrier amplitude in phase with lo, the demodulator's
 // DC output and the biquad's state are updated once per fixed step. The sequencer runs
 // as it is, and its amp_rst zeroes the CA while blank freezes both filter integrators.
 // Every circuit figure comes from plusargs written by the block runs, never from this file.
@@ -37,6 +37,7 @@ module karcv_model (
     real carrier_peak_v;
     real ca_gain_high_v_per_ff, ca_phase_high_deg;
     real ca_gain_low_v_per_ff, ca_phase_low_deg;
+    real lo_lag_deg;
     real demod_gain, demod_cubic_per_v2;
     real lpf_gain, lpf_f0_hz, lpf_q;
     real offset_ff_per_ff_cfb, cfb_imbalance_ff;
@@ -127,6 +128,7 @@ module karcv_model (
         ca_phase_high_deg = read_real("ca_phase_high_deg");
         ca_gain_low_v_per_ff = read_real("ca_gain_low_v_per_ff");
         ca_phase_low_deg = read_real("ca_phase_low_deg");
+        lo_lag_deg = read_real("lo_lag_deg");
         demod_gain = read_real("demod_gain");
         demod_cubic_per_v2 = read_real("demod_cubic_per_v2");
         lpf_gain = read_real("lpf_gain");
@@ -149,8 +151,9 @@ module karcv_model (
         if (step_ns <= 0.0 || 2.0 * PI * lpf_f0_hz * step_ns * 1e-9 > 0.5)
             $fatal(1, "karcv_model: step of %g ns is too coarse for a %g Hz filter", step_ns, lpf_f0_hz);
 
-        in_phase_high = ca_gain_high_v_per_ff * $cos(ca_phase_high_deg * PI / 180.0);
-        in_phase_low = ca_gain_low_v_per_ff * $cos(ca_phase_low_deg * PI / 180.0);
+        // lo lags clk, so the demodulator takes the CA output at its phase plus that lag
+        in_phase_high = ca_gain_high_v_per_ff * $cos((ca_phase_high_deg + lo_lag_deg) * PI / 180.0);
+        in_phase_low = ca_gain_low_v_per_ff * $cos((ca_phase_low_deg + lo_lag_deg) * PI / 180.0);
         offset_ff = offset_ff_per_ff_cfb * cfb_imbalance_ff;
 
         // White densities become one sample a step over the step's Nyquist band. The CA's

@@ -19,6 +19,7 @@ NUMERIC_KEYS = (
     "ca_phase_high_deg",
     "ca_gain_low_v_per_ff",
     "ca_phase_low_deg",
+    "lo_lag_deg",
     "demod_gain",
     "demod_cubic_per_v2",
     "lpf_gain",
@@ -75,7 +76,8 @@ def sensitivity_v_per_ff(params, range_lo=0):
     """The small-signal product of the chain's gains, signed."""
     params = check_params(params)
     name = "low" if range_lo else "high"
-    in_phase = params[f"ca_gain_{name}_v_per_ff"] * math.cos(math.radians(params[f"ca_phase_{name}_deg"]))
+    phase = params[f"ca_phase_{name}_deg"] + params["lo_lag_deg"]
+    in_phase = params[f"ca_gain_{name}_v_per_ff"] * math.cos(math.radians(phase))
     return in_phase * params["demod_gain"] * params["lpf_gain"]
 
 

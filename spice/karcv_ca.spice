@@ -24,7 +24,7 @@ Xncas vcn vcn avss avss sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=9 ad=0.23 as=0.23 p
 Xtailr tailrc vbp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=32.9 l=1 nf=3 ad=9.5 as=9.5 pd=36 ps=36
 Xtailrc tailr vbt tailrc avdd sky130_fd_pr__pfet_g5v0d10v5 w=32.9 l=1 nf=3 ad=9.5 as=9.5 pd=36 ps=36
 Xinr dr vicm tailr tailr sky130_fd_pr__pfet_g5v0d10v5 w=572 l=1 nf=6 ad=166 as=166 pd=580 ps=580
-Xicr foldr avss dr avdd sky130_fd_pr__pfet_g5v0d10v5 w=286 l=0.5 nf=3 ad=83 as=83 pd=290 ps=290
+Xicr foldr avss dr avdd sky130_fd_pr__pfet_g5v0d10v5 w=57.14 l=1 ad=16.6 as=16.6 pd=115 ps=115
 Xfoldr foldr ib avss avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=4 ad=2.3 as=2.3 pd=14 ps=14
 Xcasnr vref vcn foldr avss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=1.7 as=1.7 pd=13 ps=13
 Xloadr vref vref avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
@@ -49,10 +49,13 @@ Xinb4 db inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=1 nf=10 ad=290 as=2
 * input cascodes, gates on avss, body on avdd to lift the input drains
 * They hold the input drains still, because the folding node swings about ten times the
 * input and would multiply the pair's 0.8 pF of Cgd into the input node.
-Xica1 fa avss da avdd sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=1012 ps=1012
-Xica2 fa avss da avdd sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=1012 ps=1012
-Xicb1 fb avss db avdd sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=1012 ps=1012
-Xicb2 fb avss db avdd sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=1012 ps=1012
+* L = 1 and 400 um a side, so the cascodes stay in saturation at 85 C. Wide short devices
+* left them 0.07 to 0.12 V of Vsd at the hot corners, least at 4.5 V (the body effect falls
+* with avdd), which cut the low range's crossover and its gain at low supply.
+Xica1 fa avss da avdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=2 ad=29 as=58 pd=201 ps=402
+Xica2 fa avss da avdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=2 ad=29 as=58 pd=201 ps=402
+Xicb1 fb avss db avdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=2 ad=29 as=58 pd=201 ps=402
+Xicb2 fb avss db avdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=2 ad=29 as=58 pd=201 ps=402
 
 * folding sinks, 275 uA
 * Long and run at 0.75 V of overdrive, so their thermal and flicker noise together stay

@@ -37,11 +37,26 @@ Xls_blk blank bk bkb avdd avss dvdd karcv_clkgen_ls
 Xls_rng range_q rg rgb avdd avss dvdd karcv_clkgen_ls
 
 * lo and lob
-* Equal chains from the two shifter outputs keep lo and lob aligned.
-Xlo1 ck lo_n avdd avss karcv_clkgen_inv wp=4 wn=2
-Xlo2 lo_n lo avdd avss karcv_clkgen_inv wp=8 wn=4
-Xlob1 ckb lob_n avdd avss karcv_clkgen_inv wp=4 wn=2
-Xlob2 lob_n lob avdd avss karcv_clkgen_inv wp=8 wn=4
+* Equal chains from the two shifter outputs keep lo and lob aligned. An RC of about 50 ns
+* in each chain lags lo by about 11 degrees at tt, which lines it up with the CA output's
+* fundamental (7 degrees of lag in the high range and 12 in the low at tt, up to 15 when
+* hot), so the in-phase gain no longer follows the CA's phase over the corners. The
+* rising and falling delays straddle the threshold, and their mean holds over process.
+* A buffer drives each RC, because the level shifter's cross-coupled loads are weak. The
+* small capacitor keeps its charging current near 1 uA, and the long first inverter
+* after it limits the crowbar current while its input crosses the threshold slowly.
+Xlo1 ck lo_a avdd avss karcv_clkgen_inv wp=4 wn=2
+Xrdlo lo_a lo_d avss sky130_fd_pr__res_high_po w=0.69 l=274
+Xcdlo lo_d avss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xlo2 lo_d lo_b avdd avss karcv_clkgen_inv wp=1.5 wn=0.42 l=4
+Xlo3 lo_b lo_n avdd avss karcv_clkgen_inv wp=2 wn=1
+Xlo4 lo_n lo avdd avss karcv_clkgen_inv wp=8 wn=4
+Xlob1 ckb lob_a avdd avss karcv_clkgen_inv wp=4 wn=2
+Xrdlob lob_a lob_d avss sky130_fd_pr__res_high_po w=0.69 l=274
+Xcdlob lob_d avss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xlob2 lob_d lob_b avdd avss karcv_clkgen_inv wp=1.5 wn=0.42 l=4
+Xlob3 lob_b lob_n avdd avss karcv_clkgen_inv wp=2 wn=1
+Xlob4 lob_n lob avdd avss karcv_clkgen_inv wp=8 wn=4
 
 * reset, blank and range drivers
 Xrs1 rs rs_n avdd avss karcv_clkgen_inv wp=4 wn=2

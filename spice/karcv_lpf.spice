@@ -146,8 +146,8 @@ Xr2p o1p g2p avss sky130_fd_pr__res_high_po w=2.85 l=493.1
 Xr2n o1n g2n avss sky130_fd_pr__res_high_po w=2.85 l=493.1
 Xr3p o1p g3p avss sky130_fd_pr__res_high_po w=2.85 l=291.0
 Xr3n o1n g3n avss sky130_fd_pr__res_high_po w=2.85 l=291.0
-Xr4p outp g4p avss sky130_fd_pr__res_high_po w=2.85 l=835.9
-Xr4n outn g4n avss sky130_fd_pr__res_high_po w=2.85 l=835.9
+Xr4p outp g4p avss sky130_fd_pr__res_high_po w=2.85 l=825.9
+Xr4n outn g4n avss sky130_fd_pr__res_high_po w=2.85 l=825.9
 
 * blanking gates
 * Each gate sits at the virtual-ground end of its resistor, so opening it

@@ -114,6 +114,12 @@ def test_sensitivity_follows_phase():
     assert run_model.sensitivity_v_per_ff(params, 0) == pytest.approx(0.788e-3, rel=1e-9)
 
 
+def test_lo_lag_adds_to_the_ca_phase():
+    params = dict(plan(), ca_phase_high_deg=-12.0, lo_lag_deg=12.0)
+    assert run_model.sensitivity_v_per_ff(params, 0) == pytest.approx(
+        run_model.sensitivity_v_per_ff(dict(plan(), ca_phase_high_deg=0.0), 0), rel=1e-12)
+
+
 @pytest.mark.parametrize("key", ["corner"] + list(run_model.NUMERIC_KEYS))
 def test_missing_key_raises(key):
     params = plan()

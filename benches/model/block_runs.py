@@ -269,7 +269,7 @@ def downstream_from_terms(base_terms, carrier_terms, lpf_gain_magnitude, part=No
 def chain_sensitivity(params, range_name="high"):
     """Whole-circuit sensitivity in V/fF from a parameter set, before the cubic term."""
     gain = params[f"ca_gain_{range_name}_v_per_ff"]
-    phase = math.radians(params[f"ca_phase_{range_name}_deg"])
+    phase = math.radians(params[f"ca_phase_{range_name}_deg"] + params["lo_lag_deg"])
     return gain * math.cos(phase) * params["demod_gain"] * params["lpf_gain"]
 
 
@@ -433,6 +433,12 @@ def demod(env, workdir):
     return demod_figures(DEMOD_AMPLITUDES_V, demod_dc, filter_dc)
 
 
+def clkgen_lo(env, workdir):
+    """Transient of the clock block: lo's lag behind clk at 1 MHz, in degrees."""
+    folder = run_deck(env, Path(workdir) / "clkgen_lo", *load_deck(DECKS / "clkgen_lo.sp"))
+    return _results(folder, ["lo_lag_deg", "lo_duty_error_ns"])
+
+
 def lpf_ac(env, workdir):
     """AC of the filter behind the demodulator, with a biquad fit from 1 to 100 kHz."""
     folder = run_deck(env, Path(workdir) / "lpf_ac", *load_deck(DECKS / "lpf_ac.sp"))
@@ -506,6 +512,7 @@ def extract_params(env, workdir, details=None):
         "ca_low": lambda: ca_ac(env, workdir, "low"),
         "demod": lambda: demod(env, workdir),
         "lpf_ac": lambda: lpf_ac(env, workdir),
+        "clkgen_lo": lambda: clkgen_lo(env, workdir),
         "cfb": lambda: cfb_values(env, workdir),
         "ca_noise": lambda: ca_noise(env, workdir),
         "downstream_noise": lambda: downstream_noise(env, workdir),
@@ -540,9 +547,11 @@ def extract_params(env, workdir, details=None):
         params.update(results[name])
     params["lpf_f0_hz"] = results["lpf_ac"]["lpf_f0_hz"]
     params["lpf_q"] = results["lpf_ac"]["lpf_q"]
+    params["lo_lag_deg"] = results["clkgen_lo"]["lo_lag_deg"]
     params["cfb_imbalance_ff"] = results["cfb"]["cfb_imbalance_ff"] if seeded else 0.0
     if details is not None:
-        details.update(lpf_k=results["lpf_ac"]["lpf_k"], cfb_pos_ff=results["cfb"]["cfb_pos_ff"],
+        details.update(lpf_k=results["lpf_ac"]["lpf_k"], lo_duty_error_ns=results["clkgen_lo"]["lo_duty_error_ns"],
+                       cfb_pos_ff=results["cfb"]["cfb_pos_ff"],
                        cfb_neg_ff=results["cfb"]["cfb_neg_ff"])
         for name in ("ca_high", "ca_low"):
             details.update({key: value for key, value in results[name].items() if key not in PARAMETER_NAMES})

@@ -30,17 +30,18 @@ def system_resolution(params):
 
     The CA's .noise figure is raised by pi/2 for the odd harmonics that the square-wave
     demodulator folds down. The downstream density at the filter input is referred back
-    through the demodulator's conversion gain and the CA's in-phase gain (V per fF).
+    through the demodulator's conversion gain and the CA's gain in phase with lo (V per fF).
     """
     names = ("ca_noise_af_rthz", "downstream_noise_v_rthz", "ca_gain_high_v_per_ff", "ca_phase_high_deg",
-             "demod_gain")
+             "lo_lag_deg", "demod_gain")
     values = {}
     for name in names:
         value = params.get(name)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ValueError(f"{name} is not a number: {value!r}")
         values[name] = float(value)
-    in_phase = values["ca_gain_high_v_per_ff"] * math.cos(math.radians(values["ca_phase_high_deg"]))
+    in_phase = values["ca_gain_high_v_per_ff"] * math.cos(math.radians(values["ca_phase_high_deg"]
+                                                                         + values["lo_lag_deg"]))
     gain_v_per_af = abs(in_phase * values["demod_gain"]) * 1e-3
     parts = {
         "system_ca_part_af": (math.pi / 2) * values["ca_noise_af_rthz"],

@@ -23,6 +23,7 @@ PLACEHOLDER_CHAIN = {
     "ca_phase_high_deg": 0.0,
     "ca_gain_low_v_per_ff": 2e-3,
     "ca_phase_low_deg": 0.0,
+    "lo_lag_deg": 0.0,
     "demod_gain": 1.0,
     "demod_cubic_per_v2": 0.0,
     "lpf_gain": 1.0,

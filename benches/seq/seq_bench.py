@@ -21,6 +21,7 @@ MODEL_PLUSARGS = {
     "ca_phase_high_deg": 180,
     "ca_gain_low_v_per_ff": 0.002,
     "ca_phase_low_deg": 180,
+    "lo_lag_deg": 0,
     "demod_gain": -0.788,
     "demod_cubic_per_v2": 0,
     "lpf_gain": 4,

@@ -71,6 +71,8 @@ The tolerances kept are 0.02% on a sensitivity, 0.01% of full scale on nonlinear
 
 **The Ci range switches stopped conducting at -40 C.** PMOS alone, they were above 20 kohm below 1.7 V at ss, -40 C, 4.5 V, so the +2 pF point expanded and the high range read 1.846 mV/fF with 1.57% nonlinearity at that crossing (extracted core). They had no NMOS halves because the noise post voided any negative term, and the kit gives a fully-on nfet_g5v0d10v5 a tiny negative thermal noise. The post now counts a negative term under 1e-9 of the positive sum as zero and names it, and each switch has an NMOS half on the complementary gate, w=2 a unit, which keeps a unit between 0.86 and 1.14 kohm over the output swing (DC sweeps at tt, ff_hot and ss, -40 C, 4.5 V). The same crossing then read 1.789 mV/fF and 0.35% (transfer_high on a scratch copy with the layout rebuilt, before the demodulator change). The new terms are positive, 0.04 to 0.11% of the noise bench's output power.
 
+**The input cascodes left saturation at 85 C, most at 4.5 V.** With their gates on avss they hold the pair's drains one Vsg above avss, while the folding nodes sit at vcn less the NMOS cascodes' Vgs. At 2000 um a side and L = 0.5 they ran in weak inversion with 0.066 V of Vsd at ff, 85 C, 4.5 V with high passives, 0.105 V at ff_hot and 0.122 V at ss, 85 C, 4.5 V (operating points of the stability deck's low-range copy, extracted blocks of commit 2be8359), and less at 4.5 V because their body on avdd gives less body effect. The pair's Cgd then reached the folding nodes. At that first crossing the low range's crossover fell to 5.13 MHz against 5.80 at 5.5 V, and transfer_low read 5.3505 mV/fF against the 5.44 floor (`signoff sim doc/crossings/karcv_crossings.toml transfer_low --corner ff_hot_low_highrc`). Cascodes of 400 um a side at L = 1 move to moderate inversion and take the drains up by 0.25 to 0.37 V, which leaves them 0.36 to 1.0 V of Vsd and the pair 0.54 to 0.79 V at tt, ss_cold, ff_hot, ss, 85 C, 4.5 V and both new crossings (the same operating points). The same crossing then gave 5.82 MHz, a CA phase margin of 74.0 degrees against 62.6, and 5.3956 mV/fF, still under the floor, so the chain's phase was mended as well (clock block).
+
 ## Charge amplifier layout (karcv_ca)
 
 Before the core was assembled, one NMOS and one PMOS finger row and each passive (one Ci unit, the Ci row, the CMFB capacitors and the gate-line resistor) were drawn as small cells of their own, extracted with `signoff extract` and run through `signoff run --only drc,lvs` in scratch configurations under build/, which are not kept. Figures in this section are from `signoff sim` runs outside CI of the named bench on the extracted core at tt, unless a CI run or a corner is named.
@@ -112,6 +114,8 @@ Before the core was assembled, one NMOS and one PMOS finger row and each passive
 ## Clock block (karcv_clkgen)
 
 **ph1 and ph2 overlapped by only 0.2 ns at ss, -40 C, 5.5 V.** The non-overlap generator waited for the other phase through two fast inverters. Four inverters of L = 2 um in each feedback path give 1.3 to 2.2 ns of gap at that corner and at ff, 85 C, 4.5 V (standalone ngspice runs of the block).
+
+**lo lagged the CA output by 7 to 15 degrees.** The plan's phase budget (at most 5 degrees between lo and the CA output's fundamental) was never built, and lo followed clk through two inverters, 0.6 degrees late. The CA's output lags the carrier by 7.5 degrees in the high range and 12.5 in the low at tt, and by up to 8.3 and 14.6 at 85 C (model_blocks runs at the crossings), so the in-phase factor cos(phi) moved by 2.2% over the corners in the low range and added to its spread. Each of lo's and lob's chains now has an RC of res_high_po and a 250 fF MIM unit, driven by a buffer and followed by a long inverter, and lo lags clk by 11.2 degrees at tt, 13.5 at ss_cold, 14.6 at ff, 85 C, 4.5 V with high passives and 8.3 at ff, -40 C, 5.5 V with low passives (the clkgen_lo block run and standalone runs of the block). The first cut hung 1 pF RCs straight on the level shifters' outputs ahead of the old inverters, and the supply current at tt rose from 1.693 to 1.757 mA (transfer_high), from the capacitors' charge and the crowbar current of inverters with slow inputs. The buffered chain with the small capacitor draws 12 uA in the block, against 5.4 uA before. The model takes the lag from the block run and adds it to the CA's phase.
 
 ## Input common-mode amplifier and bias (karcv_cmo, karcv_bias)
 
