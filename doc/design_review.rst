@@ -3,7 +3,7 @@ Design review
 
 The plan was read against the specification before any block was designed, again after the first
 sequencer RTL existed, and a third time against the landed netlists and decks before the core was drawn
-(lines 14 to 18). Lines 19 to 22 are repairs that a reading of the whole-circuit benches asked for, lines 23 to 31 come from a reading of the built design for noise, gain spread, faults and tests, lines 32 to 34 from a reading of the drawn core's extraction, and lines 38, 40 and 41 from a reading of the drawn blocks, the model bench and the CI run for CI time, the model's agreement and the offset's margin (lines 35 to 37 and 39 belong to the trim mode, not built yet). Each
+(lines 14 to 18). Lines 19 to 22 are repairs that a reading of the whole-circuit benches asked for, lines 23 to 31 come from a reading of the built design for noise, gain spread, faults and tests, lines 32 to 34 from a reading of the drawn core's extraction, and lines 38, 40 and 41 from a reading of the drawn blocks, the model bench and the CI run for CI time, the model's agreement and the offset's margin (lines 35 to 37 and 39 belong to the trim mode, not built yet), and line 42 from a crossing run. Each
 line below is a case that broke the plan as first written. The plan was fixed
 before design, so the fix column describes what the circuits, logic and benches now do. A run named in
 the last column is the one that exercises the case.
@@ -353,3 +353,9 @@ the last column is the one that exercises the case.
        The offset's terms are in the datasheet.
      - the offset bench in CI (README); seeded operating points of the bias, demodulator and filter for
        the terms, outside CI (design notes).
+   * - 42
+     - Low range 5.35 mV/fF at ff, 85 C, 4.5 V, high passives: cascodes in triode when hot, lo
+       misaligned with the CA output.
+     - misses a locked row
+     - Longer cascodes, an RC lag on lo, filter gain 4.70.
+     - doc/crossings.md

@@ -135,11 +135,11 @@ Xc2n6 a2p outn sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 Xc2n7 a2p outn sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 
 * filter resistors
-* input 20 k, damping 56.3 k, second integrator 33.2 k, feedback 95.4 k
-* DC gain is R4/R1, 4.77. With the demodulator's 0.69 it leaves equal margins at the
-* high range's top (ss, -40 C, 4.5 V, low passives) and the low range's floor (ss, 85 C,
-* 4.5 V), since the two ranges' gains differ from 1:4 by 1.5%. R4 returns to the
-* opposite input of amplifier 1, which gives the two-integrator loop its inversion.
+* input 20 k, damping 56.3 k, second integrator 33.2 k, feedback 94.3 k
+* DC gain is R4/R1, 4.70. With the demodulator's 0.69 it leaves about 1% at the high
+* range's top (ff, -40 C, 5.5 V, low passives) and at both ranges' floors (ff, 85 C,
+* 4.5 V, high passives). R4 returns to the opposite input of amplifier 1, which gives
+* the two-integrator loop its inversion.
 Xr1p inp g1p avss sky130_fd_pr__res_high_po w=2.85 l=174.3
 Xr1n inn g1n avss sky130_fd_pr__res_high_po w=2.85 l=174.3
 Xr2p o1p g2p avss sky130_fd_pr__res_high_po w=2.85 l=493.1

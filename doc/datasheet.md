@@ -32,7 +32,7 @@ The proof mass must sit at vicm in DC. The carrier driver follows the vicm pin w
 | inp, inn | in | analog | sense electrodes of Cs+ and Cs−, held at vicm |
 | vicm | out | analog | 0.3 avdd, high impedance, for the carrier driver to follow |
 | ibias | in | analog | 10 µA into the pin |
-| clk | in | dvdd | 1 MHz, rising at the carrier's rising zero crossing, 50% duty; 45% duty moves the offset by +76 fF and the sensitivity by −4.4%, and 50 ns (18°) of lag the sensitivity by −0.7% (Input tolerances) |
+| clk | in | dvdd | 1 MHz, rising at the carrier's rising zero crossing, 50% duty; 45% duty moves the offset by +78 fF and the sensitivity by −2.0%, and 50 ns (18°) of lag the sensitivity by −6.4% (Input tolerances) |
 | rst_n | in | dvdd | low for at least 32 clk cycles with clk running at power-up |
 | range_lo | in | dvdd | 0 for ±2 pF (high range), 1 for ±0.5 pF (low range) |
 | outp, outn | out | analog | differential around avdd/2, positive for dC > 0, 1.6 V a side at full scale |
@@ -180,16 +180,16 @@ Every row holds at every crossing. The thinnest margin is the low range at ss, 8
 
 ### Input tolerances
 
-Each figure is a transfer_high run at tt on the extracted core with one input changed in the bench (`signoff sim signoff/karcv.toml transfer_high --corner tt` on scratch copies of commit 438a73c's circuits with the change in the bench include, outside CI), against the CI run's 1.602 mV/fF and −3.3 mV at dC = 0 (−2.0 fF).
+Each figure is a transfer_high run at tt on the extracted blocks with one input changed in the bench (`signoff sim signoff/karcv.toml transfer_high --corner tt` on scratch copies of the circuits with the change in the bench include, outside CI). The two clk rows are runs of commit 9af658e's circuits, against the same bench's 1.593 mV/fF and +9.8 mV at dC = 0 (+6.2 fF) on that commit. The carrier amplitude row is a run of commit 438a73c's circuits, against that release's CI figures of 1.602 mV/fF and −3.3 mV (−2.0 fF), and was not repeated.
 
 | Input | Changed to | Sensitivity | Offset at dC = 0 |
 |---|---|---|---|
-| clk duty cycle | 45% high (50% nominal) | 1.531 mV/fF, −4.4% | +76 fF (+117 mV) |
-| clk phase against the carrier | 50 ns (18°) late | 1.590 mV/fF, −0.7% | +0.9 fF |
+| clk duty cycle | 45% high (50% nominal) | 1.561 mV/fF, −2.0% | +78 fF (+121 mV) |
+| clk phase against the carrier | 50 ns (18°) late | 1.492 mV/fF, −6.4% | −8.0 fF (−11.9 mV) |
 | Carrier amplitude | 0.55 V peak (+10%) | 1.759 mV/fF, +9.8% | −2.1 fF |
-| Carrier source resistance | 50 Ω to 10 kΩ (1 kΩ nominal) | 1.601 mV/fF at 1 kΩ; −1.2% at 2 kΩ, −7.6% at 5 kΩ and −23.4% at 10 kΩ; inside 1.36 to 1.84 mV/fF up to 6.9 kΩ at tt and 4.1 kΩ at ss_cold (two-point transistor runs on the extracted blocks, source_impedance on commit c9f6c4b, plot below) | not measured |
+| Carrier source resistance | 50 Ω to 10 kΩ (1 kΩ nominal) | 1.592 mV/fF at 1 kΩ; −0.5% at 2 kΩ, −4.4% at 5 kΩ and −17.6% at 10 kΩ; inside 1.36 to 1.84 mV/fF up to 8.5 kΩ at tt and 5.5 kΩ at ss_cold (two-point transistor runs on the extracted blocks, source_impedance on commit 9af658e's circuits, plot below) | not measured |
 
-The duty cycle matters most. The CA's output carries a DC level after each reset (its offset and the reset step), and a clock that is not square demodulates a part of it to DC in proportion to the duty cycle's distance from 50%, about 15 fF of offset per per cent here. The clock must be square to within a few tenths of a per cent for the offset budget. The sensitivity follows the carrier amplitude in proportion, as the charge dC·V does.
+The duty cycle sets the offset. The CA's output carries a DC level after each reset (its offset and the reset step), and a clock that is not square demodulates a part of it to DC in proportion to the duty cycle's distance from 50%, about 15 fF of offset per per cent here. The clock must be square to within a few tenths of a per cent for the offset budget. The clock's phase sets the gain, because lo is delayed inside the clock block to line up with the CA output's fundamental when clk rises at the carrier's zero crossing, and a late clock moves lo past it. The sensitivity follows the carrier amplitude in proportion, as the charge dC·V does.
 
 ## Model
 
@@ -231,38 +231,38 @@ The long records are make targets, outside CI, and were run again for this relea
 
 ![Model linearity, both ranges](plots/model_linearity.png)
 
-Linearity from the model at tt, 41 points in each range with the tt block-run parameters (make model-records on commit c9f6c4b, doc/records/model_records.md). The best-fit sensitivity is 1.607 mV/fF in the high range and 6.292 mV/fF in the low range, with 0.155 and 0.151% of full scale nonlinearity, mostly the demodulator's cubic term. Each point is read over the last 80 µs of its 150 µs; an earlier version of the record read its first point before the output had settled and gave about 0.05 points more.
+Linearity from the model at tt, 41 points in each range with the tt block-run parameters (make model-records on commit 9af658e, doc/records/model_records.md). The best-fit sensitivity is 1.597 mV/fF in the high range and 6.352 mV/fF in the low range, with 0.157% of full scale nonlinearity in each, mostly the demodulator's cubic term. Each point is read over the last 80 µs of its 150 µs; an earlier version of the record read its first point before the output had settled and gave about 0.05 points more.
 
 ![Model AM spectrum](plots/model_am_spectrum.png)
 
-The 2.75 kHz rate channel from the model at tt: dC = 1 pF · (1 + 0.2 sin(2π·10 Hz·t)) · sin(2π·2.75 kHz·t) over 1000 frames (0.51 s, 1.95 Hz resolution), noise on (the same make model-records run). The rate sidebands at ±10 Hz stand at −20.01 dBc against the −20.00 dBc put in, and the gain at 2.75 kHz is 1.609 mV/fF. Blanking mixes the signal with the 1953 Hz frame rate, which puts lines at 797 Hz and 4703 Hz at −42.5 dBc, all outside the ±20 Hz rate band. The noise floor 5 to 15 kHz away from those lines is 312 nV/rtHz at the output, against 299 nV/rtHz from the two noise densities of the parameters.
+The 2.75 kHz rate channel from the model at tt: dC = 1 pF · (1 + 0.2 sin(2π·10 Hz·t)) · sin(2π·2.75 kHz·t) over 1000 frames (0.51 s, 1.95 Hz resolution), noise on (the same make model-records run). The rate sidebands at ±10 Hz stand at −20.01 dBc against the −20.00 dBc put in, and the gain at 2.75 kHz is 1.599 mV/fF. Blanking mixes the signal with the 1953 Hz frame rate, which puts lines at 797 Hz and 4703 Hz at −42.6 dBc, all outside the ±20 Hz rate band. The noise floor 5 to 15 kHz away from those lines is 313 nV/rtHz at the output, against 300 nV/rtHz from the two noise densities of the parameters.
 
 ![Sensitivity against the carrier source resistance](plots/sensitivity_vs_source.png)
 
-Sensitivity against the carrier source's resistance, from two-point transistor transients (dC at −2 pF, then +2 pF, high range) on the extracted blocks, with the filter, the clock block and the sequencer's output buffers as schematics, at tt and ss_cold (source_impedance bench on commit c9f6c4b, 2026-12-24, doc/records/source_impedance.md). At the nominal 1 kΩ it is 1.601 mV/fF at tt and 1.444 mV/fF at ss_cold. The sensitivity stays inside the ±15% window up to 6.9 kΩ at tt and 4.1 kΩ at ss_cold, so the carrier driver's output resistance should stay under about 3 kΩ.
+Sensitivity against the carrier source's resistance, from two-point transistor transients (dC at −2 pF, then +2 pF, high range) on the extracted blocks, with the filter, the clock block and the sequencer's output buffers as schematics, at tt and ss_cold (source_impedance bench on commit 9af658e's circuits, 2026-12-24, doc/records/source_impedance.md). At the nominal 1 kΩ it is 1.592 mV/fF at tt and 1.428 mV/fF at ss_cold, and it moves by under 0.5% up to 2 kΩ, because the source pole's lag adds to a phase that lo's lag has centred. The sensitivity stays inside the ±15% window up to 8.5 kΩ at tt and 5.5 kΩ at ss_cold, so the carrier driver's output resistance should stay under about 3 kΩ.
 
 ## Scale-factor drift
 
-The whole circuit ran the high-range transfer bench at tt and 5 V at three temperatures, outside CI: `signoff sim signoff/karcv.toml transfer_high --corner tt --at temp=-40,27,85 --out build/drift/transfer_high_final -j 3` on commit c9f6c4b, 2026-12-24, transistor runs on the extracted blocks with the filter and the clock block as schematics.
+The whole circuit ran the high-range transfer bench at tt and 5 V at three temperatures, outside CI: `signoff sim signoff/karcv.toml transfer_high --corner tt --at temp=-40,27,85 --out build/drift -j 3` on commit 9af658e's circuits, 2026-12-24, transistor runs on the extracted blocks with the filter and the clock block as schematics.
 
 | Temperature | Sensitivity, high range (mV/fF) | Against 27 °C | Nonlinearity, five points (% FS) |
 |---|---|---|---|
-| −40 °C | 1.6269 | +1.52% | 0.142 |
-| 27 °C | 1.6026 | | 0.165 |
-| 85 °C | 1.5824 | −1.26% | 0.205 |
+| −40 °C | 1.6124 | +1.22% | 0.146 |
+| 27 °C | 1.5930 | | 0.194 |
+| 85 °C | 1.5747 | −1.15% | 0.192 |
 
-The end-point temperature coefficient is (1.5824 − 1.6269) / 1.6026 / 125 °C = −222 ppm/°C, against the project's aim of 100 ppm/°C, which is not met (signoff/pending). The model's block runs at the same temperatures split it by block (`signoff sim signoff/karcv.toml model_blocks --corner tt --at temp=-40,27,85 --out build/drift/blocks_final -j 3`, same commit and day). At −40 °C the run gave no parameter set, because its noise runs met the kit's negative thermal noise of fully-on nfet_g5v0d10v5 switches, but its gain runs completed, and the table reads them from their run folders with the block runs' own measurement functions.
+The end-point temperature coefficient is (1.5747 − 1.6124) / 1.5930 / 125 °C = −189 ppm/°C, against the project's aim of 100 ppm/°C, which is not met (signoff/pending). The model's block runs at the same temperatures split it by block (`signoff sim signoff/karcv.toml model_blocks --corner tt --at temp=-40,27,85 --out build/drift/blocks -j 3`, same circuits and day). At −40 °C the run gave no parameter set, because its noise runs met the kit's negative thermal noise of fully-on nfet_g5v0d10v5 switches, but its gain runs completed, and the table reads them from their run folders with the block runs' own measurement functions.
 
 | Term | −40 °C | 27 °C | 85 °C | End point (ppm/°C) |
 |---|---|---|---|---|
-| CA in-phase gain G·cos φ (mV/fF) | 0.49147 | 0.49056 | 0.48960 | −30 |
-| CA phase (deg) | −6.65 | −7.42 | −8.22 | |
+| CA gain in phase with lo, G·cos(φ + lo's lag) (mV/fF) | 0.49343 | 0.49343 | 0.49338 | −1 |
+| CA phase and lo's lag (deg) | −6.73 and 10.73 | −7.50 and 11.16 | −8.20 and 11.62 | |
 | Demodulator conversion gain | 0.6980 | 0.6898 | 0.6836 | −167 |
-| Filter gain | 4.7615 | 4.7604 | 4.7588 | −5 |
-| Product (mV/fF) | 1.6334 | 1.6108 | 1.5928 | −202 |
-| transfer_high, transistors (mV/fF) | 1.6269 | 1.6026 | 1.5824 | −222 |
+| Filter gain | 4.7048 | 4.7042 | 4.7026 | −4 |
+| Product (mV/fF) | 1.6205 | 1.6011 | 1.5861 | −172 |
+| transfer_high, transistors (mV/fF) | 1.6124 | 1.5930 | 1.5747 | −189 |
 
-The demodulator sets most of it. Its tail is a fixed current mirrored from the 10 µA at ibias, so the pair's 1/gm, 6 to 8% of the 6.07 kΩ degeneration, grows with temperature while the resistor ratios stay put. The CA's phase lag adds −30 ppm/°C, and the magnitude of the CA's gain and the filter's resistor ratio move by a few ppm/°C. A tail from a constant-gm loop on res_high_po brought the drift to +49 ppm/°C on commit 6637f60, with the demodulator's compression at −40 °C setting what remained, but at 85 °C and 4.5 V its larger current took the pair out of saturation and three rows missed at the crossings, so it was taken out (design notes).
+The demodulator sets nearly all of it. Its tail is a fixed current mirrored from the 10 µA at ibias, so the pair's 1/gm, 6 to 8% of the 6.07 kΩ degeneration, grows with temperature while the resistor ratios stay put. With lo lined up with the CA output, the CA's phase no longer adds to the drift, and the magnitude of the CA's gain and the filter's resistor ratio move by a few ppm/°C. A tail from a constant-gm loop on res_high_po brought the drift to +49 ppm/°C on commit 6637f60, with the demodulator's compression at −40 °C setting what remained, but at 85 °C and 4.5 V its larger current took the pair out of saturation and three rows missed at the crossings, so it was taken out (design notes).
 
 ## Layout
 
