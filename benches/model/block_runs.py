@@ -436,7 +436,12 @@ def demod(env, workdir):
 def clkgen_lo(env, workdir):
     """Transient of the clock block: lo's lag behind clk at 1 MHz, in degrees."""
     folder = run_deck(env, Path(workdir) / "clkgen_lo", *load_deck(DECKS / "clkgen_lo.sp"))
-    return _results(folder, ["lo_lag_deg", "lo_duty_error_ns"])
+    values = _results(folder, ["lo_lag_deg", "lo_duty_error_ns"])
+    # each edge is searched in the 50 ns before its clk edge and after it, so a lag outside
+    # 0 to 45 degrees means an edge was missed or taken from another cycle
+    if not 0 < values["lo_lag_deg"] < 45:
+        raise BlockRunError(f"lo lags clk by {values['lo_lag_deg']:.2f} degrees, outside 0 to 45; see {folder}/run.log")
+    return values
 
 
 def lpf_ac(env, workdir):

@@ -18,12 +18,14 @@ save clk lo lob avdd dvdd
 tran 0.1n 4u
 let half = mean(v(dvdd))/2
 let mid = mean(v(avdd))/2
-meas tran clk_r when v(clk)=half rise=3
-meas tran clk_f when v(clk)=half fall=3
-meas tran lo_r when v(lo)=mid rise=3
-meas tran lo_f when v(lo)=mid fall=3
-meas tran lob_f when v(lob)=mid fall=3
-meas tran lob_r when v(lob)=mid rise=3
+* edges of the fourth cycle, each searched from just before it: the level shifters' start-up
+* state decides how many edges come first, so the edges are not counted from time zero
+meas tran clk_r when v(clk)=half rise=1 td=2.95u
+meas tran clk_f when v(clk)=half fall=1 td=3.45u
+meas tran lo_r when v(lo)=mid rise=1 td=2.95u
+meas tran lo_f when v(lo)=mid fall=1 td=3.45u
+meas tran lob_f when v(lob)=mid fall=1 td=2.95u
+meas tran lob_r when v(lob)=mid rise=1 td=3.45u
 * the fundamental of a square wave sits at the mean of its four edges
 let lag_s = ((lo_r - clk_r) + (lo_f - clk_f) + (lob_f - clk_r) + (lob_r - clk_f))/4
 let lo_lag_deg = lag_s * 360 * 1e6

@@ -83,7 +83,7 @@ The CI run of 10f2143 took 155 CPU-minutes on a quiet machine and 77 minutes hel
 
 ### Crossings
 
-The crossings of the specification's ranges (fast and hot at low supply, slow and cold at high supply, slow and hot, and the passive cross corners) ran outside CI with every drawn block extracted, on commit c9f6c4b: transfer_high, transfer_low and modes at all five, the 30-sample offset at the two 4.5 V low-passive crossings and frame at ff, 85 C, 4.5 V with low passives (`signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER`, doc/crossings.md). Every row holds at every crossing: the high range spans 1.398 to 1.829 mV/fF, the low range 5.444 to 7.190 mV/fF, the offset reads −10.8 to 8.1 fF and −10.4 to 7.6 fF, the output error where valid rises is at most 0.242%, and frame gives 512 and 16 cycles and 1.731 mV/fF. The low range's floor at ss, 85 C, 4.5 V keeps only 0.08%. The nonlinearity stretch goal (0.5%) is missed at ff, 85 C, 4.5 V with low passives (0.80%) and at ss, 85 C, 4.5 V (0.53%), with the 2% row met (signoff/pending).
+The crossings of the specification's ranges (fast and hot at low supply with either passive corner, fast and cold at high supply with low passives, slow and cold at high supply, slow and hot, and the slow passive cross corner) ran outside CI with every drawn block extracted, on commit 9af658e's circuits: transfer_high, transfer_low, modes and the block benches at all seven, the 30-sample offset at the two 4.5 V low-passive crossings and frame at ff, 85 C, 4.5 V with low passives (`signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER`, doc/crossings.md). Every row holds at every crossing where its bench gives a figure: the high range spans 1.379 to 1.822 mV/fF and the low range 5.494 to 7.216 mV/fF, both from ff, 85 C, 4.5 V with high passives to ff, -40 C, 5.5 V with low passives, the offset reads −8.4 to 8.6 fF and −7.9 to 8.2 fF, the output error where valid rises is at most 0.187%, frame gives 512 and 16 cycles and 1.730 mV/fF, and the loops, recovery, stability and startup rows hold. The noise bench gives no figure at the two crossings at -40 C and 5.5 V (the kit's negative thermal noise of fully-on NMOS switches). The nonlinearity stretch goal (0.5%) is missed at the three crossings at 85 C and 4.5 V (0.71, 0.69 and 0.55%), with the 2% row met (signoff/pending).
 
 Rows that are not met, and every part not built yet, are listed with their reasons in signoff/pending, which CI prints.
 

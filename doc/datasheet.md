@@ -21,6 +21,8 @@ The sense electrodes have no DC path, so the sequencer resets the charge amplifi
 | range_q (internal) | takes the synchronised range_lo on the falling clk edge inside count 0 |
 | valid | count 48 to 511 |
 
+The clock block delays lo by about 11° of the carrier (11.2° at tt, 13.5° at ss_cold, and 8.3° at ff, −40 °C, 5.5 V with low RC to 14.6° at ff, 85 °C, 4.5 V with high RC in runs of the block alone) through an RC in each of the lo and lob chains, so that the demodulator switches near the zero crossings of the charge amplifier's output, which lags the carrier by 7.5° in the high range and 12.5° in the low at tt. clk must therefore rise at the carrier's rising zero crossing (Input tolerances).
+
 The proof mass must sit at vicm in DC. The carrier driver follows the vicm pin within ±0.1 V, or every change of dC leaves a baseband charge on the integrating capacitors until the next reset.
 
 ## Pins
@@ -165,18 +167,21 @@ The charge amplifier's term is nearly all the MIM capacitor's absolute value (1/
 
 ### Crossings
 
-The specification's ranges also allow five crossings of process, supply, temperature and passives. The whole circuit ran at each of them with every drawn block extracted, outside CI (doc/crossings.md, `signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER` on commit c9f6c4b, 2026-12-24).
+The specification's ranges also allow seven crossings of process, supply, temperature and passives. The whole circuit and each block bench ran at each of them with every drawn block extracted, outside CI (doc/crossings.md, `signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER` on commit 9af658e's circuits, 2026-12-24). RC stands for the kit's res and cap corners together.
 
-| Figure | Limit | ff, 85 °C, 4.5 V, low RC | ss, −40 °C, 5.5 V | ss, 85 °C, 4.5 V | ss, −40 °C, 4.5 V, low RC | ff, 85 °C, 5.5 V, high RC |
-|---|---|---|---|---|---|---|
-| Sensitivity, high range (mV/fF) | 1.36 to 1.84 | 1.754 | 1.449 | 1.398 | 1.829 | 1.413 |
-| Nonlinearity, high range (% FS) | at most 2 (stretch 0.5) | 0.80, stretch missed | 0.064 | 0.53, stretch missed | 0.43 | 0.105 |
-| Sensitivity, low range (mV/fF) | 5.44 to 7.36 | 6.679 | 5.718 | 5.444 | 7.190 | 5.483 |
-| Output error where valid rises (%) | at most 1 | 0.008 | 0.108 | 0.221 | 0.013 | 0.242 |
-| Input offset, mean ± 3σ of 30 samples (fF) | ±20 | −10.8 to 8.1 | | | −10.4 to 7.6 | |
-| Whole-frame gain (mV/fF), period and blank (cycles) | 1.36 to 1.84; 512 and 16 | 1.731; 512, 16 | | | | |
+| Figure | Limit | ff, 85 °C, 4.5 V, low RC | ss, −40 °C, 5.5 V | ss, 85 °C, 4.5 V | ss, −40 °C, 4.5 V, low RC | ff, 85 °C, 5.5 V, high RC | ff, 85 °C, 4.5 V, high RC | ff, −40 °C, 5.5 V, low RC |
+|---|---|---|---|---|---|---|---|---|
+| Sensitivity, high range (mV/fF) | 1.36 to 1.84 | 1.754 | 1.431 | 1.385 | 1.816 | 1.405 | 1.379 | 1.822 |
+| Nonlinearity, high range (% FS) | at most 2 (stretch 0.5) | 0.71, stretch missed | 0.056 | 0.55, stretch missed | 0.44 | 0.095 | 0.69, stretch missed | 0.33 |
+| Sensitivity, low range (mV/fF) | 5.44 to 7.36 | 6.882 | 5.719 | 5.518 | 7.202 | 5.570 | 5.494 | 7.216 |
+| Output error where valid rises (%) | at most 1 | 0.012 | 0.175 | 0.122 | 0.035 | 0.126 | 0.187 | 0.013 |
+| Resolution, .noise estimate (aF/rtHz) | at most 0.3 | 0.104 | no figure | 0.111 | 0.072 | 0.109 | 0.111 | no figure |
+| Loops: input CM gain (dB), output CMFB gain (dB), worst phase margin (deg) | 20, 60, 55 | 23.5, 63.2, 68.5 | 25.2, 67.4, 74.7 | 22.6, 63.7, 73.7 | 25.5, 63.7, 75.0 | 23.1, 68.1, 73.8 | 22.7, 64.8, 74.0 | 26.1, 66.6, 76.0 |
+| Startup (µs) | at most 100 | 66.7 | 75.1 | 77.1 | 65.2 | 77.1 | 77.2 | 65.2 |
+| Input offset, mean ± 3σ of 30 samples (fF) | ±20 | −8.4 to 8.6 | | | −7.9 to 8.2 | | | |
+| Whole-frame gain (mV/fF), period and blank (cycles) | 1.36 to 1.84; 512 and 16 | 1.730; 512, 16 | | | | | | |
 
-Every row holds at every crossing. The thinnest margin is the low range at ss, 85 °C, 4.5 V, 0.08% over its floor, with the high range's top at ss, −40 °C, 4.5 V, low RC 0.6% under; the two cannot both be wider because the low range's gain is short of four times the high range's. A demodulator tail from a constant-gm loop, tried for the scale-factor drift, broke the nonlinearity row and both sensitivity windows at these crossings and was taken out (doc/crossings.md).
+Every row holds at every crossing where its bench gives a figure. The noise bench gives none at the two crossings at −40 °C and 5.5 V, because there the kit gives the fully-on NMOS halves of the Ci switches a negative thermal noise too large to count as zero. The least gain is at ff, 85 °C, 4.5 V with high RC and the most at ff, −40 °C, 5.5 V with low RC: the high range keeps 1.4% over its floor and 1.0% under its top, and the low range 1.0% over its floor and 2.0% under its top. A demodulator tail from a constant-gm loop, tried for the scale-factor drift, broke the nonlinearity row and both sensitivity windows at these crossings and was taken out (doc/crossings.md).
 
 ### Input tolerances
 

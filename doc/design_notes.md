@@ -195,6 +195,8 @@ Each block is drawn by its own script in layout/ with the primitives of layout/p
 
 **The demodulator range record gave no figures on its first runs.** Its deck saved only the transient's nodes, so the operating point's vectors were missing, and after the transient the DC gain, made in the operating point's plot, was out of reach. The deck now saves v(xzero.vocm) as well and reads op1.dc_gain from the transient's plot.
 
+**With lo lined up, the high range read 1.8439 mV/fF at ff, -40 C, 5.5 V with low passives, over its 1.84 top.** Lining lo up raised the low range by about 3% and the high range by about 1% (transfer_high and transfer_low at the sign-off corners and crossings, `--out build/cross/a2_tr`, on the work tree before commit 9af658e), and the crossings then spanned 1.3998 to 1.8439 mV/fF in the high range and 5.5607 to 7.3032 in the low. The filter's feedback resistors are 1.2% shorter, which takes its DC gain from 4.76 to 4.70 and leaves 1.4 and 1.0% at the high range's floor and top and 1.0 and 2.0% at the low range's (doc/crossings.md). A calculation that scaled lo's lag in those runs' figures by the cosines of the CA phases from the block runs gave the widest common margin for lags between about 9.5 and 12.7 degrees at tt, so the RC was left as it is.
+
 ## Model and its block runs
 
 **The block runs gave no model parameters at ss_cold.** The downstream .noise run holds lo static, so one pull-down of the demodulator's quad-gate drivers is a fully-on nfet_g5v0d10v5 at Vds = 0, and at -40 C the kit gives it -1.9e-50 V^2/Hz (`signoff sim signoff/karcv.toml model --corner ss_cold`, 2026-12-23). Holding lo the other way moves the term to the other driver. That gate node has no path to the output, so a negative term smaller than 1e-9 of the summed positive terms is now counted as zero and named in a note, and any larger negative term or NaN still voids the run. The noise bench keeps its strict rule, since it has no such device.
