@@ -164,6 +164,7 @@ The specification sets the rows. The design also works to budgets of its own, wh
 | Budget | Target | Why |
 |---|---|---|
 | CA differential crossover, low range | at least 10 MHz | fc = gm·β / (2π(CL + (1 − β)·Ci)) with β = Ci/Ct = 0.014 needs gm ≥ 4 mS and at most 0.6 pF of load on each output, and keeps the CA's phase lag at the carrier small and steady |
+| Phase between lo and the CA output's fundamental | at most 5° | lo's lag in the clock block (11.2° at tt) sits between the CA output's lags of 7.5° (high range) and 12.5° (low range), so the in-phase factor cos φ stays near 1 and steady over the corners; as built the residual is +3.7° and −1.4° at tt, +7.0° and +3.1° at ss_cold and +0.6° and −5.7° at ff_hot (high and low range, the model bench's block runs), over the budget in the high range at ss_cold and the low range at ff_hot, at 0.7 and 0.5% of gain |
 | Rate-channel resolution, whole chain | under 0.2 aF/rtHz at every corner | the CA's .noise figure times π/2 is 0.16 aF/rtHz at ff_hot, which leaves about 0.12 aF/rtHz for what follows |
 | Demodulator and filter noise at the filter input | at most 45 nV/rtHz | about 0.12 aF/rtHz referred to the input through the CA's and demodulator's gain |
 | Offset from Cfb mismatch, 3σ | 2 fF of the 20 fF row | the other shares are the input common mode on the capacitor mismatch (2), the demodulator's loads and quad (10), the filter's offset (10), its resistors against the demodulator's common mode (4) and charge injection (5), about 16 fF in root sum of squares |

@@ -219,6 +219,8 @@ Each block is drawn by its own script in layout/ with the primitives of layout/p
 
 **The block runs gave no parameters at tt, -40 C.** `signoff sim signoff/karcv.toml model_blocks --corner tt --at temp=-40,27,85` (commit 6637f60, and again on c9f6c4b) voided its CA noise run and its downstream noise run at -40 C: the NMOS halves of the Ci switches (-6.7e-20 to -2.3e-19 V^2/Hz) and the filter's blanking gates (-3.0e-18 V^2/Hz) read negative thermal noise, 2e-5 to 9e-5 of the positive total against the 1e-9 that is counted as zero. ss_cold, also at -40 C, passes in CI. The gain runs completed, and the drift table in the datasheet reads them from their run folders. Not mended: the scale-factor drift is a figure outside CI, and the noise rule stays strict.
 
+**The model read 87.8% off the transistors at ss_cold in its first CI run with lo's lag.** The clkgen_lo block run took the third rising and falling edge of each signal from time zero, and at ss_cold, with dvdd at 1.62 V, the level shifters started in the other state, so lob's counted edge came a cycle early and the lag read -76.3 degrees (CI run of commit 5657c4d, which also read 1.02 aF/rtHz for the rate channel there). Each edge is now searched from 50 ns before its clk edge in the fourth cycle, and the block run gives no parameters for a lag outside 0 to 45 degrees. The model bench then read 0.068% at ss_cold and 0.629% at ff_hot (`signoff sim signoff/karcv.toml model --corner ss_cold,ff_hot`).
+
 ## Recorded failing case
 
 **The carrier centred on 0 V (design review, finding 2).** `make carrier-dc` runs transfer_high with the proof mass's carrier on 0 V instead of vicm, so 1.5 V of DC sits across each sense capacitor and every step of dC leaves a baseband charge on Ci. At tt (schematic, `signoff sim signoff/karcv.toml carrier_dc --corner tt` on commit 3e37f40) the -2 pF point reads -3.17 V as it should, the -1 pF point already -0.86 V, and from 0 pF on the output stays near -0.04 V, because the CA outputs have clipped (largest excursion 2.79 V from vocm). Sensitivity reads 0.71 mV/fF and nonlinearity 65% of full scale. This is why vicm is a pin that the carrier driver follows, and why every bench steps dC at carrier zero crossings.
