@@ -12,39 +12,39 @@ The input common-mode amplifier (CMO) senses the mean of the two inputs and driv
 
 ## Results
 
-The figures are from `.ci/run` (that is, `make test`, which builds the layouts and then runs `signoff run` on signoff/karcv.toml and signoff/karcv_ca.toml) in a fresh clone of commit fd12f29 with an empty HOME, on 2026-12-24. signoff/karcv.toml ended SIGNOFF PASS, with all 33 rows met and its five planted faults caught. signoff/karcv_ca.toml ended SIGNOFF OPEN: zero DRC errors in both decks, an LVS match for all four drawn blocks, its planted layout fault caught and 9 of its 10 row items met, the one miss being the demodulator's own row (Drawn blocks alone, below), which signoff/pending lists. 248 pytest tests passed. A run leaves its own tables in build/signoff/NAME/spec/table.md. The [datasheet](doc/datasheet.md) gives every figure with its limit, source and run, the model, the system resolution, the offset's terms, the scale-factor drift and the plots.
+The figures are from `.ci/run` (that is, `make test`, which builds the layouts and then runs `signoff run` on signoff/karcv.toml and signoff/karcv_ca.toml) in a fresh clone of commit 3947890 with an empty HOME, on 2026-12-24. signoff/karcv.toml met all 33 rows, and four of its five planted faults were caught; the fifth, lo and lob swapped, now leaves the model bench with no value instead of a failing one, so that run ended SIGNOFF FAIL and stopped before signoff/karcv_ca.toml. The fault is listed in signoff/pending, and the faults check and signoff/karcv_ca.toml were then run on their own (below). 251 pytest tests passed. A run leaves its own tables in build/signoff/NAME/spec/table.md. The [datasheet](doc/datasheet.md) gives every figure with its limit, source and run, the model, the system resolution, the offset's terms, the scale-factor drift and the plots.
 
 "Extracted blocks" means the bench ran the drawn charge amplifier, bias, input common-mode amplifier and demodulator as extracted from their layouts, with the filter and the clock block as schematics, which is what the specification asks for ("extracted where drawn"). signoff marks such a row "met on the schematic" in its own table when a schematic block is in the bench. The noise and loop benches hold only drawn blocks, so signoff/karcv_ca.toml judges its rows on layouts alone.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Resolution, high range, .noise estimate | at most 0.3 aF/rtHz | 0.0899 | 0.0757 | 0.1011 | noise | extracted blocks | met |
-| Resolution, stretch | at most 0.15 aF/rtHz | 0.0899 | 0.0757 | 0.1011 | noise | extracted blocks | met |
-| Resolution at dC = +2 pF, .noise estimate (own row) | at most 0.3 aF/rtHz | 0.1060 | 0.0899 | 0.1187 | noise | extracted blocks | met |
-| Rate-channel resolution, whole chain, .noise estimates (own row) | at most 0.3 aF/rtHz | 0.186 | 0.171 | 0.195 | model | block runs, extracted blocks | met |
-| Rate-channel resolution, stretch (own row) | at most 0.2 aF/rtHz | 0.186 | 0.171 | 0.195 | model | block runs, extracted blocks | met |
-| Reset kT/C by equation (6) of Noise and mismatch optimization for capacitive MEMS readout (section 5), reported in aF rms | none | 21.3 | 19.6 | 23.0 | noise | extracted blocks | reported |
-| Sensitivity, high range | 1.36 to 1.84 mV/fF | 1.603 | 1.445 | 1.778 | transfer_high | extracted blocks | met |
-| Sensitivity, low range | 5.44 to 7.36 mV/fF | 6.266 | 5.697 | 6.843 | transfer_low | extracted blocks | met |
-| Nonlinearity, high range, five points | at most 2% FS | 0.165 | 0.087 | 0.377 | transfer_high | extracted blocks | met |
-| Nonlinearity, stretch | at most 0.5% FS | 0.165 | 0.087 | 0.377 | transfer_high | extracted blocks | met |
-| Offset, high range, mean ± 3 sigma of 30 samples | ±20 fF | −13.0 to 9.7 | | | offset | extracted blocks | met |
+| Resolution, high range, .noise estimate | at most 0.3 aF/rtHz | 0.0914 | 0.0769 | 0.1027 | noise | extracted blocks | met |
+| Resolution, stretch | at most 0.15 aF/rtHz | 0.0914 | 0.0769 | 0.1027 | noise | extracted blocks | met |
+| Resolution at dC = +2 pF, .noise estimate (own row) | at most 0.3 aF/rtHz | 0.1073 | 0.0909 | 0.1200 | noise | extracted blocks | met |
+| Rate-channel resolution, whole chain, .noise estimates (own row) | at most 0.3 aF/rtHz | 0.187 | 0.173 | 0.196 | model | block runs, extracted blocks | met |
+| Rate-channel resolution, stretch (own row) | at most 0.2 aF/rtHz | 0.187 | 0.173 | 0.196 | model | block runs, extracted blocks | met |
+| Reset kT/C by equation (6) of Noise and mismatch optimization for capacitive MEMS readout (section 5), reported in aF rms | none | 21.5 | 19.8 | 22.7 | noise | extracted blocks | reported |
+| Sensitivity, high range | 1.36 to 1.84 mV/fF | 1.593 | 1.428 | 1.774 | transfer_high | extracted blocks | met |
+| Sensitivity, low range | 5.44 to 7.36 mV/fF | 6.311 | 5.709 | 6.935 | transfer_low | extracted blocks | met |
+| Nonlinearity, high range, five points | at most 2% FS | 0.194 | 0.089 | 0.445 | transfer_high | extracted blocks | met |
+| Nonlinearity, stretch | at most 0.5% FS | 0.194 | 0.089 | 0.445 | transfer_high | extracted blocks | met |
+| Offset, high range, mean ± 3 sigma of 30 samples | ±20 fF | −10.2 to 10.6 | | | offset | extracted blocks | met |
 | Input common-mode loop gain at 1 MHz | at least 20 dB | 24.2 | 24.7 | 23.9 | cm_input | extracted blocks | met |
-| Input common-mode loop phase margin | at least 55 deg | 78.7 | 85.8 | 68.2 | cm_input | extracted blocks | met |
+| Input common-mode loop phase margin | at least 55 deg | 79.1 | 87.4 | 68.2 | cm_input | extracted blocks | met |
 | Output CMFB loop gain at DC | at least 60 dB | 66.3 | 65.2 | 66.5 | cm_output | extracted blocks | met |
-| Output CMFB loop phase margin | at least 55 deg | 76.5 | 77.6 | 76.2 | cm_output | extracted blocks | met |
-| Reset recovery, CA carrier error 16 cycles after release | at most 1% | 2.8e-6 | 5.1e-6 | 3.3e-6 | recovery | extracted blocks | met |
-| Supply current, 5 V | at most 2 mA | 1.693 | | | transfer_high | extracted blocks | met |
-| CA differential loop phase margin | at least 55 deg | 68.3 | 68.9 | 66.0 | stability | extracted blocks | met |
+| Output CMFB loop phase margin | at least 55 deg | 76.7 | 78.0 | 76.5 | cm_output | extracted blocks | met |
+| Reset recovery, CA carrier error 16 cycles after release | at most 1% | 9.4e-6 | 1.2e-5 | 6.3e-6 | recovery | extracted blocks | met |
+| Supply current, 5 V | at most 2 mA | 1.698 | | | transfer_high | extracted blocks | met |
+| CA differential loop phase margin | at least 55 deg | 74.8 | 74.7 | 75.0 | stability | extracted blocks | met |
 | Filter phase margin, differential | at least 55 deg | 87.7 | 97.0 | 81.6 | stability | schematic | met |
 | Filter phase margin, common mode | at least 55 deg | 76.9 | 79.2 | 74.2 | stability | schematic | met |
-| Startup, supplies at 90% to output within 1% | at most 100 us | 71.0 | 75.2 | 66.7 | startup | extracted blocks | met |
+| Startup, supplies at 90% to output within 1% | at most 100 us | 70.8 | 75.2 | 66.2 | startup | extracted blocks | met |
 | Reset period at the switches | 512 cycles | 512 | | | frame | extracted blocks | met |
 | Blanking after reset release | 16 cycles | 16 | | | frame | extracted blocks | met |
-| Whole-frame gain, 2.75 kHz AM at full scale, over the first frame, blank included | 1.36 to 1.84 mV/fF | 1.566 | | | frame | extracted blocks | met |
-| Output error where valid rises (own row) | at most 1% | 0.226 | 0.096 | 0.011 | modes | extracted blocks | met |
-| CMO output at reset release, distance from vocm (own row) | at most 0.2 V | 0.113 | 0.092 | 0.123 | recovery | extracted blocks | met |
-| Model against transistors, high-range sensitivity | at most 3% | 0.185 | 0.072 | 0.574 | model | model, extracted blocks | met |
+| Whole-frame gain, 2.75 kHz AM at full scale, over the first frame, blank included | 1.36 to 1.84 mV/fF | 1.559 | | | frame | extracted blocks | met |
+| Output error where valid rises (own row) | at most 1% | 0.197 | 0.240 | 0.020 | modes | extracted blocks | met |
+| CMO output at reset release, distance from vocm (own row) | at most 0.2 V | 0.113 | 0.091 | 0.123 | recovery | extracted blocks | met |
+| Model against transistors, high-range sensitivity | at most 3% | 0.185 | 0.068 | 0.629 | model | model, extracted blocks | met |
 | Model offset from Cfb mismatch, mean ± 3 sigma of 30 samples (own row) | ±20 fF | −1.44 to 1.36 | | | model_offset | model, extracted blocks | met |
 | Sequencer bench, failures and unknown outputs, RTL | 0 and 0 | 0, 0 | | | seq_bench | RTL | met |
 | Sequencer bench on the routed netlist (own rows) | 0 and 0 | 0, 0 | | | seq_flow | gate netlist | met |
@@ -58,7 +58,7 @@ The rate-channel figure is the charge amplifier's .noise estimate times π/2 for
 
 ### CI time
 
-The CI run of fd12f29 took 13.0 minutes on 8 cores and 61.2 CPU-minutes (user 3607.8 s and system 64.1 s of the whole `.ci/run` from `/usr/bin/time -v`, on a machine running nothing else), against the budget of 20 minutes and 100 CPU-minutes. signoff's spec check of signoff/karcv.toml took 7.0 minutes, its five faults 4.6 and signoff/karcv_ca.toml about 2. The longest single run was frame at 3.0 minutes, against the 9-minute bound. The same commit in another fresh clone with the whole `.ci/run` held to two cores (`taskset -c 0,1`, which signoff's pool follows) took 31.8 minutes and 61.5 CPU-minutes, with the same verdicts. Two later CI runs in fresh clones, of 56f8eef and d23fed1, whose decks and circuits simulate as fd12f29's (documents and deck comments changed), took 14.5 and 14.9 minutes and 68.6 and 72.3 CPU-minutes with the same verdicts, so the run-to-run spread of the CPU figure is about 20%. Minutes of each run from its folder's file times, summed over corners and samples (one ngspice thread a run, so about its CPU minutes when the pool is full; the model bench runs its block runs beside its whole-circuit run):
+The CI run of 3947890 took 34.9 minutes on 8 cores and 189 CPU-minutes (user 11210 s and system 126 s from `/usr/bin/time -v`), against the budget of 20 minutes and 100 CPU-minutes, and it covered only signoff/karcv.toml. The machine ran about three times slower than for the earlier CI runs: the stability bench of commit 2be8359, whose circuits simulate as fd12f29's, took 1.7 minutes at tt alone on an idle machine this day, against at most 0.5 minutes in fd12f29's CI run, and the clock block's new RC adds about 10% of time points in a run of the block alone. The CPU budget is therefore not shown to hold on this release, and the two-core time was not measured. The table below is still the run of fd12f29 (13.0 minutes, 61.2 CPU-minutes, 31.8 minutes held to two cores). Minutes of each run from its folder's file times, summed over corners and samples (one ngspice thread a run, so about its CPU minutes when the pool is full; the model bench runs its block runs beside its whole-circuit run):
 
 | Bench | Runs | Longest run (min) | Sum (min) |
 |---|---|---|---|
@@ -91,9 +91,9 @@ Rows that are not met, and every part not built yet, are listed with their reaso
 
 The charge amplifier (karcv_ca), the bias (karcv_bias), the input common-mode amplifier (karcv_cmo) and the demodulator (karcv_demod) are drawn. Each has its own script in layout/, written with plain klayout.db shapes and the few primitives they share in layout/primitives.py (a finger row with its taps and strap tracks, a MIM unit, a res_high_po body). `make layout` writes build/layout/CELL.gds, extracts it with Magic through `signoff extract` (capacitance only) and merges the extracted fingers back into nf instances with layout/merge_fingers.py, keeping every extracted capacitor and giving each merged device its schematic name. Both sign-off configurations simulate those merged netlists. The filter and the clock block are still schematics, and the wiring between blocks in karcv_afe is estimated by layout/afe_wiring.py from the drawn blocks' port positions and a floor plan (CA at the bottom, CMO and demodulator above its port edge, bias above the CMO).
 
-| Block | Size | Area (signoff figure, CI run of fd12f29) | Fingers merged to instances | Extracted capacitors |
+| Block | Size | Area (signoff figure, CI run of 3947890) | Fingers merged to instances | Extracted capacitors |
 |---|---|---|---|---|
-| karcv_ca | 232.8 um x 692.1 um | 161,090 um2 | 376 to 65 | 579 |
+| karcv_ca | 232.8 um x 692.1 um | 161,090 um2 | 342 to 65 | 576 |
 | karcv_bias | 204.8 um x 81.8 um | 16,751 um2 | 35 to 28 | 264 |
 | karcv_cmo | 147.7 um x 185.6 um | 27,413 um2 | 35 to 16 | 76 |
 | karcv_demod | 217.0 um x 109.2 um | 23,682 um2 | 208 to 12 | 88 |
@@ -122,7 +122,7 @@ The pictures of the other three blocks are in the [datasheet](doc/datasheet.md).
 
 ### Drawn blocks alone
 
-signoff/karcv_ca.toml also judges each drawn block on its own, with a short bench that holds the block with its real source and load and rows of the project's own taken from the plan's budgets (CI run of fd12f29, extracted blocks):
+signoff/karcv_ca.toml also judges each drawn block on its own, with a short bench that holds the block with its real source and load and rows of the project's own taken from the plan's budgets (CI run of fd12f29, extracted blocks; these blocks did not change):
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|

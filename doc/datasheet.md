@@ -55,40 +55,40 @@ Every figure below is taken with the sensor and sources the specification gives.
 
 ## Results
 
-The rows come from `signoff run signoff/karcv.toml` in CI (`.ci/run`) on a fresh clone of commit fd12f29 with an empty HOME, on 2026-12-24, which ended SIGNOFF PASS; signoff/karcv_ca.toml ended SIGNOFF OPEN on its demodulator row alone (Drawn blocks alone, below). The circuits, layouts, decks and benches of this release are those of that commit. "Extracted blocks" means the bench ran the drawn charge amplifier, bias, input common-mode amplifier and demodulator as extracted from their layouts, with the filter and the clock block as schematics.
+The rows come from `signoff run signoff/karcv.toml` in CI (`.ci/run`) on a fresh clone of commit 3947890 with an empty HOME, on 2026-12-24, which met all 33 rows and caught four of the five planted faults; the fifth (lo and lob swapped) leaves the model bench with no value and is listed in signoff/pending. The circuits, layouts, decks and benches of this release are those of that commit. "Extracted blocks" means the bench ran the drawn charge amplifier, bias, input common-mode amplifier and demodulator as extracted from their layouts, with the filter and the clock block as schematics.
 
 | Parameter | Limit | tt (typical) | ss_cold | ff_hot | Worst | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Sensitivity, high range (mV/fF) | 1.36 to 1.84 | 1.603 | 1.445 | 1.778 | 1.778 | extracted blocks | transfer_high, CI |
-| Sensitivity, low range (mV/fF) | 5.44 to 7.36 | 6.266 | 5.697 | 6.843 | 5.697 | extracted blocks | transfer_low, CI |
-| Nonlinearity, high range, five points (% FS) | at most 2 (stretch 0.5) | 0.165 | 0.087 | 0.377 | 0.377 | extracted blocks | transfer_high, CI |
-| Resolution of the CA, high range, .noise estimate (aF/rtHz) | at most 0.3 (stretch 0.15) | 0.0899 | 0.0757 | 0.1011 | 0.1011 | extracted blocks | noise, CI |
-| Resolution of the CA at dC = +2 pF, .noise estimate (aF/rtHz) | at most 0.3 (own row) | 0.1060 | 0.0899 | 0.1187 | 0.1187 | extracted blocks | noise, CI |
-| Rate-channel resolution, whole chain, .noise estimates (aF/rtHz) | at most 0.3 (own row, stretch 0.2) | 0.186 | 0.171 | 0.195 | 0.195 | block runs, extracted blocks | model, CI |
-| Reset kT/C, reported (aF rms; the locked row's unit reads aF/rtHz) | none | 21.3 | 19.6 | 23.0 | 23.0 | extracted blocks | noise, CI |
-| Input offset, high range, mean ± 3σ of 30 samples (fF) | ±20 | −13.0 to 9.7 | | | −13.0 | extracted blocks | offset, CI |
+| Sensitivity, high range (mV/fF) | 1.36 to 1.84 | 1.593 | 1.428 | 1.774 | 1.774 | extracted blocks | transfer_high, CI |
+| Sensitivity, low range (mV/fF) | 5.44 to 7.36 | 6.311 | 5.709 | 6.935 | 5.709 | extracted blocks | transfer_low, CI |
+| Nonlinearity, high range, five points (% FS) | at most 2 (stretch 0.5) | 0.194 | 0.089 | 0.445 | 0.445 | extracted blocks | transfer_high, CI |
+| Resolution of the CA, high range, .noise estimate (aF/rtHz) | at most 0.3 (stretch 0.15) | 0.0914 | 0.0769 | 0.1027 | 0.1027 | extracted blocks | noise, CI |
+| Resolution of the CA at dC = +2 pF, .noise estimate (aF/rtHz) | at most 0.3 (own row) | 0.1073 | 0.0909 | 0.1200 | 0.1200 | extracted blocks | noise, CI |
+| Rate-channel resolution, whole chain, .noise estimates (aF/rtHz) | at most 0.3 (own row, stretch 0.2) | 0.187 | 0.173 | 0.196 | 0.196 | block runs, extracted blocks | model, CI |
+| Reset kT/C, reported (aF rms; the locked row's unit reads aF/rtHz) | none | 21.5 | 19.8 | 22.7 | 22.7 | extracted blocks | noise, CI |
+| Input offset, high range, mean ± 3σ of 30 samples (fF) | ±20 | −10.2 to 10.6 | | | 10.6 | extracted blocks | offset, CI |
 | Input offset from Cfb mismatch alone, model, mean ± 3σ of 30 samples (fF) | ±20 (own row) | −1.44 to 1.36 | | | −1.44 | model with block runs | model_offset, CI |
 | Input common-mode loop gain at 1 MHz (dB) | at least 20 | 24.2 | 24.7 | 23.9 | 23.9 | extracted blocks | cm_input, CI |
-| Input common-mode loop phase margin (deg) | at least 55 | 78.7 | 85.8 | 68.2 | 68.2 | extracted blocks | cm_input, CI |
+| Input common-mode loop phase margin (deg) | at least 55 | 79.1 | 87.4 | 68.2 | 68.2 | extracted blocks | cm_input, CI |
 | Output CMFB loop gain at DC (dB) | at least 60 | 66.3 | 65.2 | 66.5 | 65.2 | extracted blocks | cm_output, CI |
-| Output CMFB loop phase margin (deg) | at least 55 | 76.5 | 77.6 | 76.2 | 76.2 | extracted blocks | cm_output, CI |
-| CA differential loop phase margin (deg) | at least 55 | 68.3 | 68.9 | 66.0 | 66.0 | extracted blocks | stability, CI |
+| Output CMFB loop phase margin (deg) | at least 55 | 76.7 | 78.0 | 76.5 | 76.5 | extracted blocks | cm_output, CI |
+| CA differential loop phase margin (deg) | at least 55 | 74.8 | 74.7 | 75.0 | 74.7 | extracted blocks | stability, CI |
 | Filter phase margin, differential and common mode (deg) | at least 55 | 87.7, 76.9 | 97.0, 79.2 | 81.6, 74.2 | 74.2 | schematic | stability, CI |
-| Reset recovery, CA carrier error 16 cycles after release (%) | at most 1 | 2.8e-6 | 5.1e-6 | 3.3e-6 | 5.1e-6 | extracted blocks | recovery, CI |
-| CMO output at reset release, distance from vocm (V) | at most 0.2 (own row) | 0.113 | 0.092 | 0.123 | 0.123 | extracted blocks | recovery, CI |
-| Supply current at 5 V (mA) | at most 2 | 1.693 | | | 1.693 | extracted blocks | transfer_high, CI |
-| Startup, supplies at 90% to output within 1% (µs) | at most 100 | 71.0 | 75.2 | 66.7 | 75.2 | extracted blocks | startup, CI |
-| Output error where valid rises (%) | at most 1 (own row) | 0.226 | 0.096 | 0.011 | 0.226 | extracted blocks | modes, CI |
+| Reset recovery, CA carrier error 16 cycles after release (%) | at most 1 | 9.4e-6 | 1.2e-5 | 6.3e-6 | 1.2e-5 | extracted blocks | recovery, CI |
+| CMO output at reset release, distance from vocm (V) | at most 0.2 (own row) | 0.113 | 0.091 | 0.123 | 0.123 | extracted blocks | recovery, CI |
+| Supply current at 5 V (mA) | at most 2 | 1.698 | | | 1.698 | extracted blocks | transfer_high, CI |
+| Startup, supplies at 90% to output within 1% (µs) | at most 100 | 70.8 | 75.2 | 66.2 | 75.2 | extracted blocks | startup, CI |
+| Output error where valid rises (%) | at most 1 (own row) | 0.197 | 0.240 | 0.020 | 0.240 | extracted blocks | modes, CI |
 | Reset period and blanking at the switches (cycles) | 512 and 16 | 512, 16 | | | | extracted blocks | frame, CI |
-| Whole-frame gain, 2.75 kHz AM at full scale, over the first frame, blank included (mV/fF) | 1.36 to 1.84 | 1.566 | | | 1.566 | extracted blocks | frame, CI |
-| Model against transistors, high-range sensitivity (%) | at most 3 | 0.185 | 0.072 | 0.574 | 0.574 | model and extracted blocks | model, CI |
+| Whole-frame gain, 2.75 kHz AM at full scale, over the first frame, blank included (mV/fF) | 1.36 to 1.84 | 1.559 | | | 1.559 | extracted blocks | frame, CI |
+| Model against transistors, high-range sensitivity (%) | at most 3 | 0.185 | 0.068 | 0.629 | 0.629 | model and extracted blocks | model, CI |
 | Sequencer bench, failures and unknown outputs, RTL | 0 and 0 | 0, 0 | | | | RTL in Icarus | seq_bench, CI |
 | Sequencer bench on the routed netlist, failures and unknown outputs | 0 and 0 (own rows) | 0, 0 | | | | gate netlist in Icarus | seq_flow, CI |
 | Sequencer setup and hold slack, slow corner, 5% derate (ns) | at least 0 | 297.55, 0.748 | | | | routed, ss −40 °C 1.60 V Liberty | seq_flow, CI |
 | Sequencer setup and hold slack, fast corner, 5% derate (ns) | at least 0 | 299.07, 0.116 | | | | routed, ff −40 °C 1.95 V Liberty | seq_flow, CI |
 | Sequencer route violations | 0 | 0 | | | | routed | seq_flow, CI |
 
-"CI" is the run of commit fd12f29 named above. The five planted faults of that configuration (blanking one cycle short, the CMO's Miller capacitors on vocm, the CMO without its reset, one Cfb unit of one side removed, lo and lob swapped) were each caught by their row in the same run. The sequencer's slow and fast corners are its own Liberty corners, so its rows stand in the tt column. The filter phase margins come from the schematic filter, which is not drawn.
+"CI" is the run of commit 3947890 named above. The five planted faults of that configuration (blanking one cycle short, the CMO's Miller capacitors on vocm, the CMO without its reset, one Cfb unit of one side removed, lo and lob swapped); the first four were caught by their rows in the same run, and the fifth left the model bench with no value (signoff/pending). The sequencer's slow and fast corners are its own Liberty corners, so its rows stand in the tt column. The filter phase margins come from the schematic filter, which is not drawn.
 
 The CA's resolution is a .noise estimate of the charge amplifier alone, at the carrier plus 2.75 kHz, times the input node's capacitance over the 0.5 V carrier amplitude. At dC = +2 pF the input common-mode noise reaches the output through the sense capacitors' imbalance, so the figure rises by about 17%. Reset kT/C is a DC step once a frame, which the demodulator rejects, and is given by equation (6) of Noise and mismatch optimization for capacitive MEMS readout. It is a charge, in aF rms; the locked row carries aF/rtHz as its unit label.
 
@@ -96,7 +96,7 @@ The output CMFB loop's phase margin fell from about 89 to 76 degrees with the re
 
 ### Offset
 
-The offset reads −13.0 to 9.7 fF (mean −1.6 fF, 3σ 11.4 fF) in CI, against −15.6 to 18.1 fF before the demodulator's loads grew from 268 to 1072 µm² each at the same 10.8 kΩ. The terms below come from seeded operating points of the bias, demodulator and filter schematics at tt with the kit's mismatch on, lo held high and then low so that everything ahead of the switching quad cancels in the mean of the two, referred to the input by the sensitivity at tt (scratch decks on commit c9f6c4b, 2026-12-24; the Cfb term from the model_offset bench in CI). Charge injection at the reset switches and the CA's and CMO's own terms appear only in a transient and were not separated, so the whole-circuit figure is the offset bench's.
+The offset reads −10.2 to 10.6 fF (mean +0.2 fF, 3σ 10.4 fF) in CI, against −15.6 to 18.1 fF before the demodulator's loads grew from 268 to 1072 µm² each at the same 10.8 kΩ. The terms below come from seeded operating points of the bias, demodulator and filter schematics at tt with the kit's mismatch on, lo held high and then low so that everything ahead of the switching quad cancels in the mean of the two, referred to the input by the sensitivity at tt (scratch decks on commit c9f6c4b, 2026-12-24; the Cfb term from the model_offset bench in CI). Charge injection at the reset switches and the CA's and CMO's own terms appear only in a transient and were not separated, so the whole-circuit figure is the offset bench's.
 
 | Term | 3σ, referred to the input (fF) | Samples |
 |---|---|---|
@@ -106,13 +106,13 @@ The offset reads −13.0 to 9.7 fF (mean −1.6 fF, 3σ 11.4 fF) in CI, against 
 | Demodulator and filter together, at the filter output | 11.0 | 100 |
 | Input pair and degeneration of the demodulator | 0 at DC, chopped to the carrier | |
 | Cfb mismatch (model offset bench) | 1.4 | 30 |
-| Whole circuit, offset bench | 11.4 (mean −1.6) | 30 |
+| Whole circuit, offset bench | 10.4 (mean +0.2) | 30 |
 
 The loads' term is 19.9 fF with the earlier 268 µm² bodies in the same kind of run, and the kit's res_high_po coefficient (2.06% over the root of the area in µm²) gives about the same. The demodulator and filter now make nearly all of the offset, and the filter's share is the next to shrink.
 
 ### Drawn blocks alone
 
-signoff/karcv_ca.toml judges each drawn block on its own as well, with a short bench holding the block with its real source and load, and rows of the project's own taken from the plan's budgets (CI run of fd12f29, extracted blocks).
+signoff/karcv_ca.toml judges each drawn block on its own as well, with a short bench holding the block with its real source and load, and rows of the project's own taken from the plan's budgets (CI run of fd12f29, extracted blocks; these blocks did not change).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -129,13 +129,13 @@ The resolution row counts the charge amplifier alone. The rate channel adds what
 
 | Figure (aF/rtHz) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Charge amplifier, .noise estimate | 0.0899 | 0.0757 | 0.1011 |
-| Charge amplifier, times π/2 for square-wave folding | 0.141 | 0.119 | 0.159 |
-| Demodulator and filter, referred to the input | 0.120 | 0.123 | 0.112 |
-| System, root sum of squares | 0.186 | 0.171 | 0.195 |
+| Charge amplifier, .noise estimate | 0.0914 | 0.0769 | 0.1027 |
+| Charge amplifier, times π/2 for square-wave folding | 0.144 | 0.121 | 0.161 |
+| Demodulator and filter, referred to the input | 0.120 | 0.123 | 0.111 |
+| System, root sum of squares | 0.187 | 0.173 | 0.196 |
 | Earlier release (CI run of 983a060), system | 0.331 | 0.380 | 0.291 |
 
-The demodulator and filter put 40.8, 37.5 and 42.5 nV/rtHz at the filter input at tt, ss_cold and ff_hot, against a budget of 45 (CI run of fd12f29, the demodulator extracted). Their noise power splits as follows (per cent of the downstream power, from the device terms of the CI run of 801bd51 with the demodulator as a schematic, whose downstream figures are the same to 0.1 nV/rtHz):
+The demodulator and filter put 40.8, 37.5 and 42.5 nV/rtHz at the filter input at tt, ss_cold and ff_hot, against a budget of 45 (CI run of 3947890, the demodulator extracted). Their noise power splits as follows (per cent of the downstream power, from the device terms of the CI run of 801bd51 with the demodulator as a schematic, whose downstream figures are the same to 0.1 nV/rtHz):
 
 | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -153,15 +153,15 @@ The tail's noise is common mode, because one tail feeds both sides through equal
 
 ### Gain spread
 
-The sensitivity at each corner against tt, split by block, from the model bench's block runs in CI (the charge amplifier's in-phase gain G·cos φ, the demodulator's conversion gain and the filter's DC gain), beside the model's and the transistor benches' totals:
+The sensitivity at each corner against tt, split by block, from the model bench's block runs in CI (the charge amplifier's gain in phase with lo, G·cos(φ + lo's lag), the demodulator's conversion gain and the filter's DC gain), beside the model's and the transistor benches' totals:
 
 | Term | ss_cold | ff_hot |
 |---|---|---|
-| Charge amplifier, in-phase gain (MIM absolute value, its loop gain and phase) | −11.59% | +13.90% |
-| Demodulator conversion gain (1/gm against the degeneration) | +1.69% | −1.90% |
+| Charge amplifier, gain in phase with lo (MIM absolute value, its loop gain, its phase against lo's lag) | −12.19% | +14.36% |
+| Demodulator conversion gain (1/gm against the degeneration) | +1.70% | −1.90% |
 | Filter DC gain (a resistor ratio) | +0.02% | −0.04% |
-| Product, model | −9.89% | +11.25% |
-| transfer_high, transistors | −9.84% | +10.94% |
+| Product, model | −10.68% | +12.16% |
+| transfer_high, transistors | −10.38% | +11.33% |
 
 The charge amplifier's term is nearly all the MIM capacitor's absolute value (1/Ci moves −11.6% and +14.7% between the kit's cap corners). The demodulator's term is ±1.8%, against ±2.3% in the earlier release; with lo held static its transconductance gain is 1.102, 1.084 and 1.063, and the switched gain is 2/π of it to four places at every corner (demod_range), so the switching adds nothing. The filter's gain is a ratio of like resistors.
 
@@ -202,31 +202,32 @@ model/karcv_model.sv is a real-number SystemVerilog model of the whole IP for sy
 
 | Stage | Model |
 |---|---|
-| Charge amplifier | v_ca = G_ca · cos(φ_ca) · (dC + k_off · ΔCfb + noise), zero while amp_rst is high, G_ca and φ_ca by range |
+| Charge amplifier | v_ca = G_ca · cos(φ_ca + φ_lo) · (dC + k_off · ΔCfb + noise), zero while amp_rst is high, G_ca and φ_ca by range, φ_lo lo's lag behind clk |
 | Demodulator | v_dm = G_dm · (v_ca − a3 · v_ca³) + downstream noise |
 | Filter | H(s) = K ω0² / (s² + s ω0/Q + ω0²), exact zero-order-hold update, both states held while blank is high |
 | Noise | seeded Gaussian samples, the charge amplifier's density times π/2 at the input and the downstream density at the filter input |
 
-Every parameter comes from transistor block runs at the same corner (plain decks in benches/model/, driven by block_runs.py): an AC run of the charge amplifier with the common-mode amplifier, bias and sensor in each range, a transient of the demodulator into the filter at three input amplitudes, an AC fit of the filter, the noise bench's own deck and the downstream .noise run. Its values from the model bench in CI (CI run of fd12f29, extracted blocks, the filter a schematic). The CA's gain comes from two AC runs with the imbalance flipped (±10 fF), so that a fixed carrier feedthrough of the drawn CA, 0.11 + 0.25j fF of output in units of its own gain at tt, does not count as signal (design notes).
+Every parameter comes from transistor block runs at the same corner (plain decks in benches/model/, driven by block_runs.py): an AC run of the charge amplifier with the common-mode amplifier, bias and sensor in each range, a transient of the demodulator into the filter at three input amplitudes, an AC fit of the filter, a transient of the clock block for lo's lag behind clk, the noise bench's own deck and the downstream .noise run. Its values from the model bench in CI (CI run of 3947890, extracted blocks, the filter a schematic). The CA's gain comes from two AC runs with the imbalance flipped (±10 fF), so that a fixed carrier feedthrough of the drawn CA, 0.11 + 0.25j fF of output in units of its own gain at tt, does not count as signal (design notes).
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| CA gain, high range (mV/fF), phase (deg) | 0.4947, −7.42 | 0.4366, −6.62 | 0.5648, −8.44 |
-| CA gain, low range (mV/fF), phase (deg) | 1.9663, −12.33 | 1.7399, −10.39 | 2.2343, −14.97 |
+| CA gain, high range (mV/fF), phase (deg) | 0.4944, −7.50 | 0.4365, −6.70 | 0.5643, −8.29 |
+| CA gain, low range (mV/fF), phase (deg) | 1.9634, −12.52 | 1.7384, −10.56 | 2.2316, −14.60 |
+| lo's lag behind clk (deg) | 11.16 | 13.66 | 8.90 |
 | Demodulator gain, cubic term (1/V²) | 0.6898, 0.0043 | 0.7015, 0.0030 | 0.6767, 0.0064 |
-| Filter gain, f0 (kHz), Q | 4.760, 46.3, 0.760 | 4.762, 38.1, 0.751 | 4.759, 58.0, 0.768 |
+| Filter gain, f0 (kHz), Q | 4.704, 46.6, 0.764 | 4.705, 38.3, 0.756 | 4.702, 58.4, 0.773 |
 | Offset per fF of Cfb imbalance (fF/fF) | −0.945 | −0.841 | −1.075 |
-| CA noise (aF/rtHz), downstream noise at the filter input (nV/rtHz) | 0.0899, 40.8 | 0.0758, 37.5 | 0.1012, 42.5 |
+| CA noise (aF/rtHz), downstream noise at the filter input (nV/rtHz) | 0.0914, 40.8 | 0.0769, 37.5 | 0.1027, 42.5 |
 
 The model bench compares the model with a whole-circuit transistor transient of its own, dC stepped from −2 pF to +2 pF in the high range, each read once settled:
 
 | Corner | Model (mV/fF) | Transistors (mV/fF) | Error (%) |
 |---|---|---|---|
-| tt | 1.6042 | 1.6013 | 0.185 |
-| ss_cold | 1.4455 | 1.4445 | 0.072 |
-| ff_hot | 1.7847 | 1.7746 | 0.574 |
+| tt | 1.5945 | 1.5915 | 0.185 |
+| ss_cold | 1.4270 | 1.4280 | 0.068 |
+| ff_hot | 1.7810 | 1.7698 | 0.629 |
 
-The model's only offset is the Cfb mismatch, which the kit's mismatch switch turns on only in a seeded sample. At the corners it is zero. The model_offset bench runs 30 seeded samples at tt, reads each sample's Cfb values from a short run of karcv_cmo and gives the model's offset: its offset runs from −1.44 to 1.36 fF as mean ± 3σ (model_offset in CI), inside the design's 2 fF budget for Cfb mismatch (README, Design budgets). Each sample runs only its Cfb run and one AC run of the charge amplifier, and the model then runs on a placeholder gain chain whose terms cancel in the input-referred offset. The transistor offset row's spread, −13.0 to 9.7 fF in the same run, is much wider, because the demodulator's and filter's mismatch, which the model leaves out, dominates it (Offset).
+The model's only offset is the Cfb mismatch, which the kit's mismatch switch turns on only in a seeded sample. At the corners it is zero. The model_offset bench runs 30 seeded samples at tt, reads each sample's Cfb values from a short run of karcv_cmo and gives the model's offset: its offset runs from −1.44 to 1.36 fF as mean ± 3σ (model_offset in CI), inside the design's 2 fF budget for Cfb mismatch (README, Design budgets). Each sample runs only its Cfb run and one AC run of the charge amplifier, and the model then runs on a placeholder gain chain whose terms cancel in the input-referred offset. The transistor offset row's spread, −10.2 to 10.6 fF in the same run, is much wider, because the demodulator's and filter's mismatch, which the model leaves out, dominates it (Offset).
 
 To run the model: `python3 model/run_model.py PARAMS.json` prints its two-point sensitivity in both ranges for a parameter file such as the model_params.json that `signoff sim signoff/karcv.toml model_blocks --corner tt` writes.
 
@@ -280,7 +281,7 @@ Four blocks are drawn, each from its own klayout.db script: the charge amplifier
 | karcv_cmo | 147.7 µm × 185.6 µm | 27,413 µm² | input stage common-centroid; two Cfb arrays of sixteen 250 fF units interleaved with dummies; output PMOS in two 60 µm fingers |
 | karcv_demod | 217.0 µm × 109.2 µm | 23,682 µm² | pair A BB A in isolated p-wells; quad interleaved; resistors mirrored, each load four bodies (1072 µm²); outputs shielded from the quad gate lines |
 
-The areas are signoff's figures (CELL.area_um2 of `signoff run signoff/karcv_ca.toml` in the CI run of fd12f29), and the sizes are the drawn layouts' bounding boxes. On the core every coupling of more than 5 fF from inp, inn, outp or outn matches its twin's within 9.4%, and the other blocks' within 3.3% (layout/twin_couplings.py on the extractions of commit 28ae34b; the redrawn demodulator of c9f6c4b within 2.1%, with the demodulator's quad gate lines gp and gn taken as their own twins); the README lists them against the earlier core.
+The areas are signoff's figures (CELL.area_um2 of `signoff run signoff/karcv_ca.toml` in the CI run of 3947890), and the sizes are the drawn layouts' bounding boxes. On the core every coupling of more than 5 fF from inp, inn, outp or outn matches its twin's within 9.4%, and the other blocks' within 3.3% (layout/twin_couplings.py on the extractions of commit 28ae34b; the redrawn demodulator of c9f6c4b within 2.1%, with the demodulator's quad gate lines gp and gn taken as their own twins); the README lists them against the earlier core.
 
 ![karcv_ca layout](karcv_ca_layout.png)
 
