@@ -86,6 +86,9 @@ let admittance = 1/v(inp)
 let ct = imag(admittance)/(2*pi*1.00275e6)
 let ct_pf = ct*1e12
 echo "node Ct $&ct_pf pF"
+* reset kT/C: the density 2kT/(Ct fs) of equation (6) of Noise and mismatch optimization for
+* capacitive MEMS readout, fs the 1.953 kHz frame rate, referred to the input through Ct over the
+* 0.5 V carrier amplitude, in aF/rtHz
 let ktc_af = sqrt(2*1.380649e-23*$temp_k/(ct*1e6/512))*ct/0.5*1e18
 set ktc_af = "$&ktc_af"
 alter vrst dc=0

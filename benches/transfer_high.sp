@@ -7,7 +7,9 @@ Vdvdd dvdd 0 PWL(0 0 1u {dvdd})
 Vrstn rstns 0 PWL(0 0 5.2u 0 5.205u {dvdd})
 Vrng rngs 0 0
 
-* dC steps at carrier zero crossings, 50 us apart
+* dC steps at carrier zero crossings, 50 us apart. The reset is released once, at -2 pF, and the
+* other four inputs follow inside the same frame, so every point carries that reset step; a static
+* input reset at its own value is not what this bench measures.
 * Each window is the last 5 us before the next step. The first point settles from the
 * filter's start-up state and gets 55 us after blank falls.
 Vdc dcp 0 PWL(0 -2 82u -2 82.002u -1 132u -1 132.002u 0 182u 0 182.002u 1 232u 1 232.002u 2)

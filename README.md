@@ -23,11 +23,11 @@ The figures are from `.ci/run` (that is, `make test`, which builds the layouts a
 | Resolution at dC = +2 pF, .noise estimate (own row) | at most 0.3 aF/rtHz | 0.1073 | 0.0909 | 0.1200 | noise | extracted blocks | met |
 | Rate-channel resolution, whole chain, .noise estimates (own row) | at most 0.3 aF/rtHz | 0.187 | 0.173 | 0.196 | model | block runs, extracted blocks | met |
 | Rate-channel resolution, stretch (own row) | at most 0.2 aF/rtHz | 0.187 | 0.173 | 0.196 | model | block runs, extracted blocks | met |
-| Reset kT/C by equation (6) of Noise and mismatch optimization for capacitive MEMS readout (section 5), reported in aF rms | none | 21.5 | 19.8 | 22.7 | noise | extracted blocks | reported |
+| Reset kT/C, the density of equation (6) of Noise and mismatch optimization for capacitive MEMS readout (section 5) over the frame rate, referred to the input, reported | none, in aF/rtHz | 21.5 | 19.8 | 22.7 | noise | extracted blocks | reported |
 | Sensitivity, high range | 1.36 to 1.84 mV/fF | 1.593 | 1.428 | 1.774 | transfer_high | extracted blocks | met |
 | Sensitivity, low range | 5.44 to 7.36 mV/fF | 6.311 | 5.709 | 6.935 | transfer_low | extracted blocks | met |
-| Nonlinearity, high range, five points | at most 2% FS | 0.194 | 0.089 | 0.445 | transfer_high | extracted blocks | met |
-| Nonlinearity, stretch | at most 0.5% FS | 0.194 | 0.089 | 0.445 | transfer_high | extracted blocks | met |
+| Nonlinearity, high range, five points stepped in one frame after one reset at −2 pF | at most 2% FS | 0.194 | 0.089 | 0.445 | transfer_high | extracted blocks | met |
+| Nonlinearity, stretch, same five points | at most 0.5% FS | 0.194 | 0.089 | 0.445 | transfer_high | extracted blocks | met |
 | Offset, high range, mean ± 3 sigma of 30 samples | ±20 fF | −10.2 to 10.6 | | | offset | extracted blocks | met |
 | Input common-mode loop gain at 1 MHz | at least 20 dB | 24.2 | 24.7 | 23.9 | cm_input | extracted blocks | met |
 | Input common-mode loop phase margin | at least 55 deg | 79.1 | 87.4 | 68.2 | cm_input | extracted blocks | met |
@@ -52,9 +52,11 @@ The figures are from `.ci/run` (that is, `make test`, which builds the layouts a
 | Sequencer setup and hold slack, fast, 5% derate | at least 0 ns | 299.07, 0.116 | | | seq_flow | routed | met |
 | Sequencer route violations | 0 | 0 | | | seq_flow | routed | met |
 
+The nonlinearity rows come from transfer_high, which resets once at −2 pF and then steps dC through −1, 0, +1 and +2 pF inside the same frame, so every point carries the reset step of −2 pF. A static input, reset at its own value in every frame so that its reset step follows dC, reads a larger nonlinearity, which this release has not measured.
+
 The planted faults are the CMO's Miller capacitors on vocm (input loop phase margin), blanking one cycle short (sequencer bench), the CMO without its reset (its release row), one of the sixteen Cfb units of one side removed (model offset, about −247 fF) and lo and lob swapped (model against transistors), with the input-pair gate slip in the layout (LVS) in signoff/karcv_ca.toml. The three CMO faults patch the CMO's schematic and its layout script alike and rebuild its extraction, since the benches simulate the drawn block.
 
-The rate-channel figure is the charge amplifier's .noise estimate times π/2 for square-wave folding, root-sum-square with the demodulator's and filter's density at the filter input referred to the input. The demodulator has one tail shared by both sides, so its noise is common mode, and the downstream density is 40.8, 37.5 and 42.5 nV/rtHz at tt, ss_cold and ff_hot against a budget of 45. The model's agreement with the transistors is 0.19, 0.07 and 0.57%. It had grown to 1.68, 1.18 and 2.29% once every drawn block ran extracted, because the CA's block run took its gain at +10 fF of imbalance and counted a fixed carrier feedthrough of the drawn CA (0.11 + 0.25j fF at tt) as signal; the gain now comes from two runs with the imbalance flipped (design notes).
+The rate-channel figure is the charge amplifier's .noise estimate times π/2 for square-wave folding, root-sum-square with the demodulator's and filter's density at the filter input referred to the input. The demodulator has one tail shared by both sides, so its noise is common mode, and the downstream density is 40.8, 37.5 and 42.5 nV/rtHz at tt, ss_cold and ff_hot against a budget of 45. The model's agreement with the transistors is 0.19, 0.07 and 0.63%. It had grown to 1.68, 1.18 and 2.29% once every drawn block ran extracted, because the CA's block run took its gain at +10 fF of imbalance and counted a fixed carrier feedthrough of the drawn CA (0.11 + 0.25j fF at tt) as signal; the gain now comes from two runs with the imbalance flipped (design notes).
 
 ### CI time
 
@@ -83,7 +85,7 @@ The CI run of 10f2143 took 155 CPU-minutes on a quiet machine and 77 minutes hel
 
 ### Crossings
 
-The crossings of the specification's ranges (fast and hot at low supply with either passive corner, fast and cold at high supply with low passives, slow and cold at high supply, slow and hot, and the slow passive cross corner) ran outside CI with every drawn block extracted, on commit 9af658e's circuits: transfer_high, transfer_low, modes and the block benches at all seven, the 30-sample offset at the two 4.5 V low-passive crossings and frame at ff, 85 C, 4.5 V with low passives (`signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER`, doc/crossings.md). Every row holds at every crossing where its bench gives a figure: the high range spans 1.379 to 1.822 mV/fF and the low range 5.494 to 7.216 mV/fF, both from ff, 85 C, 4.5 V with high passives to ff, -40 C, 5.5 V with low passives, the offset reads −8.4 to 8.6 fF and −7.9 to 8.2 fF, the output error where valid rises is at most 0.187%, frame gives 512 and 16 cycles and 1.730 mV/fF, and the loops, recovery, stability and startup rows hold. The noise bench gives no figure at the two crossings at -40 C and 5.5 V (the kit's negative thermal noise of fully-on NMOS switches). The nonlinearity stretch goal (0.5%) is missed at the three crossings at 85 C and 4.5 V (0.71, 0.69 and 0.55%), with the 2% row met (signoff/pending).
+The crossings of the specification's ranges (fast and hot at low supply with either passive corner, fast and cold at high supply with low passives, slow and cold at high supply, slow and hot, and the slow passive cross corner) ran outside CI with every drawn block extracted, on commit 9af658e's circuits: transfer_high, transfer_low, modes and the block benches at all seven, the 30-sample offset at the two 4.5 V low-passive crossings and frame at ff, 85 C, 4.5 V with low passives (`signoff sim doc/crossings/karcv_crossings.toml BENCH --corner CORNER`, doc/crossings.md). Every row holds at every crossing where its bench gives a figure: the high range spans 1.379 to 1.822 mV/fF and the low range 5.494 to 7.216 mV/fF, both from ff, 85 C, 4.5 V with high passives to ff, -40 C, 5.5 V with low passives, the offset reads −8.4 to 8.6 fF and −7.9 to 8.2 fF, the output error where valid rises is at most 0.187%, frame gives 512 and 16 cycles and 1.730 mV/fF, and the loops, recovery, stability and startup rows hold. The noise bench gives no figure at the two crossings at -40 C and 5.5 V (the kit's negative thermal noise of fully-on NMOS switches). The nonlinearity stretch goal (0.5%) is missed at the three crossings at 85 C and 4.5 V (0.71, 0.69 and 0.55%), with the 2% row met (signoff/pending); like every nonlinearity figure here, these are five inputs stepped inside one frame after a single reset at −2 pF.
 
 Rows that are not met, and every part not built yet, are listed with their reasons in signoff/pending, which CI prints.
 

@@ -28,7 +28,7 @@ CROSSINGS stands for the seven corners above, in their order.
 | Bench, figure | Limit | ff_hot_low | ss_cold_high | ss_hot | ss_cold_lowrc | ff_hot_highrc | ff_hot_low_highrc | ff_cold_lowrc |
 |---|---|---|---|---|---|---|---|---|
 | transfer_high, sens_mv_per_ff | 1.36 to 1.84 | 1.7542 | 1.4306 | 1.3854 | 1.8159 | 1.4049 | 1.3794 | 1.8222 |
-| transfer_high, nonlin_pct | at most 2, stretch 0.5 | 0.713, stretch missed | 0.056 | 0.552, stretch missed | 0.440 | 0.095 | 0.694, stretch missed | 0.331 |
+| transfer_high, nonlin_pct (five points stepped in one frame after one reset at −2 pF) | at most 2, stretch 0.5 | 0.713, stretch missed | 0.056 | 0.552, stretch missed | 0.440 | 0.095 | 0.694, stretch missed | 0.331 |
 | transfer_high, idd_ma | at most 2, a row at tt only | 1.682 | 1.777 | 1.695 | 1.715 | 1.723 | 1.660 | 1.747 |
 | transfer_high, ca_excursion_v | none | 0.774 | 0.572 | 0.632 | 0.752 | 0.583 | 0.603 | 0.720 |
 | transfer_low, sens_mv_per_ff | 5.44 to 7.36 | 6.8819 | 5.7190 | 5.5183 | 7.2022 | 5.5704 | 5.4937 | 7.2156 |
@@ -38,7 +38,7 @@ CROSSINGS stands for the seven corners above, in their order.
 | frame, reset_period_cycles and blank_cycles | 512 and 16 | 512, 16 | | | | | | |
 | frame, am_sens_mv_per_ff | 1.36 to 1.84 | 1.7297 | | | | | | |
 | noise, resolution_af and resolution_fs_af | at most 0.3 (stretch 0.15) | 0.104, 0.122 | no figure | 0.111, 0.129 | 0.072, 0.087 | 0.109, 0.127 | 0.111, 0.129 | no figure |
-| noise, ktc_af (reported) | none | 23.1 | no figure | 25.0 | 18.7 | 23.8 | 24.4 | no figure |
+| noise, ktc_af (aF/rtHz, reported) | none | 23.1 | no figure | 25.0 | 18.7 | 23.8 | 24.4 | no figure |
 | cm_input, gain_1meg_db and pm_deg | at least 20 dB and 55 deg | 23.5, 68.5 | 25.2, 84.5 | 22.6, 83.9 | 25.5, 78.1 | 23.1, 82.2 | 22.7, 82.4 | 26.1, 76.0 |
 | cm_output, gain_dc_db and pm_deg | at least 60 dB and 55 deg | 63.2, 76.9 | 67.4, 77.2 | 63.7, 76.9 | 63.7, 78.0 | 68.1, 76.4 | 64.8, 76.9 | 66.6, 77.2 |
 | recovery, error_pct and cmo_release_error_v | at most 1% and 0.2 V | 1.1e-5, 0.128 | 2.2e-6, 0.092 | 6.8e-6, 0.085 | 7.2e-6, 0.096 | 1.2e-5, 0.119 | 1.3e-5, 0.124 | 9.9e-6, 0.129 |
@@ -48,7 +48,7 @@ CROSSINGS stands for the seven corners above, in their order.
 | startup, valid_us | at most 100 | 66.7 | 75.1 | 77.1 | 65.2 | 77.1 | 77.2 | 65.2 |
 | demod_lpf, demod_gain and settle_us | none | 0.674, 17.4 | 0.702, 26.5 | 0.687, 28.5 | 0.692, 16.0 | 0.688, 28.5 | 0.686, 28.6 | 0.691, 16.0 |
 
-Every row holds at every crossing where its bench gives a figure. The noise bench gives none at the two crossings at -40 C and 5.5 V, where the kit gives the fully-on NMOS halves of the Ci switches -1.5e-19 and -3.0e-19 V^2/Hz of thermal noise, too large to count as zero, so the bench withholds its figure as it must. The nonlinearity stretch goal (0.5%) is missed at the three crossings at 85 C and 4.5 V, where the demodulator's degenerated pair compresses at full scale on the CA's offset, and the 2% row is met (signoff/pending).
+Every row holds at every crossing where its bench gives a figure. The noise bench gives none at the two crossings at -40 C and 5.5 V, where the kit gives the fully-on NMOS halves of the Ci switches -1.5e-19 and -3.0e-19 V^2/Hz of thermal noise, too large to count as zero, so the bench withholds its figure as it must. The nonlinearity stretch goal (0.5%) is missed at the three crossings at 85 C and 4.5 V, where the demodulator's degenerated pair compresses at full scale on the CA's offset, and the 2% row is met (signoff/pending). transfer_high resets once at −2 pF and steps the other four inputs inside the same frame; a static input, reset at its own value in every frame, reads a larger nonlinearity, which this release has not measured.
 
 The sensitivity windows are nearly spent by the MIM capacitor's absolute value, so the two ends of each window sit at opposite crossings. The high range spans 1.3794 mV/fF at ff_hot_low_highrc to 1.8222 mV/fF at ff_cold_lowrc, 1.4% over its floor and 1.0% under its top, and the low range 5.4937 to 7.2156 mV/fF at the same two crossings, 1.0% over its floor and 2.0% under its top. Each range's spread is now a ratio of 1.321 and 1.313 against the window's 1.353. At ff_hot_low_highrc on the release before (commit 2be8359) the low range read 5.3505 mV/fF, under its floor, because the CA's input cascodes left saturation at 85 C and lo was not lined up with the CA output (design notes).
 

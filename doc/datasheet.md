@@ -61,11 +61,11 @@ The rows come from `signoff run signoff/karcv.toml` in CI (`.ci/run`) on a fresh
 |---|---|---|---|---|---|---|---|
 | Sensitivity, high range (mV/fF) | 1.36 to 1.84 | 1.593 | 1.428 | 1.774 | 1.774 | extracted blocks | transfer_high, CI |
 | Sensitivity, low range (mV/fF) | 5.44 to 7.36 | 6.311 | 5.709 | 6.935 | 5.709 | extracted blocks | transfer_low, CI |
-| Nonlinearity, high range, five points (% FS) | at most 2 (stretch 0.5) | 0.194 | 0.089 | 0.445 | 0.445 | extracted blocks | transfer_high, CI |
+| Nonlinearity, high range, five points stepped in one frame after one reset at −2 pF (% FS) | at most 2 (stretch 0.5) | 0.194 | 0.089 | 0.445 | 0.445 | extracted blocks | transfer_high, CI |
 | Resolution of the CA, high range, .noise estimate (aF/rtHz) | at most 0.3 (stretch 0.15) | 0.0914 | 0.0769 | 0.1027 | 0.1027 | extracted blocks | noise, CI |
 | Resolution of the CA at dC = +2 pF, .noise estimate (aF/rtHz) | at most 0.3 (own row) | 0.1073 | 0.0909 | 0.1200 | 0.1200 | extracted blocks | noise, CI |
 | Rate-channel resolution, whole chain, .noise estimates (aF/rtHz) | at most 0.3 (own row, stretch 0.2) | 0.187 | 0.173 | 0.196 | 0.196 | block runs, extracted blocks | model, CI |
-| Reset kT/C, reported (aF rms; the locked row's unit reads aF/rtHz) | none | 21.5 | 19.8 | 22.7 | 22.7 | extracted blocks | noise, CI |
+| Reset kT/C, equation (6)'s density referred to the input, reported (aF/rtHz) | none | 21.5 | 19.8 | 22.7 | 22.7 | extracted blocks | noise, CI |
 | Input offset, high range, mean ± 3σ of 30 samples (fF) | ±20 | −10.2 to 10.6 | | | 10.6 | extracted blocks | offset, CI |
 | Input offset from Cfb mismatch alone, model, mean ± 3σ of 30 samples (fF) | ±20 (own row) | −1.44 to 1.36 | | | −1.44 | model with block runs | model_offset, CI |
 | Input common-mode loop gain at 1 MHz (dB) | at least 20 | 24.2 | 24.7 | 23.9 | 23.9 | extracted blocks | cm_input, CI |
@@ -90,7 +90,9 @@ The rows come from `signoff run signoff/karcv.toml` in CI (`.ci/run`) on a fresh
 
 "CI" is the run of commit 3947890 named above. The five planted faults of that configuration (blanking one cycle short, the CMO's Miller capacitors on vocm, the CMO without its reset, one Cfb unit of one side removed, lo and lob swapped); the first four were caught by their rows in the same run, and the fifth left the model bench with no value (signoff/pending). The sequencer's slow and fast corners are its own Liberty corners, so its rows stand in the tt column. The filter phase margins come from the schematic filter, which is not drawn.
 
-The CA's resolution is a .noise estimate of the charge amplifier alone, at the carrier plus 2.75 kHz, times the input node's capacitance over the 0.5 V carrier amplitude. At dC = +2 pF the input common-mode noise reaches the output through the sense capacitors' imbalance, so the figure rises by about 17%. Reset kT/C is a DC step once a frame, which the demodulator rejects, and is given by equation (6) of Noise and mismatch optimization for capacitive MEMS readout. It is a charge, in aF rms; the locked row carries aF/rtHz as its unit label.
+The CA's resolution is a .noise estimate of the charge amplifier alone, at the carrier plus 2.75 kHz, times the input node's capacitance over the 0.5 V carrier amplitude. At dC = +2 pF the input common-mode noise reaches the output through the sense capacitors' imbalance, so the figure rises by about 17%. Reset kT/C is a DC step once a frame, which the demodulator rejects. Its figure is the density of equation (6) of Noise and mismatch optimization for capacitive MEMS readout, 2kT/(Ct·fs) with fs the 1.953 kHz frame rate, referred to the input through Ct over the 0.5 V carrier amplitude, in aF/rtHz.
+
+The nonlinearity rows come from transfer_high, which resets once at −2 pF and then steps dC through −1, 0, +1 and +2 pF inside the same frame, so every point carries the reset step of −2 pF. A static input, reset at its own value in every frame so that its reset step follows dC, reads a larger nonlinearity, which this release has not measured.
 
 The output CMFB loop's phase margin fell from about 89 to 76 degrees with the redrawn core, because the old core's Ci bottom plates coupled about 300 fF to the tail's bias lines, a second common-mode path that the strap order removed; the 76 degrees is the loop itself (design notes). The input loop's margin was restored with a larger Miller network once the CMO was drawn.
 
@@ -172,7 +174,7 @@ The specification's ranges also allow seven crossings of process, supply, temper
 | Figure | Limit | ff, 85 °C, 4.5 V, low RC | ss, −40 °C, 5.5 V | ss, 85 °C, 4.5 V | ss, −40 °C, 4.5 V, low RC | ff, 85 °C, 5.5 V, high RC | ff, 85 °C, 4.5 V, high RC | ff, −40 °C, 5.5 V, low RC |
 |---|---|---|---|---|---|---|---|---|
 | Sensitivity, high range (mV/fF) | 1.36 to 1.84 | 1.754 | 1.431 | 1.385 | 1.816 | 1.405 | 1.379 | 1.822 |
-| Nonlinearity, high range (% FS) | at most 2 (stretch 0.5) | 0.71, stretch missed | 0.056 | 0.55, stretch missed | 0.44 | 0.095 | 0.69, stretch missed | 0.33 |
+| Nonlinearity, high range, five points stepped in one frame after one reset at −2 pF (% FS) | at most 2 (stretch 0.5) | 0.71, stretch missed | 0.056 | 0.55, stretch missed | 0.44 | 0.095 | 0.69, stretch missed | 0.33 |
 | Sensitivity, low range (mV/fF) | 5.44 to 7.36 | 6.882 | 5.719 | 5.518 | 7.202 | 5.570 | 5.494 | 7.216 |
 | Output error where valid rises (%) | at most 1 | 0.012 | 0.175 | 0.122 | 0.035 | 0.126 | 0.187 | 0.013 |
 | Resolution, .noise estimate (aF/rtHz) | at most 0.3 | 0.104 | no figure | 0.111 | 0.072 | 0.109 | 0.111 | no figure |
@@ -251,7 +253,7 @@ Sensitivity against the carrier source's resistance, from two-point transistor t
 
 The whole circuit ran the high-range transfer bench at tt and 5 V at three temperatures, outside CI: `signoff sim signoff/karcv.toml transfer_high --corner tt --at temp=-40,27,85 --out build/drift -j 3` on commit 9af658e's circuits, 2026-12-24, transistor runs on the extracted blocks with the filter and the clock block as schematics.
 
-| Temperature | Sensitivity, high range (mV/fF) | Against 27 °C | Nonlinearity, five points (% FS) |
+| Temperature | Sensitivity, high range (mV/fF) | Against 27 °C | Nonlinearity, five points stepped in one frame after one reset at −2 pF (% FS) |
 |---|---|---|---|
 | −40 °C | 1.6124 | +1.22% | 0.146 |
 | 27 °C | 1.5930 | | 0.194 |
