@@ -12,7 +12,7 @@ The input common-mode amplifier (CMO) senses the mean of the two inputs and driv
 
 ## Results
 
-The figures are from `.ci/run` (that is, `make test`, which builds the layouts and then runs `signoff run` on signoff/karcv.toml and signoff/karcv_ca.toml) in a fresh clone of commit 3947890 with an empty HOME, on 2026-12-24. signoff/karcv.toml met all 33 rows, and four of its five planted faults were caught; the fifth, lo and lob swapped, now leaves the model bench with no value instead of a failing one, so that run ended SIGNOFF FAIL and stopped before signoff/karcv_ca.toml. The fault is listed in signoff/pending, and the faults check and signoff/karcv_ca.toml were then run on their own (below). 251 pytest tests passed. A run leaves its own tables in build/signoff/NAME/spec/table.md. The [datasheet](doc/datasheet.md) gives every figure with its limit, source and run, the model, the system resolution, the offset's terms, the scale-factor drift and the plots.
+The figures are from `.ci/run` (that is, `make test`, which builds the layouts and then runs `signoff run` on signoff/karcv.toml and signoff/karcv_ca.toml) in a fresh clone of commit 68db74e with an empty HOME, on 2026-12-24; it exited 0. signoff/karcv.toml met all 33 rows and caught four of its five planted faults; the fifth, lo and lob swapped, leaves the model bench with no value instead of a failing one, so the faults check stayed open and the verdict was SIGNOFF OPEN, with the fault listed in signoff/pending. signoff/karcv_ca.toml passed DRC, LVS, extraction and its planted fault and met 9 of its 10 rows, the demodulator's gain shortfall being listed in signoff/pending, so it too ended SIGNOFF OPEN. Neither configuration is signed off. 251 pytest tests passed. A run leaves its own tables in build/signoff/NAME/spec/table.md. The [datasheet](doc/datasheet.md) gives every figure with its limit, source and run, the model, the system resolution, the offset's terms, the scale-factor drift and the plots.
 
 "Extracted blocks" means the bench ran the drawn charge amplifier, bias, input common-mode amplifier and demodulator as extracted from their layouts, with the filter and the clock block as schematics, which is what the specification asks for ("extracted where drawn"). signoff marks such a row "met on the schematic" in its own table when a schematic block is in the bench. The noise and loop benches hold only drawn blocks, so signoff/karcv_ca.toml judges its rows on layouts alone.
 
@@ -54,32 +54,32 @@ The figures are from `.ci/run` (that is, `make test`, which builds the layouts a
 
 The nonlinearity rows come from transfer_high, which resets once at −2 pF and then steps dC through −1, 0, +1 and +2 pF inside the same frame, so every point carries the reset step of −2 pF. A static input, reset at its own value in every frame so that its reset step follows dC, reads a larger nonlinearity, which this release has not measured.
 
-The planted faults are the CMO's Miller capacitors on vocm (input loop phase margin), blanking one cycle short (sequencer bench), the CMO without its reset (its release row), one of the sixteen Cfb units of one side removed (model offset, about −247 fF) and lo and lob swapped (model against transistors), with the input-pair gate slip in the layout (LVS) in signoff/karcv_ca.toml. The three CMO faults patch the CMO's schematic and its layout script alike and rebuild its extraction, since the benches simulate the drawn block.
+The planted faults are the CMO's Miller capacitors on vocm (input loop phase margin), blanking one cycle short (sequencer bench), the CMO without its reset (its release row), one of the sixteen Cfb units of one side removed (model offset, about −247 fF) and lo and lob swapped (model against transistors; not caught, since it leaves the model bench with no value, signoff/pending), with the input-pair gate slip in the layout (LVS) in signoff/karcv_ca.toml. The three CMO faults patch the CMO's schematic and its layout script alike and rebuild its extraction, since the benches simulate the drawn block.
 
 The rate-channel figure is the charge amplifier's .noise estimate times π/2 for square-wave folding, root-sum-square with the demodulator's and filter's density at the filter input referred to the input. The demodulator has one tail shared by both sides, so its noise is common mode, and the downstream density is 40.8, 37.5 and 42.5 nV/rtHz at tt, ss_cold and ff_hot against a budget of 45. The model's agreement with the transistors is 0.19, 0.07 and 0.63%. It had grown to 1.68, 1.18 and 2.29% once every drawn block ran extracted, because the CA's block run took its gain at +10 fF of imbalance and counted a fixed carrier feedthrough of the drawn CA (0.11 + 0.25j fF at tt) as signal; the gain now comes from two runs with the imbalance flipped (design notes).
 
 ### CI time
 
-The CI run of 3947890 took 34.9 minutes on 8 cores and 189 CPU-minutes (user 11210 s and system 126 s from `/usr/bin/time -v`), against the budget of 20 minutes and 100 CPU-minutes, and it covered only signoff/karcv.toml. The machine ran about three times slower than for the earlier CI runs: the stability bench of commit 2be8359, whose circuits simulate as fd12f29's, took 1.7 minutes at tt alone on an idle machine this day, against at most 0.5 minutes in fd12f29's CI run, and the clock block's new RC adds about 10% of time points in a run of the block alone. The CPU budget is therefore not shown to hold on this release, and the two-core time was not measured. The table below is still the run of fd12f29 (13.0 minutes, 61.2 CPU-minutes, 31.8 minutes held to two cores). Minutes of each run from its folder's file times, summed over corners and samples (one ngspice thread a run, so about its CPU minutes when the pool is full; the model bench runs its block runs beside its whole-circuit run):
+The CI run of 68db74e took 36.8 minutes on 8 cores and 195 CPU-minutes (user 11549 s and system 135 s from `/usr/bin/time -v`), against the budget of 20 minutes and 100 CPU-minutes, which this release does not meet; the two-core time was not measured. The same benches took 13.0 minutes and 61.2 CPU-minutes in the CI run of fd12f29 (31.8 minutes held to two cores). On the day of the CI run of 3947890 the stability bench of commit 2be8359, whose circuits simulate as fd12f29's, took 1.7 minutes at tt alone on an idle machine against at most 0.5 minutes in fd12f29's CI run, so most of the rise is the machine's speed, which was not measured on the day of this run; the clock block's RC adds about 10% of time points in a run of the block alone. Frame and modes each had a run of 10.0 minutes. Minutes of each run of the CI run of 68db74e from its folder's file times, summed over corners and samples (one ngspice thread a run, so about its CPU minutes when the pool is full; the model bench runs its block runs beside its whole-circuit run):
 
 | Bench | Runs | Longest run (min) | Sum (min) |
 |---|---|---|---|
-| offset | 30 samples | 0.8 | 13.9 |
-| model | 3 corners | 1.3 | 8.9 |
-| modes | 3 | 2.3 | 6.6 |
-| recovery | 3 | 1.6 | 4.4 |
-| transfer_high | 3 | 1.4 | 4.2 |
-| frame | 1 | 3.0 | 3.0 |
-| transfer_low | 3 | 0.9 | 2.8 |
-| model_offset | 30 samples | 0.1 | 2.8 |
-| startup | 3 | 0.6 | 1.8 |
-| stability | 3 | 0.5 | 1.5 |
-| seq_flow | 1 | 1.3 | 1.3 |
-| noise, cm_input, cm_output, seq_bench | 3 each | 0.1 | under 0.5 |
-| fault cmo_no_reset (recovery) | 3 | 3.0 | 7.2 |
-| fault cfb_unit_missing (model_offset) | 30 | 0.2 | 5.5 |
-| fault lo_lob_swapped (model) | 3 | 1.5 | 3.7 |
-| faults cmo_miller_wrong_node and blank_one_short | 3 and 1 | 0.1 | 0.2 |
+| offset | 30 samples | 2.4 | 46.5 |
+| modes | 3 | 10.0 | 29.5 |
+| transfer_high | 3 | 6.1 | 17.5 |
+| recovery | 3 | 5.0 | 14.4 |
+| transfer_low | 3 | 3.8 | 10.3 |
+| model | 3 corners | 3.6 | 10.2 |
+| frame | 1 | 10.0 | 10.0 |
+| startup | 3 | 2.6 | 7.6 |
+| model_offset | 30 samples | 0.3 | 7.5 |
+| stability | 3 | 1.6 | 4.2 |
+| seq_flow | 1 | 3.5 | 3.5 |
+| noise, cm_input, cm_output, seq_bench | 3 each, seq_bench 1 | 0.1 | under 0.5 each |
+| fault cmo_no_reset (recovery) | 3 | 6.8 | 16.3 |
+| fault cfb_unit_missing (model_offset) | 30 | 0.5 | 11.6 |
+| fault lo_lob_swapped (model) | 3 | 4.6 | 11.5 |
+| faults cmo_miller_wrong_node and blank_one_short | 3 and 1 | 0.2 | 0.6 |
 
 The CI run of 10f2143 took 155 CPU-minutes on a quiet machine and 77 minutes held to two cores. Three changes made the difference, each checked against the long benches at tt and ss_cold (design notes, Benches and simulation). Every whole-circuit bench ramps the supplies in 1 us, releases rst_n after four cycles and ends once its figure has settled, which took the circuit time of the CI run from about 9,400 to 7,000 us. The transient decks use KLU. And the sequencer's XSPICE parts made ngspice lower its truncation-error tolerance trtol from 7 to 1 in every whole-circuit run; `set xtrtol=7` restores the default, which halves the time points. The print steps stay as they were, since a 100 ns step read the sensitivity 1.1% low.
 
@@ -93,7 +93,7 @@ Rows that are not met, and every part not built yet, are listed with their reaso
 
 The charge amplifier (karcv_ca), the bias (karcv_bias), the input common-mode amplifier (karcv_cmo) and the demodulator (karcv_demod) are drawn. Each has its own script in layout/, written with plain klayout.db shapes and the few primitives they share in layout/primitives.py (a finger row with its taps and strap tracks, a MIM unit, a res_high_po body). `make layout` writes build/layout/CELL.gds, extracts it with Magic through `signoff extract` (capacitance only) and merges the extracted fingers back into nf instances with layout/merge_fingers.py, keeping every extracted capacitor and giving each merged device its schematic name. Both sign-off configurations simulate those merged netlists. The filter and the clock block are still schematics, and the wiring between blocks in karcv_afe is estimated by layout/afe_wiring.py from the drawn blocks' port positions and a floor plan (CA at the bottom, CMO and demodulator above its port edge, bias above the CMO).
 
-| Block | Size | Area (signoff figure, CI run of 3947890) | Fingers merged to instances | Extracted capacitors |
+| Block | Size | Area (signoff figure, CI run of 68db74e) | Fingers merged to instances | Extracted capacitors |
 |---|---|---|---|---|
 | karcv_ca | 232.8 um x 692.1 um | 161,090 um2 | 342 to 65 | 576 |
 | karcv_bias | 204.8 um x 81.8 um | 16,751 um2 | 35 to 28 | 264 |
@@ -124,7 +124,7 @@ The pictures of the other three blocks are in the [datasheet](doc/datasheet.md).
 
 ### Drawn blocks alone
 
-signoff/karcv_ca.toml also judges each drawn block on its own, with a short bench that holds the block with its real source and load and rows of the project's own taken from the plan's budgets (CI run of fd12f29, extracted blocks; these blocks did not change):
+signoff/karcv_ca.toml also judges each drawn block on its own, with a short bench that holds the block with its real source and load and rows of the project's own taken from the plan's budgets (CI run of 68db74e, extracted blocks):
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|

@@ -55,7 +55,7 @@ Every figure below is taken with the sensor and sources the specification gives.
 
 ## Results
 
-The rows come from `signoff run signoff/karcv.toml` in CI (`.ci/run`) on a fresh clone of commit 3947890 with an empty HOME, on 2026-12-24, which met all 33 rows and caught four of the five planted faults; the fifth (lo and lob swapped) leaves the model bench with no value and is listed in signoff/pending. The circuits, layouts, decks and benches of this release are those of that commit. "Extracted blocks" means the bench ran the drawn charge amplifier, bias, input common-mode amplifier and demodulator as extracted from their layouts, with the filter and the clock block as schematics.
+The rows come from `signoff run signoff/karcv.toml` in CI (`.ci/run`) on a fresh clone of commit 68db74e with an empty HOME, on 2026-12-24, which met all 33 rows and caught four of the five planted faults; the fifth (lo and lob swapped) leaves the model bench with no value and is listed in signoff/pending, so the configuration ended SIGNOFF OPEN and is not signed off. The circuits, layouts, decks and benches of this release are those of that commit. "Extracted blocks" means the bench ran the drawn charge amplifier, bias, input common-mode amplifier and demodulator as extracted from their layouts, with the filter and the clock block as schematics.
 
 | Parameter | Limit | tt (typical) | ss_cold | ff_hot | Worst | Source | Run |
 |---|---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ The rows come from `signoff run signoff/karcv.toml` in CI (`.ci/run`) on a fresh
 | Sequencer setup and hold slack, fast corner, 5% derate (ns) | at least 0 | 299.07, 0.116 | | | | routed, ff −40 °C 1.95 V Liberty | seq_flow, CI |
 | Sequencer route violations | 0 | 0 | | | | routed | seq_flow, CI |
 
-"CI" is the run of commit 3947890 named above. The five planted faults of that configuration (blanking one cycle short, the CMO's Miller capacitors on vocm, the CMO without its reset, one Cfb unit of one side removed, lo and lob swapped); the first four were caught by their rows in the same run, and the fifth left the model bench with no value (signoff/pending). The sequencer's slow and fast corners are its own Liberty corners, so its rows stand in the tt column. The filter phase margins come from the schematic filter, which is not drawn.
+"CI" is the run of commit 68db74e named above. The five planted faults of that configuration (blanking one cycle short, the CMO's Miller capacitors on vocm, the CMO without its reset, one Cfb unit of one side removed, lo and lob swapped); the first four were caught by their rows in the same run, and the fifth left the model bench with no value (signoff/pending). The sequencer's slow and fast corners are its own Liberty corners, so its rows stand in the tt column. The filter phase margins come from the schematic filter, which is not drawn.
 
 The CA's resolution is a .noise estimate of the charge amplifier alone, at the carrier plus 2.75 kHz, times the input node's capacitance over the 0.5 V carrier amplitude. At dC = +2 pF the input common-mode noise reaches the output through the sense capacitors' imbalance, so the figure rises by about 17%. Reset kT/C is a DC step once a frame, which the demodulator rejects. Its figure is the density of equation (6) of Noise and mismatch optimization for capacitive MEMS readout, 2kT/(Ct·fs) with fs the 1.953 kHz frame rate, referred to the input through Ct over the 0.5 V carrier amplitude, in aF/rtHz.
 
@@ -137,7 +137,7 @@ The resolution row counts the charge amplifier alone. The rate channel adds what
 | System, root sum of squares | 0.187 | 0.173 | 0.196 |
 | Earlier release (CI run of 983a060), system | 0.331 | 0.380 | 0.291 |
 
-The demodulator and filter put 40.8, 37.5 and 42.5 nV/rtHz at the filter input at tt, ss_cold and ff_hot, against a budget of 45 (CI run of 3947890, the demodulator extracted). Their noise power splits as follows (per cent of the downstream power, from the device terms of the CI run of 801bd51 with the demodulator as a schematic, whose downstream figures are the same to 0.1 nV/rtHz):
+The demodulator and filter put 40.8, 37.5 and 42.5 nV/rtHz at the filter input at tt, ss_cold and ff_hot, against a budget of 45 (CI run of 68db74e, the demodulator extracted). Their noise power splits as follows (per cent of the downstream power, from the device terms of the CI run of 801bd51 with the demodulator as a schematic, whose downstream figures are the same to 0.1 nV/rtHz):
 
 | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -283,7 +283,7 @@ Four blocks are drawn, each from its own klayout.db script: the charge amplifier
 | karcv_cmo | 147.7 µm × 185.6 µm | 27,413 µm² | input stage common-centroid; two Cfb arrays of sixteen 250 fF units interleaved with dummies; output PMOS in two 60 µm fingers |
 | karcv_demod | 217.0 µm × 109.2 µm | 23,682 µm² | pair A BB A in isolated p-wells; quad interleaved; resistors mirrored, each load four bodies (1072 µm²); outputs shielded from the quad gate lines |
 
-The areas are signoff's figures (CELL.area_um2 of `signoff run signoff/karcv_ca.toml` in the CI run of 3947890), and the sizes are the drawn layouts' bounding boxes. On the core every coupling of more than 5 fF from inp, inn, outp or outn matches its twin's within 9.4%, and the other blocks' within 3.3% (layout/twin_couplings.py on the extractions of commit 28ae34b; the redrawn demodulator of c9f6c4b within 2.1%, with the demodulator's quad gate lines gp and gn taken as their own twins); the README lists them against the earlier core.
+The areas are signoff's figures (CELL.area_um2 of `signoff run signoff/karcv_ca.toml` in the CI run of 68db74e), and the sizes are the drawn layouts' bounding boxes. On the core every coupling of more than 5 fF from inp, inn, outp or outn matches its twin's within 9.4%, and the other blocks' within 3.3% (layout/twin_couplings.py on the extractions of commit 28ae34b; the redrawn demodulator of c9f6c4b within 2.1%, with the demodulator's quad gate lines gp and gn taken as their own twins); the README lists them against the earlier core.
 
 ![karcv_ca layout](karcv_ca_layout.png)
 
