@@ -60,7 +60,7 @@ The rate-channel figure is the charge amplifier's .noise estimate times π/2 for
 
 ### CI time
 
-The CI run of 68db74e took 36.8 minutes on 8 cores and 195 CPU-minutes (user 11549 s and system 135 s from `/usr/bin/time -v`), against the budget of 20 minutes and 100 CPU-minutes, which this release does not meet; the two-core time was not measured. The same benches took 13.0 minutes and 61.2 CPU-minutes in the CI run of fd12f29 (31.8 minutes held to two cores). On the day of the CI run of 3947890 the stability bench of commit 2be8359, whose circuits simulate as fd12f29's, took 1.7 minutes at tt alone on an idle machine against at most 0.5 minutes in fd12f29's CI run, so most of the rise is the machine's speed, which was not measured on the day of this run; the clock block's RC adds about 10% of time points in a run of the block alone. Frame and modes each had a run of 10.0 minutes. Minutes of each run of the CI run of 68db74e from its folder's file times, summed over corners and samples (one ngspice thread a run, so about its CPU minutes when the pool is full; the model bench runs its block runs beside its whole-circuit run):
+The CI run of 68db74e took 36.8 minutes on 8 cores and 195 CPU-minutes (user 11549 s and system 135 s from `/usr/bin/time -v`), against the budget of 20 minutes and 100 CPU-minutes, which this release does not meet; the two-core time was not measured. The same benches took 13.0 minutes and 61.2 CPU-minutes in the CI run of fd12f29 (31.8 minutes held to two cores). On the day of the CI run of 3947890 the stability bench of commit 2be8359, whose circuits simulate as fd12f29's, took 1.7 minutes at tt alone on an idle machine against at most 0.5 minutes in fd12f29's CI run, so the machine was then about three times slower; its speed on the day of this run was not measured, so how much of the rise is the machine's and how much the circuits' is not known. The clock block's RC adds about 10% of time points in a run of the block alone. Frame and modes each had a run of 10.0 minutes, over the 9-minute bound for a single run. Minutes of each run of the CI run of 68db74e from its folder's file times, summed over corners and samples (one ngspice thread a run, so about its CPU minutes when the pool is full; the model bench runs its block runs beside its whole-circuit run):
 
 | Bench | Runs | Longest run (min) | Sum (min) |
 |---|---|---|---|
